@@ -1,0 +1,1 @@
+"""Device table: sweeps, extraction, alpha-power fit and outputs."""
