@@ -103,11 +103,11 @@ def models_hash() -> str:
     return digest.hexdigest()
 
 
-def spiceinit_hash(path: Path = SPICEINIT) -> str:
-    return hashlib.sha256(path.read_bytes()).hexdigest()
+def spiceinit_hash(path: Path | None = None) -> str:
+    return hashlib.sha256((path or SPICEINIT).read_bytes()).hexdigest()
 
 
-def provenance(spiceinit: Path = SPICEINIT) -> str:
+def provenance(spiceinit: Path | None = None) -> str:
     return (f"{ngspice_version()} models-sha256 {models_hash()[:16]} "
             f"spiceinit-sha256 {spiceinit_hash(spiceinit)[:16]}")
 
@@ -131,13 +131,14 @@ def check_log(deck: Deck, log: Path, returncode: int) -> dict[str, float]:
     if not log.is_file():
         raise SpiceError(f"deck {deck.name}: ngspice left no log at {log}")
     lines = log.read_text(errors="replace").splitlines()
-    if returncode != 0:
-        raise SpiceError(f"deck {deck.name}: ngspice exited with code {returncode}; log {log}")
+    exited = f"ngspice exited with code {returncode}, " if returncode != 0 else ""
     for line in lines:
         if ERROR_LINE.match(line):
-            raise SpiceError(f"deck {deck.name}: ngspice reported '{line.strip()}'; log {log}")
+            raise SpiceError(f"deck {deck.name}: {exited}ngspice reported '{line.strip()}'; log {log}")
         if FAILED_MEASURE.search(line):
-            raise SpiceError(f"deck {deck.name}: a measurement failed ('{line.strip()}'); log {log}")
+            raise SpiceError(f"deck {deck.name}: {exited}a measurement failed ('{line.strip()}'); log {log}")
+    if returncode != 0:
+        raise SpiceError(f"deck {deck.name}: ngspice exited with code {returncode}; log {log}")
     measures = {}
     for line in lines:
         match = MEASURE_LINE.match(line)

@@ -1,0 +1,101 @@
+"""Signoff bench commands"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+from leantrace import pending, spice
+from leantrace.devices import catalog, characterise, sweeps
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot give a true figure."""
+
+
+def _say(message: str) -> None:
+    print(message, file=sys.stderr, flush=True)
+
+
+def _environment() -> tuple[str, float, str]:
+    missing = [name for name in ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_HEADER")
+               if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run this bench through signoff")
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise BenchError(f"SIGNOFF_HEADER names {header}, which does not exist")
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP={os.environ['SIGNOFF_TEMP']!r} is not a number") from None
+    return spice.check_process(os.environ["SIGNOFF_PROCESS"]), temp, header.read_text()
+
+
+def judge(parts: list[characterise.Part], left_out: dict, bounds: characterise.Limits
+          ) -> tuple[float, float, list[str]]:
+    """Worst figures over the table parts not left out, and the lines that explain them."""
+    notes = []
+    judged = []
+    for part in parts:
+        if not part.is_table_row:
+            continue
+        figures = (f"current error {part.result.current_error_pct:.2f}%, "
+                   f"IOFF error {part.result.ioff_error_decades:.3f} decade")
+        if part.key in left_out:
+            if part.meets(bounds):
+                raise BenchError(f"{part.condition.label} is listed as left out "
+                                 f"(signoff/pending line {left_out[part.key].line}) but meets "
+                                 f"both limits ({figures}); drop the row")
+            notes.append(f"left out {part.condition.label}: {figures}")
+            continue
+        notes.append(f"judged {part.condition.label}: {figures}")
+        judged.append(part)
+    if not judged:
+        raise BenchError("no part is left to judge at this condition")
+    current = characterise.worst(judged, "current_error_pct").result.current_error_pct
+    ioff = characterise.worst(judged, "ioff_error_decades").result.ioff_error_decades
+    return current, ioff, notes
+
+
+def devices() -> int:
+    process, temp, header = _environment()
+    bounds = characterise.Limits.from_spec()
+    left_out = pending.left_out_devices(pending.read())
+    parts = []
+    for name in catalog.BUILT:
+        condition = sweeps.Condition(catalog.lookup(name), process, temp)
+        _say(f"devices bench: {condition.label}")
+        run = characterise.characterise(condition, header=header)
+        _say(f"devices bench: {condition.label} done in {run.seconds:.1f} s")
+        for part in run.parts:
+            if not part.is_table_row:
+                _say(f"  cell width {part.label}: current error {part.result.current_error_pct:.2f}%, "
+                     f"IOFF error {part.result.ioff_error_decades:.3f} decade")
+        parts += run.parts
+    current, ioff, notes = judge(parts, left_out, bounds)
+    for note in notes:
+        _say("  " + note)
+    print(f"current_error_pct = {current:.4f}")
+    print(f"ioff_error_decades = {ioff:.4f}")
+    return 0
+
+
+BENCHES = {"devices": devices}
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        _say(f"usage: python -m leantrace.bench {{{'|'.join(BENCHES)}}}")
+        return 2
+    try:
+        return BENCHES[argv[0]]()
+    except Exception as error:
+        _say(f"{argv[0]} bench failed: {type(error).__name__}: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+"""Consistency of written outputs"""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import pandas as pd
+
+from leantrace import pending
+
+REPORT = Path("reports/device_table.md")
+
+
+class ConsistencyError(RuntimeError):
+    """Written outputs that disagree with the pending list or the committed report."""
+
+
+def check_left_out(folder: Path, rows: list[pending.Row]) -> int:
+    """No CSV in folder holds a part that a left-out row names. Returns the CSVs read."""
+    left_out = pending.left_out_devices(rows)
+    csvs = sorted(folder.glob("*.csv"))
+    if not csvs:
+        raise ConsistencyError(f"no device CSV in {folder}")
+    for path in csvs:
+        try:
+            frame = pd.read_csv(path)
+        except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
+            raise ConsistencyError(f"{path}: unreadable ({error})") from None
+        needed = {"device", "process", "temp_c"}
+        if not needed <= set(frame.columns):
+            raise ConsistencyError(f"{path}: lacks columns {sorted(needed - set(frame.columns))}")
+        for record in frame.itertuples():
+            key = (str(record.device), str(record.process), float(record.temp_c))
+            if key in left_out:
+                raise ConsistencyError(f"{path} holds {'/'.join(map(str, key))}, which "
+                                       f"signoff/pending line {left_out[key].line} leaves out")
+    return len(csvs)
+
+
+def table_rows(path: Path) -> dict[tuple[str, str, str], str]:
+    """Rows of the device table, keyed by device, process and temperature."""
+    if not path.is_file():
+        raise ConsistencyError(f"no report at {path}")
+    rows = {}
+    in_table = False
+    for line in path.read_text().splitlines():
+        if line.startswith("| Device | Process | Temp"):
+            in_table = True
+            continue
+        if in_table and line.startswith("|---"):
+            continue
+        if in_table and line.startswith("|"):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            rows[tuple(cells[:3])] = line
+            continue
+        in_table = False
+    if not rows:
+        raise ConsistencyError(f"{path} holds no device table rows")
+    return rows
+
+
+def check_report(sample: Path, committed: Path = REPORT) -> int:
+    """Each row of the sample report equals the committed report's row. Returns rows compared."""
+    fresh = table_rows(sample)
+    kept = table_rows(committed)
+    for key, line in fresh.items():
+        if key not in kept:
+            raise ConsistencyError(f"{committed} has no row for {'/'.join(key)}")
+        if kept[key] != line:
+            raise ConsistencyError(f"row {'/'.join(key)} differs:\n  {committed}: {kept[key]}\n"
+                                   f"  {sample}: {line}")
+    return len(fresh)
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m leantrace.consistency OUT_FOLDER", file=sys.stderr)
+        return 2
+    out = Path(argv[0])
+    try:
+        count = check_left_out(out / "devices", pending.read())
+        print(f"consistency: {count} CSVs hold no left-out part", file=sys.stderr)
+        rows = check_report(out / "device_table.md")
+        print(f"consistency: {rows} sample rows equal reports/device_table.md", file=sys.stderr)
+    except (ConsistencyError, pending.PendingError) as error:
+        print(f"consistency: FAIL: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+"""Pending list rows"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+PENDING = Path("signoff/pending")
+ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
+
+
+class PendingError(ValueError):
+    """A pending list that cannot be read or does not hold true."""
+
+
+@dataclass(frozen=True)
+class Row:
+    key: str
+    reason: str
+    line: int
+
+
+def read(path: Path = PENDING) -> list[Row]:
+    if not path.is_file():
+        raise PendingError(f"no pending list at {path}")
+    rows = []
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        if not text.strip() or text.lstrip().startswith("#"):
+            continue
+        match = ROW.match(text)
+        if not match:
+            raise PendingError(f"{path}:{number}: a row needs a key and a reason: {text!r}")
+        rows.append(Row(match["key"], match["reason"], number))
+    return rows
+
+
+def left_out_devices(rows: list[Row]) -> dict[tuple[str, str, float], Row]:
+    """Rows left-out:devices/DEVICE/PROCESS/TEMP, keyed by (device, process, temp)."""
+    parts = {}
+    for row in rows:
+        if not row.key.startswith("left-out:devices/"):
+            continue
+        fields = row.key.removeprefix("left-out:devices/").split("/")
+        if len(fields) != 3:
+            raise PendingError(f"line {row.line}: expected left-out:devices/DEVICE/PROCESS/TEMP, "
+                               f"got {row.key}")
+        device, process, temp = fields
+        try:
+            value = float(temp)
+        except ValueError:
+            raise PendingError(f"line {row.line}: temperature {temp!r} in {row.key} is not a number") from None
+        parts[(device, process, value)] = row
+    return parts
+
+
+def accuracy_rows(paths: list[Path]) -> set[str]:
+    """Names of the binding [[spec]] rows in the limits files; stretch rows gate nothing."""
+    import tomllib
+
+    names = set()
+    for path in paths:
+        if not path.is_file():
+            raise PendingError(f"no limits file at {path}")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise PendingError(f"{path}: {error}") from None
+        for spec in data.get("spec", []):
+            if "name" not in spec:
+                raise PendingError(f"{path}: a [[spec]] row has no name")
+            if not spec.get("stretch", False):
+                names.add(spec["name"])
+    if not names:
+        raise PendingError("the limits files hold no binding row")
+    return names
+
+
+def rows_naming(rows: list[Row], names: set[str]) -> list[Row]:
+    """Pending rows whose key names one of the rows."""
+    hits = []
+    for row in rows:
+        words = set(re.split(r"[:/*\s]+", row.key))
+        if words & names:
+            hits.append(row)
+    return hits
+
+
+def main(argv: list[str] | None = None) -> int:
+    import sys
+
+    argv = sys.argv[1:] if argv is None else argv
+    path = Path(argv[0]) if argv else PENDING
+    limits = sorted(Path("signoff").glob("*.limits.toml"))
+    try:
+        rows = read(path)
+        names = accuracy_rows(limits)
+    except PendingError as error:
+        print(f"pending: FAIL: {error}", file=sys.stderr)
+        return 1
+    hits = rows_naming(rows, names)
+    for row in hits:
+        print(f"pending: FAIL: line {row.line} names the accuracy row in {row.key}; "
+              "an accuracy gate is never pending", file=sys.stderr)
+    if hits:
+        return 1
+    print(f"pending: {len(rows)} rows, none names one of the {len(names)} accuracy rows", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

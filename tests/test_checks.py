@@ -1,0 +1,189 @@
+"""Limit, worst-case and list checks"""
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from leantrace import bench, consistency, limits, pending
+from leantrace.devices import catalog, characterise, sweeps
+
+BOUNDS = characterise.Limits(current_pct=5.0, ioff_decades=0.15)
+
+
+def part(device="nfet_01v8", process="tt", temp=27, width=1.0, current=1.0, ioff=0.01):
+    condition = sweeps.Condition(catalog.lookup(device), process, temp)
+    result = SimpleNamespace(current_error_pct=current, ioff_error_decades=ioff)
+    return characterise.Part(condition, width, result)
+
+
+def write_pending(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{key}  {reason}\n" for key, reason in rows))
+    return path
+
+
+# limits from the locked file
+def test_limits_read_from_spec():
+    print("reading device limits from the locked limits file")
+    bounds = characterise.Limits.from_spec()
+    assert bounds == BOUNDS
+
+
+def test_limits_missing_file_or_row_fails(tmp_path):
+    with pytest.raises(limits.LimitsError, match="no limits file"):
+        limits.spec_max("device_current_error", tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = ")
+    with pytest.raises(limits.LimitsError):
+        limits.spec_max("device_current_error", garbled)
+    with pytest.raises(limits.LimitsError, match="no .*row named"):
+        limits.spec_max("no_such_row")
+
+
+# each limit, just inside and just past
+@pytest.mark.parametrize("current, ioff, meets", [
+    (4.999, 0.01, True),
+    (5.001, 0.01, False),
+    (1.0, 0.1499, True),
+    (1.0, 0.1501, False),
+])
+def test_part_meets_limits(current, ioff, meets):
+    print(f"current {current}%, IOFF {ioff} decade: meets={meets}")
+    assert part(current=current, ioff=ioff).meets(BOUNDS) is meets
+
+
+# worst picked in both orders
+@pytest.mark.parametrize("figure", ["current_error_pct", "ioff_error_decades"])
+def test_worst_in_both_orders(figure):
+    low = part(device="nfet_01v8", current=1.0, ioff=0.02)
+    high = part(device="pfet_01v8_hvt", current=3.0, ioff=0.09)
+    for order in ([low, high], [high, low]):
+        assert characterise.worst(order, figure) is high
+    with pytest.raises(ValueError):
+        characterise.worst([], figure)
+
+
+# bench judgement
+def test_judge_takes_worst_of_judged_parts():
+    parts = [part(device="nfet_01v8", current=2.0, ioff=0.10),
+             part(device="pfet_01v8_hvt", current=4.0, ioff=0.03),
+             part(device="nfet_01v8", width=0.42, current=40.0, ioff=1.0)]
+    for order in (parts, parts[::-1]):
+        current, ioff, notes = bench.judge(order, {}, BOUNDS)
+        assert (current, ioff) == (4.0, 0.10)
+        assert len(notes) == 2
+
+
+def test_judge_leaves_listed_parts_out(tmp_path):
+    rows = pending.read(write_pending(tmp_path, ("left-out:devices/pfet_01v8_hvt/tt/27", "9.1% current error")))
+    left_out = pending.left_out_devices(rows)
+    parts = [part(device="nfet_01v8", current=2.0), part(device="pfet_01v8_hvt", current=9.1)]
+    current, _, notes = bench.judge(parts, left_out, BOUNDS)
+    assert current == 2.0
+    assert any(note.startswith("left out pfet_01v8_hvt/tt/27") for note in notes)
+
+
+def test_judge_refuses_listed_part_that_meets(tmp_path):
+    rows = pending.read(write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/27", "6% current error")))
+    with pytest.raises(bench.BenchError, match="drop the row"):
+        bench.judge([part(current=2.0), part(device="pfet_01v8_hvt")], pending.left_out_devices(rows), BOUNDS)
+
+
+def test_judge_fails_with_nothing_to_judge(tmp_path):
+    rows = pending.read(write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/27", "9% current error")))
+    with pytest.raises(bench.BenchError, match="no part is left"):
+        bench.judge([part(current=9.0)], pending.left_out_devices(rows), BOUNDS)
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main(["devices"]) == 1
+    assert "run this bench through signoff" in capsys.readouterr().err
+    assert bench.main(["nokit"]) == 2
+
+
+# pending list
+def test_pending_garbled_rows_fail(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("lonely-key-without-reason\n")
+    with pytest.raises(pending.PendingError, match="key and a reason"):
+        pending.read(path)
+    bad_temp = write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/hot", "x"))
+    with pytest.raises(pending.PendingError, match="not a number"):
+        pending.left_out_devices(pending.read(bad_temp))
+    short = write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt", "x"))
+    with pytest.raises(pending.PendingError, match="DEVICE/PROCESS/TEMP"):
+        pending.left_out_devices(pending.read(short))
+    with pytest.raises(pending.PendingError, match="no pending list"):
+        pending.read(tmp_path / "missing")
+
+
+def test_pending_refuses_accuracy_rows(tmp_path):
+    names = pending.accuracy_rows(sorted(Path("signoff").glob("*.limits.toml")))
+    assert "device_current_error" in names and "wire_elmore_error" not in names
+    clean = pending.read(write_pending(tmp_path, ("left-out:*", "misses"), ("tool:x", "tool: a fault")))
+    assert pending.rows_naming(clean, names) == []
+    named = pending.read(write_pending(tmp_path, ("lean-trace:spec:device_current_error", "tool: waived")))
+    assert len(pending.rows_naming(named, names)) == 1
+    stretch = pending.read(write_pending(tmp_path, ("lean-trace:spec:wire_elmore_error", "tool: x")))
+    assert pending.rows_naming(stretch, names) == []
+    with pytest.raises(pending.PendingError):
+        pending.accuracy_rows([tmp_path / "none.limits.toml"])
+
+
+def test_locked_pending_passes_its_own_check():
+    assert pending.main(["signoff/pending"]) == 0
+
+
+# consistency of written outputs
+CSV_HEADER = "device,process,temp_c,w_um,current_error_pct\n"
+
+
+def test_consistency_left_out_part_in_csv_fails(tmp_path):
+    folder = tmp_path / "devices"
+    folder.mkdir()
+    (folder / "nfet_01v8_tt.csv").write_text(CSV_HEADER + "nfet_01v8,tt,27,1,2.0\nnfet_01v8,tt,150,1,3.0\n")
+    rows = pending.read(write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/110", "7%")))
+    assert consistency.check_left_out(folder, rows) == 1
+    rows = pending.read(write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/150", "7%")))
+    with pytest.raises(consistency.ConsistencyError, match="leaves out"):
+        consistency.check_left_out(folder, rows)
+
+
+def test_consistency_garbled_or_missing_csv_fails(tmp_path):
+    rows = pending.read(write_pending(tmp_path, ("left-out:*", "misses")))
+    folder = tmp_path / "devices"
+    folder.mkdir()
+    with pytest.raises(consistency.ConsistencyError, match="no device CSV"):
+        consistency.check_left_out(folder, rows)
+    (folder / "nfet_01v8_tt.csv").write_text("device;temp\nnfet_01v8;27\n")
+    with pytest.raises(consistency.ConsistencyError, match="lacks columns"):
+        consistency.check_left_out(folder, rows)
+
+
+REPORT = """# Device table
+
+| Device | Process | Temp (C) | VTH0 (V) | Status |
+|---|---|---|---|---|
+| nfet_01v8 | tt | 27 | 0.744 | written |
+| nfet_01v8 | ss | 150 | 0.686 | written |
+"""
+
+
+def test_consistency_report_rows(tmp_path):
+    committed = tmp_path / "committed.md"
+    committed.write_text(REPORT)
+    sample = tmp_path / "sample.md"
+    sample.write_text(REPORT.replace("| nfet_01v8 | tt | 27 | 0.744 | written |\n", ""))
+    assert consistency.check_report(sample, committed) == 1
+    sample.write_text(REPORT.replace("0.686", "0.687"))
+    with pytest.raises(consistency.ConsistencyError, match="differs"):
+        consistency.check_report(sample, committed)
+    sample.write_text(REPORT.replace("| ss | 150 |", "| ff | -40 |"))
+    with pytest.raises(consistency.ConsistencyError, match="no row"):
+        consistency.check_report(sample, committed)
+    sample.write_text("# Device table\n\nnothing here\n")
+    with pytest.raises(consistency.ConsistencyError, match="no device table rows"):
+        consistency.check_report(sample, committed)
