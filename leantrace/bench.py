@@ -35,22 +35,20 @@ def _environment() -> tuple[str, float, str]:
 
 def judge(parts: list[characterise.Part], left_out: dict, bounds: characterise.Limits
           ) -> tuple[float, float, list[str]]:
-    """Worst figures over the table parts not left out, and the lines that explain them."""
+    """Worst figures over the fits written (every width), and the lines that explain them."""
     notes = []
     judged = []
     for part in parts:
-        if not part.is_table_row:
-            continue
         figures = (f"current error {part.result.current_error_pct:.2f}%, "
                    f"IOFF error {part.result.ioff_error_decades:.3f} decade")
         if part.key in left_out:
             if part.meets(bounds):
-                raise BenchError(f"{part.condition.label} is listed as left out "
-                                 f"(signoff/pending line {left_out[part.key].line}) but meets "
-                                 f"both limits ({figures}); drop the row")
-            notes.append(f"left out {part.condition.label}: {figures}")
+                raise BenchError(f"{part.label} is listed as left out (signoff/pending line "
+                                 f"{left_out[part.key].line}) but meets both limits ({figures}); "
+                                 "drop the row")
+            notes.append(f"left out {part.label}: {figures}")
             continue
-        notes.append(f"judged {part.condition.label}: {figures}")
+        notes.append(f"judged {part.label}: {figures}")
         judged.append(part)
     if not judged:
         raise BenchError("no part is left to judge at this condition")
@@ -69,10 +67,6 @@ def devices() -> int:
         _say(f"devices bench: {condition.label}")
         run = characterise.characterise(condition, header=header)
         _say(f"devices bench: {condition.label} done in {run.seconds:.1f} s")
-        for part in run.parts:
-            if not part.is_table_row:
-                _say(f"  cell width {part.label}: current error {part.result.current_error_pct:.2f}%, "
-                     f"IOFF error {part.result.ioff_error_decades:.3f} decade")
         parts += run.parts
     current, ioff, notes = judge(parts, left_out, bounds)
     for note in notes:

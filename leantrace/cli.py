@@ -86,18 +86,18 @@ def devices(args) -> int:
     if parts:
         for path in table.write_csvs(parts, bounds, data):
             _progress(f"wrote {path}")
-        for path in table.write_cell_width_csvs(parts, data / "cells"):
+        for path in table.write_cell_width_csvs(parts, bounds, data / "cells"):
             _progress(f"wrote {path}")
         for path in table.write_histograms(parts, bounds, data):
             _progress(f"wrote {path}")
-        command = "lean-trace " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+        command = "lean-trace " + " ".join(shlex.quote(a) for a in args.argv)
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         table.write_report(parts, bounds, set(left_out), report, command, date, spice.provenance())
         _progress(f"wrote {report}")
 
     # name the misses
-    for part in sorted((p for p in parts if p.is_table_row and not p.meets(bounds)), key=lambda p: p.key):
-        listed = "listed" if part.key in left_out else "NOT LISTED in signoff/pending"
+    for part in sorted((p for p in parts if not p.meets(bounds)), key=lambda p: p.key):
+        listed = "listed" if part.key in left_out else f"NOT LISTED: add {part.pending_key}"
         _progress(f"left out {part.label}: current error {part.result.current_error_pct:.2f}%, "
                   f"IOFF error {part.result.ioff_error_decades:.3f} decade ({listed})")
     _progress(f"lean-trace devices: {len(runs)} of {total} decks in {time.monotonic() - start:.0f} s")
@@ -118,7 +118,9 @@ def main(argv: list[str] | None = None) -> int:
     sweep.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice workers")
     sweep.add_argument("--sample", choices=sorted(SAMPLES), help="a fixed sample of conditions")
     sweep.add_argument("--out", help="folder for CSVs, histograms and the report")
+    argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(argv)
+    args.argv = argv
     if args.command == "devices":
         if args.jobs < 1:
             parser.error("--jobs must be at least 1")

@@ -19,7 +19,7 @@ class ConsistencyError(RuntimeError):
 def check_left_out(folder: Path, rows: list[pending.Row]) -> int:
     """No CSV in folder holds a part that a left-out row names. Returns the CSVs read."""
     left_out = pending.left_out_devices(rows)
-    csvs = sorted(folder.glob("*.csv"))
+    csvs = sorted(folder.glob("*.csv")) + sorted(folder.glob("cells/*.csv"))
     if not csvs:
         raise ConsistencyError(f"no device CSV in {folder}")
     for path in csvs:
@@ -30,8 +30,9 @@ def check_left_out(folder: Path, rows: list[pending.Row]) -> int:
         needed = {"device", "process", "temp_c"}
         if not needed <= set(frame.columns):
             raise ConsistencyError(f"{path}: lacks columns {sorted(needed - set(frame.columns))}")
-        for record in frame.itertuples():
-            key = (str(record.device), str(record.process), float(record.temp_c))
+        widths = frame["w_um"] if "w_um" in frame.columns else [1.0] * len(frame)
+        for record, width in zip(frame.itertuples(), widths):
+            key = (str(record.device), str(record.process), float(record.temp_c), float(width))
             if key in left_out:
                 raise ConsistencyError(f"{path} holds {'/'.join(map(str, key))}, which "
                                        f"signoff/pending line {left_out[key].line} leaves out")

@@ -35,22 +35,24 @@ def read(path: Path = PENDING) -> list[Row]:
     return rows
 
 
-def left_out_devices(rows: list[Row]) -> dict[tuple[str, str, float], Row]:
-    """Rows left-out:devices/DEVICE/PROCESS/TEMP, keyed by (device, process, temp)."""
+def left_out_devices(rows: list[Row]) -> dict[tuple[str, str, float, float], Row]:
+    """Rows left-out:devices/DEVICE/PROCESS/TEMP (the 1.0 um table width) or
+    left-out:devices/DEVICE/PROCESS/TEMP/wWIDTH, keyed by (device, process, temp, width)."""
     parts = {}
     for row in rows:
         if not row.key.startswith("left-out:devices/"):
             continue
         fields = row.key.removeprefix("left-out:devices/").split("/")
-        if len(fields) != 3:
-            raise PendingError(f"line {row.line}: expected left-out:devices/DEVICE/PROCESS/TEMP, "
-                               f"got {row.key}")
-        device, process, temp = fields
+        if len(fields) not in (3, 4) or (len(fields) == 4 and not fields[3].startswith("w")):
+            raise PendingError(f"line {row.line}: expected left-out:devices/DEVICE/PROCESS/TEMP "
+                               f"or .../TEMP/wWIDTH, got {row.key}")
+        device, process, temp = fields[:3]
         try:
             value = float(temp)
+            width = float(fields[3][1:]) if len(fields) == 4 else 1.0
         except ValueError:
-            raise PendingError(f"line {row.line}: temperature {temp!r} in {row.key} is not a number") from None
-        parts[(device, process, value)] = row
+            raise PendingError(f"line {row.line}: temperature or width in {row.key} is not a number") from None
+        parts[(device, process, value, width)] = row
     return parts
 
 

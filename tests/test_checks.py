@@ -68,11 +68,23 @@ def test_worst_in_both_orders(figure):
 def test_judge_takes_worst_of_judged_parts():
     parts = [part(device="nfet_01v8", current=2.0, ioff=0.10),
              part(device="pfet_01v8_hvt", current=4.0, ioff=0.03),
-             part(device="nfet_01v8", width=0.42, current=40.0, ioff=1.0)]
+             part(device="nfet_01v8", width=0.42, current=4.5, ioff=0.01)]
     for order in (parts, parts[::-1]):
         current, ioff, notes = bench.judge(order, {}, BOUNDS)
-        assert (current, ioff) == (4.0, 0.10)
-        assert len(notes) == 2
+        assert (current, ioff) == (4.5, 0.10)
+        assert len(notes) == 3
+
+
+def test_judge_leaves_listed_cell_width_out(tmp_path):
+    rows = pending.read(write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/27/w0.42", "40% current error")))
+    left_out = pending.left_out_devices(rows)
+    assert set(left_out) == {("nfet_01v8", "tt", 27.0, 0.42)}
+    parts = [part(current=2.0), part(width=0.42, current=40.0, ioff=1.0)]
+    assert parts[1].pending_key == "left-out:devices/nfet_01v8/tt/27/w0.42"
+    current, ioff, _ = bench.judge(parts, left_out, BOUNDS)
+    assert (current, ioff) == (2.0, 0.01)
+    current, ioff, _ = bench.judge(parts, {}, BOUNDS)
+    assert (current, ioff) == (40.0, 1.0)
 
 
 def test_judge_leaves_listed_parts_out(tmp_path):
@@ -116,6 +128,9 @@ def test_pending_garbled_rows_fail(tmp_path):
     short = write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt", "x"))
     with pytest.raises(pending.PendingError, match="DEVICE/PROCESS/TEMP"):
         pending.left_out_devices(pending.read(short))
+    bad_width = write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/27/0.42", "x"))
+    with pytest.raises(pending.PendingError, match="wWIDTH"):
+        pending.left_out_devices(pending.read(bad_width))
     with pytest.raises(pending.PendingError, match="no pending list"):
         pending.read(tmp_path / "missing")
 
@@ -145,9 +160,15 @@ def test_consistency_left_out_part_in_csv_fails(tmp_path):
     folder = tmp_path / "devices"
     folder.mkdir()
     (folder / "nfet_01v8_tt.csv").write_text(CSV_HEADER + "nfet_01v8,tt,27,1,2.0\nnfet_01v8,tt,150,1,3.0\n")
-    rows = pending.read(write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/110", "7%")))
-    assert consistency.check_left_out(folder, rows) == 1
+    (folder / "cells").mkdir()
+    (folder / "cells" / "nfet_01v8_cell_widths.csv").write_text(CSV_HEADER + "nfet_01v8,ff,-40,0.65,4.0\n")
+    rows = pending.read(write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/110", "7%"),
+                                      ("left-out:devices/nfet_01v8/ff/-40/w0.42", "6%")))
+    assert consistency.check_left_out(folder, rows) == 2
     rows = pending.read(write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/150", "7%")))
+    with pytest.raises(consistency.ConsistencyError, match="leaves out"):
+        consistency.check_left_out(folder, rows)
+    rows = pending.read(write_pending(tmp_path, ("left-out:devices/nfet_01v8/ff/-40/w0.65", "6%")))
     with pytest.raises(consistency.ConsistencyError, match="leaves out"):
         consistency.check_left_out(folder, rows)
 

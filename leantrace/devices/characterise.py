@@ -36,8 +36,14 @@ class Part:
     result: fit.FitResult
 
     @property
-    def key(self) -> tuple[str, str, float]:
-        return (self.condition.device.name, self.condition.process, float(self.condition.temp))
+    def key(self) -> tuple[str, str, float, float]:
+        return (self.condition.device.name, self.condition.process, float(self.condition.temp),
+                float(self.width))
+
+    @property
+    def pending_key(self) -> str:
+        key = f"left-out:devices/{self.condition.label}"
+        return key if self.is_table_row else f"{key}/w{self.width:g}"
 
     @property
     def label(self) -> str:

@@ -111,9 +111,11 @@ def ioff_index(points: Points) -> int:
     return _sweep_index(points, REFERENCE_SWEEP, 0.0)
 
 
-def extract_vth0(points: Points) -> float:
-    """Extrapolate at peak gm on the VDS = 0.05 V sweep, less VDS/2."""
+def extract_vth0(points: Points, train: np.ndarray | None = None) -> float:
+    """Extrapolate at peak gm on the VDS = 0.05 V sweep, less VDS/2, from training points only."""
     mask = (points.sweep == VTH0_SWEEP) & (points.vsb == 0)
+    if train is not None:
+        mask &= train
     if np.count_nonzero(mask) < 3:
         raise ValueError(f"instance w={points.width}: sweep {VTH0_SWEEP} (VDS = {VTH0_VDS} V) is missing")
     order = np.argsort(points.vgs[mask])
@@ -127,9 +129,12 @@ def extract_vth0(points: Points) -> float:
 
 
 def held_out_mask(points: Points, seed: int = SEED) -> np.ndarray:
+    """A quarter of the points and the IOFF point. The ID0 point is never drawn, because the
+    model is pinned to it."""
     count = len(points.vgs)
+    candidates = np.delete(np.arange(count), id0_index(points))
     mask = np.zeros(count, dtype=bool)
-    mask[np.random.default_rng(seed).choice(count, count // 4, replace=False)] = True
+    mask[np.random.default_rng(seed).choice(candidates, count // 4, replace=False)] = True
     mask[ioff_index(points)] = True
     return mask
 
@@ -155,9 +160,9 @@ def _card(values: lmfit.Parameters, vth0: float, id0: float) -> model.Params:
 def fit(points: Points, temp_c: float, max_nfev: int = MAX_NFEV) -> FitResult:
     """Fit one instance. max_nfev bounds the residual evaluations of each of the two stages."""
     _check(points)
-    vth0 = extract_vth0(points)
-    id0 = float(points.current[id0_index(points)])
     held = held_out_mask(points)
+    vth0 = extract_vth0(points, ~held)
+    id0 = float(points.current[id0_index(points)])
 
     # pick the training set
     body = points.vsb > 0

@@ -30,9 +30,9 @@ def write_csvs(parts: list[Part], bounds: Limits, folder: Path) -> list[Path]:
     return written
 
 
-def write_cell_width_csvs(parts: list[Part], folder: Path) -> list[Path]:
-    """Fits at the cells' own widths, every one, with its figures."""
-    extra = [part for part in parts if not part.is_table_row]
+def write_cell_width_csvs(parts: list[Part], bounds: Limits, folder: Path) -> list[Path]:
+    """Fits at the cells' own widths that meet both limits."""
+    extra = [part for part in parts if not part.is_table_row and part.meets(bounds)]
     if not extra:
         return []
     folder.mkdir(parents=True, exist_ok=True)
@@ -83,12 +83,7 @@ def table_lines(parts: list[Part], bounds: Limits, left_out: set) -> list[str]:
     for part in sorted((p for p in parts if p.is_table_row),
                        key=lambda p: (p.condition.device.name, p.condition.process, p.condition.temp)):
         row = part.row()
-        if part.meets(bounds):
-            status = "written"
-        elif part.key in left_out:
-            status = "left out, listed"
-        else:
-            status = "left out, not listed"
+        status = _status(part, bounds, left_out)
         lines.append(
             f"| {row['device']} | {row['process']} | {row['temp_c']:g} | {row['vth0_v']:.3f} "
             f"| {row['alpha']:.3f} | {row['id0_ua_per_um']:.1f} | {row['lambda_per_v']:.3f} "
@@ -97,9 +92,15 @@ def table_lines(parts: list[Part], bounds: Limits, left_out: set) -> list[str]:
     return lines
 
 
-def cell_width_lines(parts: list[Part], bounds: Limits) -> list[str]:
+def _status(part: Part, bounds: Limits, left_out: set) -> str:
+    if part.meets(bounds):
+        return "written"
+    return "left out, listed" if part.key in left_out else "left out, not listed"
+
+
+def cell_width_lines(parts: list[Part], bounds: Limits, left_out: set) -> list[str]:
     lines = [
-        "| Device | W (um) | Process | Temp (C) | Current error (%) | IOFF error (decade) | Meets limits |",
+        "| Device | W (um) | Process | Temp (C) | Current error (%) | IOFF error (decade) | Status |",
         "|---|---|---|---|---|---|---|",
     ]
     for part in sorted((p for p in parts if not p.is_table_row),
@@ -107,7 +108,7 @@ def cell_width_lines(parts: list[Part], bounds: Limits) -> list[str]:
         lines.append(
             f"| {part.condition.device.name} | {part.width:g} | {part.condition.process} "
             f"| {part.condition.temp:g} | {part.result.current_error_pct:.2f} "
-            f"| {part.result.ioff_error_decades:.3f} | {'yes' if part.meets(bounds) else 'no'} |")
+            f"| {part.result.ioff_error_decades:.3f} | {_status(part, bounds, left_out)} |")
     return lines
 
 
@@ -141,7 +142,7 @@ def write_report(parts: list[Part], bounds: Limits, left_out: set, path: Path,
             "",
         ]
     lines += table_lines(parts, bounds, left_out)
-    cell_lines = cell_width_lines(parts, bounds)
+    cell_lines = cell_width_lines(parts, bounds, left_out)
     if len(cell_lines) > 2:
         lines += [
             "",

@@ -1,0 +1,75 @@
+# lean-trace
+
+lean-trace characterises sky130 devices at temperature from its own ngspice runs. It sweeps
+each device of the sky130_fd_pr kit in ngspice 45, fits the alpha-power model of the
+low-energy deep-submicron CMOS thesis (Section 3.6, equations (3.1) to (3.6)) to the sweeps,
+and writes the device table in the form of that thesis's worst-case table (Table 3.3). Every
+number it reports comes from a deck that it generated and ran. No table is copied from a
+shipped library, and a run that fails is never replaced by a default.
+
+The device table is built for sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, the
+two devices of the kit's hd cells, at the tt, ss and ff corners and at -40, 27, 110 and
+150 C. The other three devices, the process-identifier ring and the wire models are not
+built yet. Each stands as a `not-built:` row in `signoff/pending`.
+
+## Set-up and use
+
+You need a Debian machine with ngspice 45, OpenSTA (`sta`), Yosys, the `signoff` command and
+the sky130A kit in `$PDK_ROOT`, and Python 3.11 with access to PyPI. Two commands do all the
+set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make run` | creates `.venv`, installs the package and writes the full device table of the devices built |
+| `make test` | creates `.venv` if needed and runs the CI steps: pytest, the CLI on the CI sample, the consistency check and `signoff run signoff/lean-trace.toml` |
+
+`.ci/run` runs `make test` after installing any missing Debian packages, and prints the
+pending list and its own duration.
+
+### Sign-off
+
+`signoff` is a tool this project needs. It is installed on the machine, and the project
+configures it in `signoff/lean-trace.toml`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list, which is not a sign-off.
+
+## Device table
+
+```
+lean-trace devices [--device D ...] [--process P ...] [--temp T ...] [--jobs N] [--sample ci] [--out DIR]
+```
+
+Each device, process corner and temperature is one deck. The deck loads the models once
+from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and sweeps Id-Vgs, Id-Vds and
+the body bias to 1.95 V, reading the current at the source terminal with gmin at 1e-18 S.
+The decks of nfet_01v8 and pfet_01v8_hvt also hold instances at the widths the use-case cells
+contain (0.42 and 0.65 um nfet, 0.42 um pfet), which are fitted alike and written apart from
+the table. The command prints a line a deck on standard error as it goes.
+
+| Output | Contents |
+|---|---|
+| `results/devices/DEVICE_PROCESS.csv` | one row a temperature at W = 1.0 um, for every part that meets both limits |
+| `results/devices/cells/DEVICE_cell_widths.csv` | the fits at the cells' widths, with their figures |
+| `results/devices/DEVICE_error_histogram.png` | held-out current errors over every corner and temperature |
+| `reports/device_table.md` | the table in the form of Table 3.3, with the figures of every part and the run that made it |
+
+With `--out DIR` the CSVs and histograms go to `DIR/devices/` and the report to
+`DIR/device_table.md`. Results are cached in `build/cache/` by the SHA-256 of the deck text,
+so a second run reads what the first one simulated.
+
+### Fit and figures
+
+VTH0 is extracted from the Id-Vgs curve at |VDS| = 0.05 V by linear extrapolation at the
+maximum transconductance, less VDS/2, and held fixed. ID0 is the measured current at
+VGS = VDS = 1.8 V. A quarter of the bias points, drawn with seed 1481, is held out together
+with the IOFF point, and the fit never sees them.
+
+| Figure | Definition | Limit |
+|---|---|---|
+| current error | worst relative error over held-out points with \|VGS\| above VTH0 | 5% |
+| IOFF error | \|log10(IOFF model / IOFF ngspice)\| at VGS = 0, \|VDS\| = 1.8 V | 0.15 decade |
+
+A part that misses either limit is left out of its CSV and stands in `signoff/pending` as
+`left-out:devices/DEVICE/PROCESS/TEMP` with its measured error. The devices bench leaves it
+out of the gated figure, and fails if a listed part meets both limits or if nothing is left
+to judge.
