@@ -40,17 +40,18 @@ Round 1
      - IOFF read at the drain with the default gmin is mostly gmin current into the bulk.
      - Own bulk source, source-terminal current, gmin 1e-18 S, abstol 1e-20 A. The report
        says that junction leakage and GIDL are excluded.
-     - ``tests/test_spice.py`` (IOFF moves less than 0.02 decade for a further decade of
-       gmin, and agrees with a second, separate simulation at one point).
+     - ``tests/test_spice.py::test_ioff_settles_with_gmin`` (IOFF moves less than 0.02 decade
+       for a further decade of gmin, and agrees within 1% with a separate one-point deck).
    * - D
      - high
      - Stacked upper devices have lifted sources, and the cells use 0.42 and 0.65 um widths
        that the kit bins apart from 1 um.
      - Body sweeps at VSB 0.3 and 0.6 V with gamma fitted, and instances at the cells' widths
        in the same deck.
-     - ``tests/test_fit.py`` (the 0.42 um fit at VSB = 0.6 V meets the current limit on its
-       held-out points). The nand3_2 stack current against ngspice belongs to the drivers,
-       which are not built yet.
+     - ``tests/test_fit.py::test_narrow_fit_meets_limit_with_body_bias`` (the 0.42 um nfet_01v8
+       fit at tt, 27 C meets the current limit on its held-out VSB = 0.6 V points), and the
+       devices bench, which judges the fits at every width. The nand3_2 stack current against
+       ngspice belongs to the drivers, which are not built yet.
    * - E
      - high
      - The closed form (4.9) has a pole inside the ring's supply grid.
@@ -68,20 +69,23 @@ Round 1
      - medium
      - Two benches running one deck race on the cache, and a retry can cross the bench limit.
      - A flock per deck hash around check, run and publish; count-limited ring retries.
-     - ``tests/test_spice.py`` (two processes ask for one deck, ngspice runs once and both
-       read the result). The ring retries are not built yet.
+     - ``tests/test_spice.py::test_two_processes_share_one_run`` (two processes ask for one
+       deck, ngspice runs once and both read the result). The ring retries are not built yet.
    * - H
      - medium
      - CI ran only the benches, and the ngspice start-up file differed between modes.
      - ``make test`` runs the CLI on the CI sample and a consistency check, and one start-up
        file, hashed into each deck, serves every mode.
-     - ``make test`` steps 2 and 4, and ``tests/test_spice.py`` (a deck's hash changes with
-       the start-up file). OpenSTA on SPEF waits for the wires, which are not built yet.
+     - ``make test`` steps 2 and 4 (``lean-trace devices --sample ci`` and
+       ``python -m leantrace.consistency``), and ``tests/test_spice.py::test_key_follows_startup_file``.
+       OpenSTA on SPEF waits for the wires, which are not built yet.
    * - I
      - high
      - The CI budget undercounted the ring and the wire decks.
      - Budget recomputed, and wire circuits grouped 12 to a deck.
-     - ``.ci/run`` prints its duration. The ring and wire benches are not built yet.
+     - ``.ci/run`` prints its duration (2 min 1 s on an 8-core machine for the device table
+       alone, from a clean clone with an empty HOME). The ring and wire benches are not built
+       yet.
 
 Round 2
 -------

@@ -208,3 +208,16 @@ def test_consistency_report_rows(tmp_path):
     sample.write_text("# Device table\n\nnothing here\n")
     with pytest.raises(consistency.ConsistencyError, match="no device table rows"):
         consistency.check_report(sample, committed)
+
+
+def test_csv_row_units_by_hand():
+    params = SimpleNamespace(vth0=0.744, id0=2.0e-4, alpha=1.5, lam=0.1,
+                             as_dict=lambda: {"vth0": 0.744, "id0": 2.0e-4, "alpha": 1.5, "lam": 0.1, "eta": 0.05})
+    result = SimpleNamespace(params=params, current_error_pct=3.0, ioff_error_decades=0.05,
+                             ioff_model=8.4e-14, held_out_points=509)
+    condition = sweeps.Condition(catalog.lookup("nfet_01v8"), "tt", 27)
+    row = characterise.Part(condition, 0.42, result).row()
+    # 200 uA over 0.42 um, 84 fA over 0.42 um
+    assert row["id0_ua_per_um"] == pytest.approx(476.190476, rel=1e-6)
+    assert row["ioff_na_per_um"] == pytest.approx(2.0e-4, rel=1e-9)
+    assert row["w_um"] == 0.42 and row["l_um"] == 0.15 and row["eta"] == 0.05

@@ -73,3 +73,27 @@ A part that misses either limit is left out of its CSV and stands in `signoff/pe
 `left-out:devices/DEVICE/PROCESS/TEMP` with its measured error. The devices bench leaves it
 out of the gated figure, and fails if a listed part meets both limits or if nothing is left
 to judge.
+
+The model's equations and fit steps are in [doc/device_model.md](doc/device_model.md), and
+the design review of the plan, with the test or run that covers each finding, is in
+[doc/design_review.rst](doc/design_review.rst).
+
+## Results
+
+The committed `reports/device_table.md` was made by `lean-trace devices` on 2026-12-22 at
+16:54 UTC on this project's 8-core machine. The same command with an empty cache ran the 24
+decks and 60 fits in 28 s on 8 workers and gave the same table rows.
+
+| Device | Worst current error, W = 1.0 um | Worst IOFF error, W = 1.0 um |
+|---|---|---|
+| nfet_01v8 | 4.29% (ff, -40 C) | 0.075 decade (ff, -40 C) |
+| pfet_01v8_hvt | 4.53% (ss, -40 C) | 0.145 decade (ff, -40 C) |
+
+Every table row meets both limits. Of the 36 fits at the cells' widths, 5 miss the current
+limit by 0.06 to 0.57 points (nfet_01v8 at 0.42 and 0.65 um at ff, and pfet_01v8_hvt at
+0.42 um at -40 C). They are left out of the CSVs and stand in `signoff/pending` with their
+errors. The misses sit in moderate inversion just above VTH0 and, for the narrow pfet, on
+the VSB = 0.6 V sweep at VDS = 0.05 V.
+
+The current limit is tight for this model. Across the table the worst held-out error lies
+between 3.1% and 4.5%, so a fit change that moves one corner by a point can push it past 5%.
