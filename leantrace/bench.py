@@ -68,6 +68,9 @@ def devices() -> int:
         run = characterise.characterise(condition, header=header)
         _say(f"devices bench: {condition.label} done in {run.seconds:.1f} s")
         parts += run.parts
+
+    # judge each part with the card its lookup gives
+    parts = characterise.rejudge(parts, characterise.card_set(parts))
     current, ioff, notes = judge(parts, left_out, bounds)
     for note in notes:
         _say("  " + note)

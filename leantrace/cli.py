@@ -12,7 +12,10 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from leantrace import pending, spice
-from leantrace.devices import catalog, characterise, sweeps, table
+from leantrace.devices import cards, catalog, characterise, fit, sweeps, table
+
+LAW_PROCESS = "tt"
+HELD_OUT_TEMPS = (70, 125)
 
 SAMPLES = {
     "ci": {
@@ -46,6 +49,23 @@ def _characterise(condition: sweeps.Condition) -> characterise.DeckRun:
     return characterise.characterise(condition)
 
 
+def _sweep(condition: sweeps.Condition) -> characterise.DeckRun:
+    start = time.monotonic()
+    instances, cached = characterise.sweep(condition)
+    parts = [characterise.Part(condition, points.width, None, points) for points in instances]
+    return characterise.DeckRun(condition, parts, time.monotonic() - start, cached)
+
+
+def _law_conditions(conditions: list[sweeps.Condition]) -> list[sweeps.Condition]:
+    """Held-out temperatures at tt, for devices whose four tt fits are in the run."""
+    held = []
+    for device in dict.fromkeys(c.device for c in conditions):
+        temps = {c.temp for c in conditions if c.device == device and c.process == LAW_PROCESS}
+        if set(catalog.TEMPERATURES) <= temps:
+            held += [sweeps.Condition(device, LAW_PROCESS, temp) for temp in HELD_OUT_TEMPS]
+    return held
+
+
 def devices(args) -> int:
     try:
         conditions = _conditions(args)
@@ -56,14 +76,17 @@ def devices(args) -> int:
     left_out = pending.left_out_devices(pending.read())
     spice.provenance()
 
-    # run and fit every deck
+    # run and fit every deck, and sweep the held-out temperatures
+    law_conditions = [] if args.sample else _law_conditions(conditions)
     runs: list[characterise.DeckRun] = []
+    held_runs: list[characterise.DeckRun] = []
     failures: list[str] = []
-    total = len(conditions)
+    total = len(conditions) + len(law_conditions)
     start = time.monotonic()
     _progress(f"lean-trace devices: {total} decks on {args.jobs} workers")
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         futures = {pool.submit(_characterise, c): c for c in conditions}
+        futures.update({pool.submit(_sweep, c): c for c in law_conditions})
         for done, future in enumerate(as_completed(futures), start=1):
             condition = futures[future]
             try:
@@ -72,14 +95,33 @@ def devices(args) -> int:
                 failures.append(f"{condition.label}: {error}")
                 _progress(f"[{done}/{total}] {condition.label} FAILED: {error}")
                 continue
+            cached = " cached" if run.cached else ""
+            if run.parts[0].result is None:
+                held_runs.append(run)
+                _progress(f"[{done}/{total}] {condition.label} {run.seconds:.1f} s{cached}, held-out temperature")
+                continue
             runs.append(run)
             worst = max(run.parts, key=lambda p: p.result.current_error_pct)
-            _progress(f"[{done}/{total}] {condition.label} {run.seconds:.1f} s"
-                      f"{' cached' if run.cached else ''}, worst current error "
+            _progress(f"[{done}/{total}] {condition.label} {run.seconds:.1f} s{cached}, worst current error "
                       f"{worst.result.current_error_pct:.2f}% ({worst.width:g} um)")
 
-    # write outputs of what ran
+    # judge the temperature law at the held-out temperatures
     parts = [part for run in runs for part in run.parts]
+    found = characterise.card_set(parts)
+    law_parts = []
+    for run in sorted(held_runs, key=lambda r: (r.condition.device.name, r.condition.temp)):
+        for part in run.parts:
+            try:
+                card = found.at(part.condition.device.name, LAW_PROCESS, part.condition.temp, part.width)
+            except cards.CardError as error:
+                failures.append(f"{part.label}: {error}")
+                continue
+            result = fit.judge(card, part.points, part.condition.temp)
+            law_parts.append(characterise.Part(part.condition, part.width, result, part.points))
+            _progress(f"law at {part.label}: current error {result.current_error_pct:.2f}%, "
+                      f"IOFF error {result.ioff_error_decades:.3f} decade")
+
+    # write outputs of what ran
     out = Path(args.out) if args.out else None
     data = (out or Path("results")) / "devices"
     report = (out / "device_table.md") if out else Path("reports/device_table.md")
@@ -92,15 +134,20 @@ def devices(args) -> int:
             _progress(f"wrote {path}")
         command = "lean-trace " + " ".join(shlex.quote(a) for a in args.argv)
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        table.write_report(parts, bounds, set(left_out), report, command, date, spice.provenance())
+        laws = table.laws(found, parts) if law_parts else []
+        table.write_report(parts, bounds, set(left_out), report, command, date, spice.provenance(),
+                           laws, law_parts)
         _progress(f"wrote {report}")
 
     # name the misses
     for part in sorted((p for p in parts if not p.meets(bounds)), key=lambda p: p.key):
-        listed = "listed" if part.key in left_out else f"NOT LISTED: add {part.pending_key}"
+        listed = "listed" if part.key in left_out else "NOT LISTED"
         _progress(f"left out {part.label}: current error {part.result.current_error_pct:.2f}%, "
                   f"IOFF error {part.result.ioff_error_decades:.3f} decade ({listed})")
-    _progress(f"lean-trace devices: {len(runs)} of {total} decks in {time.monotonic() - start:.0f} s")
+        if part.key not in left_out:
+            _progress(f"  add to signoff/pending: {part.pending_row(bounds)}")
+    _progress(f"lean-trace devices: {len(runs) + len(held_runs)} of {total} decks in "
+              f"{time.monotonic() - start:.0f} s")
     if failures:
         for failure in failures:
             _progress(f"failed: {failure}")

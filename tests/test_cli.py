@@ -4,6 +4,7 @@ import pandas as pd
 import pytest
 
 from leantrace import cli, consistency
+from leantrace.devices import cards, catalog, model
 
 
 def test_devices_sample_writes_outputs(build, tmp_path, capsys):
@@ -12,12 +13,12 @@ def test_devices_sample_writes_outputs(build, tmp_path, capsys):
     status = cli.main(["devices", "--sample", "ci", "--jobs", "2", "--out", str(out)])
     progress = capsys.readouterr().err
     assert status == 0, progress
-    assert "[6/6]" in progress
+    assert "[15/15]" in progress
 
     # tables
     csvs = sorted((out / "devices").glob("*_*.csv"))
-    assert [p.name for p in csvs] == ["nfet_01v8_ff.csv", "nfet_01v8_ss.csv", "nfet_01v8_tt.csv",
-                                      "pfet_01v8_hvt_ff.csv", "pfet_01v8_hvt_ss.csv", "pfet_01v8_hvt_tt.csv"]
+    assert [p.name for p in csvs] == sorted(f"{device}_{process}.csv" for device in catalog.DEVICES
+                                            for process in ("ff", "ss", "tt"))
     frame = pd.read_csv(out / "devices" / "nfet_01v8_tt.csv")
     for column in ("device", "process", "temp_c", "w_um", "l_um", "vdd_v", "vth0_v", "alpha",
                    "id0_ua_per_um", "lambda_per_v", "ioff_na_per_um", "current_error_pct",
@@ -25,14 +26,20 @@ def test_devices_sample_writes_outputs(build, tmp_path, capsys):
         assert column in frame.columns
     assert (frame["current_error_pct"] <= 5).all() and (frame["ioff_error_decades"] <= 0.15).all()
 
+    # cards read back from the CSVs meet ID0 at the reference bias
+    found = cards.CardSet.from_csvs(out / "devices")
+    card = found.lookup("nfet_01v8", "tt", 27, 1.0)
+    row = frame[frame["temp_c"] == 27].iloc[0]
+    assert float(model.current(card, 1.8, 1.8, 0.0, 27)[()]) == pytest.approx(row["id0_ua_per_um"] * 1e-6, rel=1e-5)
+
     # histograms and report
-    for device in ("nfet_01v8", "pfet_01v8_hvt"):
+    for device in catalog.DEVICES:
         assert (out / "devices" / f"{device}_error_histogram.png").stat().st_size > 1000
     report = (out / "device_table.md").read_text()
     assert "lean-trace devices --sample ci" in report
     assert "extrapolated" in report and "GIDL" in report
     rows = consistency.table_rows(out / "device_table.md")
-    assert sorted(rows) == sorted((device, process, temp) for device in ("nfet_01v8", "pfet_01v8_hvt")
+    assert sorted(rows) == sorted((device, process, temp) for device in catalog.DEVICES
                                   for process, temp in (("tt", "27"), ("ss", "150"), ("ff", "-40")))
 
 
@@ -41,7 +48,5 @@ def test_devices_refuses_unknown_names(build, capsys):
     assert "unknown device 'nokit'" in capsys.readouterr().err
     assert cli.main(["devices", "--process", "nokit"]) == 2
     assert cli.main(["devices", "--temp", "200"]) == 2
-    assert cli.main(["devices", "--device", "pfet_01v8"]) == 2
-    assert "not built yet" in capsys.readouterr().err
     with pytest.raises(SystemExit):
         cli.main(["devices", "--sample", "ci", "--device", "nfet_01v8"])

@@ -8,7 +8,7 @@ import pytest
 from leantrace.devices import model
 
 CARD = dict(vth0=0.744, id0=4.75e-4, eta=0.06, eta2=-0.01, eta_body=0.02, gamma=0.2, n=1.5,
-            n_body=0.12, n_low=1.45, voff_low=-0.1, log_is=-12.0, alpha=1.4, theta=0.3, lam=0.12,
+            n_body=0.12, n_low=1.45, voff_low=-0.1, log_is=-12.0, alpha=1.4, theta=0.3, theta2=0.05, lam=0.12,
             vdsat_k=0.3, vdsat_m=0.6, vdsat_floor=1.0, shape=1.5, smoothing=0.02, voff=0.06,
             mstar=0.6, log_cdep=-2.0)
 TEMP = 27.0
@@ -32,7 +32,7 @@ def upper_shape_by_hand(vgs, vds, vsb):
     a = vdsat - vds - c["smoothing"]
     vds_eff = vdsat - 0.5 * (a + math.sqrt(a * a + 4 * c["smoothing"] * vdsat))
     linear = 1 - (1 - vds_eff / vdsat) ** c["shape"]
-    return veff ** c["alpha"] / (1 + c["theta"] * veff) * linear * (1 + c["lam"] * vds)
+    return veff ** c["alpha"] / (1 + c["theta"] * veff + c["theta2"] * veff ** 2) * linear * (1 + c["lam"] * vds)
 
 
 def test_model_at_one_bias_by_hand():

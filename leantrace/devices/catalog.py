@@ -2,7 +2,10 @@
 
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
 
 TABLE_WIDTH = 1.0
 TEMPERATURES = (-40, 27, 110, 150)
@@ -38,8 +41,13 @@ DEVICES = {
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", 0.35, (1.0,)),
 }
 
-# devices whose decks, fits and bench are built so far
-BUILT = ("nfet_01v8", "pfet_01v8_hvt")
+# devices whose decks, fits and bench are built
+BUILT = tuple(DEVICES)
+
+MODELS_FET = "sky130A/libs.tech/combined/continuous/models_fet.spice"
+BIN = re.compile(r"\.model\s+(?P<model>\S+)\.\d+\s+[np]mos\s*\n\+\s*level\s*=\s*\S+\s+"
+                 r"lmin\s*=\s*(?P<lmin>\S+)\s+lmax\s*=\s*(?P<lmax>\S+)\s+wmin\s*=\s*(?P<wmin>\S+)"
+                 r"\s*\n\+\s*wmax\s*=\s*(?P<wmax>\S+)", re.I)
 
 
 def lookup(name: str) -> Device:
@@ -54,3 +62,40 @@ def built(name: str) -> Device:
     if device.name not in BUILT:
         raise DeviceError(f"device {device.name} is not built yet; built: {', '.join(BUILT)}")
     return device
+
+
+@lru_cache(maxsize=None)
+def kit_bins(pdk_root: str, name: str) -> tuple[tuple[float, float, float, float], ...]:
+    """The kit's length and width bins of a device, (lmin, lmax, wmin, wmax) in um."""
+    path = Path(pdk_root) / MODELS_FET
+    if not path.is_file():
+        raise DeviceError(f"no device models at {path}")
+    text = path.read_text(errors="replace")
+    device = lookup(name)
+    subckt = re.search(r"\.subckt\s+" + re.escape(device.full_name) + r"\s[^\n]*\n(.*?)\.ends",
+                       text, re.S | re.I)
+    if not subckt:
+        raise DeviceError(f"{path} has no subcircuit {device.full_name}")
+    instance = re.search(r"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", subckt.group(1), re.M)
+    if not instance:
+        raise DeviceError(f"{device.full_name} in {path} has no transistor line")
+    model = instance.group(1)
+    bins = tuple(sorted(
+        tuple(float(match[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))
+        for match in BIN.finditer(text) if match["model"] == model))
+    if not bins:
+        raise DeviceError(f"{path} has no bins for {model}, the model of {device.full_name}")
+    return bins
+
+
+def check_geometry(pdk_root: str, device: Device, width: float, length: float) -> None:
+    """Refuse a width and length that no bin of the kit covers, naming the nearest bins."""
+    bins = kit_bins(pdk_root, device.name)
+    tolerance = 1e-6
+    for lmin, lmax, wmin, wmax in bins:
+        if lmin - tolerance <= length < lmax + tolerance and wmin - tolerance <= width < wmax + tolerance:
+            return
+    shortest = min(bins)
+    raise DeviceError(
+        f"{device.name} at W = {width:g} um, L = {length:g} um lies in no bin of the kit; its "
+        f"shortest bin is L = {shortest[0]:g} to {shortest[1]:g} um, W = {shortest[2]:g} to {shortest[3]:g} um")

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from leantrace import limits, spice
-from leantrace.devices import fit, sweeps
+from leantrace.devices import cards, fit, sweeps
 from leantrace.devices.catalog import TABLE_WIDTH
 
 VDD = 1.8
@@ -34,11 +34,19 @@ class Part:
     condition: sweeps.Condition
     width: float
     result: fit.FitResult
+    points: sweeps.Points | None = None
 
     @property
     def key(self) -> tuple[str, str, float, float]:
         return (self.condition.device.name, self.condition.process, float(self.condition.temp),
                 float(self.width))
+
+    def pending_row(self, bounds: Limits) -> str:
+        """A left-out row for signoff/pending, with the measured errors."""
+        vgs, vds, vsb = self.result.worst_point
+        return (f"{self.pending_key}  current error {self.result.current_error_pct:.2f}% "
+                f"(limit {bounds.current_pct:g}%), IOFF error {self.result.ioff_error_decades:.3f} decade "
+                f"(limit {bounds.ioff_decades:g}); worst at VGS {vgs:.2f} V, VDS {vds:.3f} V, VSB {vsb:.1f} V")
 
     @property
     def pending_key(self) -> str:
@@ -90,18 +98,41 @@ class DeckRun:
     cached: bool
 
 
+def sweep(condition: sweeps.Condition, header: str | None = None,
+          build: Path | None = None) -> tuple[list[sweeps.Points], bool]:
+    result = spice.run(sweeps.deck(condition, header), build)
+    return sweeps.points(condition, result), result.cached
+
+
 def characterise(condition: sweeps.Condition, header: str | None = None,
                  build: Path | None = None) -> DeckRun:
     start = time.monotonic()
-    result = spice.run(sweeps.deck(condition, header), build)
+    instances, cached = sweep(condition, header, build)
     parts = []
-    for points in sweeps.points(condition, result):
+    for points in instances:
         try:
             fitted = fit.fit(points, condition.temp)
         except (ValueError, RuntimeError) as error:
             raise FitFailed(f"{condition.label} w={points.width:g}: {error}") from error
-        parts.append(Part(condition, points.width, fitted))
-    return DeckRun(condition, parts, time.monotonic() - start, result.cached)
+        parts.append(Part(condition, points.width, fitted, points))
+    return DeckRun(condition, parts, time.monotonic() - start, cached)
+
+
+def card_set(parts: list[Part]) -> cards.CardSet:
+    found = cards.CardSet()
+    for part in parts:
+        found.add(*part.key, part.result.params)
+    return found
+
+
+def rejudge(parts: list[Part], found: cards.CardSet) -> list[Part]:
+    """Judge each part with the card that a lookup gives for it."""
+    judged = []
+    for part in parts:
+        card = found.lookup(*part.key)
+        result = fit.judge(card, part.points, part.condition.temp)
+        judged.append(Part(part.condition, part.width, result, part.points))
+    return judged
 
 
 def worst(parts: list[Part], figure: str) -> Part:

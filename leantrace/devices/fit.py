@@ -43,6 +43,7 @@ FITTED = {
     "log_is": (None, None, None),
     "alpha": (1.5, 0.8, 3.0),
     "theta": (0.3, -0.4, 5.0),
+    "theta2": (0.0, -0.5, 5.0),
     "lam": (0.05, -0.3, 1.0),
     "vdsat_k": (0.5, 0.02, 7.0),
     "vdsat_m": (0.7, 0.0, 2.0),
@@ -201,11 +202,20 @@ def fit(points: Points, temp_c: float, max_nfev: int = MAX_NFEV) -> FitResult:
             raise FitError(f"instance w={points.width}: stage {name} left non-finite parameters")
 
     card = _card(values, vth0, id0)
+    return judge(card, points, temp_c, evaluations=evaluations, success=success, stages=stages)
 
-    # judge the held-out points
+
+def judge(card: model.Params, points: Points, temp_c: float, **fit_record) -> FitResult:
+    """Figures of a card on the held-out points of an instance's sweeps.
+
+    The judged range is |VGS| above the VTH0 extracted from these sweeps' own training points,
+    so a card from elsewhere (another temperature, or a lookup) is judged on the same range."""
+    _check(points)
+    held = held_out_mask(points)
+    vth0 = extract_vth0(points, ~held)
     modelled = model.current(card, points.vgs, points.vds, points.vsb, temp_c)
     if not np.all(np.isfinite(modelled)) or np.any(modelled <= 0):
-        raise FitError(f"instance w={points.width}: fitted model gives non-finite or zero current")
+        raise FitError(f"instance w={points.width}: the card gives non-finite or zero current")
     judged = held & (points.vgs > vth0)
     if not judged.any():
         raise ValueError(f"instance w={points.width}: no held-out points above VTH0 = {vth0:.3f} V")
@@ -225,6 +235,6 @@ def fit(points: Points, temp_c: float, max_nfev: int = MAX_NFEV) -> FitResult:
         ioff_ngspice=ioff_ngspice,
         ioff_error_decades=float(abs(np.log10(ioff_model / ioff_ngspice))),
         held_out_points=int(held.sum()),
-        n_function_evaluations=evaluations,
-        success=success,
-        stages=stages)
+        n_function_evaluations=fit_record.get("evaluations", 0),
+        success=fit_record.get("success", True),
+        stages=fit_record.get("stages", []))

@@ -38,6 +38,7 @@ class Params:
     log_is: float
     alpha: float
     theta: float
+    theta2: float
     lam: float
     vdsat_k: float
     vdsat_m: float
@@ -123,7 +124,8 @@ def _log_upper_shape(params, vgs, vds, vsb, temp_c):
     fraction = vds_eff / vdsat
 
     # shape 2 is the parabola of (3.1)
-    return (params.alpha * np.log(effective) - np.log1p(params.theta * effective)
+    return (params.alpha * np.log(effective)
+            - np.log1p(params.theta * effective + params.theta2 * effective ** 2)
             + np.log1p(-(1 - fraction) ** params.shape) + np.log1p(params.lam * vds))
 
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from leantrace import spice
-from leantrace.devices.catalog import Device
+from leantrace.devices.catalog import Device, check_geometry
 
 VGS_STEP = 0.01
 VDS_STEP = 0.025
@@ -53,6 +53,7 @@ def deck(condition: Condition, header: str | None = None, gmin: float = GMIN) ->
     instances = []
     columns = []
     for index, width in enumerate(device.widths, start=1):
+        check_geometry(str(spice.pdk_root()), device, width, device.length)
         instances.append(f"vs{index} s{index} 0 dc 0")
         instances.append(f"x{index} d g s{index} b {device.full_name} w={width:g} l={device.length:g}")
         columns.append(f"i(vs{index})")

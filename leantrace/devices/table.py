@@ -8,7 +8,9 @@ import matplotlib
 import numpy as np
 import pandas as pd
 
-from leantrace.devices.catalog import KIT_RANGE_C
+from leantrace.devices import characterise, fit, temperature
+from leantrace.devices.cards import CardSet
+from leantrace.devices.catalog import KIT_RANGE_C, TABLE_WIDTH, TEMPERATURES
 from leantrace.devices.characterise import Limits, Part
 
 
@@ -112,8 +114,45 @@ def cell_width_lines(parts: list[Part], bounds: Limits, left_out: set) -> list[s
     return lines
 
 
+def laws(found: CardSet, parts: list[Part]) -> list[tuple[str, str, temperature.Law]]:
+    """The law of every device and corner whose four table-width fits ran."""
+    out = []
+    for device, process in sorted({(p.condition.device.name, p.condition.process) for p in parts}):
+        temps = {p.condition.temp for p in parts if p.is_table_row
+                 and (p.condition.device.name, p.condition.process) == (device, process)}
+        if set(TEMPERATURES) <= temps:
+            out.append((device, process, found.law(device, process, TABLE_WIDTH)))
+    return out
+
+
+def law_lines(laws: list[tuple[str, str, temperature.Law]]) -> list[str]:
+    lines = [
+        "| Device | Process | VTH0 at 300 K (V) | kappa (mV/K) | ID0 at 300 K (uA/um) | M |",
+        "|---|---|---|---|---|---|",
+    ]
+    for device, process, law in laws:
+        lines.append(f"| {device} | {process} | {law.vth0_t0:.3f} | {law.kappa_mv_per_k:.2f} "
+                     f"| {law.id0_t0 / TABLE_WIDTH * 1e6:.1f} | {law.mobility_exponent:.2f} |")
+    return lines
+
+
+def held_temperature_lines(law_parts: list[Part]) -> list[str]:
+    lines = [
+        "| Device | W (um) | Process | Temp (C) | VTH0 of the law (V) | VTH0 extracted (V) "
+        "| Current error (%) | IOFF error (decade) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for part in sorted(law_parts, key=lambda p: (p.condition.device.name, p.width, p.condition.temp)):
+        extracted = fit.extract_vth0(part.points, ~fit.held_out_mask(part.points))
+        lines.append(f"| {part.condition.device.name} | {part.width:g} | {part.condition.process} "
+                     f"| {part.condition.temp:g} | {part.result.params.vth0:.4f} | {extracted:.4f} "
+                     f"| {part.result.current_error_pct:.2f} | {part.result.ioff_error_decades:.3f} |")
+    return lines
+
+
 def write_report(parts: list[Part], bounds: Limits, left_out: set, path: Path,
-                 command: str, date: str, provenance: str) -> Path:
+                 command: str, date: str, provenance: str,
+                 laws: list | None = None, law_parts: list[Part] | None = None) -> Path:
     table_parts = [p for p in parts if p.is_table_row]
     temps = sorted({p.condition.temp for p in table_parts})
     beyond = [t for t in temps if t > KIT_RANGE_C[1] or t < KIT_RANGE_C[0]]
@@ -151,6 +190,37 @@ def write_report(parts: list[Part], bounds: Limits, left_out: set, path: Path,
             "These fits feed the ring and driver models and are not table rows.",
             "",
         ] + cell_lines
+    if laws:
+        lines += [
+            "",
+            "## Temperature law",
+            "",
+            "Between the fit temperatures VTH0 follows (4.7), a straight line in temperature, and "
+            "ID0 follows the mobility law (4.6), a power of absolute temperature, each fitted to "
+            "the four W = 1.0 um fits of its device and corner. The other parameters are "
+            "interpolated linearly in temperature. The law serves -40 to 150 C and refuses any "
+            "temperature outside. Its 150 C end is extrapolated from the kit's models, as are the "
+            "150 C rows above. The thesis gives kappa = "
+            f"{temperature.THESIS_KAPPA_MV_PER_K:g} mV/K and M = {temperature.THESIS_MOBILITY_EXPONENT:g} "
+            "as typical values. A negative M means that ID0 rises with temperature, because the "
+            "threshold falls faster than the mobility.",
+            "",
+        ] + law_lines(laws)
+    if law_parts:
+        worst = characterise.worst(law_parts, "current_error_pct")
+        lines += [
+            "",
+            "## Held-out temperatures",
+            "",
+            "The cards from the law at 70 and 125 C, which no fit saw, are compared with ngspice "
+            "at those temperatures on the same held-out bias points and with the same rules. "
+            f"The held-out-temperature worst current error is {worst.result.current_error_pct:.2f}% "
+            f"({worst.label}). This figure is reported and is not a limit of the table. "
+            "Near VTH0 a threshold error of 2 mV moves the current by about 5%, so the table gives "
+            "the VTH0 of the law beside the VTH0 extracted from the held-out temperature's own "
+            "training points.",
+            "",
+        ] + held_temperature_lines(law_parts)
     lines.append("")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

@@ -20,10 +20,12 @@ above it, with n(VSB) = n / (1 + n_body VSB):
     Veff   = alpha n(VSB) UT ln(1 + e^(mstar x)) / (mstar + e^(log_cdep - (1 - mstar) x))
     VDSAT  = vdsat_k Veff^vdsat_m + vdsat_floor UT
     VDSeff = VDSAT - (a + sqrt(a^2 + 4 smoothing VDSAT)) / 2,  a = VDSAT - VDS - smoothing
-    I_up   = B Veff^alpha / (1 + theta Veff) [1 - (1 - VDSeff/VDSAT)^shape] (1 + lambda VDS)
+    I_up   = B Veff^alpha / (1 + theta Veff + theta2 Veff^2) [1 - (1 - VDSeff/VDSAT)^shape] (1 + lambda VDS)
 
 With shape = 2 the drain factor is the parabola of (3.1). B is solved so that the model equals
-ID0 exactly at VGS = VDS = 1.8 V and VSB = 0.
+ID0 exactly at VGS = VDS = 1.8 V and VSB = 0. The second-order mobility term theta2 (the UB
+of BSIM4) was added because pfet_01v8_lvt at L = 0.35 um bends at high VGS in the linear
+region, and without it 7 of its 12 table rows missed the current limit (3 with it).
 
 Below the join, weak inversion follows the forward-minus-reverse form, with its own slope
 factor n_low(VSB) = n_low / (1 + n_body VSB) and offset voff_low (the Voff of (3.3)):
