@@ -7,10 +7,11 @@ and writes the device table in the form of that thesis's worst-case table (Table
 number it reports comes from a deck that it generated and ran. No table is copied from a
 shipped library, and a run that fails is never replaced by a default.
 
-The device table is built for sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, the
-two devices of the kit's hd cells, at the tt, ss and ff corners and at -40, 27, 110 and
-150 C. The other three devices, the process-identifier ring and the wire models are not
-built yet. Each stands as a `not-built:` row in `signoff/pending`.
+The device table holds sky130_fd_pr__nfet_01v8, __nfet_01v8_lvt, __pfet_01v8,
+__pfet_01v8_lvt (at L = 0.35 um, the shortest length the kit bins for it) and
+__pfet_01v8_hvt, at the tt, ss and ff corners and at -40, 27, 110 and 150 C. A temperature
+law carries each card between the fit temperatures. The process-identifier ring and the wire
+models are not built yet, and each stands as a `not-built:` row in `signoff/pending`.
 
 ## Set-up and use
 
@@ -80,20 +81,32 @@ the design review of the plan, with the test or run that covers each finding, is
 
 ## Results
 
-The committed `reports/device_table.md` was made by `lean-trace devices` on 2026-12-22 at
-16:54 UTC on this project's 8-core machine. The same command with an empty cache ran the 24
-decks and 60 fits in 28 s on 8 workers and gave the same table rows.
+The committed `reports/device_table.md` was made by `make run` (`lean-trace devices` on 8
+workers) on 2026-12-22 on this project's 8-core machine. With an empty cache the same
+command ran its 70 decks (60 table conditions and 10 held-out temperatures), 96 fits and 16
+law judgements in 58 s on 8 workers, and gave the same table rows. With the decks cached it
+takes about 20 s.
 
-| Device | Worst current error, W = 1.0 um | Worst IOFF error, W = 1.0 um |
-|---|---|---|
-| nfet_01v8 | 4.29% (ff, -40 C) | 0.075 decade (ff, -40 C) |
-| pfet_01v8_hvt | 4.53% (ss, -40 C) | 0.145 decade (ff, -40 C) |
+| Device | Worst current error, rows written | Worst IOFF error, rows written | Rows left out |
+|---|---|---|---|
+| nfet_01v8 | 4.39% (ff, -40 C) | 0.075 decade (ff, -40 C) | none |
+| nfet_01v8_lvt | 3.68% (ff, -40 C) | 0.010 decade (ff, 110 C) | none |
+| pfet_01v8 | 4.93% (ss, 27 C) | 0.087 decade (tt, 27 C) | tt, ss and ff at -40 C (5.30 to 6.11%) |
+| pfet_01v8_hvt | 4.49% (ss, -40 C) | 0.145 decade (ff, -40 C) | none |
+| pfet_01v8_lvt | 4.97% (tt, -40 C) | 0.149 decade (tt, -40 C) | ff at -40 C (5.68%, 0.170 decade) |
 
-Every table row meets both limits. Of the 36 fits at the cells' widths, 5 miss the current
-limit by 0.06 to 0.57 points (nfet_01v8 at 0.42 and 0.65 um at ff, and pfet_01v8_hvt at
-0.42 um at -40 C). They are left out of the CSVs and stand in `signoff/pending` with their
-errors. The misses sit in moderate inversion just above VTH0 and, for the narrow pfet, on
-the VSB = 0.6 V sweep at VDS = 0.05 V.
+Four of the 60 table rows miss a limit, all at -40 C, and 3 of the 36 fits at the cells'
+widths miss the current limit by 0.11 to 0.56 points (nfet_01v8 at 0.42 and 0.65 um at ff).
+They are left out of the CSVs and stand in `signoff/pending` with their errors. The misses
+sit in moderate inversion just above VTH0 at VDS = 0.05 V, and on the VSB = 0.6 V sweep at
+VGS = 1.95 V and VDS = 0.05 V.
 
 The current limit is tight for this model. Across the table the worst held-out error lies
-between 3.1% and 4.5%, so a fit change that moves one corner by a point can push it past 5%.
+between 3.1% and 5%, so a fit change that moves one corner by a point can push it past 5%.
+The package pins numpy, scipy and lmfit so that a fit reruns to the same digits.
+
+The temperature law does much worse than the fits at the temperatures it never saw. At
+70 and 125 C (tt) its worst current error is 29.8% (pfet_01v8_hvt at 0.42 um, 70 C) and
+15.6% at the table width (pfet_01v8_lvt, 125 C). At 70 C the straight VTH0 line of (4.7)
+lies 2 to 7 mV above the VTH0 extracted there, which alone costs several percent near
+threshold. The report gives the figure for every device and width.
