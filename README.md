@@ -108,5 +108,5 @@ The package pins numpy, scipy and lmfit so that a fit reruns to the same digits.
 The temperature law does much worse than the fits at the temperatures it never saw. At
 70 and 125 C (tt) its worst current error is 29.8% (pfet_01v8_hvt at 0.42 um, 70 C) and
 15.6% at the table width (pfet_01v8_lvt, 125 C). At 70 C the straight VTH0 line of (4.7)
-lies 2 to 7 mV above the VTH0 extracted there, which alone costs several percent near
+lies 2.4 to 7.4 mV above the VTH0 extracted there, which alone costs several percent near
 threshold. The report gives the figure for every device and width.
