@@ -24,6 +24,10 @@ class SpiceError(RuntimeError):
     """A deck that did not run, or ran and left something unusable."""
 
 
+class MeasureFailed(SpiceError):
+    """A run whose .measure could not be taken, which a longer run may cure."""
+
+
 class DeckTemplate(string.Template):
     delimiter = "@"
 
@@ -136,7 +140,7 @@ def check_log(deck: Deck, log: Path, returncode: int) -> dict[str, float]:
         if ERROR_LINE.match(line):
             raise SpiceError(f"deck {deck.name}: {exited}ngspice reported '{line.strip()}'; log {log}")
         if FAILED_MEASURE.search(line):
-            raise SpiceError(f"deck {deck.name}: {exited}a measurement failed ('{line.strip()}'); log {log}")
+            raise MeasureFailed(f"deck {deck.name}: {exited}a measurement failed ('{line.strip()}'); log {log}")
     if returncode != 0:
         raise SpiceError(f"deck {deck.name}: ngspice exited with code {returncode}; log {log}")
     measures = {}
@@ -146,7 +150,7 @@ def check_log(deck: Deck, log: Path, returncode: int) -> dict[str, float]:
             measures[match.group(1).lower()] = float(match.group(2))
     for name in deck.measures:
         if name.lower() not in measures:
-            raise SpiceError(f"deck {deck.name}: measurement {name} missing from log {log}")
+            raise MeasureFailed(f"deck {deck.name}: measurement {name} missing from log {log}")
         if not math.isfinite(measures[name.lower()]):
             raise SpiceError(f"deck {deck.name}: measurement {name} is not finite; log {log}")
     return measures

@@ -1,0 +1,1 @@
+"""Process-identifier ring: measured and predicted period, flattest supply."""
