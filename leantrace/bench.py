@@ -79,7 +79,33 @@ def devices() -> int:
     return 0
 
 
-BENCHES = {"devices": devices}
+def ring() -> int:
+    from leantrace.ring import flow
+
+    process, temp, header = _environment()
+    vdd_text = os.environ.get("SIGNOFF_VDD")
+    if not vdd_text:
+        raise BenchError("SIGNOFF_VDD not set; run this bench through signoff")
+    vdd = float(vdd_text)
+    left_out = pending.left_out_ring(pending.read())
+    key = (process, round(vdd, 3), float(temp))
+
+    # fits at the four fit temperatures, then this point
+    _say(f"ring bench: fitting {process} cards at the fit temperatures")
+    found = flow.fit_cards(process)
+    _say(f"ring bench: {process} {vdd:g} V {temp:g} C, capacitances, prediction and ring run")
+    result = flow.point(found, process, vdd, temp, header)
+    _say(f"ring bench: predicted {result.predicted_s * 1e9:.3f} ns, ngspice {result.measured_s * 1e9:.3f} ns "
+         f"({result.retries} reruns), error {result.error_pct:.2f}%")
+    if key in left_out:
+        raise BenchError(f"ring point {result.label} is listed as left out (signoff/pending line "
+                         f"{left_out[key].line}); its measured error is {result.error_pct:.2f}%, and a "
+                         "gated ring point cannot be left out")
+    print(f"period_error_pct = {result.error_pct:.4f}")
+    return 0
+
+
+BENCHES = {"devices": devices, "ring": ring}
 
 
 def main(argv: list[str] | None = None) -> int:

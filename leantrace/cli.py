@@ -155,6 +155,110 @@ def devices(args) -> int:
     return 0
 
 
+def _ring_point(args):
+    from leantrace.ring import flow
+
+    found, stage_caps, process, vdd, temp = args
+    start = time.monotonic()
+    result = flow.point(found, process, vdd, temp, stage_caps=stage_caps)
+    return result, time.monotonic() - start
+
+
+def _ring_caps(args):
+    from leantrace.ring import capacitance
+
+    process, temp, vdds = args
+    return (process, temp), capacitance.measure(process, temp, vdds)
+
+
+def _ring_cards(process):
+    from leantrace.ring import flow
+
+    return process, flow.fit_cards(process)
+
+
+def ring(args) -> int:
+    from leantrace import limits
+    from leantrace.ring import closedform, flow, predict
+    from leantrace.ring import report as ring_report
+
+    processes = [spice.check_process(p) for p in (args.process or flow.PROCESSES)]
+    vdds = sorted(args.vdd or flow.SUPPLIES)
+    temps = sorted(args.temp or flow.TEMPS)
+    for temp in temps:
+        if not flow.TEMPS[0] <= temp <= flow.TEMPS[-1]:
+            _progress(f"lean-trace: temperature {temp:g} C lies outside {flow.TEMPS[0]} to {flow.TEMPS[-1]} C")
+            return 2
+    limit = limits.spec_max("ring_period_error", Path("signoff/ring.limits.toml"))
+    left_out = {f"{c}/{v:g}/{t:g}" for c, v, t in pending.left_out_ring(pending.read())}
+    start = time.monotonic()
+    points = [(c, v, t) for c in processes for v in vdds for t in temps]
+    _progress(f"lean-trace ring: {len(points)} points on {args.jobs} workers")
+
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        # cards at the fit temperatures, and stage capacitances
+        found = dict(pool.map(_ring_cards, processes))
+        _progress(f"fitted the cards of {', '.join(processes)} in {time.monotonic() - start:.0f} s")
+        stage_caps = dict(pool.map(_ring_caps, [(c, t, vdds) for c in processes for t in temps]))
+        _progress(f"measured the stage capacitances in {time.monotonic() - start:.0f} s")
+
+        # rings, longest first
+        order = sorted(points, key=lambda p: (p[1], -abs(p[2] - 50)))
+        futures = {pool.submit(_ring_point, (found[c], stage_caps[(c, t)][v], c, v, t)): (c, v, t)
+                   for c, v, t in order}
+        results, failures = [], []
+        for done, future in enumerate(as_completed(futures), start=1):
+            c, v, t = futures[future]
+            try:
+                result, seconds = future.result()
+            except Exception as error:
+                failures.append(f"{c}/{v:g}/{t:g}: {error}")
+                _progress(f"[{done}/{len(points)}] {c}/{v:g}/{t:g} FAILED: {error}")
+                continue
+            results.append(result)
+            _progress(f"[{done}/{len(points)}] {result.label} {seconds:.0f} s: ngspice "
+                      f"{result.measured_s * 1e9:.3f} ns, predicted {result.predicted_s * 1e9:.3f} ns, "
+                      f"error {result.error_pct:.2f}%")
+
+    # closed forms for the comparison only
+    fo4 = {}
+    for r in results:
+        caps = stage_caps[(r.process, r.temp)][r.vdd]["inv_1"]
+        n_card = predict.card(found[r.process], predict.NFET, r.process, r.temp, predict.NFET_WIDTH)
+        p_card = predict.card(found[r.process], predict.PFET, r.process, r.temp, predict.PFET_WIDTH)
+        fo4[(r.process, r.vdd, r.temp)] = closedform.fo4_delays(
+            caps.load + predict.FANOUT * caps.input, caps.miller, r.vdd,
+            closedform.device(n_card, r.vdd, r.temp), closedform.device(p_card, r.vdd, r.temp))
+
+    # write what ran
+    if results:
+        out = Path(args.out) if args.out else None
+        data_folder = (out or Path("results")) / "ring"
+        report_path = (out / "ring.md") if out else Path("reports/ring.md")
+        data = ring_report.frame(results)
+        data_folder.mkdir(parents=True, exist_ok=True)
+        data.to_csv(data_folder / "ring.csv", index=False, float_format="%.6g")
+        _progress(f"wrote {data_folder / 'ring.csv'}")
+        for path in ring_report.write_plots(data, data_folder):
+            _progress(f"wrote {path}")
+        command = "lean-trace " + " ".join(shlex.quote(a) for a in args.argv)
+        date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        ring_report.write_report(results, data, limit, report_path, command, date, spice.provenance(),
+                                 fo4, left_out)
+        _progress(f"wrote {report_path}")
+
+    # name the misses; a full-grid run passes only with none
+    misses = flow.misses(results, limit)
+    for r in misses:
+        listed = "listed" if r.label in left_out else "NOT LISTED"
+        _progress(f"miss {r.label}: period error {r.error_pct:.2f}% (limit {limit:g}%, {listed})")
+    _progress(f"lean-trace ring: {len(results)} of {len(points)} points in {time.monotonic() - start:.0f} s, "
+              f"{len(misses)} above {limit:g}%")
+    for failure in failures:
+        _progress(f"failed: {failure}")
+    return 1 if failures or misses else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="lean-trace", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -165,6 +269,12 @@ def main(argv: list[str] | None = None) -> int:
     sweep.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice workers")
     sweep.add_argument("--sample", choices=sorted(SAMPLES), help="a fixed sample of conditions")
     sweep.add_argument("--out", help="folder for CSVs, histograms and the report")
+    loop = commands.add_parser("ring", help="measure and predict the process-identifier ring")
+    loop.add_argument("--process", action="append", help="process corner: tt, ss or ff (repeatable)")
+    loop.add_argument("--vdd", action="append", type=float, help="supply in V (repeatable)")
+    loop.add_argument("--temp", action="append", type=float, help="temperature in C (repeatable)")
+    loop.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice workers")
+    loop.add_argument("--out", help="folder for the CSV, plots and report")
     argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(argv)
     args.argv = argv
@@ -174,6 +284,10 @@ def main(argv: list[str] | None = None) -> int:
         if args.sample and (args.device or args.process or args.temp):
             parser.error("--sample fixes the devices, processes and temperatures")
         return devices(args)
+    if args.command == "ring":
+        if args.jobs < 1:
+            parser.error("--jobs must be at least 1")
+        return ring(args)
     return 2
 
 

@@ -56,6 +56,22 @@ def left_out_devices(rows: list[Row]) -> dict[tuple[str, str, float, float], Row
     return parts
 
 
+def left_out_ring(rows: list[Row]) -> dict[tuple[str, float, float], Row]:
+    """Rows left-out:ring/CORNER/VDD/TEMP, keyed by (corner, vdd, temp)."""
+    points = {}
+    for row in rows:
+        if not row.key.startswith("left-out:ring/"):
+            continue
+        fields = row.key.removeprefix("left-out:ring/").split("/")
+        if len(fields) != 3:
+            raise PendingError(f"line {row.line}: expected left-out:ring/CORNER/VDD/TEMP, got {row.key}")
+        try:
+            points[(fields[0], round(float(fields[1]), 3), float(fields[2]))] = row
+        except ValueError:
+            raise PendingError(f"line {row.line}: supply or temperature in {row.key} is not a number") from None
+    return points
+
+
 def accuracy_rows(paths: list[Path]) -> set[str]:
     """Names of the binding [[spec]] rows in the limits files; stretch rows gate nothing."""
     import tomllib
@@ -93,7 +109,7 @@ def main(argv: list[str] | None = None) -> int:
 
     argv = sys.argv[1:] if argv is None else argv
     path = Path(argv[0]) if argv else PENDING
-    limits = sorted(Path("signoff").glob("*.limits.toml"))
+    limits = sorted(Path("signoff").glob("*.toml"))
     try:
         rows = read(path)
         names = accuracy_rows(limits)

@@ -127,6 +127,7 @@ def render(template: str, **values) -> str:
 
 # run checks
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:|.*\berror on line\b|.*\bfatal\b|.*\btimestep too small\b|.*\bno convergence\b)", re.I)
+MEASURE_ERROR = re.compile(r"^\s*error:\s*measure\b", re.I)
 FAILED_MEASURE = re.compile(r"^\s*(\S+)\s*=?\s*failed\b|measure.*\bfailed\b", re.I)
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
@@ -137,6 +138,8 @@ def check_log(deck: Deck, log: Path, returncode: int) -> dict[str, float]:
     lines = log.read_text(errors="replace").splitlines()
     exited = f"ngspice exited with code {returncode}, " if returncode != 0 else ""
     for line in lines:
+        if MEASURE_ERROR.match(line):
+            raise MeasureFailed(f"deck {deck.name}: {exited}a measurement failed ('{line.strip()}'); log {log}")
         if ERROR_LINE.match(line):
             raise SpiceError(f"deck {deck.name}: {exited}ngspice reported '{line.strip()}'; log {log}")
         if FAILED_MEASURE.search(line):
@@ -211,7 +214,7 @@ def _init_dir(build: Path) -> Path:
 
 def run(deck: Deck, build: Path | None = None) -> Result:
     """Run one deck, or read it from the cache, under a lock on its hash."""
-    build = build or build_dir()
+    build = Path(build).resolve() if build else build_dir()
     cache = build / "cache"
     cache.mkdir(parents=True, exist_ok=True)
     key = deck.key

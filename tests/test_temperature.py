@@ -50,15 +50,27 @@ def test_interpolation_off_grid_in_the_last_interval():
     law = temperature.fit_law(TEMPS, table_cards())
 
     # 137 C lies in the last interval, 110 to 150 C, off both grid points
+    blend = law.at(137)
     weight = (137 - 110) / (150 - 110)
-    card = law.at(137)
-    assert card.alpha == pytest.approx(ALPHA[2] + weight * (ALPHA[3] - ALPHA[2]), rel=1e-12)
-    assert card.gamma == BASE["gamma"]
+    assert blend.weight == pytest.approx(weight)
+    assert blend.lower.alpha == ALPHA[2] and blend.upper.alpha == ALPHA[3]
+    assert blend.lower.vth0 == blend.upper.vth0 == pytest.approx(law.vth0(137))
+    assert blend.mixed("alpha") == pytest.approx(ALPHA[2] + weight * (ALPHA[3] - ALPHA[2]))
 
-    # and in the first and middle intervals
-    assert law.at(-10).alpha == pytest.approx(ALPHA[0] + (30 / 67) * (ALPHA[1] - ALPHA[0]), rel=1e-12)
-    assert law.at(70).alpha == pytest.approx(ALPHA[1] + (43 / 83) * (ALPHA[2] - ALPHA[1]), rel=1e-12)
-    assert law.at(150).alpha == pytest.approx(ALPHA[3])
+    # log current by hand, at a bias off any sweep grid
+    vgs, vds, vsb = 1.234, 0.567, 0.1
+    low = model.Params(**{**BASE, "vth0": law.vth0(137), "id0": law.id0(137), "alpha": ALPHA[2]})
+    high = model.Params(**{**BASE, "vth0": law.vth0(137), "id0": law.id0(137), "alpha": ALPHA[3]})
+    expected = math.exp((1 - weight) * math.log(float(model.current(low, vgs, vds, vsb, 137)[()]))
+                        + weight * math.log(float(model.current(high, vgs, vds, vsb, 137)[()])))
+    got = float(blend.current(vgs, vds, vsb, 137)[()])
+    print(f"law at 137 C: {got:.6e} A, by hand {expected:.6e} A")
+    assert got == pytest.approx(expected, rel=1e-12)
+
+    # first and middle intervals, and the ends
+    assert law.at(-10).weight == pytest.approx(30 / 67) and law.at(-10).lower.alpha == ALPHA[0]
+    assert law.at(70).weight == pytest.approx(43 / 83) and law.at(70).upper.alpha == ALPHA[2]
+    assert law.at(150).weight == 1.0 and law.at(-40).weight == 0.0
 
 
 @pytest.mark.parametrize("temp", [-40.01, -55, 150.01, 175])
@@ -80,7 +92,7 @@ def test_card_set_lookup_and_law():
     for temp, card in zip(TEMPS, table_cards()):
         found.add("nfet_01v8", "tt", temp, 1.0, card)
     assert found.lookup("nfet_01v8", "tt", 110, 1.0).alpha == ALPHA[2]
-    assert found.at("nfet_01v8", "tt", 137, 1.0).alpha == pytest.approx(ALPHA[2] + 27 / 40 * (ALPHA[3] - ALPHA[2]))
+    assert found.at("nfet_01v8", "tt", 137, 1.0).mixed("alpha") == pytest.approx(ALPHA[2] + 27 / 40 * (ALPHA[3] - ALPHA[2]))
     with pytest.raises(cards.CardError, match="no card for pfet_01v8_hvt"):
         found.lookup("pfet_01v8_hvt", "tt", 27, 1.0)
     with pytest.raises(cards.CardError):

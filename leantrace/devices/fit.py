@@ -205,7 +205,7 @@ def fit(points: Points, temp_c: float, max_nfev: int = MAX_NFEV) -> FitResult:
     return judge(card, points, temp_c, evaluations=evaluations, success=success, stages=stages)
 
 
-def judge(card: model.Params, points: Points, temp_c: float, **fit_record) -> FitResult:
+def judge(card, points: Points, temp_c: float, **fit_record) -> FitResult:
     """Figures of a card on the held-out points of an instance's sweeps.
 
     The judged range is |VGS| above the VTH0 extracted from these sweeps' own training points,
@@ -213,7 +213,7 @@ def judge(card: model.Params, points: Points, temp_c: float, **fit_record) -> Fi
     _check(points)
     held = held_out_mask(points)
     vth0 = extract_vth0(points, ~held)
-    modelled = model.current(card, points.vgs, points.vds, points.vsb, temp_c)
+    modelled = card.current(points.vgs, points.vds, points.vsb, temp_c)
     if not np.all(np.isfinite(modelled)) or np.any(modelled <= 0):
         raise FitError(f"instance w={points.width}: the card gives non-finite or zero current")
     judged = held & (points.vgs > vth0)
@@ -223,7 +223,7 @@ def judge(card: model.Params, points: Points, temp_c: float, **fit_record) -> Fi
     current_error, worst_point = worst(errors, points, judged)
 
     off = ioff_index(points)
-    ioff_model = float(model.current(card, 0.0, 1.8, 0.0, temp_c)[()])
+    ioff_model = float(card.current(0.0, 1.8, 0.0, temp_c)[()])
     ioff_ngspice = float(points.current[off])
 
     return FitResult(

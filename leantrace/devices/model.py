@@ -49,6 +49,9 @@ class Params:
     mstar: float
     log_cdep: float
 
+    def current(self, vgs, vds, vsb, temp_c: float) -> np.ndarray:
+        return current(self, vgs, vds, vsb, temp_c)
+
     def as_dict(self) -> dict[str, float]:
         return {key: float(value) for key, value in asdict(self).items()}
 

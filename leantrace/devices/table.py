@@ -197,8 +197,11 @@ def write_report(parts: list[Part], bounds: Limits, left_out: set, path: Path,
             "",
             "Between the fit temperatures VTH0 follows (4.7), a straight line in temperature, and "
             "ID0 follows the mobility law (4.6), a power of absolute temperature, each fitted to "
-            "the four W = 1.0 um fits of its device and corner. The other parameters are "
-            "interpolated linearly in temperature. The law serves -40 to 150 C and refuses any "
+            "the four W = 1.0 um fits of its device and corner. The two neighbouring fits, each moved "
+            "to the law's VTH0 and ID0, are blended in log current, linearly in temperature. The "
+            "fitted parameters trade against each other from one temperature to the next, so a "
+            "card with each parameter interpolated on its own was tried first and missed the ring "
+            "by up to 26% at ff, 1.2 V, 0 C. The law serves -40 to 150 C and refuses any "
             "temperature outside. Its 150 C end is extrapolated from the kit's models, as are the "
             "150 C rows above. The thesis gives kappa = "
             f"{temperature.THESIS_KAPPA_MV_PER_K:g} mV/K and M = {temperature.THESIS_MOBILITY_EXPONENT:g} "

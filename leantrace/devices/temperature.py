@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -21,8 +21,40 @@ class TemperatureError(ValueError):
 
 
 @dataclass
+class Blend:
+    """The law's card at one temperature: the two neighbouring fits, each moved to the law's
+    VTH0 and ID0, and the weight of the upper one."""
+    lower: Params
+    upper: Params
+    weight: float
+
+    @property
+    def vth0(self) -> float:
+        return self.lower.vth0
+
+    @property
+    def id0(self) -> float:
+        return self.lower.id0
+
+    def current(self, vgs, vds, vsb, temp_c: float) -> np.ndarray:
+        """Log current interpolated linearly in temperature between the two cards."""
+        with np.errstate(divide="ignore"):
+            low = np.log(self.lower.current(vgs, vds, vsb, temp_c))
+            high = np.log(self.upper.current(vgs, vds, vsb, temp_c))
+        if self.weight == 0:
+            return np.exp(low)
+        if self.weight == 1:
+            return np.exp(high)
+        return np.exp((1 - self.weight) * low + self.weight * high)
+
+    def mixed(self, name: str) -> float:
+        """A parameter interpolated linearly, for figures that need one number."""
+        return (1 - self.weight) * getattr(self.lower, name) + self.weight * getattr(self.upper, name)
+
+
+@dataclass
 class Law:
-    """VTH0 along (4.7), ID0 along (4.6), the rest linear between the fit temperatures."""
+    """VTH0 along (4.7), ID0 along (4.6), and the current between the neighbouring fits."""
     temps_c: np.ndarray
     cards: list[Params]
     vth0_t0: float
@@ -40,17 +72,17 @@ class Law:
     def id0(self, temp_c: float) -> float:
         return self.id0_t0 * ((temp_c + KELVIN) / T0_K) ** (-self.mobility_exponent)
 
-    def at(self, temp_c: float) -> Params:
+    def at(self, temp_c: float) -> Blend:
         low, high = RANGE_C
         if not low <= temp_c <= high:
             raise TemperatureError(f"temperature {temp_c:g} C lies outside the law's {low:g} to {high:g} C")
-        values = {}
-        for name in self.cards[0].as_dict():
-            column = [card.as_dict()[name] for card in self.cards]
-            values[name] = float(np.interp(temp_c, self.temps_c, column))
-        values["vth0"] = self.vth0(temp_c)
-        values["id0"] = self.id0(temp_c)
-        return Params.from_dict(values)
+
+        # neighbouring fits, the last interval serving up to 150 C
+        index = int(np.clip(np.searchsorted(self.temps_c, temp_c), 1, len(self.temps_c) - 1))
+        below, above = self.temps_c[index - 1], self.temps_c[index]
+        weight = float(np.clip((temp_c - below) / (above - below), 0.0, 1.0))
+        anchors = {"vth0": self.vth0(temp_c), "id0": self.id0(temp_c)}
+        return Blend(replace(self.cards[index - 1], **anchors), replace(self.cards[index], **anchors), weight)
 
 
 def fit_law(temps_c, cards: list[Params]) -> Law:

@@ -1,0 +1,11 @@
+* lean-trace period check @period_label
+* @provenance
+
+* sine of known period, rising through mid-supply at half a period
+vsine @node 0 sin(@half @half @frequency 0 0 180)
+rload @node 0 1meg
+
+.save v(@node)
+.tran @step @stop 0 @step
+@measures
+.end

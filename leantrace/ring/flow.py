@@ -1,0 +1,72 @@
+"""Ring points: prediction beside ngspice"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from leantrace.devices import cards, catalog, characterise, sweeps
+from leantrace.devices.catalog import TEMPERATURES
+from leantrace.ring import capacitance, measure, predict
+
+SUPPLIES = tuple(round(1.2 + 0.05 * k, 2) for k in range(16))
+TEMPS = (-40, 0, 27, 70, 110, 125, 150)
+PROCESSES = ("tt", "ss", "ff")
+
+
+@dataclass
+class Point:
+    process: str
+    vdd: float
+    temp: float
+    predicted_s: float
+    measured_s: float
+    prediction: predict.Prediction
+    retries: int
+
+    @property
+    def error_pct(self) -> float:
+        return abs(self.predicted_s - self.measured_s) / self.measured_s * 100
+
+    @property
+    def label(self) -> str:
+        return f"{self.process}/{self.vdd:g}/{self.temp:g}"
+
+
+def fit_cards(process: str, build: Path | None = None) -> cards.CardSet:
+    """Cards of the ring's two devices at the four fit temperatures, from their sweep decks."""
+    found = cards.CardSet()
+    for name in (predict.NFET, predict.PFET):
+        for temp in TEMPERATURES:
+            condition = sweeps.Condition(catalog.lookup(name), process, temp)
+            for part in characterise.characterise(condition, build=build).parts:
+                found.add(*part.key, part.result.params)
+    return found
+
+
+def prediction(found: cards.CardSet, stage_caps: dict, process: str, vdd: float, temp: float
+               ) -> predict.Prediction:
+    n_card = predict.card(found, predict.NFET, process, temp, predict.NFET_WIDTH)
+    p_card = predict.card(found, predict.PFET, process, temp, predict.PFET_WIDTH)
+    return predict.predict(n_card, p_card, stage_caps, vdd, temp)
+
+
+def point(found: cards.CardSet, process: str, vdd: float, temp: float, header: str | None = None,
+          stage_caps: dict | None = None, build: Path | None = None) -> Point:
+    if stage_caps is None:
+        stage_caps = capacitance.measure(process, temp, [vdd], header, build)[vdd]
+    predicted = prediction(found, stage_caps, process, vdd, temp)
+    ring = measure.measure_period(process, vdd, temp, predicted.period_s, header, build)
+    return Point(process, vdd, temp, predicted.period_s, ring.period_s, predicted, ring.retries)
+
+
+def worst(points: list[Point]) -> Point:
+    """The point with the greatest period error; the first such on a tie."""
+    if not points:
+        raise ValueError("no ring point to judge")
+    return max(points, key=lambda p: p.error_pct)
+
+
+def misses(points: list[Point], limit_pct: float) -> list[Point]:
+    """Points above the limit, worst first."""
+    return sorted((p for p in points if p.error_pct > limit_pct), key=lambda p: -p.error_pct)

@@ -105,8 +105,10 @@ The current limit is tight for this model. Across the table the worst held-out e
 between 3.1% and 5%, so a fit change that moves one corner by a point can push it past 5%.
 The package pins numpy, scipy and lmfit so that a fit reruns to the same digits.
 
-The temperature law does much worse than the fits at the temperatures it never saw. At
-70 and 125 C (tt) its worst current error is 29.8% (pfet_01v8_hvt at 0.42 um, 70 C) and
-15.6% at the table width (pfet_01v8_lvt, 125 C). At 70 C the straight VTH0 line of (4.7)
-lies 2.4 to 7.4 mV above the VTH0 extracted there, which alone costs several percent near
-threshold. The report gives the figure for every device and width.
+The temperature law does much worse than the fits at the temperatures it never saw. Between
+the fit temperatures it moves the two neighbouring fits to the VTH0 of (4.7) and the ID0 of
+(4.6) and blends them in log current. At 70 and 125 C (tt) its worst current error on the
+held-out bias points is 19.2% (pfet_01v8_hvt at 0.42 um, 70 C) and 15.1% at the table width
+(nfet_01v8, 70 C). At 70 C the straight VTH0 line of (4.7) lies 2.4 to 7.4 mV above the VTH0
+extracted there, and near threshold 2 mV moves the current by about 5%. The report gives the
+figure for every device and width.

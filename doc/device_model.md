@@ -58,3 +58,17 @@ channel model does not describe. No judged point is among them.
 The fitted parameters trade against each other (alpha against theta, mstar and log_cdep in
 particular), so alpha is the exponent of this card and not a unique device constant. It
 ranges from 0.8 to 2.1 over the table, where the thesis's Table 3.3 gives 1.13 to 1.19.
+
+## Temperature law
+
+VTH0 follows (4.7), a straight line in temperature, and ID0 the mobility law (4.6), a power of
+absolute temperature, each fitted to the four fits of a device, corner and width. At any other
+temperature from -40 to 150 C the two neighbouring fits are moved to the law's VTH0 and ID0 and
+blended in log current, linearly in temperature:
+
+    ln I(T) = (1 - w) ln I_below(T) + w ln I_above(T),  w = (T - T_below) / (T_above - T_below)
+
+The fitted parameters trade against each other from one temperature to the next (alpha, theta
+and theta2 most of all), so interpolating each parameter on its own gave cards far from both
+neighbours. That version missed the ring period by up to 26% at ff, 1.2 V and 0 C, where the
+blend misses it by 4%. A temperature outside -40 to 150 C is refused.

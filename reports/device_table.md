@@ -1,6 +1,6 @@
 # Device table
 
-This table was made by `lean-trace devices --jobs 8` on 2026-12-22 17:24 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). Each row is one device at W = 1.0 um, one process corner and one temperature, fitted to its own ngspice sweeps. The figures are measured on the held-out quarter of the bias points (seed 1481) and on the IOFF point, which the fit never sees.
+This table was made by `lean-trace devices --jobs 2` on 2026-12-22 18:00 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). Each row is one device at W = 1.0 um, one process corner and one temperature, fitted to its own ngspice sweeps. The figures are measured on the held-out quarter of the bias points (seed 1481) and on the IOFF point, which the fit never sees.
 
 The current error is the worst relative error over held-out points with |VGS| above VTH0 (limit 5%). The IOFF error is |log10(IOFF model / IOFF ngspice)| at VGS = 0 and |VDS| = 1.8 V (limit 0.15 decade). A part that misses either limit is left out of its CSV and must be listed in signoff/pending as left-out:devices/DEVICE/PROCESS/TEMP with its error.
 
@@ -116,7 +116,7 @@ These fits feed the ring and driver models and are not table rows.
 
 ## Temperature law
 
-Between the fit temperatures VTH0 follows (4.7), a straight line in temperature, and ID0 follows the mobility law (4.6), a power of absolute temperature, each fitted to the four W = 1.0 um fits of its device and corner. The other parameters are interpolated linearly in temperature. The law serves -40 to 150 C and refuses any temperature outside. Its 150 C end is extrapolated from the kit's models, as are the 150 C rows above. The thesis gives kappa = 1.8 mV/K and M = 1.5 as typical values. A negative M means that ID0 rises with temperature, because the threshold falls faster than the mobility.
+Between the fit temperatures VTH0 follows (4.7), a straight line in temperature, and ID0 follows the mobility law (4.6), a power of absolute temperature, each fitted to the four W = 1.0 um fits of its device and corner. The two neighbouring fits, each moved to the law's VTH0 and ID0, are blended in log current, linearly in temperature. The fitted parameters trade against each other from one temperature to the next, so a card with each parameter interpolated on its own was tried first and missed the ring by up to 26% at ff, 1.2 V, 0 C. The law serves -40 to 150 C and refuses any temperature outside. Its 150 C end is extrapolated from the kit's models, as are the 150 C rows above. The thesis gives kappa = 1.8 mV/K and M = 1.5 as typical values. A negative M means that ID0 rises with temperature, because the threshold falls faster than the mobility.
 
 | Device | Process | VTH0 at 300 K (V) | kappa (mV/K) | ID0 at 300 K (uA/um) | M |
 |---|---|---|---|---|---|
@@ -138,23 +138,23 @@ Between the fit temperatures VTH0 follows (4.7), a straight line in temperature,
 
 ## Held-out temperatures
 
-The cards from the law at 70 and 125 C, which no fit saw, are compared with ngspice at those temperatures on the same held-out bias points and with the same rules. The held-out-temperature worst current error is 29.76% (pfet_01v8_hvt/tt/70 w=0.42). This figure is reported and is not a limit of the table. Near VTH0 a threshold error of 2 mV moves the current by about 5%, so the table gives the VTH0 of the law beside the VTH0 extracted from the held-out temperature's own training points.
+The cards from the law at 70 and 125 C, which no fit saw, are compared with ngspice at those temperatures on the same held-out bias points and with the same rules. The held-out-temperature worst current error is 19.19% (pfet_01v8_hvt/tt/70 w=0.42). This figure is reported and is not a limit of the table. Near VTH0 a threshold error of 2 mV moves the current by about 5%, so the table gives the VTH0 of the law beside the VTH0 extracted from the held-out temperature's own training points.
 
 | Device | W (um) | Process | Temp (C) | VTH0 of the law (V) | VTH0 extracted (V) | Current error (%) | IOFF error (decade) |
 |---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.42 | tt | 70 | 0.7130 | 0.7084 | 12.74 | 0.097 |
-| nfet_01v8 | 0.42 | tt | 125 | 0.6710 | 0.6706 | 3.67 | 0.046 |
-| nfet_01v8 | 0.65 | tt | 70 | 0.7118 | 0.7068 | 12.26 | 0.091 |
+| nfet_01v8 | 0.42 | tt | 70 | 0.7130 | 0.7084 | 15.43 | 0.097 |
+| nfet_01v8 | 0.42 | tt | 125 | 0.6710 | 0.6706 | 3.68 | 0.046 |
+| nfet_01v8 | 0.65 | tt | 70 | 0.7118 | 0.7068 | 14.40 | 0.091 |
 | nfet_01v8 | 0.65 | tt | 125 | 0.6737 | 0.6733 | 3.66 | 0.040 |
-| nfet_01v8 | 1 | tt | 70 | 0.7213 | 0.7164 | 12.40 | 0.092 |
+| nfet_01v8 | 1 | tt | 70 | 0.7213 | 0.7164 | 15.07 | 0.092 |
 | nfet_01v8 | 1 | tt | 125 | 0.6865 | 0.6862 | 3.60 | 0.040 |
-| nfet_01v8_lvt | 1 | tt | 70 | 0.6328 | 0.6289 | 6.36 | 0.040 |
-| nfet_01v8_lvt | 1 | tt | 125 | 0.6031 | 0.6030 | 3.42 | 0.008 |
-| pfet_01v8 | 1 | tt | 70 | 0.6578 | 0.6504 | 5.78 | 0.147 |
-| pfet_01v8 | 1 | tt | 125 | 0.5459 | 0.5448 | 4.03 | 0.024 |
-| pfet_01v8_hvt | 0.42 | tt | 70 | 0.7583 | 0.7558 | 29.76 | 0.034 |
-| pfet_01v8_hvt | 0.42 | tt | 125 | 0.6677 | 0.6674 | 6.90 | 0.008 |
-| pfet_01v8_hvt | 1 | tt | 70 | 0.7821 | 0.7776 | 7.84 | 0.018 |
-| pfet_01v8_hvt | 1 | tt | 125 | 0.6791 | 0.6786 | 3.26 | 0.030 |
-| pfet_01v8_lvt | 1 | tt | 70 | 0.4284 | 0.4260 | 9.65 | 0.010 |
-| pfet_01v8_lvt | 1 | tt | 125 | 0.3577 | 0.3575 | 15.59 | 0.037 |
+| nfet_01v8_lvt | 1 | tt | 70 | 0.6328 | 0.6289 | 6.43 | 0.040 |
+| nfet_01v8_lvt | 1 | tt | 125 | 0.6031 | 0.6030 | 3.43 | 0.008 |
+| pfet_01v8 | 1 | tt | 70 | 0.6578 | 0.6504 | 5.92 | 0.145 |
+| pfet_01v8 | 1 | tt | 125 | 0.5459 | 0.5448 | 4.00 | 0.025 |
+| pfet_01v8_hvt | 0.42 | tt | 70 | 0.7583 | 0.7558 | 19.19 | 0.034 |
+| pfet_01v8_hvt | 0.42 | tt | 125 | 0.6677 | 0.6674 | 3.57 | 0.009 |
+| pfet_01v8_hvt | 1 | tt | 70 | 0.7821 | 0.7776 | 7.34 | 0.017 |
+| pfet_01v8_hvt | 1 | tt | 125 | 0.6791 | 0.6786 | 3.50 | 0.031 |
+| pfet_01v8_lvt | 1 | tt | 70 | 0.4284 | 0.4260 | 6.46 | 0.015 |
+| pfet_01v8_lvt | 1 | tt | 125 | 0.3577 | 0.3575 | 5.16 | 0.036 |
