@@ -13,9 +13,10 @@ setup: .venv/installed
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-# full device table of the devices built
+# full device table and ring grid
 run: setup
 	$(PYTHON) -m leantrace.cli devices --jobs $(JOBS)
+	$(PYTHON) -m leantrace.cli ring --jobs $(JOBS)
 
 # the CI steps, in order
 test: setup

@@ -56,21 +56,28 @@ Round 1
      - high
      - The closed form (4.9) has a pole inside the ring's supply grid.
      - The ring period is predicted by integrating one loaded stage in time.
-     - Not built yet (``not-built:ring``).
+     - ``leantrace/ring/stage.py`` and ``predict.py`` integrate the stage, and the ring rows at
+       1.2, 1.5 and 1.95 V judge the prediction in ``signoff run``.
+       ``tests/test_stage.py::test_closed_form_pole_is_reported_not_returned`` checks that the
+       closed form returns a pole marker there, and ``reports/ring.md`` counts the grid points
+       at the pole.
    * - F
      - high
      - Device sweeps stopped at 1.8 V while the ring runs to 1.95 V, and the ring rows sat
        mid-grid.
      - Sweeps reach 1.95 V, and the locked ring rows sit at the grid's corners and at 1.5 V
        between fit temperatures.
-     - The sweeps to 1.95 V are built (``leantrace/devices/sweeps.py``). The ring rows are not
-       built yet (``not-built:ring``).
+     - The sweeps to 1.95 V (``leantrace/devices/sweeps.py``), and the locked rows
+       ``ring_period_error`` and ``ring_period_error_law`` in ``signoff/ring.limits.toml``, judged
+       by the ring bench in every ``signoff run``.
    * - G
      - medium
      - Two benches running one deck race on the cache, and a retry can cross the bench limit.
      - A flock per deck hash around check, run and publish; count-limited ring retries.
      - ``tests/test_spice.py::test_two_processes_share_one_run`` (two processes ask for one
-       deck, ngspice runs once and both read the result). The ring retries are not built yet.
+       deck, ngspice runs once and both read the result), and
+       ``tests/test_ring_measure.py`` (a failed period measurement reruns with one more period,
+       at most twice). The ring bench sets ``minutes = 30``.
    * - H
      - medium
      - CI ran only the benches, and the ngspice start-up file differed between modes.
@@ -83,9 +90,9 @@ Round 1
      - high
      - The CI budget undercounted the ring and the wire decks.
      - Budget recomputed, and wire circuits grouped 12 to a deck.
-     - ``.ci/run`` prints its duration (2 min 1 s on an 8-core machine for the device table
-       alone, from a clean clone with an empty HOME). The ring and wire benches are not built
-       yet.
+     - ``.ci/run`` prints its duration. The ring bench runs 21 rings (7 rows at 3 corners);
+       each ring deck takes about 60 s of one core whatever its period, because the maximum
+       time step is a fixed share of the period. The wire bench is not built yet.
 
 Round 2
 -------
@@ -112,10 +119,10 @@ Round 2
    * - 2
      - high
      - The ring rows judge six points a corner, so a 15% miss at ss, 1.2 V and 70 C passes CI.
-     - ``lean-trace ring`` will fail on any grid point above 10%, a passing full-grid run will
-       be required for a release, and the project's configuration will add a row at 1.2 V
-       and 70 C.
-     - Not built yet. The rule stands in the ``not-built:ring`` row.
+     - ``lean-trace ring`` fails on any grid point above 10%, a release needs a passing
+       full-grid run, and the project's configuration adds a row at 1.2 V and 70 C.
+     - ``ring_period_error_low_supply_law`` in ``signoff/lean-trace.toml``, judged in every
+       ``signoff run``, and ``tests/test_ring_limits.py`` (a point just past 10% is a miss).
    * - 3
      - medium
      - The wire rows judge only 300 and 2000 um, so a miss at 100 or 1000 um (light loads,

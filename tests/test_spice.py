@@ -167,6 +167,9 @@ def test_failed_run(build, fault):
     assert log.is_file()
     assert not (build / "cache" / deck.key).exists()
 
+    # only a failed measurement may be cured by a longer run
+    assert isinstance(error.value, spice.MeasureFailed) is (fault == "failed measure")
+
 
 def test_empty_pdk_root(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))

@@ -84,3 +84,18 @@ def test_closed_form_by_hand():
     high_low = rise * (0.5 - 0.6 / 2.3) + coupling * load * VDD / 400e-6
     low_high = fall * (0.5 - 0.55 / 2.5) + coupling * load * VDD / 200e-6
     assert closedform.fo4_delays(load, miller, VDD, n, p) == pytest.approx((high_low, low_high), rel=1e-12)
+
+
+def test_current_table_off_grid_in_both_axes():
+    # a cubic whose four corners all differ, read off the grid and in the last interval of both axes
+    def f(vin, vout):
+        return 1e-4 * (0.3 + vin + 2 * vout ** 2 + 0.5 * vin * vout - 0.1 * vout ** 3)
+
+    table = CurrentTable(VDD, f)
+    axis = table.axis
+    corners = {f(axis[i], axis[j]) for i in (0, -1) for j in (0, -1)}
+    assert len(corners) == 4
+    for vin, vout in ((1.975, 1.971), (0.123, 1.969), (1.977, 0.457), (0.8111, 0.9333)):
+        assert axis[-2] < 1.975 < axis[-1]
+        print(f"table at ({vin}, {vout}): {table(vin, vout):.9e}, function {f(vin, vout):.9e}")
+        assert table(vin, vout) == pytest.approx(f(vin, vout), rel=1e-9)

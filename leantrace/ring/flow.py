@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from leantrace.devices import cards, catalog, characterise, sweeps
+from leantrace.devices import cards, catalog, characterise, fit, sweeps
 from leantrace.devices.catalog import TEMPERATURES
 from leantrace.ring import capacitance, measure, predict
 
@@ -36,11 +36,12 @@ class Point:
 def fit_cards(process: str, build: Path | None = None) -> cards.CardSet:
     """Cards of the ring's two devices at the four fit temperatures, from their sweep decks."""
     found = cards.CardSet()
-    for name in (predict.NFET, predict.PFET):
+    for name, width in ((predict.NFET, predict.NFET_WIDTH), (predict.PFET, predict.PFET_WIDTH)):
         for temp in TEMPERATURES:
             condition = sweeps.Condition(catalog.lookup(name), process, temp)
-            for part in characterise.characterise(condition, build=build).parts:
-                found.add(*part.key, part.result.params)
+            instances, _ = characterise.sweep(condition, build=build)
+            points = next(p for p in instances if abs(p.width - width) < 1e-9)
+            found.add(name, process, temp, width, fit.fit(points, temp).params)
     return found
 
 

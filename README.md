@@ -10,8 +10,10 @@ shipped library, and a run that fails is never replaced by a default.
 The device table holds sky130_fd_pr__nfet_01v8, __nfet_01v8_lvt, __pfet_01v8,
 __pfet_01v8_lvt (at L = 0.35 um, the shortest length the kit bins for it) and
 __pfet_01v8_hvt, at the tt, ss and ff corners and at -40, 27, 110 and 150 C. A temperature
-law carries each card between the fit temperatures. The process-identifier ring and the wire
-models are not built yet, and each stands as a `not-built:` row in `signoff/pending`.
+law carries each card between the fit temperatures. From those fits lean-trace predicts the
+period of the thesis's 123-stage process-identifier ring (Section 5.1), measures it in ngspice
+over supply and temperature, and finds the supply where its frequency is flattest. The wire
+models are not built yet and stand as a `not-built:` row in `signoff/pending`.
 
 ## Set-up and use
 
@@ -21,7 +23,7 @@ set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make run` | creates `.venv`, installs the package and writes the full device table of the devices built |
+| `make run` | creates `.venv`, installs the package, writes the full device table and runs the full ring grid |
 | `make test` | creates `.venv` if needed and runs the CI steps: pytest, the CLI on the CI sample, the consistency check and `signoff run signoff/lean-trace.toml` |
 
 `.ci/run` runs `make test` after installing any missing Debian packages, and prints the
@@ -78,6 +80,33 @@ to judge.
 The model's equations and fit steps are in [doc/device_model.md](doc/device_model.md), and
 the design review of the plan, with the test or run that covers each finding, is in
 [doc/design_review.rst](doc/design_review.rst).
+
+## Ring
+
+```
+lean-trace ring [--process P ...] [--vdd V ...] [--temp T ...] [--jobs N] [--out DIR]
+```
+
+The ring holds 122 sky130_fd_sc_hd__inv_1 stages and one sky130_fd_sc_hd__nor2_1 whose second
+input is the enable, held low. Every stage drives the next one and three more inv_1 inputs, so
+each is a fan-out of four, and every instance is written out in the deck. The deck starts the
+ring with alternating `.ic` levels and measures the period between two rising VDD/2 crossings
+of the nor2_1 output after 0.3 of a period. Its stop time is 1.6 periods of the prediction,
+rounded up to a 5% step so that a small change of the prediction keeps the cached run. A
+failed measurement reruns with one more period, at most twice.
+
+The prediction integrates one loaded stage in time. Its transistors are the fits of
+nfet_01v8 at 0.65 um and pfet_01v8_hvt at 1.0 um (the temperature law between fit
+temperatures), its input and output capacitances are measured in ngspice on the kit's inv_1
+and nor2_1 as charge per volt of swing, and the nor2_1's series pfets are solved for a common
+current with the body term on the lower one. The two inverter waveforms are iterated until
+they repeat, and the period is 122 times the sum of the rise and fall delays plus the two
+nor2_1 delays. Nothing is calibrated on a ring run.
+
+The default grid is 1.2 to 1.95 V in 0.05 V steps, -40, 0, 27, 70, 110, 125 and 150 C, at tt,
+ss and ff (336 rings). The command writes `results/ring/ring.csv`, a plot of frequency against
+supply per corner and `reports/ring.md`. It exits with an error if any point misses the 10%
+limit, and a release needs a passing full-grid run.
 
 ## Results
 
