@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the statement of work before design work began, and again
-when a second set of cases arrived. Each row gives the failing case, its severity, the fix
-and the test or run that covers it in this repository. A part that is not built yet says
+The table below holds the faults found in the plan before design work began (round 1) and
+the cases filed against it later (round 2). Each row gives the failing case, its severity, the
+fix and the test or run that covers it in this repository. A part that is not built yet says
 so plainly, and its rule stands in the description of its ``not-built:`` row in
 ``signoff/pending``.
 
