@@ -110,8 +110,8 @@ limit, and a release needs a passing full-grid run.
 
 ## Results
 
-The committed `reports/device_table.md` was made by `make run` (`lean-trace devices` on 8
-workers) on 2026-12-22 on this project's 8-core machine. With an empty cache the same
+The committed `reports/device_table.md` was made by `lean-trace devices` on 8 workers on
+2026-12-22 on this project's 8-core machine. With an empty cache the same
 command ran its 70 decks (60 table conditions and 10 held-out temperatures), 96 fits and 16
 law judgements in 58 s on 8 workers, and gave the same table rows. With the decks cached it
 takes about 20 s.
@@ -141,3 +141,18 @@ held-out bias points is 19.2% (pfet_01v8_hvt at 0.42 um, 70 C) and 15.1% at the 
 (nfet_01v8, 70 C). At 70 C the straight VTH0 line of (4.7) lies 2.4 to 7.4 mV above the VTH0
 extracted there, and near threshold 2 mV moves the current by about 5%. The report gives the
 figure for every device and width.
+
+The committed `reports/ring.md` was made by `lean-trace ring --jobs 8` on 2026-12-22 at 18:30
+UTC. It ran the 336 rings of the full grid in 31 minutes on 8 workers, about 50 s of one core
+a ring, and no point needed a rerun. Every point meets the 10% limit. The worst period error is
+5.69% (ss, 1.2 V, 0 C), and the prediction lies between 5.7% below and 0.2% above ngspice across the grid.
+
+| Process | Flattest supply, ngspice | Flattest supply, prediction |
+|---|---|---|
+| tt | 1.847 V (spread 0.96%) | 1.860 V (spread 1.94%) |
+| ss | 1.831 V (spread 0.61%) | 1.854 V (spread 0.85%) |
+| ff | 1.598 V (spread 3.34%) | 1.616 V (spread 3.53%) |
+
+The closed forms (4.9) to (4.12) of Section 4.5.2, evaluated on the same cards, miss the
+ring's mean stage delay by 44% at the median, against the thesis's 4 to 5%, and (4.9) is at or
+past its pole at 48 of the 336 points. That comparison gates nothing.
