@@ -202,10 +202,9 @@ def ring(args) -> int:
         stage_caps = dict(pool.map(_ring_caps, [(c, t, vdds) for c in processes for t in temps]))
         _progress(f"measured the stage capacitances in {time.monotonic() - start:.0f} s")
 
-        # rings, longest first
-        order = sorted(points, key=lambda p: (p[1], -abs(p[2] - 50)))
+        # one ring a worker; each takes about the same time, because its step is a share of its period
         futures = {pool.submit(_ring_point, (found[c], stage_caps[(c, t)][v], c, v, t)): (c, v, t)
-                   for c, v, t in order}
+                   for c, v, t in points}
         results, failures = [], []
         for done, future in enumerate(as_completed(futures), start=1):
             c, v, t = futures[future]
