@@ -12,15 +12,19 @@ class LimitsError(ValueError):
     """A limits file that is missing or lacks a row."""
 
 
-def spec_max(row: str, path: Path = LIMITS) -> float:
-    """The max of a [[spec]] row, read from the locked limits file."""
+def specs(path: Path) -> list[dict]:
+    """The [[spec]] rows of a configuration or limits file."""
     if not path.is_file():
         raise LimitsError(f"no limits file at {path}; run from the project root")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text()).get("spec", [])
     except tomllib.TOMLDecodeError as error:
         raise LimitsError(f"{path}: {error}") from None
-    for spec in data.get("spec", []):
+
+
+def spec_max(row: str, path: Path = LIMITS) -> float:
+    """The max of a [[spec]] row, read from the locked limits file."""
+    for spec in specs(path):
         if spec.get("name") == row:
             if "max" not in spec:
                 raise LimitsError(f"{path}: row {row} has no max")

@@ -74,17 +74,15 @@ def left_out_ring(rows: list[Row]) -> dict[tuple[str, float, float], Row]:
 
 def accuracy_rows(paths: list[Path]) -> set[str]:
     """Names of the binding [[spec]] rows in the limits files; stretch rows gate nothing."""
-    import tomllib
+    from leantrace import limits
 
     names = set()
     for path in paths:
-        if not path.is_file():
-            raise PendingError(f"no limits file at {path}")
         try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise PendingError(f"{path}: {error}") from None
-        for spec in data.get("spec", []):
+            rows = limits.specs(path)
+        except limits.LimitsError as error:
+            raise PendingError(str(error)) from None
+        for spec in rows:
             if "name" not in spec:
                 raise PendingError(f"{path}: a [[spec]] row has no name")
             if not spec.get("stretch", False):

@@ -91,6 +91,7 @@ def kit_bins(pdk_root: str, name: str) -> tuple[tuple[float, float, float, float
 def check_geometry(pdk_root: str, device: Device, width: float, length: float) -> None:
     """Refuse a width and length that no bin of the kit covers, naming the nearest bins."""
     bins = kit_bins(pdk_root, device.name)
+    # float slack on the bin edges, in um
     tolerance = 1e-6
     for lmin, lmax, wmin, wmax in bins:
         if lmin - tolerance <= length < lmax + tolerance and wmin - tolerance <= width < wmax + tolerance:
