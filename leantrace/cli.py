@@ -74,6 +74,8 @@ def devices(args) -> int:
         return 2
     bounds = characterise.Limits.from_spec()
     left_out = pending.left_out_devices(pending.read())
+
+    # hash the model files once, before the workers fork and inherit it
     spice.provenance()
 
     # run and fit every deck, and sweep the held-out temperatures
@@ -218,6 +220,9 @@ def ring(args) -> int:
             _progress(f"[{done}/{len(points)}] {result.label} {seconds:.0f} s: ngspice "
                       f"{result.measured_s * 1e9:.3f} ns, predicted {result.predicted_s * 1e9:.3f} ns, "
                       f"error {result.error_pct:.2f}%")
+
+    # grid order, so the report does not follow completion order
+    results.sort(key=lambda r: (r.process, r.vdd, r.temp))
 
     # closed forms for the comparison only
     fo4 = {}

@@ -54,7 +54,7 @@ class CardSet:
         names = list(Params.__dataclass_fields__)
         for path in paths:
             frame = pd.read_csv(path)
-            frame = frame.rename(columns={"vth0_v": "vth0", "alpha": "alpha", "lambda_per_v": "lam"})
+            frame = frame.rename(columns={"vth0_v": "vth0", "lambda_per_v": "lam"})
             for row in frame.to_dict("records"):
                 values = dict(row)
                 values["id0"] = row["id0_ua_per_um"] * row["w_um"] * 1e-6

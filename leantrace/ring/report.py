@@ -89,7 +89,8 @@ def closed_form_lines(points: list[Point], fo4: dict) -> list[str]:
             f"The closed forms (4.9) to (4.12) of Section 4.5.2 give the FO4 stage delay from the same "
             f"cards and capacitances. Against the ring's mean stage delay in ngspice (the period over "
             f"{STAGE_EDGES} edges) their error is {median:.1f}% at the median and {worst:.1f}% at worst "
-            f"({where.label}), over {len(errors)} points. The thesis claims 4 to 5% for its own "
+            f"({where.label}), over {len(errors)} points. The thesis claims "
+            f"{closedform.THESIS_CLAIM_PCT[0]:g} to {closedform.THESIS_CLAIM_PCT[1]:g}% for its own "
             "process. This comparison is printed and gates nothing.")
     if poles:
         sample = poles[0]

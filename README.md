@@ -142,9 +142,10 @@ held-out bias points is 19.2% (pfet_01v8_hvt at 0.42 um, 70 C) and 15.1% at the 
 extracted there, and near threshold 2 mV moves the current by about 5%. The report gives the
 figure for every device and width.
 
-The committed `reports/ring.md` was made by `lean-trace ring --jobs 8` on 2026-12-22 at 18:30
-UTC. It ran the 336 rings of the full grid in 31 minutes on 8 workers, about 50 s of one core
-a ring, and no point needed a rerun. Every point meets the 10% limit. The worst period error is
+`lean-trace ring --jobs 8` ran the 336 rings of the full grid on 2026-12-22 in 31 minutes on
+8 workers (about 50 s of one core a ring), finishing at 18:30 UTC, and no point needed a rerun.
+The committed `reports/ring.md` was written at 19:35 UTC by the same command, which read those
+rings from the cache and took 37 s. Every point meets the 10% limit. The worst period error is
 5.69% (ss, 1.2 V, 0 C), and the prediction lies between 5.7% below and 0.2% above ngspice across the grid.
 
 | Process | Flattest supply, ngspice | Flattest supply, prediction |

@@ -1,6 +1,6 @@
 # Ring period and the flattest supply
 
-This report was made by `lean-trace ring --jobs 8` on 2026-12-22 18:30 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). The ring is the 123-stage process-identifier ring: 122 FO4 stages of sky130_fd_sc_hd__inv_1 and one sky130_fd_sc_hd__nor2_1 enable stage, every instance written out. Each point is one ngspice run of the ring beside a prediction from the device fits, made by integrating one loaded stage in time. No prediction is calibrated on a ring run, so every point is unseen.
+This report was made by `lean-trace ring --jobs 8` on 2026-12-22 19:35 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). The ring is the 123-stage process-identifier ring: 122 FO4 stages of sky130_fd_sc_hd__inv_1 and one sky130_fd_sc_hd__nor2_1 enable stage, every instance written out. Each point is one ngspice run of the ring beside a prediction from the device fits, made by integrating one loaded stage in time. No prediction is calibrated on a ring run, so every point is unseen.
 
 The worst period error is 5.69% (ss/1.2/0, predicted 110.84 ns, ngspice 117.52 ns) over 336 points. The limit is 10% at every point.
 
