@@ -1,9 +1,10 @@
 Design review
 =============
 
-The table below holds the faults found in the plan before design work began (round 1) and
-the cases filed against it later (round 2). Each row gives the failing case, its severity, the
-fix and the test or run that covers it in this repository. A part that is not built yet says
+The tables below hold the faults found in the plan before design work began (round 1), the
+cases filed against it later (round 2) and the findings of the review of the landed device table.
+Each row gives the failing case, its severity, the fix and the test or run that covers it in this
+repository. A part that is not built yet says
 so plainly, and its rule stands in the description of its ``not-built:`` row in
 ``signoff/pending``.
 
@@ -23,18 +24,21 @@ Round 1
      - high
      - ID0 is taken at VGS = VDS = 1.8 V, but a saturation term with (1 + lambda VDS) does not
        pass through it, so the table's ID0 and the CSV disagree.
-     - The whole model is normalised by its own value at VGS = VDS = 1.8 V, VSB = 0, so it
-       equals ID0 there for any parameters.
-     - ``tests/test_model.py::test_model_equals_id0`` (lambda and eta not zero, 1e-9 relative).
+     - The card no longer carries the table's parameters. The table's ID0 is the ngspice
+       current at VGS = VDS = 1.8 V, the CSV carries it beside the card, and the ID0 point is
+       always in the held-out set, so the card's error there is part of the judged figure.
+     - ``tests/test_fit.py::test_held_out_quarter_size_and_fixed_points`` (the ID0 and IOFF
+       points are always held out), ``tests/test_thesis.py`` (ID0 read exactly from the sweep),
+       and the current error of every run of the devices bench.
    * - B
      - high
      - Equation (3.6) has no VDS term, so just above VTH0 at VDS = 50 mV the lower branch is
        17 to 61% high.
-     - The lower branch is the forward-minus-reverse form, joined to (3.1) with continuous
-       current and first derivatives.
-     - ``tests/test_model.py::test_lower_branch_by_hand`` at VTH0 + 20 mV, VDS = 25 mV and
-       1.8 V; the held-out current error, which includes the VDS = 0.05 V points, in every
-       run of ``lean-trace devices`` and of the devices bench.
+     - The card uses BSIM4's effective overdrive and its drain factor, which carry the VDS
+       dependence through weak and moderate inversion with no join between branches.
+     - ``tests/test_model.py::test_log_current_at_one_bias_by_hand`` at VTH0 + 20 mV with
+       VDS = 25 mV and 1.8 V; the held-out current error, which includes the VDS = 0.05 and
+       0.15 V curves, in every run of ``lean-trace devices`` and of the devices bench.
    * - C
      - high
      - IOFF read at the drain with the default gmin is mostly gmin current into the bulk.
@@ -49,8 +53,8 @@ Round 1
      - Body sweeps at VSB 0.3 and 0.6 V with gamma fitted, and instances at the cells' widths
        in the same deck.
      - ``tests/test_fit.py::test_narrow_fit_meets_limit_with_body_bias`` (the 0.42 um nfet_01v8
-       fit at tt, 27 C meets the current limit on its held-out VSB = 0.6 V points), and the
-       devices bench, which judges the fits at every width. The nand3_2 stack current against
+       card at tt meets the current limit on its held-out VSB = 0.45 V curves at every fit
+       temperature), and the devices bench, which judges the cards at every width. The nand3_2 stack current against
        ngspice belongs to the drivers, which are not built yet.
    * - E
      - high
@@ -129,3 +133,51 @@ Round 2
        where the cell's own capacitance matters most) is never judged.
      - The wires bench will run all four lengths.
      - Not built yet. The rule stands in the ``not-built:wires:*`` row.
+
+Review of the landed device table
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 34
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - The held-out quarter lies on the training curves, 10 or 25 mV from trained neighbours.
+       Curves between the training curves gave 6.0 to 8.0% on nfet_01v8 and 5.9 to 7.8% on
+       pfet_01v8_hvt, in moderate inversion and the linear region, where the quarter gave under
+       5%.
+     - Every deck holds held-out curves between the training curves (Id-Vg at four drain
+       voltages, Id-Vd at ten gate voltages, body curves at VSB 0.15 and 0.45 V), and each
+       figure is the worse of the quarter and the curves. The card became BSIM4's core with no
+       join between branches, fitted at once over the fit temperatures.
+     - ``tests/test_fit.py::test_fit_never_sees_held_out_points`` (tripled held-out currents on
+       the quarter and on the curves give the same card); the device rows in every
+       ``signoff run``; ``lean-trace devices --jobs 8`` (reports/device_table.md), in which
+       every part meets both limits on both sets.
+   * - 2
+     - high
+     - The temperature law missed between fit temperatures: 15.1% for nfet_01v8 at 70 C and
+       19.2% for pfet_01v8_hvt at 0.42 um, 70 C.
+     - Each card parameter is a straight line in temperature and the prefactor follows (4.6),
+       so the law is part of the card. The locked rows device_law_current_error and
+       device_law_ioff_error judge it at 0, 85 and 125 C at every corner, on decks that no fit
+       reads.
+     - The devices bench at 0, 85 and 125 C in every ``signoff run``;
+       ``tests/test_fit.py::test_part_just_past_each_limit_fails`` (law parts too),
+       ``tests/test_fit.py::test_judgement_takes_the_worse_part_in_both_orders`` and
+       ``tests/test_fit.py::test_judge_needs_held_out_curves``;
+       ``tests/test_checks.py::test_law_parts_are_listed_apart``.
+   * - 3
+     - medium
+     - The pass depended on the draw. Seeds 20261222 and 7 left out 9 and 10 of the 96 parts
+       against 7 with seed 1481, and six parts that passed with seed 1481 missed a limit.
+     - ``lean-trace devices --held-out-seed N`` draws the quarter with another seed, refits the
+       cards, names the seed and gates nothing. CI keeps seed 1481.
+     - ``tests/test_cli.py::test_another_seed_writes_apart_and_names_itself``; full runs with
+       seeds 7 and 20261222 (every part meets both limits, see the README's results).

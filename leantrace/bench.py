@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from leantrace import pending, spice
-from leantrace.devices import catalog, characterise, sweeps
+from leantrace.devices import cards, catalog, characterise, sweeps
 
 
 class BenchError(RuntimeError):
@@ -33,13 +33,14 @@ def _environment() -> tuple[str, float, str]:
     return spice.check_process(os.environ["SIGNOFF_PROCESS"]), temp, header.read_text()
 
 
-def judge(parts: list[characterise.Part], left_out: dict, bounds: characterise.Limits
+def judge(parts: list[characterise.Part], left_out: dict, bounds: characterise.Bounds
           ) -> tuple[float, float, list[str]]:
-    """Worst figures over the fits written (every width), and the lines that explain them."""
+    """Worst figures over the parts written (every width), and the lines that explain them."""
     notes = []
     judged = []
     for part in parts:
-        figures = (f"current error {part.result.current_error_pct:.2f}%, "
+        figures = (f"current error {part.result.current_error_pct:.2f}% (quarter "
+                   f"{part.result.quarter_current_pct:.2f}%, curves {part.result.curve_current_pct:.2f}%), "
                    f"IOFF error {part.result.ioff_error_decades:.3f} decade")
         if part.key in left_out:
             if part.meets(bounds):
@@ -59,23 +60,49 @@ def judge(parts: list[characterise.Part], left_out: dict, bounds: characterise.L
 
 def devices() -> int:
     process, temp, header = _environment()
-    bounds = characterise.Limits.from_spec()
-    left_out = pending.left_out_devices(pending.read())
-    parts = []
+    law = float(temp) not in {float(t) for t in catalog.FIT_TEMPERATURES}
+    bounds = characterise.Bounds.from_spec(law)
+    rows = pending.read()
+    left_out = pending.left_out_law(rows) if law else pending.left_out_devices(rows)
+
+    found = cards.CardSet()
+    own: list[tuple[sweeps.Condition, sweeps.Points]] = []
     for name in catalog.BUILT:
-        condition = sweeps.Condition(catalog.lookup(name), process, temp)
-        _say(f"devices bench: {condition.label}")
-        run = characterise.characterise(condition, header=header)
-        _say(f"devices bench: {condition.label} done in {run.seconds:.1f} s")
-        parts += run.parts
+        device = catalog.lookup(name)
+
+        # sweeps at the fit temperatures; this bench's own condition reads the header
+        by_width: dict[float, dict[float, sweeps.Points]] = {}
+        for fit_temp in catalog.FIT_TEMPERATURES:
+            condition = sweeps.Condition(device, process, fit_temp)
+            instances, cached = characterise.sweep(condition, header if float(fit_temp) == float(temp) else None)
+            _say(f"devices bench: swept {condition.label}{' (cached)' if cached else ''}")
+            for points in instances:
+                by_width.setdefault(points.width, {})[float(fit_temp)] = points
+        condition = sweeps.Condition(device, process, temp)
+        if law:
+            instances, cached = characterise.sweep(condition, header)
+            _say(f"devices bench: swept {condition.label}{' (cached)' if cached else ''}")
+            own += [(condition, points) for points in instances]
+        else:
+            own += [(condition, by_width[width][float(temp)]) for width in by_width]
+
+        # one card a width, fitted once for every bench through the cache
+        for width, instances_by_temp in by_width.items():
+            fitted = characterise.fit_card(device, process, instances_by_temp)
+            found.add(device.name, process, width, fitted.card)
+            _say(f"devices bench: card {device.name}/{process} w={width:g} "
+                 f"{'from the cache' if fitted.cached else f'fitted in {fitted.seconds:.0f} s'}")
 
     # judge each part with the card its lookup gives
-    parts = characterise.rejudge(parts, characterise.card_set(parts))
+    parts = [characterise.judge(condition, points,
+                                found.lookup(condition.device.name, process, temp, points.width))
+             for condition, points in own]
     current, ioff, notes = judge(parts, left_out, bounds)
     for note in notes:
         _say("  " + note)
-    print(f"current_error_pct = {current:.4f}")
-    print(f"ioff_error_decades = {ioff:.4f}")
+    prefix = "law_" if law else ""
+    print(f"{prefix}current_error_pct = {current:.4f}")
+    print(f"{prefix}ioff_error_decades = {ioff:.4f}")
     return 0
 
 

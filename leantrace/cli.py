@@ -12,10 +12,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from leantrace import pending, spice
-from leantrace.devices import cards, catalog, characterise, fit, sweeps, table
-
-LAW_PROCESS = "tt"
-HELD_OUT_TEMPS = (70, 125)
+from leantrace.devices import cards, catalog, characterise, fit, model, sweeps, table
 
 SAMPLES = {
     "ci": {
@@ -29,7 +26,9 @@ def _progress(message: str) -> None:
     print(message, file=sys.stderr, flush=True)
 
 
-def _conditions(args) -> list[sweeps.Condition]:
+def _judged(args) -> list[sweeps.Condition]:
+    """The conditions whose parts are judged: the sample's, or every device, process and
+    temperature asked for (the fit and law temperatures by default)."""
     if args.sample:
         sample = SAMPLES[args.sample]
         devices = [catalog.built(name) for name in sample["devices"]]
@@ -37,94 +36,111 @@ def _conditions(args) -> list[sweeps.Condition]:
                 for device in devices for process, temp in sample["conditions"]]
     devices = [catalog.built(name) for name in (args.device or catalog.BUILT)]
     processes = [spice.check_process(p) for p in (args.process or catalog.PROCESSES)]
-    temps = args.temp or list(catalog.TEMPERATURES)
-    low, high = min(catalog.TEMPERATURES), max(catalog.TEMPERATURES)
+    temps = args.temp or list(catalog.FIT_TEMPERATURES + catalog.LAW_TEMPERATURES)
+    low, high = model.RANGE_C
     for temp in temps:
         if not low <= temp <= high:
-            raise catalog.DeviceError(f"temperature {temp:g} C lies outside the table's {low} to {high} C")
+            raise catalog.DeviceError(f"temperature {temp:g} C lies outside the cards' {low:g} to {high:g} C")
     return [sweeps.Condition(d, p, t) for d in devices for p in processes for t in temps]
 
 
-def _characterise(condition: sweeps.Condition) -> characterise.DeckRun:
-    return characterise.characterise(condition)
-
-
-def _sweep(condition: sweeps.Condition) -> characterise.DeckRun:
+def _sweep(condition: sweeps.Condition):
     start = time.monotonic()
     instances, cached = characterise.sweep(condition)
-    parts = [characterise.Part(condition, points.width, None, points) for points in instances]
-    return characterise.DeckRun(condition, parts, time.monotonic() - start, cached)
+    return condition, instances, cached, time.monotonic() - start
 
 
-def _law_conditions(conditions: list[sweeps.Condition]) -> list[sweeps.Condition]:
-    """Held-out temperatures at tt, for devices whose four tt fits are in the run."""
-    held = []
-    for device in dict.fromkeys(c.device for c in conditions):
-        temps = {c.temp for c in conditions if c.device == device and c.process == LAW_PROCESS}
-        if set(catalog.TEMPERATURES) <= temps:
-            held += [sweeps.Condition(device, LAW_PROCESS, temp) for temp in HELD_OUT_TEMPS]
-    return held
+def _fit(job):
+    device, process, instances, seed = job
+    return characterise.fit_card(device, process, instances, seed)
 
 
 def devices(args) -> int:
     try:
-        conditions = _conditions(args)
-    except (catalog.DeviceError, spice.SpiceError) as error:
+        judged = _judged(args)
+        bounds = characterise.Bounds.from_spec()
+        law_bounds = characterise.Bounds.from_spec(law=True)
+        rows = pending.read()
+        left_out = pending.left_out_devices(rows)
+        law_left_out = pending.left_out_law(rows)
+    except (catalog.DeviceError, spice.SpiceError, pending.PendingError, ValueError) as error:
         _progress(f"lean-trace: {error}")
         return 2
-    bounds = characterise.Limits.from_spec()
-    left_out = pending.left_out_devices(pending.read())
+    seed = args.held_out_seed
 
     # hash the model files once, before the workers fork and inherit it
-    spice.provenance()
+    try:
+        spice.pdk_root()
+        spice.provenance()
+    except spice.SpiceError as error:
+        _progress(f"lean-trace: {error}")
+        return 2
 
-    # run and fit every deck, and sweep the held-out temperatures
-    law_conditions = [] if args.sample else _law_conditions(conditions)
-    runs: list[characterise.DeckRun] = []
-    held_runs: list[characterise.DeckRun] = []
-    failures: list[str] = []
-    total = len(conditions) + len(law_conditions)
+    # every deck: the judged conditions and the fit temperatures of their corners
+    corners = sorted({(c.device.name, c.process) for c in judged})
+    fit_conditions = [sweeps.Condition(catalog.lookup(d), p, t) for d, p in corners for t in catalog.FIT_TEMPERATURES]
+    conditions = list(dict.fromkeys(fit_conditions + judged))
     start = time.monotonic()
-    _progress(f"lean-trace devices: {total} decks on {args.jobs} workers")
+    swept: dict[tuple[str, str, float], list[sweeps.Points]] = {}
+    failures: list[str] = []
+    _progress(f"lean-trace devices: {len(conditions)} decks on {args.jobs} workers, held-out seed {seed}")
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(_characterise, c): c for c in conditions}
-        futures.update({pool.submit(_sweep, c): c for c in law_conditions})
+        futures = [pool.submit(_sweep, c) for c in conditions]
         for done, future in enumerate(as_completed(futures), start=1):
-            condition = futures[future]
             try:
-                run = future.result()
+                condition, instances, cached, seconds = future.result()
             except Exception as error:
-                failures.append(f"{condition.label}: {error}")
-                _progress(f"[{done}/{total}] {condition.label} FAILED: {error}")
+                failures.append(str(error))
+                _progress(f"[{done}/{len(conditions)}] FAILED: {error}")
                 continue
-            cached = " cached" if run.cached else ""
-            if run.parts[0].result is None:
-                held_runs.append(run)
-                _progress(f"[{done}/{total}] {condition.label} {run.seconds:.1f} s{cached}, held-out temperature")
-                continue
-            runs.append(run)
-            worst = max(run.parts, key=lambda p: p.result.current_error_pct)
-            _progress(f"[{done}/{total}] {condition.label} {run.seconds:.1f} s{cached}, worst current error "
-                      f"{worst.result.current_error_pct:.2f}% ({worst.width:g} um)")
+            swept[(condition.device.name, condition.process, float(condition.temp))] = instances
+            _progress(f"[{done}/{len(conditions)}] {condition.label} {seconds:.1f} s{' cached' if cached else ''}")
 
-    # judge the temperature law at the held-out temperatures
-    parts = [part for run in runs for part in run.parts]
-    found = characterise.card_set(parts)
-    law_parts = []
-    for run in sorted(held_runs, key=lambda r: (r.condition.device.name, r.condition.temp)):
-        for part in run.parts:
+        # one card a device, corner and width
+        jobs = []
+        for device_name, process in corners:
+            device = catalog.lookup(device_name)
+            keys = [(device_name, process, float(t)) for t in catalog.FIT_TEMPERATURES]
+            if not all(key in swept for key in keys):
+                failures.append(f"{device_name}/{process}: a fit temperature's deck failed, no card")
+                continue
+            for position, width in enumerate(device.widths):
+                instances = {key[2]: swept[key][position] for key in keys}
+                jobs.append((device, process, instances, seed))
+        found = cards.CardSet()
+        futures = {pool.submit(_fit, job): job for job in jobs}
+        for done, future in enumerate(as_completed(futures), start=1):
+            device, process, instances, _ = futures[future]
             try:
-                card = found.at(part.condition.device.name, LAW_PROCESS, part.condition.temp, part.width)
-            except cards.CardError as error:
-                failures.append(f"{part.label}: {error}")
+                fitted = future.result()
+            except Exception as error:
+                failures.append(str(error))
+                _progress(f"[card {done}/{len(jobs)}] FAILED: {error}")
                 continue
-            result = fit.judge(card, part.points, part.condition.temp)
-            law_parts.append(characterise.Part(part.condition, part.width, result, part.points))
-            _progress(f"law at {part.label}: current error {result.current_error_pct:.2f}%, "
-                      f"IOFF error {result.ioff_error_decades:.3f} decade")
+            found.add(fitted.device, fitted.process, fitted.width, fitted.card)
+            how = "from the cache" if fitted.cached else f"fitted in {fitted.seconds:.0f} s"
+            _progress(f"[card {done}/{len(jobs)}] {fitted.device}/{fitted.process} w={fitted.width:g} {how}")
 
-    # write outputs of what ran
-    out = Path(args.out) if args.out else None
+    # judge every part asked for
+    parts: list[characterise.Part] = []
+    for condition in judged:
+        key = (condition.device.name, condition.process, float(condition.temp))
+        for points in swept.get(key, []):
+            try:
+                card = found.lookup(condition.device.name, condition.process, condition.temp, points.width)
+                part = characterise.judge(condition, points, card, seed)
+            except (cards.CardError, model.TemperatureError, characterise.FitFailed) as error:
+                failures.append(f"{condition.label} w={points.width:g}: {error}")
+                continue
+            parts.append(part)
+            limit = law_bounds if part.is_law else bounds
+            _progress(f"{'law ' if part.is_law else ''}{part.label}: current error "
+                      f"{part.result.current_error_pct:.2f}% (quarter {part.result.quarter_current_pct:.2f}%, "
+                      f"curves {part.result.curve_current_pct:.2f}%), IOFF error "
+                      f"{part.result.ioff_error_decades:.3f} decade{'' if part.meets(limit) else ', MISSES'}")
+
+    # write outputs of what ran; another seed writes beside the committed results
+    out = Path(args.out) if args.out else (Path("results") / f"seed-{seed}" if seed != fit.SEED else None)
     data = (out or Path("results")) / "devices"
     report = (out / "device_table.md") if out else Path("reports/device_table.md")
     if parts:
@@ -136,20 +152,24 @@ def devices(args) -> int:
             _progress(f"wrote {path}")
         command = "lean-trace " + " ".join(shlex.quote(a) for a in args.argv)
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        laws = table.laws(found, parts) if law_parts else []
-        table.write_report(parts, bounds, set(left_out), report, command, date, spice.provenance(),
-                           laws, law_parts)
+        table.write_report(parts, bounds, law_bounds, set(left_out), set(law_left_out), found, report,
+                           command, date, spice.provenance(), seed)
         _progress(f"wrote {report}")
 
     # name the misses
-    for part in sorted((p for p in parts if not p.meets(bounds)), key=lambda p: p.key):
-        listed = "listed" if part.key in left_out else "NOT LISTED"
+    for part in sorted(parts, key=lambda p: (p.is_law, p.key)):
+        limit, listed_parts = (law_bounds, law_left_out) if part.is_law else (bounds, left_out)
+        if part.meets(limit):
+            continue
+        listed = "listed" if part.key in listed_parts else "NOT LISTED"
         _progress(f"left out {part.label}: current error {part.result.current_error_pct:.2f}%, "
                   f"IOFF error {part.result.ioff_error_decades:.3f} decade ({listed})")
-        if part.key not in left_out:
-            _progress(f"  add to signoff/pending: {part.pending_row(bounds)}")
-    _progress(f"lean-trace devices: {len(runs) + len(held_runs)} of {total} decks in "
-              f"{time.monotonic() - start:.0f} s")
+        if part.key not in listed_parts and seed == fit.SEED:
+            _progress(f"  add to signoff/pending: {part.pending_row(limit)}")
+        if part.is_law and table.ring_points_of(part):
+            _progress(f"  ring points on this law interval: {', '.join(table.ring_points_of(part))}")
+    _progress(f"lean-trace devices: {len(swept)} of {len(conditions)} decks and {len(found)} of {len(jobs)} cards "
+              f"in {time.monotonic() - start:.0f} s")
     if failures:
         for failure in failures:
             _progress(f"failed: {failure}")
@@ -273,6 +293,9 @@ def main(argv: list[str] | None = None) -> int:
     sweep.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice workers")
     sweep.add_argument("--sample", choices=sorted(SAMPLES), help="a fixed sample of conditions")
     sweep.add_argument("--out", help="folder for CSVs, histograms and the report")
+    sweep.add_argument("--held-out-seed", type=int, default=fit.SEED,
+                       help=f"seed of the held-out quarter (default {fit.SEED}); another seed gates nothing "
+                            "and writes to results/seed-N unless --out is given")
     loop = commands.add_parser("ring", help="measure and predict the process-identifier ring")
     loop.add_argument("--process", action="append", help="process corner: tt, ss or ff (repeatable)")
     loop.add_argument("--vdd", action="append", type=float, help="supply in V (repeatable)")

@@ -35,16 +35,18 @@ def read(path: Path = PENDING) -> list[Row]:
     return rows
 
 
-def left_out_devices(rows: list[Row]) -> dict[tuple[str, str, float, float], Row]:
-    """Rows left-out:devices/DEVICE/PROCESS/TEMP (the 1.0 um table width) or
-    left-out:devices/DEVICE/PROCESS/TEMP/wWIDTH, keyed by (device, process, temp, width)."""
+def left_out_parts(rows: list[Row], kind: str = "devices") -> dict[tuple[str, str, float, float], Row]:
+    """Rows left-out:KIND/DEVICE/PROCESS/TEMP (the 1.0 um table width) or
+    left-out:KIND/DEVICE/PROCESS/TEMP/wWIDTH, keyed by (device, process, temp, width). KIND is
+    devices for the table and law for the temperature law."""
     parts = {}
+    prefix = f"left-out:{kind}/"
     for row in rows:
-        if not row.key.startswith("left-out:devices/"):
+        if not row.key.startswith(prefix):
             continue
-        fields = row.key.removeprefix("left-out:devices/").split("/")
+        fields = row.key.removeprefix(prefix).split("/")
         if len(fields) not in (3, 4) or (len(fields) == 4 and not fields[3].startswith("w")):
-            raise PendingError(f"line {row.line}: expected left-out:devices/DEVICE/PROCESS/TEMP "
+            raise PendingError(f"line {row.line}: expected {prefix}DEVICE/PROCESS/TEMP "
                                f"or .../TEMP/wWIDTH, got {row.key}")
         device, process, temp = fields[:3]
         try:
@@ -54,6 +56,14 @@ def left_out_devices(rows: list[Row]) -> dict[tuple[str, str, float, float], Row
             raise PendingError(f"line {row.line}: temperature or width in {row.key} is not a number") from None
         parts[(device, process, value, width)] = row
     return parts
+
+
+def left_out_devices(rows: list[Row]) -> dict[tuple[str, str, float, float], Row]:
+    return left_out_parts(rows, "devices")
+
+
+def left_out_law(rows: list[Row]) -> dict[tuple[str, str, float, float], Row]:
+    return left_out_parts(rows, "law")
 
 
 def left_out_ring(rows: list[Row]) -> dict[tuple[str, float, float], Row]:

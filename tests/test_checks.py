@@ -6,14 +6,15 @@ from types import SimpleNamespace
 import pytest
 
 from leantrace import bench, consistency, limits, pending
-from leantrace.devices import catalog, characterise, sweeps
+from leantrace.devices import catalog, characterise, model, sweeps, thesis
 
-BOUNDS = characterise.Limits(current_pct=5.0, ioff_decades=0.15)
+BOUNDS = characterise.Bounds(current_pct=5.0, ioff_decades=0.15)
 
 
 def part(device="nfet_01v8", process="tt", temp=27, width=1.0, current=1.0, ioff=0.01):
     condition = sweeps.Condition(catalog.lookup(device), process, temp)
-    result = SimpleNamespace(current_error_pct=current, ioff_error_decades=ioff)
+    result = SimpleNamespace(current_error_pct=current, ioff_error_decades=ioff, quarter_current_pct=current,
+                             curve_current_pct=current / 2, worst_point=(1.0, 0.1, 0.0))
     return characterise.Part(condition, width, result)
 
 
@@ -25,9 +26,9 @@ def write_pending(tmp_path, *rows):
 
 # limits from the locked file
 def test_limits_read_from_spec():
-    print("reading device limits from the locked limits file")
-    bounds = characterise.Limits.from_spec()
-    assert bounds == BOUNDS
+    print("reading device and law limits from the locked limits file")
+    assert characterise.Bounds.from_spec() == BOUNDS
+    assert characterise.Bounds.from_spec(law=True) == BOUNDS
 
 
 def test_limits_missing_file_or_row_fails(tmp_path):
@@ -94,6 +95,21 @@ def test_judge_leaves_listed_parts_out(tmp_path):
     current, _, notes = bench.judge(parts, left_out, BOUNDS)
     assert current == 2.0
     assert any(note.startswith("left out pfet_01v8_hvt/tt/27") for note in notes)
+
+
+def test_law_parts_are_listed_apart(tmp_path):
+    rows = pending.read(write_pending(tmp_path, ("left-out:law/pfet_01v8_lvt/ff/85", "5.96% current error"),
+                                      ("left-out:devices/pfet_01v8_lvt/ff/110", "5.1% current error"),
+                                      ("left-out:law/nfet_01v8/ss/125/w0.65", "6% current error")))
+    assert set(pending.left_out_law(rows)) == {("pfet_01v8_lvt", "ff", 85.0, 1.0), ("nfet_01v8", "ss", 125.0, 0.65)}
+    assert set(pending.left_out_devices(rows)) == {("pfet_01v8_lvt", "ff", 110.0, 1.0)}
+    law = part(device="pfet_01v8_lvt", process="ff", temp=85, current=5.96)
+    table = part(device="pfet_01v8_lvt", process="ff", temp=110, current=5.1)
+    assert law.is_law and not table.is_law
+    assert law.pending_key == "left-out:law/pfet_01v8_lvt/ff/85"
+    assert part(temp=125, width=0.65).pending_key == "left-out:law/nfet_01v8/tt/125/w0.65"
+    current, _, _ = bench.judge([law, part(temp=85, current=2.0)], pending.left_out_law(rows), BOUNDS)
+    assert current == 2.0
 
 
 def test_judge_refuses_listed_part_that_meets(tmp_path):
@@ -211,13 +227,20 @@ def test_consistency_report_rows(tmp_path):
 
 
 def test_csv_row_units_by_hand():
-    params = SimpleNamespace(vth0=0.744, id0=2.0e-4, alpha=1.5, lam=0.1,
-                             as_dict=lambda: {"vth0": 0.744, "id0": 2.0e-4, "alpha": 1.5, "lam": 0.1, "eta": 0.05})
-    result = SimpleNamespace(params=params, current_error_pct=3.0, ioff_error_decades=0.05,
-                             ioff_model=8.4e-14, held_out_points=509)
+    card = model.Card.from_dict({name: 0.1 for name in model.names()})
+    result = SimpleNamespace(card=card, current_error_pct=3.0, ioff_error_decades=0.05, quarter_current_pct=3.0,
+                             curve_current_pct=2.0, quarter_ioff_decades=0.05, curve_ioff_decades=0.01,
+                             ioff_model=8.4e-14, held_out_points=509, curve_points=1950)
+    values = thesis.Row(vdd=1.8, vth0=0.744, alpha=1.2, id0=2.0e-4, lam=0.13, ioff=1.05e-13, vd0=0.8)
     condition = sweeps.Condition(catalog.lookup("nfet_01v8"), "tt", 27)
-    row = characterise.Part(condition, 0.42, result).row()
-    # 200 uA over 0.42 um, 84 fA over 0.42 um
+    row = characterise.Part(condition, 0.42, result, row_values=values).row()
+    # 200 uA over 0.42 um, 105 fA and 84 fA over 0.42 um
+    print(f"ID0 {row['id0_ua_per_um']:.6f} uA/um, IOFF {row['ioff_na_per_um']:.6e} nA/um")
     assert row["id0_ua_per_um"] == pytest.approx(476.190476, rel=1e-6)
-    assert row["ioff_na_per_um"] == pytest.approx(2.0e-4, rel=1e-9)
-    assert row["w_um"] == 0.42 and row["l_um"] == 0.15 and row["eta"] == 0.05
+    assert row["ioff_na_per_um"] == pytest.approx(2.5e-4, rel=1e-9)
+    assert row["ioff_card_na_per_um"] == pytest.approx(2.0e-4, rel=1e-9)
+    assert row["w_um"] == 0.42 and row["l_um"] == 0.15 and row["eta"] == 0.1 and row["eta_slope"] == 0.1
+    assert row["current_error_pct"] == 3.0 and row["curve_current_error_pct"] == 2.0
+    assert model.Card.from_dict(row) == card
+    with pytest.raises(ValueError, match="no Table 3.3 parameters"):
+        characterise.Part(condition, 0.42, result).row()

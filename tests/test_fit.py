@@ -1,91 +1,397 @@
-"""Device fit on ngspice sweeps"""
+"""Device card fit and its held-out figures"""
 
 import dataclasses
+import math
 
 import numpy as np
 import pytest
 
 from leantrace import spice
-from leantrace.devices import catalog, fit, sweeps
+from leantrace.devices import catalog, characterise, fit, model, sweeps
+
+TEMPS = (-40, 27, 110, 150)
+WIDTH = 1.0
+
+
+def known_card():
+    base = np.array([bound[0] for bound in model.PARAMETERS.values()])
+    return model.Card(base, np.zeros(len(model.SLOPED)), 1.5)
+
+
+def card_points(card, temp=27.0):
+    """Points of a card at the biases of the sweep plan, laid out as sweeps.points lays out a deck."""
+    blocks = []
+    for position, sweep in enumerate(sweeps.PLAN):
+        scale = np.round(np.arange(round(sweeps.SWEEP_TOP / sweep.step) + 1) * sweep.step, 6)
+        fixed = np.full_like(scale, sweep.fixed)
+        vgs, vds = (scale, fixed) if sweep.swept == "vg" else (fixed, scale)
+        keep = vds > 1e-9
+        vgs, vds = vgs[keep], vds[keep]
+        vsb = np.full_like(vgs, sweep.vsb)
+        blocks.append((vgs, vds, vsb, card.current(vgs, vds, vsb, temp), np.full(len(vgs), position)))
+    return sweeps.Points(WIDTH, *(np.concatenate(column) for column in zip(*blocks)))
+
+
+def without(points, drop):
+    return points.subset(~drop)
 
 
 @pytest.fixture(scope="module")
-def nfet_tt27(tmp_path_factory):
-    print("running the nfet_01v8 tt 27 C sweep deck")
-    condition = sweeps.Condition(catalog.lookup("nfet_01v8"), "tt", 27)
-    result = spice.run(sweeps.deck(condition), tmp_path_factory.mktemp("build"))
-    return {p.width: p for p in sweeps.points(condition, result)}
+def synthetic():
+    return card_points(known_card())
 
 
-def test_narrow_fit_meets_limit_with_body_bias(nfet_tt27):
-    points = nfet_tt27[0.42]
-    result = fit.fit(points, 27)
-    held = fit.held_out_mask(points)
-    modelled = fit.model.current(result.params, points.vgs, points.vds, points.vsb, 27)
-    errors = fit.error_pct(modelled, points.current)
-    body = held & (points.vsb == 0.6) & (points.vgs > result.params.vth0)
-    print(f"0.42 um: {body.sum()} held-out points at VSB = 0.6 V, worst {errors[body].max():.2f}%; "
-          f"overall {result.current_error_pct:.2f}%")
-    assert body.sum() > 50
-    assert errors[body].max() <= 5.0
-    assert result.current_error_pct <= 5.0
+@pytest.fixture(scope="module")
+def nfet_decks(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    found = {}
+    for temp in TEMPS:
+        print(f"running the nfet_01v8 tt {temp} C sweep deck")
+        condition = sweeps.Condition(catalog.lookup("nfet_01v8"), "tt", temp)
+        result = spice.run(sweeps.deck(condition), folder)
+        found[float(temp)] = {points.width: points for points in sweeps.points(condition, result)}
+    return found
 
 
-def test_held_out_set(nfet_tt27):
-    points = nfet_tt27[1.0]
-    held = fit.held_out_mask(points)
-    quarter = len(points.vgs) // 4
-    print(f"{held.sum()} of {len(points.vgs)} points held out")
-    assert held[fit.ioff_index(points)] and not held[fit.id0_index(points)]
-    assert held.sum() in (quarter, quarter + 1)
-    assert np.array_equal(held, fit.held_out_mask(points))
+@pytest.fixture(scope="module")
+def nfet_sweeps(nfet_decks):
+    return {temp: widths[WIDTH] for temp, widths in nfet_decks.items()}
 
 
-def test_fit_never_sees_held_out_points(nfet_tt27):
-    points = nfet_tt27[1.0]
-    first = fit.fit(points, 27)
-    held = fit.held_out_mask(points)
-    damaged = dataclasses.replace(points, current=np.where(held, points.current * 3.0, points.current))
-    second = fit.fit(damaged, 27)
-    print(f"fit with tripled held-out currents: same card {first.params == second.params}")
-    assert first.params == second.params
-    assert second.current_error_pct > 60
+@pytest.fixture(scope="module")
+def nfet_fit(nfet_sweeps):
+    print(f"fitting nfet_01v8 tt w={WIDTH:g} at {', '.join(f'{t:g}' for t in TEMPS)} C")
+    return fit.fit(nfet_sweeps)
 
 
-def test_vth0_by_hand():
-    # a straight line above 0.5 V with slope 1e-4 A/V: peak gm anywhere on it extrapolates to 0.5 V
-    vgs = np.round(np.arange(0, 1.96, 0.01), 2)
+# held-out quarter
+def test_held_out_quarter_size_and_fixed_points(synthetic):
+    held = fit.held_out_mask(synthetic)
+    training = np.count_nonzero(~synthetic.curve)
+    print(f"{held.sum()} of {training} training-curve points held out, "
+          f"{synthetic.curve.sum()} points on held-out curves")
+    assert held.sum() == training // 4 + 2
+    assert held[fit.id0_index(synthetic)] and held[fit.ioff_index(synthetic)]
+    assert not (held & synthetic.curve).any()
+
+
+def test_held_out_quarter_repeats_and_follows_the_seed(synthetic):
+    held = fit.held_out_mask(synthetic)
+    assert np.array_equal(held, fit.held_out_mask(synthetic))
+    other = fit.held_out_mask(synthetic, seed=fit.SEED + 1)
+    print(f"seed {fit.SEED} and {fit.SEED + 1}: {np.count_nonzero(held != other)} points differ")
+    assert other.sum() == held.sum()
+    assert not np.array_equal(held, other)
+
+
+def test_id0_and_ioff_points_sit_on_the_reference_sweep(synthetic):
+    id0, ioff = fit.id0_index(synthetic), fit.ioff_index(synthetic)
+    on = synthetic.on(sweeps.REFERENCE_SWEEP)
+    print(f"ID0 point {id0}, IOFF point {ioff} on sweep {sweeps.REFERENCE_SWEEP}")
+    assert on[id0] and on[ioff]
+    assert (synthetic.vgs[id0], synthetic.vds[id0], synthetic.vsb[id0]) == (1.8, 1.8, 0.0)
+    assert (synthetic.vgs[ioff], synthetic.vds[ioff], synthetic.vsb[ioff]) == (0.0, 1.8, 0.0)
+
+
+# training set
+def test_training_mask_leaves_out_held_curve_and_junction_points(synthetic):
+    held = fit.held_out_mask(synthetic)
+    vth0 = 0.655
+    limit = vth0 - fit.JUNCTION_MARGIN
+    train = fit.training_mask(synthetic, held, vth0)
+    body = synthetic.vsb > 0
+    lowest = synthetic.vgs[train & body].min()
+    print(f"{train.sum()} training points; lowest body point {lowest:.2f} V, limit {limit:.3f} V")
+    assert not (train & held).any()
+    assert not (train & synthetic.curve).any()
+    assert not (train & body & (synthetic.vgs < limit)).any()
+
+    # just above the limit a body point is kept, and below it a point without body bias is kept
+    assert limit < lowest <= limit + 0.02
+    assert (train & ~body & (synthetic.vgs < limit)).any()
+
+
+def test_training_mask_takes_every_second_candidate(synthetic):
+    held = fit.held_out_mask(synthetic)
+    vth0 = 0.655
+    junction = (synthetic.vsb > 0) & (synthetic.vgs < vth0 - fit.JUNCTION_MARGIN)
+    candidates = np.flatnonzero(~held & ~synthetic.curve & ~junction)
+    train = fit.training_mask(synthetic, held, vth0)
+    print(f"{candidates.size} candidates, {train.sum()} trained on")
+    assert fit.THINNING == 2
+    assert train.sum() == math.ceil(candidates.size / 2)
+    assert np.array_equal(np.flatnonzero(train), candidates[::2])
+
+
+# VTH0 extraction
+def vth0_line(train=None):
+    # a line of 1e-4 A/V from 0.5 V, flatter above 1.5 V: peak gm extrapolates to 0.5 V
+    vgs = np.round(np.arange(0, 196) * 0.01, 2)
     current = np.where(vgs > 0.5, 1e-4 * (vgs - 0.5), 0) + 1e-12
     current[vgs > 1.5] = 1e-4 + 0.5e-4 * (vgs[vgs > 1.5] - 1.5) + 1e-12
-    points = sweeps.Points(1.0, vgs, np.full_like(vgs, 0.05), np.zeros_like(vgs), current, np.zeros(len(vgs), int))
-    assert fit.extract_vth0(points) == pytest.approx(0.5 - 0.025, abs=1e-6)
+    points = sweeps.Points(WIDTH, vgs, np.full_like(vgs, 0.05), np.zeros_like(vgs), current,
+                           np.full(len(vgs), sweeps.index(sweeps.VTH0_SWEEP)))
+    return fit.extract_vth0(points, train)
 
 
-def test_worst_in_both_orders():
+def test_vth0_of_a_straight_line_by_hand():
+    found = vth0_line()
+    print(f"VTH0 {found:.6f} V, by hand 0.5 - 0.05 / 2 = 0.475 V")
+    assert found == pytest.approx(0.475, abs=1e-6)
+
+    # every third point gone changes nothing on a straight line
+    train = np.arange(196) % 3 != 1
+    assert vth0_line(train) == pytest.approx(0.475, abs=1e-6)
+
+
+def test_vth0_needs_three_training_points():
+    train = np.zeros(196, dtype=bool)
+    train[[60, 61]] = True
+    with pytest.raises(ValueError, match="idvg_d0.05 .* is missing"):
+        vth0_line(train)
+    train[62] = True
+    assert vth0_line(train) == pytest.approx(0.475, abs=1e-6)
+
+
+# worst point
+def test_worst_in_both_orders_and_first_on_a_tie():
+    print("worst of 1, 3, 2 and of 3, 1, 2, and of a tie at 3")
     vgs = np.array([0.9, 1.0, 1.1])
-    points = sweeps.Points(1.0, vgs, np.full(3, 0.05), np.zeros(3), np.ones(3), np.zeros(3, int))
+    points = sweeps.Points(WIDTH, vgs, np.full(3, 0.05), np.zeros(3), np.ones(3), np.zeros(3, int))
     mask = np.ones(3, bool)
     assert fit.worst(np.array([1.0, 3.0, 2.0]), points, mask) == (3.0, (1.0, 0.05, 0.0))
     assert fit.worst(np.array([3.0, 1.0, 2.0]), points, mask) == (3.0, (0.9, 0.05, 0.0))
-    assert fit.error_pct([1.05, 0.95], [1.0, 1.0]) == pytest.approx([5.0, 5.0])
+    assert fit.worst(np.array([1.0, 3.0, 3.0]), points, mask) == (3.0, (1.0, 0.05, 0.0))
+    assert fit.worst(np.array([9.0, 3.0, 2.0]), points, np.array([False, True, True])) == (3.0, (1.0, 0.05, 0.0))
+    with pytest.raises(ValueError, match="no point to judge"):
+        fit.worst(np.ones(3), points, np.zeros(3, bool))
+    assert fit.error_pct([1.05, 0.95, 2.0], [1.0, 1.0, 1.0]) == pytest.approx([5.0, 5.0, 100.0])
 
 
-def test_garbled_points_fail(nfet_tt27):
-    points = nfet_tt27[1.0]
-    empty = dataclasses.replace(points, vgs=points.vgs[:0], vds=points.vds[:0], vsb=points.vsb[:0],
-                                current=points.current[:0], sweep=points.sweep[:0])
-    with pytest.raises(ValueError, match="no bias points"):
-        fit.fit(empty, 27)
-    nan = dataclasses.replace(points, current=np.where(points.sweep == 5, np.nan, points.current))
-    with pytest.raises(ValueError, match="NaN"):
-        fit.fit(nan, 27)
-    keep = points.sweep != 0
-    no_sweep0 = dataclasses.replace(points, vgs=points.vgs[keep], vds=points.vds[keep], vsb=points.vsb[keep],
-                                    current=points.current[keep], sweep=points.sweep[keep])
-    with pytest.raises(ValueError, match="sweep 0"):
-        fit.fit(no_sweep0, 27)
-    keep = ~((points.sweep == 2) & (points.vgs == 0))
-    no_ioff = dataclasses.replace(points, vgs=points.vgs[keep], vds=points.vds[keep], vsb=points.vsb[keep],
-                                  current=points.current[keep], sweep=points.sweep[keep])
-    with pytest.raises(ValueError, match="VGS = 0"):
-        fit.fit(no_ioff, 27)
+# garbled points
+def garbled(points, kind):
+    if kind == "empty":
+        return points.subset(np.zeros(len(points.vgs), bool))
+    if kind == "NaN":
+        return dataclasses.replace(points, current=np.where(points.sweep == 5, np.nan, points.current))
+    if kind == "negative":
+        return dataclasses.replace(points, current=np.where(points.sweep == 5, -points.current, points.current))
+    if kind == "short":
+        return dataclasses.replace(points, vsb=points.vsb[:-1])
+    if kind == "outside":
+        sweep = points.sweep.copy()
+        sweep[7] = len(points.plan)
+        return dataclasses.replace(points, sweep=sweep)
+    if kind == "no VTH0 sweep":
+        return without(points, points.on(sweeps.VTH0_SWEEP))
+    if kind == "no IOFF point":
+        return without(points, points.on(sweeps.REFERENCE_SWEEP) & (points.vgs == 0))
+    if kind == "no ID0 point":
+        return without(points, points.on(sweeps.REFERENCE_SWEEP) & (np.abs(points.vgs - 1.8) < 1e-9))
+    raise AssertionError(kind)
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("empty", "no bias points"),
+    ("NaN", "current holds NaN"),
+    ("negative", "positive"),
+    ("short", "differ in length"),
+    ("outside", "outside the plan"),
+    ("no VTH0 sweep", "idvg_d0.05 .* is missing"),
+    ("no IOFF point", "no point at VGS = 0 V on sweep idvg_d1.8"),
+    ("no ID0 point", "no point at VGS = 1.8 V on sweep idvg_d1.8"),
+])
+def test_garbled_points_fail(synthetic, kind, message):
+    points = garbled(synthetic, kind)
+    print(f"{kind}: fit and judge must refuse")
+    with pytest.raises(ValueError, match=message):
+        fit.fit({27.0: points, 110.0: synthetic})
+    with pytest.raises(ValueError, match=message):
+        fit.judge(known_card(), points, 27.0)
+
+
+@pytest.mark.parametrize("temps, start", [((0.0, 60.0), 0.0), ((-10.0, 50.0), 50.0), ((0.0, 54.0), 0.0)])
+def test_fit_starts_at_the_temperature_nearest_27_c(synthetic, monkeypatch, temps, start):
+    class Started(Exception):
+        pass
+
+    def stop(data, *arguments, **options):
+        raise Started(data.temp)
+
+    monkeypatch.setattr(fit, "fit_one_temperature", stop)
+    with pytest.raises(Started) as caught:
+        fit.fit({temp: synthetic for temp in temps})
+    print(f"sweeps at {temps} C: start at {caught.value.args[0]:g} C")
+    assert caught.value.args[0] == start
+
+
+def test_fit_needs_two_temperatures(synthetic):
+    print("fitting at 27 C alone")
+    with pytest.raises(fit.FitError, match="two or more temperatures, got 1"):
+        fit.fit({27.0: synthetic})
+
+
+# judge on synthetic points
+def test_judge_figures_by_hand(synthetic):
+    held = fit.held_out_mask(synthetic)
+    vth0 = fit.extract_vth0(synthetic, ~held & ~synthetic.curve)
+    above = synthetic.vgs > vth0
+
+    # one held-out point 10% high, one curve point 50% low, the IOFF point a decade high and
+    # one curve point at VGS = 0 a factor 2 low
+    quarter_point = np.flatnonzero(held & above & synthetic.on("idvd_g1.2"))[0]
+    curve_point = np.flatnonzero(synthetic.curve & above & synthetic.on("curve_idvd_g1.125"))[3]
+    curve_off = np.flatnonzero(synthetic.on("curve_idvg_d0.65") & (synthetic.vgs == 0))[0]
+    ioff = fit.ioff_index(synthetic)
+    current = synthetic.current.copy()
+    current[quarter_point] *= 1.1
+    current[curve_point] *= 0.5
+    current[ioff] *= 10
+    current[curve_off] *= 0.5
+    damaged = dataclasses.replace(synthetic, current=current)
+
+    found = fit.judge(known_card(), damaged, 27.0)
+    print(f"quarter {found.quarter_current_pct:.6f}% (hand {100 / 11:.6f}%), curves {found.curve_current_pct:.6f}% "
+          f"(hand 100%), IOFF {found.quarter_ioff_decades:.6f} and {found.curve_ioff_decades:.6f} decade "
+          f"(hand 1 and {math.log10(2):.6f})")
+    assert found.quarter_current_pct == pytest.approx(100 * (1 - 1 / 1.1), rel=1e-9)
+    assert found.curve_current_pct == pytest.approx(100.0, rel=1e-9)
+    assert found.quarter_ioff_decades == pytest.approx(1.0, rel=1e-9)
+    assert found.curve_ioff_decades == pytest.approx(math.log10(2), rel=1e-9)
+    assert found.current_error_pct == found.curve_current_pct
+    assert found.ioff_error_decades == found.quarter_ioff_decades
+
+    # the worst point is the curve point, with its bias
+    bias = (synthetic.vgs[curve_point], synthetic.vds[curve_point], synthetic.vsb[curve_point])
+    assert found.worst_part == "curves"
+    assert found.worst_point == pytest.approx(bias)
+    assert found.ioff_ngspice == current[ioff]
+    assert found.ioff_model == pytest.approx(synthetic.current[ioff], rel=1e-12)
+    assert found.vth0 == vth0
+    assert found.held_out_points == held.sum()
+    assert found.curve_points == synthetic.curve.sum()
+    assert found.curve_errors_pct.size == np.count_nonzero(synthetic.curve & above)
+
+
+@pytest.mark.parametrize("quarter_factor, curve_factor, part", [(1.5, 1.1, "quarter"), (1.1, 1.5, "curves")])
+def test_judge_worst_part_in_both_orders(synthetic, quarter_factor, curve_factor, part):
+    held = fit.held_out_mask(synthetic)
+    quarter_point = np.flatnonzero(held & synthetic.on("idvd_g1.5"))[2]
+    curve_point = np.flatnonzero(synthetic.on("curve_idvd_g1.425"))[5]
+    current = synthetic.current.copy()
+    current[quarter_point] *= quarter_factor
+    current[curve_point] *= curve_factor
+    found = fit.judge(known_card(), dataclasses.replace(synthetic, current=current), 27.0)
+    point = quarter_point if part == "quarter" else curve_point
+    print(f"quarter x{quarter_factor}, curves x{curve_factor}: worst part {found.worst_part} "
+          f"at {found.worst_point}, {found.current_error_pct:.4f}%")
+    assert found.worst_part == part
+    assert found.worst_point == pytest.approx((synthetic.vgs[point], synthetic.vds[point], synthetic.vsb[point]))
+    assert found.current_error_pct == pytest.approx(100 * (1 - 1 / 1.5), rel=1e-9)
+
+
+def test_judge_needs_held_out_curves(synthetic):
+    points = without(synthetic, synthetic.curve)
+    print(f"{len(points.vgs)} points, none on a held-out curve")
+    with pytest.raises(ValueError, match="hold no held-out curve"):
+        fit.judge(known_card(), points, 27.0)
+
+
+def test_judge_needs_a_curve_point_above_vth0(synthetic):
+    points = without(synthetic, synthetic.curve & (synthetic.vgs > 0.3))
+    print(f"held-out curves cut at VGS = 0.3 V, {np.count_nonzero(points.curve)} curve points left")
+    with pytest.raises(ValueError, match="no held-out point or curve point above VTH0"):
+        fit.judge(known_card(), points, 27.0)
+
+
+def test_judge_needs_a_curve_at_vgs_zero(synthetic):
+    points = without(synthetic, synthetic.curve & (synthetic.vgs == 0))
+    print("held-out curves without their VGS = 0 points")
+    with pytest.raises(ValueError, match="reaches VGS = 0"):
+        fit.judge(known_card(), points, 27.0)
+
+
+# judged figures and limits
+def judgement(quarter_pct, curve_pct, quarter_decades, curve_decades):
+    return fit.Judgement(
+        card=known_card(), temp=27.0, vth0=0.7,
+        quarter_current_pct=quarter_pct, curve_current_pct=curve_pct,
+        quarter_ioff_decades=quarter_decades, curve_ioff_decades=curve_decades,
+        worst_point=(1.0, 1.0, 0.0), worst_part="quarter",
+        quarter_errors_pct=np.array([quarter_pct]), curve_errors_pct=np.array([curve_pct]),
+        ioff_model=1e-12, ioff_ngspice=1e-12, held_out_points=10, curve_points=10)
+
+
+def test_judgement_takes_the_worse_part_in_both_orders():
+    first = judgement(1.0, 3.0, 0.02, 0.09)
+    second = judgement(3.0, 1.0, 0.09, 0.02)
+    for found in (first, second):
+        print(f"quarter {found.quarter_current_pct}%, curves {found.curve_current_pct}%: {found.current_error_pct}%")
+        assert found.current_error_pct == 3.0
+        assert found.ioff_error_decades == 0.09
+
+
+@pytest.mark.parametrize("figures, meets", [
+    ((5.0, 1.0, 0.01, 0.01), True),
+    ((5.001, 1.0, 0.01, 0.01), False),
+    ((1.0, 5.001, 0.01, 0.01), False),
+    ((1.0, 1.0, 0.15, 0.01), True),
+    ((1.0, 1.0, 0.1501, 0.01), False),
+    ((1.0, 1.0, 0.01, 0.1501), False),
+])
+@pytest.mark.parametrize("temp, law", [(27, False), (85, True)])
+def test_part_just_past_each_limit_fails(figures, meets, temp, law):
+    bounds = characterise.Bounds.from_spec(law=law)
+    assert (bounds.current_pct, bounds.ioff_decades) == (5.0, 0.15)
+    condition = sweeps.Condition(catalog.lookup("nfet_01v8"), "tt", temp)
+    part = characterise.Part(condition, WIDTH, judgement(*figures))
+    print(f"{temp} C, quarter and curves {figures}: meets={part.meets(bounds)}")
+    assert part.is_law is law
+    assert part.meets(bounds) is meets
+
+
+# real sweeps
+def test_real_fit_meets_limits_at_each_fit_temperature(nfet_sweeps, nfet_fit):
+    bounds = characterise.Bounds.from_spec()
+    for temp, points in nfet_sweeps.items():
+        found = fit.judge(nfet_fit.card, points, temp)
+        print(f"{temp:g} C: quarter {found.quarter_current_pct:.2f}%, curves {found.curve_current_pct:.2f}%, "
+              f"IOFF {found.quarter_ioff_decades:.4f} and {found.curve_ioff_decades:.4f} decade, "
+              f"VTH0 {found.vth0:.3f} V")
+        assert found.quarter_current_pct <= bounds.current_pct
+        assert found.curve_current_pct <= bounds.current_pct
+        assert found.quarter_ioff_decades <= bounds.ioff_decades
+        assert found.curve_ioff_decades <= bounds.ioff_decades
+
+
+def test_fit_never_sees_held_out_points(nfet_sweeps, nfet_fit):
+    damaged = {}
+    for temp, points in nfet_sweeps.items():
+        hidden = fit.held_out_mask(points) | points.curve
+        damaged[temp] = dataclasses.replace(points, current=np.where(hidden, points.current * 3.0, points.current))
+    second = fit.fit(damaged)
+    print(f"fit with tripled held-out currents: same card {second.card == nfet_fit.card}")
+    assert second.card == nfet_fit.card
+
+    # the tripled points now miss by two thirds
+    for temp, points in damaged.items():
+        found = fit.judge(second.card, points, temp)
+        print(f"{temp:g} C damaged: quarter {found.quarter_current_pct:.1f}%, curves {found.curve_current_pct:.1f}%, "
+              f"IOFF {found.quarter_ioff_decades:.3f} and {found.curve_ioff_decades:.3f} decade")
+        assert found.quarter_current_pct > 60 and found.curve_current_pct > 60
+        assert found.quarter_ioff_decades > 0.4 and found.curve_ioff_decades > 0.4
+
+
+def test_narrow_fit_meets_limit_with_body_bias(nfet_decks):
+    narrow = {temp: widths[0.42] for temp, widths in nfet_decks.items()}
+    print("fitting nfet_01v8 tt w=0.42 at every fit temperature")
+    card = fit.fit(narrow).card
+    for temp, points in narrow.items():
+        found = fit.judge(card, points, temp)
+        errors = fit.error_pct(card.current(points.vgs, points.vds, points.vsb, temp), points.current)
+        body = points.curve & (points.vsb == 0.45) & (points.vgs > found.vth0)
+        print(f"0.42 um, {temp:g} C: {body.sum()} held-out curve points at VSB = 0.45 V, worst "
+              f"{errors[body].max():.2f}%; quarter {found.quarter_current_pct:.2f}%, curves {found.curve_current_pct:.2f}%")
+        assert body.sum() > 100
+        assert errors[body].max() <= 5.0
+        assert found.current_error_pct <= 5.0

@@ -27,7 +27,7 @@ def run_log(build, deck):
 def off_current(condition, result, width=1.0):
     index = condition.device.widths.index(width)
     point = sweeps.points(condition, result)[index]
-    at = (point.sweep == 2) & (point.vgs == 0) & (point.vsb == 0)
+    at = point.on(sweeps.REFERENCE_SWEEP) & (point.vgs == 0) & (point.vsb == 0)
     assert at.sum() == 1
     assert point.vds[at][0] == pytest.approx(1.8)
     return float(point.current[at][0])

@@ -1,4 +1,4 @@
-"""Fitted cards by device, corner, temperature and width"""
+"""Fitted cards by device, corner and width"""
 
 from __future__ import annotations
 
@@ -6,11 +6,9 @@ from pathlib import Path
 
 import pandas as pd
 
-from leantrace.devices import temperature
-from leantrace.devices.catalog import TEMPERATURES
-from leantrace.devices.model import Params
+from leantrace.devices import model
 
-Key = tuple[str, str, float, float]
+Key = tuple[str, str, float]
 
 
 class CardError(KeyError):
@@ -22,45 +20,41 @@ class CardError(KeyError):
 
 class CardSet:
     def __init__(self) -> None:
-        self._cards: dict[Key, Params] = {}
+        self._cards: dict[Key, model.Card] = {}
 
     def __len__(self) -> int:
         return len(self._cards)
 
-    def add(self, device: str, process: str, temp: float, width: float, params: Params) -> None:
-        self._cards[(device, process, float(temp), float(width))] = params
+    def add(self, device: str, process: str, width: float, card: model.Card) -> None:
+        self._cards[(device, process, float(width))] = card
 
-    def lookup(self, device: str, process: str, temp: float, width: float) -> Params:
-        key = (device, process, float(temp), float(width))
+    def card(self, device: str, process: str, width: float) -> model.Card:
+        key = (device, process, float(width))
         if key not in self._cards:
-            raise CardError(f"no card for {device} at {process}, {temp:g} C, W = {width:g} um")
+            raise CardError(f"no card for {device} at {process}, W = {width:g} um")
         return self._cards[key]
 
-    def law(self, device: str, process: str, width: float) -> temperature.Law:
-        cards = [self.lookup(device, process, temp, width) for temp in TEMPERATURES]
-        return temperature.fit_law(TEMPERATURES, cards)
-
-    def at(self, device: str, process: str, temp: float, width: float) -> Params:
-        """A card at any temperature of the law's range, from the four fits of its corner."""
-        return self.law(device, process, width).at(temp)
+    def lookup(self, device: str, process: str, temp: float, width: float) -> model.Card:
+        """The card that serves a device at a temperature; it refuses one outside its range."""
+        card = self.card(device, process, width)
+        low, high = model.RANGE_C
+        if not low <= temp <= high:
+            raise model.TemperatureError(f"temperature {temp:g} C lies outside the card's {low:g} to {high:g} C")
+        return card
 
     @classmethod
-    def from_csvs(cls, folder: Path) -> "CardSet":
-        """Read the CSVs that lean-trace devices wrote, the table and the cells' widths."""
+    def from_csvs(cls, folder: Path) -> CardSet:
+        """Read the cards that lean-trace devices wrote, the table's and the cells' widths."""
         cards = cls()
         paths = sorted(folder.glob("*.csv")) + sorted(folder.glob("cells/*.csv"))
         if not paths:
             raise CardError(f"no device CSV in {folder}; run lean-trace devices first")
-        names = list(Params.__dataclass_fields__)
         for path in paths:
             frame = pd.read_csv(path)
-            frame = frame.rename(columns={"vth0_v": "vth0", "lambda_per_v": "lam"})
             for row in frame.to_dict("records"):
-                values = dict(row)
-                values["id0"] = row["id0_ua_per_um"] * row["w_um"] * 1e-6
-                missing = [name for name in names if name not in values]
-                if missing:
-                    raise CardError(f"{path} lacks {', '.join(missing)}")
-                cards.add(row["device"], row["process"], row["temp_c"], row["w_um"],
-                          Params.from_dict({name: values[name] for name in names}))
+                try:
+                    card = model.Card.from_dict(row)
+                except ValueError as error:
+                    raise CardError(f"{path}: {error}") from None
+                cards.add(row["device"], row["process"], row["w_um"], card)
         return cards

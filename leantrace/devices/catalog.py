@@ -8,9 +8,13 @@ from functools import lru_cache
 from pathlib import Path
 
 TABLE_WIDTH = 1.0
-TEMPERATURES = (-40, 27, 110, 150)
 PROCESSES = ("tt", "ss", "ff")
 KIT_RANGE_C = (-40, 125)
+
+# The card is fitted at FIT_TEMPERATURES. LAW_TEMPERATURES are grade temperatures of
+# under-hood parts that no fit sees, where the card's temperature law is judged.
+FIT_TEMPERATURES = (-40, 27, 110, 150)
+LAW_TEMPERATURES = (0, 85, 125)
 
 
 class DeviceError(ValueError):

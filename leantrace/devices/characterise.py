@@ -1,4 +1,4 @@
-"""Characterise one device condition"""
+"""Characterise devices: sweep, fit and judge"""
 
 from __future__ import annotations
 
@@ -7,8 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from leantrace import limits, spice
-from leantrace.devices import cards, fit, sweeps
-from leantrace.devices.catalog import TABLE_WIDTH
+from leantrace.devices import cardcache, fit, model, sweeps, thesis
+from leantrace.devices.catalog import FIT_TEMPERATURES, TABLE_WIDTH, Device
+from leantrace.devices.sweeps import Points
 
 VDD = 1.8
 
@@ -18,55 +19,66 @@ class FitFailed(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Limits:
+class Bounds:
     current_pct: float
     ioff_decades: float
 
     @classmethod
-    def from_spec(cls, path: Path = limits.LIMITS) -> "Limits":
-        return cls(limits.spec_max("device_current_error", path),
-                   limits.spec_max("device_ioff_error", path))
+    def from_spec(cls, law: bool = False, path: Path = limits.LIMITS) -> Bounds:
+        prefix = "device_law" if law else "device"
+        return cls(limits.spec_max(f"{prefix}_current_error", path), limits.spec_max(f"{prefix}_ioff_error", path))
 
 
 @dataclass
 class Part:
-    """One device, process, temperature and width, fitted and judged."""
+    """One device, process, temperature and width, judged with its card."""
     condition: sweeps.Condition
     width: float
-    result: fit.FitResult
-    points: sweeps.Points | None = None
+    result: fit.Judgement
+    points: Points | None = None
+    row_values: thesis.Row | None = None
 
     @property
     def key(self) -> tuple[str, str, float, float]:
         return (self.condition.device.name, self.condition.process, float(self.condition.temp),
                 float(self.width))
 
-    def pending_row(self, bounds: Limits) -> str:
-        """A left-out row for signoff/pending, with the measured errors."""
-        vgs, vds, vsb = self.result.worst_point
-        return (f"{self.pending_key}  current error {self.result.current_error_pct:.2f}% "
-                f"(limit {bounds.current_pct:g}%), IOFF error {self.result.ioff_error_decades:.3f} decade "
-                f"(limit {bounds.ioff_decades:g}); worst at VGS {vgs:.2f} V, VDS {vds:.3f} V, VSB {vsb:.1f} V")
+    @property
+    def is_law(self) -> bool:
+        """Judged at a temperature that no fit sees."""
+        return float(self.condition.temp) not in {float(temp) for temp in FIT_TEMPERATURES}
 
     @property
-    def pending_key(self) -> str:
-        key = f"left-out:devices/{self.condition.label}"
-        return key if self.is_table_row else f"{key}/w{self.width:g}"
+    def is_table_row(self) -> bool:
+        return abs(self.width - TABLE_WIDTH) < 1e-9
 
     @property
     def label(self) -> str:
         return f"{self.condition.label} w={self.width:g}"
 
     @property
-    def is_table_row(self) -> bool:
-        return abs(self.width - TABLE_WIDTH) < 1e-9
+    def pending_key(self) -> str:
+        kind = "law" if self.is_law else "devices"
+        key = f"left-out:{kind}/{self.condition.label}"
+        return key if self.is_table_row else f"{key}/w{self.width:g}"
 
-    def meets(self, bounds: Limits) -> bool:
+    def pending_row(self, bounds: Bounds) -> str:
+        """A left-out row for signoff/pending, with the measured errors."""
+        vgs, vds, vsb = self.result.worst_point
+        return (f"{self.pending_key}  current error {self.result.current_error_pct:.2f}% "
+                f"(limit {bounds.current_pct:g}%; quarter {self.result.quarter_current_pct:.2f}%, "
+                f"curves {self.result.curve_current_pct:.2f}%), IOFF error {self.result.ioff_error_decades:.3f} decade "
+                f"(limit {bounds.ioff_decades:g}); worst at VGS {vgs:.2f} V, VDS {vds:.3f} V, VSB {vsb:.2f} V")
+
+    def meets(self, bounds: Bounds) -> bool:
         return (self.result.current_error_pct <= bounds.current_pct
                 and self.result.ioff_error_decades <= bounds.ioff_decades)
 
     def row(self) -> dict:
-        params = self.result.params
+        """A CSV row: the table's parameters, the card and the figures."""
+        values = self.row_values
+        if values is None:
+            raise ValueError(f"{self.label}: no Table 3.3 parameters were extracted")
         width = self.width
         row = {
             "device": self.condition.device.name,
@@ -74,65 +86,68 @@ class Part:
             "temp_c": self.condition.temp,
             "w_um": width,
             "l_um": self.condition.device.length,
-            "vdd_v": VDD,
-            "vth0_v": params.vth0,
-            "alpha": params.alpha,
-            "id0_ua_per_um": params.id0 / width * 1e6,
-            "lambda_per_v": params.lam,
-            "ioff_na_per_um": self.result.ioff_model / width * 1e9,
+            "vdd_v": values.vdd,
+            "vth0_v": values.vth0,
+            "alpha": values.alpha,
+            "id0_ua_per_um": values.id0 / width * 1e6,
+            "lambda_per_v": values.lam,
+            "ioff_na_per_um": values.ioff / width * 1e9,
+            "vd0_v": values.vd0,
+            "ioff_card_na_per_um": self.result.ioff_model / width * 1e9,
         }
-        for name, value in params.as_dict().items():
-            if name not in ("vth0", "id0", "alpha", "lam"):
-                row[name] = value
-        row["current_error_pct"] = self.result.current_error_pct
-        row["ioff_error_decades"] = self.result.ioff_error_decades
-        row["held_out_points"] = self.result.held_out_points
+        row.update(self.result.card.as_dict())
+        row.update({
+            "current_error_pct": self.result.current_error_pct,
+            "quarter_current_error_pct": self.result.quarter_current_pct,
+            "curve_current_error_pct": self.result.curve_current_pct,
+            "ioff_error_decades": self.result.ioff_error_decades,
+            "quarter_ioff_error_decades": self.result.quarter_ioff_decades,
+            "curve_ioff_error_decades": self.result.curve_ioff_decades,
+            "held_out_points": self.result.held_out_points,
+            "curve_points": self.result.curve_points,
+        })
         return row
 
 
-@dataclass
-class DeckRun:
-    condition: sweeps.Condition
-    parts: list[Part]
-    seconds: float
-    cached: bool
-
-
 def sweep(condition: sweeps.Condition, header: str | None = None,
-          build: Path | None = None) -> tuple[list[sweeps.Points], bool]:
+          build: Path | None = None) -> tuple[list[Points], bool]:
     result = spice.run(sweeps.deck(condition, header), build)
     return sweeps.points(condition, result), result.cached
 
 
-def characterise(condition: sweeps.Condition, header: str | None = None,
-                 build: Path | None = None) -> DeckRun:
+@dataclass
+class Fitted:
+    device: str
+    process: str
+    width: float
+    card: model.Card
+    cached: bool
+    seconds: float
+
+
+def fit_card(device: Device, process: str, instances: dict[float, Points], seed: int = fit.SEED,
+             build: Path | None = None) -> Fitted:
+    """The card of one instance from its sweeps at the fit temperatures, through the cache."""
+    width = next(iter(instances.values())).width
+    missing = [temp for temp in FIT_TEMPERATURES if float(temp) not in {float(t) for t in instances}]
+    if missing:
+        raise FitFailed(f"{device.name}/{process} w={width:g}: no sweeps at {', '.join(f'{t:g}' for t in missing)} C")
     start = time.monotonic()
-    instances, cached = sweep(condition, header, build)
-    parts = []
-    for points in instances:
-        try:
-            fitted = fit.fit(points, condition.temp)
-        except (ValueError, RuntimeError) as error:
-            raise FitFailed(f"{condition.label} w={points.width:g}: {error}") from error
-        parts.append(Part(condition, points.width, fitted, points))
-    return DeckRun(condition, parts, time.monotonic() - start, cached)
+    label = f"{device.name}/{process} w={width:g}"
+    try:
+        card, cached = cardcache.fitted({float(t): instances[t] for t in instances}, seed, build, label)
+    except (ValueError, RuntimeError) as error:
+        raise FitFailed(f"{label}: {error}") from error
+    return Fitted(device.name, process, width, card, cached, time.monotonic() - start)
 
 
-def card_set(parts: list[Part]) -> cards.CardSet:
-    found = cards.CardSet()
-    for part in parts:
-        found.add(*part.key, part.result.params)
-    return found
-
-
-def rejudge(parts: list[Part], found: cards.CardSet) -> list[Part]:
-    """Judge each part with the card that a lookup gives for it."""
-    judged = []
-    for part in parts:
-        card = found.lookup(*part.key)
-        result = fit.judge(card, part.points, part.condition.temp)
-        judged.append(Part(part.condition, part.width, result, part.points))
-    return judged
+def judge(condition: sweeps.Condition, points: Points, card: model.Card, seed: int = fit.SEED) -> Part:
+    try:
+        result = fit.judge(card, points, condition.temp, seed)
+        values = thesis.from_points(points, seed)
+    except (ValueError, RuntimeError) as error:
+        raise FitFailed(f"{condition.label} w={points.width:g}: {error}") from error
+    return Part(condition, points.width, result, points, values)
 
 
 def worst(parts: list[Part], figure: str) -> Part:

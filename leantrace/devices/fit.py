@@ -1,26 +1,28 @@
-"""Device model fit"""
+"""Device card fit"""
 
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-import lmfit
 import numpy as np
+from scipy.optimize import least_squares
 
-from leantrace.devices import model
+from leantrace.devices import model, sweeps
 from leantrace.devices.sweeps import Points
 
 SEED = 1481
-VTH0_SWEEP = 0
-REFERENCE_SWEEP = 2
 VTH0_VDS = 0.05
-ID0_VGS = 1.8
-MAX_NFEV = 6000
+ID0_BIAS = (1.8, 1.8)
+IOFF_VDS = 1.8
 
 # Body sweeps below VTH0 - 0.15 V are left out of training. There the source terminal also
 # carries the reverse-biased source-bulk junction current (a flat 1e-14 A floor and a sign flip
 # of the source current on the cold corners), which the channel model does not describe.
 JUNCTION_MARGIN = 0.15
+
+# The fit takes every second training point in deck order, which halves its time and left the
+# held-out figures unchanged on the dense probes.
+THINNING = 2
 
 # Second stage scale and band. Log residuals above VTH0 - 0.05 V are raised to the 8th power
 # (in units of 5 %) to pull the worst point down, and the rest keep a light plain weight so
@@ -30,58 +32,18 @@ MINIMAX_SCALE = 0.05
 MINIMAX_BAND = 0.05
 SUBTHRESHOLD_WEIGHT = 0.3
 
-# name: (start, lower, upper)
-FITTED = {
-    "eta": (0.04, -0.1, 0.4),
-    "eta2": (0.0, -0.2, 0.3),
-    "eta_body": (0.0, -0.3, 0.3),
-    "gamma": (0.2, -0.3, 1.0),
-    "n": (1.5, 1.0, 3.5),
-    "n_body": (0.2, -1.0, 2.0),
-    "n_low": (1.5, 1.0, 3.5),
-    "voff_low": (0.0, -0.6, 0.3),
-    "log_is": (None, None, None),
-    "alpha": (1.5, 0.8, 3.0),
-    "theta": (0.3, -0.4, 5.0),
-    "theta2": (0.0, -0.5, 5.0),
-    "lam": (0.05, -0.3, 1.0),
-    "vdsat_k": (0.5, 0.02, 7.0),
-    "vdsat_m": (0.7, 0.0, 2.0),
-    "vdsat_floor": (2.0, 0.0, 20.0),
-    "shape": (2.0, 1.05, 6.0),
-    "smoothing": (0.05, 0.001, 0.5),
-    "voff": (0.0, -0.3, 0.3),
-    "mstar": (0.5, 0.05, 0.95),
-    "log_cdep": (0.0, -6.0, 6.0),
-}
+# evaluation bounds of each stage: the one-temperature start, then the joint fit
+START_EVALUATIONS = 300
+JOINT_EVALUATIONS = 120
+DIFFERENCE_STEP = 1e-6
 
 
 class FitError(RuntimeError):
-    """The optimiser gave no usable model card."""
-
-
-@dataclass
-class FitResult:
-    params: model.Params
-    current_error_pct: float
-    worst_point: tuple[float, float, float]
-    held_errors_pct: np.ndarray
-    ioff_model: float
-    ioff_ngspice: float
-    ioff_error_decades: float
-    held_out_points: int
-    n_function_evaluations: int
-    success: bool
-    stages: list[str] = field(default_factory=list)
+    """The optimiser gave no usable card."""
 
 
 def error_pct(modelled, measured):
     return np.abs(np.asarray(modelled) / np.asarray(measured) - 1) * 100
-
-
-def worst(values, points: Points, mask) -> tuple[float, tuple[float, float, float]]:
-    index = np.flatnonzero(mask)[np.argmax(values[mask])]
-    return float(values[index]), (float(points.vgs[index]), float(points.vds[index]), float(points.vsb[index]))
 
 
 def _check(points: Points) -> None:
@@ -95,146 +57,306 @@ def _check(points: Points) -> None:
             raise ValueError(f"instance w={points.width}: {name} holds NaN or inf")
     if np.any(arrays[3] <= 0):
         raise ValueError(f"instance w={points.width}: current must be positive magnitudes")
+    if np.any(arrays[4] < 0) or np.any(arrays[4] >= len(points.plan)):
+        raise ValueError(f"instance w={points.width}: a point names a sweep outside the plan")
 
 
-def _sweep_index(points: Points, sweep: int, vgs: float) -> int:
-    hits = np.flatnonzero((points.sweep == sweep) & (np.abs(points.vgs - vgs) < 1e-6))
+def _point(points: Points, sweep: str, vgs: float) -> int:
+    try:
+        hits = np.flatnonzero(points.on(sweep) & (np.abs(points.vgs - vgs) < 1e-6))
+    except KeyError as error:
+        raise ValueError(f"instance w={points.width}: {error}") from None
     if hits.size == 0:
         raise ValueError(f"instance w={points.width}: no point at VGS = {vgs:g} V on sweep {sweep}")
     return int(hits[0])
 
 
 def id0_index(points: Points) -> int:
-    return _sweep_index(points, REFERENCE_SWEEP, ID0_VGS)
+    return _point(points, sweeps.REFERENCE_SWEEP, ID0_BIAS[0])
 
 
 def ioff_index(points: Points) -> int:
-    return _sweep_index(points, REFERENCE_SWEEP, 0.0)
+    return _point(points, sweeps.REFERENCE_SWEEP, 0.0)
 
 
 def extract_vth0(points: Points, train: np.ndarray | None = None) -> float:
     """Extrapolate at peak gm on the VDS = 0.05 V sweep, less VDS/2, from training points only."""
-    mask = (points.sweep == VTH0_SWEEP) & (points.vsb == 0)
+    try:
+        mask = points.on(sweeps.VTH0_SWEEP) & (points.vsb == 0)
+    except KeyError:
+        mask = np.zeros(len(points.vgs), dtype=bool)
     if train is not None:
         mask &= train
     if np.count_nonzero(mask) < 3:
-        raise ValueError(f"instance w={points.width}: sweep {VTH0_SWEEP} (VDS = {VTH0_VDS} V) is missing")
+        raise ValueError(f"instance w={points.width}: sweep {sweeps.VTH0_SWEEP} (VDS = {VTH0_VDS} V) is missing")
     order = np.argsort(points.vgs[mask])
     vgs = points.vgs[mask][order]
     current = points.current[mask][order]
     gm = np.gradient(current, vgs)
     peak = int(np.argmax(gm))
     if not gm[peak] > 0:
-        raise ValueError(f"instance w={points.width}: no positive gm on sweep {VTH0_SWEEP}")
+        raise ValueError(f"instance w={points.width}: no positive gm on sweep {sweeps.VTH0_SWEEP}")
     return float(vgs[peak] - current[peak] / gm[peak] - VTH0_VDS / 2)
 
 
 def held_out_mask(points: Points, seed: int = SEED) -> np.ndarray:
-    """A quarter of the points and the IOFF point. The ID0 point is never drawn, because the
-    model is pinned to it."""
-    count = len(points.vgs)
-    candidates = np.delete(np.arange(count), id0_index(points))
-    mask = np.zeros(count, dtype=bool)
-    mask[np.random.default_rng(seed).choice(candidates, count // 4, replace=False)] = True
-    mask[ioff_index(points)] = True
+    """A quarter of the points of the training sweeps, drawn with the seed, and always the ID0
+    and IOFF points. The held-out curves are held out whole and are not in this mask."""
+    on_training = np.flatnonzero(~points.curve)
+    fixed = [id0_index(points), ioff_index(points)]
+    candidates = np.setdiff1d(on_training, fixed)
+    mask = np.zeros(len(points.vgs), dtype=bool)
+    mask[np.random.default_rng(seed).choice(candidates, len(on_training) // 4, replace=False)] = True
+    mask[fixed] = True
     return mask
 
 
-def _start(points: Points, vth0: float) -> lmfit.Parameters:
-    # Start Is from the current at VTH0 on the VDS = 0.05 V sweep, where F(0) is ln^2 2.
-    mask = points.sweep == VTH0_SWEEP
-    near = np.argmin(np.abs(points.vgs[mask] - vth0))
-    log_is = float(np.log(points.current[mask][near] / np.log(2) ** 2))
-
-    params = lmfit.Parameters()
-    for name, (start, lower, upper) in FITTED.items():
-        if name == "log_is":
-            start, lower, upper = log_is, log_is - 12, log_is + 12
-        params.add(name, value=start, min=lower, max=upper)
-    return params
+def training_mask(points: Points, held: np.ndarray, vth0: float) -> np.ndarray:
+    """The points the fit sees: not held out, not on a held-out curve, clear of the junction
+    floor, and every THINNING-th of what is left in deck order."""
+    junction = (points.vsb > 0) & (points.vgs < vth0 - JUNCTION_MARGIN)
+    candidates = np.flatnonzero(~held & ~points.curve & ~junction)
+    mask = np.zeros(len(points.vgs), dtype=bool)
+    mask[candidates[::THINNING]] = True
+    return mask
 
 
-def _card(values: lmfit.Parameters, vth0: float, id0: float) -> model.Params:
-    return model.Params(vth0=vth0, id0=id0, **{name: values[name].value for name in FITTED})
+@dataclass
+class Training:
+    """The points of one fit temperature that the fit sees."""
+    temp: float
+    vth0: float
+    vgs: np.ndarray
+    vds: np.ndarray
+    vsb: np.ndarray
+    log_current: np.ndarray
 
+    @property
+    def near_on(self) -> np.ndarray:
+        return self.vgs > self.vth0 - MINIMAX_BAND
 
-def fit(points: Points, temp_c: float, max_nfev: int = MAX_NFEV) -> FitResult:
-    """Fit one instance. max_nfev bounds the residual evaluations of each of the two stages."""
-    _check(points)
-    held = held_out_mask(points)
-    vth0 = extract_vth0(points, ~held)
-    id0 = float(points.current[id0_index(points)])
-
-    # pick the training set
-    body = points.vsb > 0
-    train = ~held & ~(body & (points.vgs < vth0 - JUNCTION_MARGIN))
-    vgs, vds, vsb = points.vgs[train], points.vds[train], points.vsb[train]
-    measured = np.log(points.current[train])
-    near_on = vgs > vth0 - MINIMAX_BAND
-
-    def log_error(values):
-        card = _card(values, vth0, id0)
+    def residual(self, values) -> np.ndarray:
         with np.errstate(all="ignore"):
-            error = np.log(model.current(card, vgs, vds, vsb, temp_c)) - measured
+            error = model.log_current(values, self.vgs, self.vds, self.vsb, self.temp) - self.log_current
         # Send non-finite trial points far away so the optimiser steps back from them.
         return np.where(np.isfinite(error), error, 1e3)
 
-    def plain(values):
-        return log_error(values)
 
-    def minimax(values):
-        error = log_error(values) / MINIMAX_SCALE
-        return np.where(near_on, np.sign(error) * np.abs(error) ** (MINIMAX_POWER / 2),
-                        error * SUBTHRESHOLD_WEIGHT)
-
-    # run both stages
-    values = _start(points, vth0)
-    evaluations = 0
-    success = True
-    stages = []
-    for name, residual in (("log", plain), ("minimax", minimax)):
-        result = lmfit.minimize(residual, values, method="least_squares", max_nfev=max_nfev, x_scale="jac")
-        evaluations += result.nfev
-        success = success and bool(result.success)
-        stages.append(f"{name}: {result.nfev} evaluations, {result.message}")
-        values = result.params
-        if not all(np.isfinite(values[key].value) for key in FITTED):
-            raise FitError(f"instance w={points.width}: stage {name} left non-finite parameters")
-
-    card = _card(values, vth0, id0)
-    return judge(card, points, temp_c, evaluations=evaluations, success=success, stages=stages)
-
-
-def judge(card, points: Points, temp_c: float, **fit_record) -> FitResult:
-    """Figures of a card on the held-out points of an instance's sweeps.
-
-    The judged range is |VGS| above the VTH0 extracted from these sweeps' own training points,
-    so a card from elsewhere (another temperature, or a lookup) is judged on the same range."""
+def training(points: Points, temp: float, seed: int = SEED) -> Training:
     _check(points)
-    held = held_out_mask(points)
-    vth0 = extract_vth0(points, ~held)
-    modelled = card.current(points.vgs, points.vds, points.vsb, temp_c)
+    held = held_out_mask(points, seed)
+    vth0 = extract_vth0(points, ~held & ~points.curve)
+    train = training_mask(points, held, vth0)
+    return Training(float(temp), vth0, points.vgs[train], points.vds[train], points.vsb[train],
+                    np.log(points.current[train]))
+
+
+def _weigh(error: np.ndarray, near_on: np.ndarray, minimax: bool) -> tuple[np.ndarray, np.ndarray]:
+    """Residuals of a stage and their derivative in the log error."""
+    if not minimax:
+        return error, np.ones_like(error)
+    scaled = error / MINIMAX_SCALE
+    half = MINIMAX_POWER / 2
+    value = np.where(near_on, np.sign(scaled) * np.abs(scaled) ** half, scaled * SUBTHRESHOLD_WEIGHT)
+    slope = np.where(near_on, half * np.abs(scaled) ** (half - 1), SUBTHRESHOLD_WEIGHT) / MINIMAX_SCALE
+    return value, slope
+
+
+def _card_jacobian(data: Training, values: np.ndarray, error: np.ndarray) -> np.ndarray:
+    """Forward differences of the log error in the parameters of one temperature's card."""
+    jacobian = np.empty((error.size, values.size))
+    for column in range(values.size):
+        step = DIFFERENCE_STEP * max(1.0, abs(values[column]))
+        moved = values.copy()
+        moved[column] += step
+        jacobian[:, column] = (data.residual(moved) - error) / step
+    return jacobian
+
+
+@dataclass
+class Stage:
+    name: str
+    evaluations: int
+    message: str
+
+
+def _bounds(log_beta: float) -> tuple[np.ndarray, np.ndarray]:
+    lower = np.array([bound[1] for bound in model.PARAMETERS.values()])
+    upper = np.array([bound[2] for bound in model.PARAMETERS.values()])
+    position = model.POSITION["log_beta"]
+    lower[position], upper[position] = log_beta - 15, log_beta + 15
+    return lower, upper
+
+
+def _start_values(data: Training) -> np.ndarray:
+    values = np.array([bound[0] for bound in model.PARAMETERS.values()], dtype=float)
+    values[model.POSITION["vt0"]] = data.vth0
+
+    # start the prefactor where the model meets the points near threshold
+    position = model.POSITION["log_beta"]
+    values[position] = 0.0
+    near = data.near_on
+    offset = data.log_current[near] - model.log_current(values, data.vgs[near], data.vds[near], data.vsb[near], data.temp)
+    values[position] = float(np.median(offset))
+    return values
+
+
+def fit_one_temperature(data: Training, start: np.ndarray | None = None,
+                        max_evaluations: int = START_EVALUATIONS) -> tuple[np.ndarray, list[Stage]]:
+    """A card at one temperature, from the default start or from a neighbour's card."""
+    values = _start_values(data) if start is None else np.array(start, dtype=float)
+    lower, upper = _bounds(_start_values(data)[model.POSITION["log_beta"]])
+    values = np.clip(values, lower, upper)
+    stages = []
+    for name, minimax in (("start log", False), ("start minimax", True)):
+        def residual(trial):
+            return _weigh(data.residual(trial), data.near_on, minimax)[0]
+        result = least_squares(residual, values, bounds=(lower, upper), x_scale="jac", max_nfev=max_evaluations)
+        stages.append(Stage(name, int(result.nfev), result.message))
+        values = result.x
+    return values, stages
+
+
+@dataclass
+class FitRecord:
+    card: model.Card
+    evaluations: int
+    stages: list[Stage] = field(default_factory=list)
+
+
+def fit(instances: dict[float, Points], seed: int = SEED, max_evaluations: int = JOINT_EVALUATIONS) -> FitRecord:
+    """Fit one card to an instance's sweeps at every fit temperature. Each parameter is a line in
+    temperature, so the card also serves the temperatures between and no fit sees."""
+    if len(instances) < 2:
+        raise FitError(f"a card needs sweeps at two or more temperatures, got {len(instances)}")
+    data = [training(points, temp, seed) for temp, points in sorted(instances.items())]
+
+    # start from a card at the fit temperature nearest 27 C
+    first = min(data, key=lambda item: abs(item.temp - 27))
+    start, stages = fit_one_temperature(first)
+
+    # move the start to T0, with VTH0's slope and a first mobility exponent
+    size = len(model.NAMES)
+    vector = np.zeros(2 * size)
+    vector[:size] = start
+    tau = (first.temp + model.KELVIN) / model.T0_K
+    slope = float(np.polyfit([(item.temp + model.KELVIN) / model.T0_K - 1 for item in data],
+                             [item.vth0 for item in data], 1)[0])
+    exponent = model.MOBILITY_EXPONENT[0]
+    vector[model.POSITION["vt0"]] -= slope * (tau - 1)
+    vector[size + model.SLOPED.index("vt0")] = slope
+    vector[model.POSITION["log_beta"]] += exponent * np.log(tau)
+    vector[-1] = exponent
+
+    # joint bounds: the base may leave a one-temperature bound by half its span
+    lower_one, upper_one = _bounds(vector[model.POSITION["log_beta"]])
+    span = upper_one - lower_one
+    lower = np.concatenate([lower_one - 0.5 * span, np.full(size - 1, -model.SLOPE_BOUND), [model.MOBILITY_EXPONENT[1]]])
+    upper = np.concatenate([upper_one + 0.5 * span, np.full(size - 1, model.SLOPE_BOUND), [model.MOBILITY_EXPONENT[2]]])
+    position = model.POSITION["log_beta"]
+    lower[position], upper[position] = lower_one[position], upper_one[position]
+    vector = np.clip(vector, lower, upper)
+
+    chains = [model.resolve_jacobian(item.temp) for item in data]
+    near_on = np.concatenate([item.near_on for item in data])
+
+    def values_at(trial, item):
+        return model.resolve(trial[:size], trial[size:2 * size - 1], trial[-1], item.temp)
+
+    evaluations = 0
+    for name, minimax in (("joint log", False), ("joint minimax", True)):
+        def residual(trial):
+            error = np.concatenate([item.residual(values_at(trial, item)) for item in data])
+            return _weigh(error, near_on, minimax)[0]
+
+        def jacobian(trial):
+            blocks = []
+            for item, chain in zip(data, chains):
+                values = values_at(trial, item)
+                error = item.residual(values)
+                slope_of = _weigh(error, item.near_on, minimax)[1]
+                blocks.append((_card_jacobian(item, values, error) * slope_of[:, None]) @ chain)
+            return np.vstack(blocks)
+
+        result = least_squares(residual, vector, jac=jacobian, bounds=(lower, upper), x_scale="jac",
+                               max_nfev=max_evaluations)
+        stages.append(Stage(name, int(result.nfev), result.message))
+        evaluations += int(result.nfev)
+        vector = result.x
+        if not np.all(np.isfinite(vector)):
+            raise FitError(f"stage {name} left non-finite parameters")
+    return FitRecord(model.Card.from_vector(vector), evaluations, stages)
+
+
+@dataclass
+class Judgement:
+    """Figures of a card on one instance's held-out points and curves at one temperature."""
+    card: model.Card
+    temp: float
+    vth0: float
+    quarter_current_pct: float
+    curve_current_pct: float
+    quarter_ioff_decades: float
+    curve_ioff_decades: float
+    worst_point: tuple[float, float, float]
+    worst_part: str
+    quarter_errors_pct: np.ndarray
+    curve_errors_pct: np.ndarray
+    ioff_model: float
+    ioff_ngspice: float
+    held_out_points: int
+    curve_points: int
+
+    @property
+    def current_error_pct(self) -> float:
+        return max(self.quarter_current_pct, self.curve_current_pct)
+
+    @property
+    def ioff_error_decades(self) -> float:
+        return max(self.quarter_ioff_decades, self.curve_ioff_decades)
+
+
+def worst(values: np.ndarray, points: Points, mask: np.ndarray) -> tuple[float, tuple[float, float, float]]:
+    """The greatest value under mask and its bias; the first such on a tie."""
+    if not mask.any():
+        raise ValueError(f"instance w={points.width}: no point to judge")
+    position = np.flatnonzero(mask)[np.argmax(values[mask])]
+    return float(values[position]), (float(points.vgs[position]), float(points.vds[position]), float(points.vsb[position]))
+
+
+def judge(card, points: Points, temp: float, seed: int = SEED) -> Judgement:
+    """Figures of a card against one instance's sweeps. The judged range is |VGS| above the VTH0
+    extracted from these sweeps' own training points, so a card from elsewhere (another
+    temperature, or a lookup) is judged on the same range."""
+    _check(points)
+    held = held_out_mask(points, seed)
+    curve = points.curve
+    if not curve.any():
+        raise ValueError(f"instance w={points.width}: the sweeps hold no held-out curve")
+    vth0 = extract_vth0(points, ~held & ~curve)
+    modelled = card.current(points.vgs, points.vds, points.vsb, temp)
     if not np.all(np.isfinite(modelled)) or np.any(modelled <= 0):
         raise FitError(f"instance w={points.width}: the card gives non-finite or zero current")
-    judged = held & (points.vgs > vth0)
-    if not judged.any():
-        raise ValueError(f"instance w={points.width}: no held-out points above VTH0 = {vth0:.3f} V")
     errors = error_pct(modelled, points.current)
-    current_error, worst_point = worst(errors, points, judged)
+    above = points.vgs > vth0
+    if not (held & above).any() or not (curve & above).any():
+        raise ValueError(f"instance w={points.width}: no held-out point or curve point above VTH0 = {vth0:.3f} V")
+    quarter, quarter_at = worst(errors, points, held & above)
+    curves, curve_at = worst(errors, points, curve & above)
 
+    # IOFF at the IOFF point, and at VGS = 0 on the held-out curves without body bias
+    decades = np.abs(np.log10(modelled / points.current))
     off = ioff_index(points)
-    ioff_model = float(card.current(0.0, 1.8, 0.0, temp_c)[()])
-    ioff_ngspice = float(points.current[off])
+    curve_off = curve & (points.vgs == 0) & (points.vsb == 0)
+    if not curve_off.any():
+        raise ValueError(f"instance w={points.width}: no held-out curve reaches VGS = 0 without body bias")
 
-    return FitResult(
-        params=card,
-        current_error_pct=current_error,
-        worst_point=worst_point,
-        held_errors_pct=errors[judged],
-        ioff_model=ioff_model,
-        ioff_ngspice=ioff_ngspice,
-        ioff_error_decades=float(abs(np.log10(ioff_model / ioff_ngspice))),
-        held_out_points=int(held.sum()),
-        n_function_evaluations=fit_record.get("evaluations", 0),
-        success=fit_record.get("success", True),
-        stages=fit_record.get("stages", []))
+    return Judgement(
+        card=card, temp=float(temp), vth0=vth0,
+        quarter_current_pct=quarter, curve_current_pct=curves,
+        quarter_ioff_decades=float(decades[off]), curve_ioff_decades=float(decades[curve_off].max()),
+        worst_point=quarter_at if quarter >= curves else curve_at,
+        worst_part="quarter" if quarter >= curves else "curves",
+        quarter_errors_pct=errors[held & above], curve_errors_pct=errors[curve & above],
+        ioff_model=float(modelled[off]), ioff_ngspice=float(points.current[off]),
+        held_out_points=int(held.sum()), curve_points=int(curve.sum()))

@@ -8,64 +8,70 @@ import matplotlib
 import numpy as np
 import pandas as pd
 
-from leantrace.devices import characterise, fit, temperature
-from leantrace.devices.cards import CardSet
-from leantrace.devices.catalog import KIT_RANGE_C, TABLE_WIDTH, TEMPERATURES
-from leantrace.devices.characterise import Limits, Part
+from leantrace.devices import characterise, model, temperature
+from leantrace.devices.catalog import FIT_TEMPERATURES, KIT_RANGE_C, LAW_TEMPERATURES
+from leantrace.devices.characterise import Bounds, Part
+
+# the ring's devices and widths, and its temperatures, for naming the points a law miss touches
+RING_CARDS = (("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0))
+RING_TEMPERATURES = (-40, 0, 27, 70, 110, 125, 150)
 
 
-def write_csvs(parts: list[Part], bounds: Limits, folder: Path) -> list[Path]:
+def _table_parts(parts: list[Part]) -> list[Part]:
+    return [part for part in parts if not part.is_law]
+
+
+def write_csvs(parts: list[Part], bounds: Bounds, folder: Path) -> list[Path]:
     """One CSV a device and process, table-width rows that meet both limits."""
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     groups: dict[tuple[str, str], list[Part]] = {}
-    for part in parts:
+    for part in _table_parts(parts):
         if part.is_table_row:
             groups.setdefault((part.condition.device.name, part.condition.process), []).append(part)
     for (device, process), members in sorted(groups.items()):
-        rows = [part.row() for part in sorted(members, key=lambda p: p.condition.temp)
-                if part.meets(bounds)]
+        rows = [part.row() for part in sorted(members, key=lambda p: p.condition.temp) if part.meets(bounds)]
         path = folder / f"{device}_{process}.csv"
-        frame = pd.DataFrame(rows, columns=list(members[0].row()))
-        frame.to_csv(path, index=False, float_format="%.6g")
+        pd.DataFrame(rows, columns=list(members[0].row())).to_csv(path, index=False, float_format="%.10g")
         written.append(path)
     return written
 
 
-def write_cell_width_csvs(parts: list[Part], bounds: Limits, folder: Path) -> list[Path]:
+def write_cell_width_csvs(parts: list[Part], bounds: Bounds, folder: Path) -> list[Path]:
     """Fits at the cells' own widths that meet both limits."""
-    extra = [part for part in parts if not part.is_table_row and part.meets(bounds)]
+    extra = [part for part in _table_parts(parts) if not part.is_table_row and part.meets(bounds)]
     if not extra:
         return []
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    devices = sorted({part.condition.device.name for part in extra})
-    for device in devices:
+    for device in sorted({part.condition.device.name for part in extra}):
         rows = [part.row() for part in extra if part.condition.device.name == device]
         path = folder / f"{device}_cell_widths.csv"
-        pd.DataFrame(rows).sort_values(["process", "temp_c", "w_um"]).to_csv(
-            path, index=False, float_format="%.6g")
+        pd.DataFrame(rows).sort_values(["process", "temp_c", "w_um"]).to_csv(path, index=False, float_format="%.10g")
         written.append(path)
     return written
 
 
-def write_histograms(parts: list[Part], bounds: Limits, folder: Path) -> list[Path]:
+def write_histograms(parts: list[Part], bounds: Bounds, folder: Path) -> list[Path]:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for device in sorted({part.condition.device.name for part in parts}):
-        errors = np.concatenate([part.result.held_errors_pct for part in parts
-                                 if part.condition.device.name == device and part.is_table_row])
+    table = [part for part in _table_parts(parts) if part.is_table_row]
+    for device in sorted({part.condition.device.name for part in table}):
+        members = [part for part in table if part.condition.device.name == device]
+        quarter = np.concatenate([part.result.quarter_errors_pct for part in members])
+        curves = np.concatenate([part.result.curve_errors_pct for part in members])
         figure, axes = plt.subplots(figsize=(6, 4))
-        axes.hist(errors, bins=60, color="tab:blue")
-        axes.axvline(bounds.current_pct, color="tab:red", linestyle="--",
-                     label=f"limit {bounds.current_pct:g}%")
+        bins = np.linspace(0, max(bounds.current_pct, quarter.max(), curves.max()) * 1.05, 61)
+        axes.hist([quarter, curves], bins=bins, stacked=True, color=["tab:blue", "tab:orange"],
+                  label=["held-out quarter", "held-out curves"])
+        axes.axvline(bounds.current_pct, color="tab:red", linestyle="--", label=f"limit {bounds.current_pct:g}%")
         axes.set_yscale("log")
         axes.set_xlabel("held-out current error above VTH0 (%)")
         axes.set_ylabel("bias points")
-        axes.set_title(f"{device}, W = 1.0 um, every corner and temperature")
+        axes.set_title(f"{device}, W = 1.0 um, every corner and fit temperature")
         axes.legend()
         figure.tight_layout()
         path = folder / f"{device}_error_histogram.png"
@@ -75,103 +81,128 @@ def write_histograms(parts: list[Part], bounds: Limits, folder: Path) -> list[Pa
     return written
 
 
-def table_lines(parts: list[Part], bounds: Limits, left_out: set) -> list[str]:
-    """The worst-case table in the form of the thesis's Table 3.3, one line a part."""
-    lines = [
-        "| Device | Process | Temp (C) | VTH0 (V) | alpha | ID0 (uA/um) | lambda (1/V) "
-        "| IOFF (nA/um) | Current error (%) | IOFF error (decade) | Status |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
-    ]
-    for part in sorted((p for p in parts if p.is_table_row),
-                       key=lambda p: (p.condition.device.name, p.condition.process, p.condition.temp)):
-        row = part.row()
-        status = _status(part, bounds, left_out)
-        lines.append(
-            f"| {row['device']} | {row['process']} | {row['temp_c']:g} | {row['vth0_v']:.3f} "
-            f"| {row['alpha']:.3f} | {row['id0_ua_per_um']:.1f} | {row['lambda_per_v']:.3f} "
-            f"| {row['ioff_na_per_um']:.4g} | {row['current_error_pct']:.2f} "
-            f"| {row['ioff_error_decades']:.3f} | {status} |")
-    return lines
-
-
-def _status(part: Part, bounds: Limits, left_out: set) -> str:
+def _status(part: Part, bounds: Bounds, left_out: set) -> str:
     if part.meets(bounds):
-        return "written"
+        return "written" if not part.is_law else "meets"
     return "left out, listed" if part.key in left_out else "left out, not listed"
 
 
-def cell_width_lines(parts: list[Part], bounds: Limits, left_out: set) -> list[str]:
+def table_lines(parts: list[Part], bounds: Bounds, left_out: set) -> list[str]:
+    """The worst-case table in the form of the thesis's Table 3.3, one line a part."""
     lines = [
-        "| Device | W (um) | Process | Temp (C) | Current error (%) | IOFF error (decade) | Status |",
-        "|---|---|---|---|---|---|---|",
+        "| Device | Process | Temp (C) | VTH0 (V) | alpha | ID0 (uA/um) | lambda (1/V) | IOFF (nA/um) "
+        "| Current error, quarter (%) | Current error, curves (%) | IOFF error, quarter (decade) "
+        "| IOFF error, curves (decade) | Status |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for part in sorted((p for p in parts if not p.is_table_row),
-                       key=lambda p: (p.condition.device.name, p.width, p.condition.process, p.condition.temp)):
+    rows = [part for part in _table_parts(parts) if part.is_table_row]
+    for part in sorted(rows, key=lambda p: (p.condition.device.name, p.condition.process, p.condition.temp)):
+        row = part.row()
         lines.append(
-            f"| {part.condition.device.name} | {part.width:g} | {part.condition.process} "
-            f"| {part.condition.temp:g} | {part.result.current_error_pct:.2f} "
-            f"| {part.result.ioff_error_decades:.3f} | {_status(part, bounds, left_out)} |")
+            f"| {row['device']} | {row['process']} | {row['temp_c']:g} | {row['vth0_v']:.3f} "
+            f"| {row['alpha']:.3f} | {row['id0_ua_per_um']:.1f} | {row['lambda_per_v']:.3f} "
+            f"| {row['ioff_na_per_um']:.4g} | {row['quarter_current_error_pct']:.2f} "
+            f"| {row['curve_current_error_pct']:.2f} | {row['quarter_ioff_error_decades']:.3f} "
+            f"| {row['curve_ioff_error_decades']:.3f} | {_status(part, bounds, left_out)} |")
     return lines
 
 
-def laws(found: CardSet, parts: list[Part]) -> list[tuple[str, str, temperature.Law]]:
-    """The law of every device and corner whose four table-width fits ran."""
-    out = []
-    for device, process in sorted({(p.condition.device.name, p.condition.process) for p in parts}):
-        temps = {p.condition.temp for p in parts if p.is_table_row
-                 and (p.condition.device.name, p.condition.process) == (device, process)}
-        if set(TEMPERATURES) <= temps:
-            out.append((device, process, found.law(device, process, TABLE_WIDTH)))
-    return out
+def _figure_cells(part: Part) -> str:
+    result = part.result
+    return (f"{result.quarter_current_pct:.2f} | {result.curve_current_pct:.2f} "
+            f"| {result.quarter_ioff_decades:.3f} | {result.curve_ioff_decades:.3f}")
 
 
-def law_lines(laws: list[tuple[str, str, temperature.Law]]) -> list[str]:
+def cell_width_lines(parts: list[Part], bounds: Bounds, left_out: set) -> list[str]:
     lines = [
-        "| Device | Process | VTH0 at 300 K (V) | kappa (mV/K) | ID0 at 300 K (uA/um) | M |",
-        "|---|---|---|---|---|---|",
+        "| Device | W (um) | Process | Temp (C) | Current error, quarter (%) | Current error, curves (%) "
+        "| IOFF error, quarter (decade) | IOFF error, curves (decade) | Status |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for device, process, law in laws:
-        lines.append(f"| {device} | {process} | {law.vth0_t0:.3f} | {law.kappa_mv_per_k:.2f} "
-                     f"| {law.id0_t0 / TABLE_WIDTH * 1e6:.1f} | {law.mobility_exponent:.2f} |")
+    rows = [part for part in _table_parts(parts) if not part.is_table_row]
+    for part in sorted(rows, key=lambda p: (p.condition.device.name, p.width, p.condition.process, p.condition.temp)):
+        lines.append(f"| {part.condition.device.name} | {part.width:g} | {part.condition.process} "
+                     f"| {part.condition.temp:g} | {_figure_cells(part)} | {_status(part, bounds, left_out)} |")
     return lines
 
 
-def held_temperature_lines(law_parts: list[Part]) -> list[str]:
+def law_lines(found, parts: list[Part]) -> list[str]:
+    """The law of each device and corner: the card's own kappa and M, and (4.7) and (4.6)
+    fitted to the table's rows."""
     lines = [
-        "| Device | W (um) | Process | Temp (C) | VTH0 of the law (V) | VTH0 extracted (V) "
-        "| Current error (%) | IOFF error (decade) |",
+        "| Device | Process | kappa of the card (mV/K) | M of the card | kappa of the rows (mV/K) "
+        "| M of the rows | VTH0 at 300 K, rows (V) | ID0 at 300 K, rows (uA/um) |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for part in sorted(law_parts, key=lambda p: (p.condition.device.name, p.width, p.condition.temp)):
-        extracted = fit.extract_vth0(part.points, ~fit.held_out_mask(part.points))
-        lines.append(f"| {part.condition.device.name} | {part.width:g} | {part.condition.process} "
-                     f"| {part.condition.temp:g} | {part.result.params.vth0:.4f} | {extracted:.4f} "
-                     f"| {part.result.current_error_pct:.2f} | {part.result.ioff_error_decades:.3f} |")
+    rows = [part for part in _table_parts(parts) if part.is_table_row]
+    for device, process in sorted({(p.condition.device.name, p.condition.process) for p in rows}):
+        members = sorted((p for p in rows if (p.condition.device.name, p.condition.process) == (device, process)),
+                         key=lambda p: p.condition.temp)
+        if {float(p.condition.temp) for p in members} != {float(t) for t in FIT_TEMPERATURES}:
+            continue
+        card = found.card(device, process, 1.0)
+        law = temperature.fit_table_law([p.condition.temp for p in members],
+                                        [p.row_values.vth0 for p in members], [p.row_values.id0 for p in members])
+        lines.append(f"| {device} | {process} | {card.kappa * 1e3:.3f} | {card.mobility_exponent:.3f} "
+                     f"| {law.kappa_mv_per_k:.3f} | {law.mobility_exponent:.3f} | {law.vth0_t0:.3f} "
+                     f"| {law.id0_t0 * 1e6:.1f} |")
     return lines
 
 
-def write_report(parts: list[Part], bounds: Limits, left_out: set, path: Path,
-                 command: str, date: str, provenance: str,
-                 laws: list | None = None, law_parts: list[Part] | None = None) -> Path:
-    table_parts = [p for p in parts if p.is_table_row]
+def law_part_lines(parts: list[Part], bounds: Bounds, left_out: set) -> list[str]:
+    lines = [
+        "| Device | W (um) | Process | Temp (C) | Current error, quarter (%) | Current error, curves (%) "
+        "| IOFF error, quarter (decade) | IOFF error, curves (decade) | Status |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    rows = [part for part in parts if part.is_law]
+    for part in sorted(rows, key=lambda p: (p.condition.device.name, p.width, p.condition.process, p.condition.temp)):
+        lines.append(f"| {part.condition.device.name} | {part.width:g} | {part.condition.process} "
+                     f"| {part.condition.temp:g} | {_figure_cells(part)} | {_status(part, bounds, left_out)} |")
+    return lines
+
+
+def ring_points_of(part: Part) -> list[str]:
+    """Ring points whose card comes from the law in the interval of a law part's temperature."""
+    if (part.condition.device.name, part.width) not in RING_CARDS:
+        return []
+    temps = sorted(float(t) for t in FIT_TEMPERATURES)
+    temp = float(part.condition.temp)
+    below = max((t for t in temps if t < temp), default=temps[0])
+    above = min((t for t in temps if t > temp), default=temps[-1])
+    touched = [t for t in RING_TEMPERATURES if below < t < above]
+    return [f"{part.condition.process}/*/{t:g}" for t in touched]
+
+
+def write_report(parts: list[Part], bounds: Bounds, law_bounds: Bounds, left_out: set, law_left_out: set,
+                 found, path: Path, command: str, date: str, provenance: str, seed: int) -> Path:
+    table_parts = [p for p in _table_parts(parts) if p.is_table_row]
     temps = sorted({p.condition.temp for p in table_parts})
     beyond = [t for t in temps if t > KIT_RANGE_C[1] or t < KIT_RANGE_C[0]]
     lines = [
         "# Device table",
         "",
         f"This table was made by `{command}` on {date} ({provenance}). "
-        "Each row is one device at W = 1.0 um, one process corner and one temperature, "
-        "fitted to its own ngspice sweeps. The figures are measured on the held-out quarter "
-        "of the bias points (seed 1481) and on the IOFF point, which the fit never sees.",
+        "Each row is one device at W = 1.0 um, one process corner and one fit temperature. "
+        "A device's card is fitted at once to its sweeps at every fit temperature, with each "
+        "parameter a straight line in temperature. "
+        f"The figures are measured on two held-out sets that the fit never sees: a quarter of the "
+        f"points of the training curves, drawn with seed {seed}, together with the ID0 and IOFF "
+        "points, and whole held-out curves at gate, drain and body biases between the training curves.",
         "",
         f"The current error is the worst relative error over held-out points with |VGS| above VTH0 "
-        f"(limit {bounds.current_pct:g}%). The IOFF error is |log10(IOFF model / IOFF ngspice)| "
-        f"at VGS = 0 and |VDS| = 1.8 V (limit {bounds.ioff_decades:g} decade). "
-        "A part that misses either limit is left out of its CSV and must be listed in "
-        "signoff/pending as left-out:devices/DEVICE/PROCESS/TEMP with its error.",
+        f"(limit {bounds.current_pct:g}%). The IOFF error is |log10(IOFF card / IOFF ngspice)| at "
+        "VGS = 0 and |VDS| = 1.8 V, and on the held-out curves at VGS = 0 without body bias "
+        f"(limit {bounds.ioff_decades:g} decade). Each figure is the worse of its two parts, and "
+        "the table gives both. A part that misses either limit is left out of its CSV and must be "
+        "listed in signoff/pending as left-out:devices/DEVICE/PROCESS/TEMP with its error.",
         "",
-        "IOFF is the channel's subthreshold leakage at the source terminal. "
-        "Junction leakage and GIDL are not part of it.",
+        "VTH0, alpha, ID0, lambda and IOFF have the meaning of (3.1): VTH0 by extrapolation at peak "
+        "gm at |VDS| = 0.05 V less VDS/2, ID0 and IOFF the ngspice currents at VGS = VDS = 1.8 V and "
+        "at VGS = 0, |VDS| = 1.8 V, alpha fitted to the saturation currents above 1.5 VTH0, and "
+        "lambda the slope of the saturation current at VGS = 1.8 V from 1.2 to 1.8 V. "
+        "IOFF is the channel's subthreshold leakage at the source terminal. Junction leakage and "
+        "GIDL are not part of it.",
         "",
     ]
     if beyond:
@@ -183,47 +214,41 @@ def write_report(parts: list[Part], bounds: Limits, left_out: set, path: Path,
     lines += table_lines(parts, bounds, left_out)
     cell_lines = cell_width_lines(parts, bounds, left_out)
     if len(cell_lines) > 2:
-        lines += [
-            "",
-            "## Fits at the cells' widths",
-            "",
-            "These fits feed the ring and driver models and are not table rows.",
-            "",
-        ] + cell_lines
-    if laws:
+        lines += ["", "## Fits at the cells' widths", "",
+                  "These fits feed the ring and driver models and are not table rows.", ""] + cell_lines
+
+    fitted_law = law_lines(found, parts)
+    if len(fitted_law) > 2:
         lines += [
             "",
             "## Temperature law",
             "",
-            "Between the fit temperatures VTH0 follows (4.7), a straight line in temperature, and "
-            "ID0 follows the mobility law (4.6), a power of absolute temperature, each fitted to "
-            "the four W = 1.0 um fits of its device and corner. The two neighbouring fits, each moved "
-            "to the law's VTH0 and ID0, are blended in log current, linearly in temperature. The "
-            "fitted parameters trade against each other from one temperature to the next, so a "
-            "card with each parameter interpolated on its own was tried first and missed the ring "
-            "by up to 26% at ff, 1.2 V, 0 C. The law serves -40 to 150 C and refuses any "
-            "temperature outside. Its 150 C end is extrapolated from the kit's models, as are the "
-            "150 C rows above. The thesis gives kappa = "
-            f"{temperature.THESIS_KAPPA_MV_PER_K:g} mV/K and M = {temperature.THESIS_MOBILITY_EXPONENT:g} "
-            "as typical values. A negative M means that ID0 rises with temperature, because the "
-            "threshold falls faster than the mobility.",
+            "The card carries its own temperature law. Its threshold falls by kappa per kelvin, as in "
+            "(4.7), its current prefactor follows the mobility law (4.6) as (T / 300 K)^-M, and every "
+            "other parameter is a straight line in temperature. The first two columns are the card's; "
+            "the next four fit (4.7) and (4.6) to the table's extracted VTH0 and ID0. The thesis gives "
+            f"kappa = {temperature.THESIS_KAPPA_MV_PER_K:g} mV/K and M = {temperature.THESIS_MOBILITY_EXPONENT:g} "
+            "as typical values. A negative M means that the current rises with temperature. The card "
+            f"serves {model.RANGE_C[0]:g} to {model.RANGE_C[1]:g} C and refuses any temperature outside.",
             "",
-        ] + law_lines(laws)
-    if law_parts:
-        worst = characterise.worst(law_parts, "current_error_pct")
+        ] + fitted_law
+
+    law_rows = [part for part in parts if part.is_law]
+    if law_rows:
+        misses = [part for part in law_rows if not part.meets(law_bounds)]
         lines += [
             "",
-            "## Held-out temperatures",
+            "## The law at temperatures no fit sees",
             "",
-            "The cards from the law at 70 and 125 C, which no fit saw, are compared with ngspice "
-            "at those temperatures on the same held-out bias points and with the same rules. "
-            f"The held-out-temperature worst current error is {worst.result.current_error_pct:.2f}% "
-            f"({worst.label}). This figure is reported and is not a limit of the table. "
-            "Near VTH0 a threshold error of 2 mV moves the current by about 5%, so the table gives "
-            "the VTH0 of the law beside the VTH0 extracted from the held-out temperature's own "
-            "training points.",
+            f"The cards are judged at {', '.join(f'{t:g}' for t in LAW_TEMPERATURES)} C, grade "
+            "temperatures of under-hood parts, on their own sweeps with the same held-out quarter "
+            f"and curves (limits {law_bounds.current_pct:g}% and {law_bounds.ioff_decades:g} decade). "
+            "A part that misses is listed as left-out:law/DEVICE/PROCESS/TEMP[/wW].",
             "",
-        ] + held_temperature_lines(law_parts)
+        ] + law_part_lines(law_rows, law_bounds, law_left_out)
+        touched = sorted({point for part in misses for point in ring_points_of(part)})
+        lines += ["", ("Ring points whose card comes from a missed law interval: " + ", ".join(touched) + ".")
+                  if touched else "No law miss touches the ring's cards (nfet_01v8 at 0.65 um, pfet_01v8_hvt at 1.0 um)."]
     lines.append("")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

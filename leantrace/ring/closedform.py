@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from leantrace.devices import model
+from leantrace.devices import thesis
 
 # the thesis's own error claim for (4.12) against its simulations
 THESIS_CLAIM_PCT = (4.0, 5.0)
@@ -31,16 +31,9 @@ class Device:
 
 
 def device(card, vdd: float, temp: float) -> Device:
-    """From a fitted card, or from the temperature law's blend of two."""
-    ut = model.thermal_voltage(temp)
-    idmax = float(card.current(vdd, vdd, 0.0, temp)[()])
-    cards = [card] if isinstance(card, model.Params) else [card.lower, card.upper]
-    weights = [1.0] if isinstance(card, model.Params) else [1 - card.weight, card.weight]
-    vdsat = sum(w * (c.vdsat_k * float(model.effective_overdrive(c, vdd, vdd, 0.0, temp)[()]) ** c.vdsat_m
-                     + c.vdsat_floor * ut) for w, c in zip(weights, cards))
-    lam = sum(w * c.lam for w, c in zip(weights, cards))
-    alpha = sum(w * c.alpha for w, c in zip(weights, cards))
-    return Device(idmax, vdsat / vdd, lam, card.vth0 / vdd, alpha)
+    """The Table 3.3 parameters and VD0 of a card's own curves at this supply and temperature."""
+    row = thesis.from_card(card, temp, vdd)
+    return Device(row.id0, row.vd0 / vdd, row.lam, row.vth0 / vdd, row.alpha)
 
 
 def transition(load: float, vdd: float, dev: Device, edge: str) -> float | Pole:

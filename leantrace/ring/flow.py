@@ -5,13 +5,12 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from leantrace.devices import cards, catalog, characterise, fit, sweeps
-from leantrace.devices.catalog import TEMPERATURES
+from leantrace.devices import cards, catalog, characterise, sweeps
+from leantrace.devices.catalog import FIT_TEMPERATURES, PROCESSES
 from leantrace.ring import capacitance, measure, predict
 
 SUPPLIES = tuple(round(1.2 + 0.05 * k, 2) for k in range(16))
 TEMPS = (-40, 0, 27, 70, 110, 125, 150)
-PROCESSES = ("tt", "ss", "ff")
 
 
 @dataclass
@@ -34,14 +33,16 @@ class Point:
 
 
 def fit_cards(process: str, build: Path | None = None) -> cards.CardSet:
-    """Cards of the ring's two devices at the four fit temperatures, from their sweep decks."""
+    """Cards of the ring's two devices, from their sweep decks at the fit temperatures."""
     found = cards.CardSet()
     for name, width in ((predict.NFET, predict.NFET_WIDTH), (predict.PFET, predict.PFET_WIDTH)):
-        for temp in TEMPERATURES:
-            condition = sweeps.Condition(catalog.lookup(name), process, temp)
-            instances, _ = characterise.sweep(condition, build=build)
-            points = next(p for p in instances if abs(p.width - width) < 1e-9)
-            found.add(name, process, temp, width, fit.fit(points, temp).params)
+        device = catalog.lookup(name)
+        instances = {}
+        for temp in FIT_TEMPERATURES:
+            condition = sweeps.Condition(device, process, temp)
+            swept, _ = characterise.sweep(condition, build=build)
+            instances[float(temp)] = next(p for p in swept if abs(p.width - width) < 1e-9)
+        found.add(name, process, width, characterise.fit_card(device, process, instances, build=build).card)
     return found
 
 

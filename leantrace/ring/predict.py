@@ -8,7 +8,6 @@ import numpy as np
 
 from leantrace.devices import model
 from leantrace.devices.cards import CardSet
-from leantrace.devices.catalog import TEMPERATURES
 from leantrace.ring.capacitance import StageCaps
 from leantrace.ring.stage import Stage, StageError, CurrentTable, Waveform
 
@@ -31,13 +30,11 @@ class Prediction:
 
 
 def card(cards: CardSet, device: str, process: str, temp: float, width: float):
-    """The fitted card at a fit temperature, the temperature law's card between them."""
-    if float(temp) in {float(t) for t in TEMPERATURES}:
-        return cards.lookup(device, process, temp, width)
-    return cards.at(device, process, temp, width)
+    """The card of a device; it carries its own temperature law."""
+    return cards.lookup(device, process, temp, width)
 
 
-def _current(params: model.Params, vgs, vds, vsb, temp):
+def _current(params: model.Card, vgs, vds, vsb, temp):
     """Device current with sign, for either direction of VDS."""
     vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(a, dtype=float) for a in (vgs, vds, vsb)))
     forward = vds >= 0

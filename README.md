@@ -1,16 +1,17 @@
 # lean-trace
 
 lean-trace characterises sky130 devices at temperature from its own ngspice runs. It sweeps
-each device of the sky130_fd_pr kit in ngspice 45, fits the alpha-power model of the
-low-energy deep-submicron CMOS thesis (Section 3.6, equations (3.1) to (3.6)) to the sweeps,
-and writes the device table in the form of that thesis's worst-case table (Table 3.3). Every
-number it reports comes from a deck that it generated and ran. No table is copied from a
-shipped library, and a run that fails is never replaced by a default.
+each device of the sky130_fd_pr kit in ngspice 45, fits a card to the sweeps, and writes the
+device table in the form of the worst-case table (Table 3.3) of the low-energy deep-submicron
+CMOS thesis, with VTH0, alpha, ID0, lambda and IOFF in the meaning of its model (Section 3.6,
+equations (3.1) to (3.6)). Every number it reports comes from a deck that it generated and ran.
+No table is copied from a shipped library, and a run that fails is never replaced by a default.
 
 The device table holds sky130_fd_pr__nfet_01v8, __nfet_01v8_lvt, __pfet_01v8,
 __pfet_01v8_lvt (at L = 0.35 um, the shortest length the kit bins for it) and
-__pfet_01v8_hvt, at the tt, ss and ff corners and at -40, 27, 110 and 150 C. A temperature
-law carries each card between the fit temperatures. From those fits lean-trace predicts the
+__pfet_01v8_hvt, at the tt, ss and ff corners and at -40, 27, 110 and 150 C. Each card carries
+its own temperature law, (4.6) and (4.7) of the same thesis, and is judged at 0, 85 and 125 C,
+which no fit sees. From those cards lean-trace predicts the
 period of the thesis's 123-stage process-identifier ring (Section 5.1), measures it in ngspice
 over supply and temperature, and finds the supply where its frequency is flattest. The wire
 models are not built yet and stand as a `not-built:` row in `signoff/pending`.
@@ -39,47 +40,64 @@ pending list, which is not a sign-off.
 ## Device table
 
 ```
-lean-trace devices [--device D ...] [--process P ...] [--temp T ...] [--jobs N] [--sample ci] [--out DIR]
+lean-trace devices [--device D ...] [--process P ...] [--temp T ...] [--jobs N] [--sample ci]
+                   [--held-out-seed N] [--out DIR]
 ```
 
 Each device, process corner and temperature is one deck. The deck loads the models once
 from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and sweeps Id-Vgs, Id-Vds and
-the body bias to 1.95 V, reading the current at the source terminal with gmin at 1e-18 S.
-The decks of nfet_01v8 and pfet_01v8_hvt also hold instances at the widths the use-case cells
-contain (0.42 and 0.65 um nfet, 0.42 um pfet), which are fitted alike and written apart from
-the table. The command prints a line a deck on standard error as it goes.
+the body bias to 1.95 V, reading the current at the source terminal with gmin at 1e-18 S. Beside
+the training curves it holds held-out curves at gate, drain and body biases between them, which
+the fit never reads. The decks of nfet_01v8 and pfet_01v8_hvt also hold instances at the widths
+the use-case cells contain (0.42 and 0.65 um nfet, 0.42 um pfet), which are fitted alike and
+written apart from the table. The command prints a line a deck and a card on standard error as
+it goes.
+
+Each instance has one card, fitted at once to its sweeps at -40, 27, 110 and 150 C. Its
+parameters are straight lines in temperature, so the card serves any temperature from -40 to
+150 C. By default the command sweeps and judges the fit temperatures and 0, 85 and 125 C; with
+`--temp` it judges the temperatures given, and always sweeps the fit temperatures that the cards
+need.
 
 | Output | Contents |
 |---|---|
-| `results/devices/DEVICE_PROCESS.csv` | one row a temperature at W = 1.0 um, for every part that meets both limits |
-| `results/devices/cells/DEVICE_cell_widths.csv` | the fits at the cells' widths, with their figures |
-| `results/devices/DEVICE_error_histogram.png` | held-out current errors over every corner and temperature |
-| `reports/device_table.md` | the table in the form of Table 3.3, with the figures of every part and the run that made it |
+| `results/devices/DEVICE_PROCESS.csv` | one row a fit temperature at W = 1.0 um, for every part that meets both limits: the Table 3.3 parameters, the card and the figures |
+| `results/devices/cells/DEVICE_cell_widths.csv` | the same at the cells' widths |
+| `results/devices/DEVICE_error_histogram.png` | held-out current errors of the quarter and the curves over every corner and fit temperature |
+| `reports/device_table.md` | the table in the form of Table 3.3, the cells' widths, the temperature law and its figures at 0, 85 and 125 C, with the run that made it |
 
 With `--out DIR` the CSVs and histograms go to `DIR/devices/` and the report to
-`DIR/device_table.md`. Results are cached in `build/cache/` by the SHA-256 of the deck text,
-so a second run reads what the first one simulated.
+`DIR/device_table.md`. Decks are cached in `build/cache/` by the SHA-256 of the deck text, and
+cards in `build/cards/` by the SHA-256 of the fit code, the seed and the sweep numbers, so a
+second run reads what the first one simulated and fitted.
 
 ### Fit and figures
 
-VTH0 is extracted from the Id-Vgs curve at |VDS| = 0.05 V by linear extrapolation at the
-maximum transconductance, less VDS/2, and held fixed. ID0 is the measured current at
-VGS = VDS = 1.8 V. A quarter of the bias points, drawn with seed 1481, is held out together
-with the IOFF point, and the fit never sees them.
+The card is a compact form of the BSIM4 equations the kit's models use, with one expression from
+weak to strong inversion. VTH0 is extracted from the Id-Vgs curve at |VDS| = 0.05 V by linear
+extrapolation at the maximum transconductance, less VDS/2. A quarter of the points of the
+training curves, drawn with seed 1481, is held out together with the ID0 and IOFF points, and
+the held-out curves are held out whole.
 
 | Figure | Definition | Limit |
 |---|---|---|
-| current error | worst relative error over held-out points with \|VGS\| above VTH0 | 5% |
-| IOFF error | \|log10(IOFF model / IOFF ngspice)\| at VGS = 0, \|VDS\| = 1.8 V | 0.15 decade |
+| current error | worst relative error over the held-out quarter and the held-out curves with \|VGS\| above VTH0 | 5% |
+| IOFF error | \|log10(IOFF card / IOFF ngspice)\| at VGS = 0, \|VDS\| = 1.8 V, and at VGS = 0 on the held-out Id-Vg curves | 0.15 decade |
 
-A part that misses either limit is left out of its CSV and stands in `signoff/pending` as
-`left-out:devices/DEVICE/PROCESS/TEMP` with its measured error. The devices bench leaves it
-out of the gated figure, and fails if a listed part meets both limits or if nothing is left
-to judge.
+The same figures at 0, 85 and 125 C judge the temperature law (the locked rows
+`device_law_current_error` and `device_law_ioff_error`). A part that misses either limit is left
+out of its CSV and stands in `signoff/pending` as `left-out:devices/DEVICE/PROCESS/TEMP`, or as
+`left-out:law/DEVICE/PROCESS/TEMP` for the law, with its measured error. The devices bench
+leaves it out of the gated figure, and fails if a listed part meets both limits or if nothing is
+left to judge.
 
-The model's equations and fit steps are in [doc/device_model.md](doc/device_model.md), and
-the design review of the plan, with the test or run that covers each finding, is in
-[doc/design_review.rst](doc/design_review.rst).
+`--held-out-seed N` draws the quarter with another seed and fits the cards again for that
+training set. Such a run names its seed in the report, writes to `results/seed-N/` unless
+`--out` is given, and gates nothing.
+
+The card's equations, the sweep values and the fit steps are in
+[doc/device_model.md](doc/device_model.md), and the design review of the plan, with the test or
+run that covers each finding, is in [doc/design_review.rst](doc/design_review.rst).
 
 ## Ring
 
@@ -95,9 +113,8 @@ of the nor2_1 output after 0.3 of a period. Its stop time is 1.6 periods of the 
 rounded up to a 5% step so that a small change of the prediction keeps the cached run. A
 failed measurement reruns with one more period, at most twice.
 
-The prediction integrates one loaded stage in time. Its transistors are the fits of
-nfet_01v8 at 0.65 um and pfet_01v8_hvt at 1.0 um (the temperature law between fit
-temperatures), its input and output capacitances are measured in ngspice on the kit's inv_1
+The prediction integrates one loaded stage in time. Its transistors are the cards of
+nfet_01v8 at 0.65 um and pfet_01v8_hvt at 1.0 um at the ring's temperature, its input and output capacitances are measured in ngspice on the kit's inv_1
 and nor2_1 as charge per volt of swing, and the nor2_1's series pfets are solved for a common
 current with the body term on the lower one. The two inverter waveforms are iterated until
 they repeat, and the period is 122 times the sum of the rise and fall delays plus the two

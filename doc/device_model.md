@@ -1,74 +1,119 @@
 # Device model
 
-The model is the alpha-power law of the low-energy deep-submicron CMOS thesis (Section 3.6,
-equation (3.1)) with the threshold of (3.2) and a weak-inversion branch built on the model
-behind (3.6). All voltages are magnitudes, so one card serves an nfet or a pfet. UT is kT/q
-at the condition's temperature. Each instance (device, corner, temperature and width) has a
-card of its own, written as one CSV row.
+Each instance (a device at one width and one process corner) has one card that serves every
+temperature from -40 to 150 C. The card is a compact form of the BSIM4 equations that the kit's
+models use, reduced to the terms that a single width and length need. Its parameters are straight
+lines in temperature, so the temperature law of the low-energy deep-submicron CMOS thesis (Section
+4.3, equations (4.6) and (4.7)) is part of the card rather than an interpolation between fits. All
+voltages are magnitudes, so one card serves an nfet or a pfet, and UT is kT/q at the temperature
+asked for.
+
+The table's VTH0, alpha, ID0, lambda and IOFF are not card parameters. They are extracted from the
+ngspice sweeps in the meaning that Section 3.6 gives them, and the CSV carries them beside the card.
 
 ## Equations
 
-The threshold carries DIBL, its body dependence and a square-root body term:
+The threshold is (3.2) with a square-root body term, a linear body term, and DIBL that depends on
+VSB and on VDS squared. The slope factor falls with body bias and moves with VDS:
 
-    VTH = VTH0 - (eta + eta_body VSB) VDS - eta2 VDS^2 + gamma (sqrt(0.4 + VSB) - sqrt(0.4))
+    VTH = vt0 + gamma (sqrt(0.8 + VSB) - sqrt(0.8)) + k2 VSB - (eta + eta_body VSB) VDS - eta2 VDS^2
+    n   = n0 + n_body (sqrt(0.8) / sqrt(0.8 + VSB) - 1) + n_drain VDS
 
-Above the join, the current follows (3.1) on a smooth overdrive. The overdrive has the form of
-BSIM4's Vgsteff, which is exponential far below threshold and equal to VGS - VTH - voff far
-above it, with n(VSB) = n / (1 + n_body VSB):
+The overdrive is BSIM4's Vgsteff, which is exponential in weak inversion and equal to VGS - VTH in
+strong inversion, so one expression covers weak, moderate and strong inversion with no join:
 
-    x      = (VGS - VTH - voff) / (alpha n(VSB) UT)
-    Veff   = alpha n(VSB) UT ln(1 + e^(mstar x)) / (mstar + e^(log_cdep - (1 - mstar) x))
-    VDSAT  = vdsat_k Veff^vdsat_m + vdsat_floor UT
-    VDSeff = VDSAT - (a + sqrt(a^2 + 4 smoothing VDSAT)) / 2,  a = VDSAT - VDS - smoothing
-    I_up   = B Veff^alpha / (1 + theta Veff + theta2 Veff^2) [1 - (1 - VDSeff/VDSAT)^shape] (1 + lambda VDS)
+    Veff = n UT ln(1 + e^(mstar (VGS - VTH) / (n UT))) / (mstar + n e^(log_cdep - (1 - mstar)(VGS - VTH - voff) / (n UT)))
 
-With shape = 2 the drain factor is the parabola of (3.1). B is solved so that the model equals
-ID0 exactly at VGS = VDS = 1.8 V and VSB = 0. The second-order mobility term theta2 (the UB
-of BSIM4) was added because pfet_01v8_lvt at L = 0.35 um bends at high VGS in the linear
-region, and without it 7 of its 12 table rows missed the current limit (3 with it).
+The drain current follows BSIM4's Ids0 with the bulk-charge factor Abulk, vertical-field mobility
+degradation, velocity saturation through esat_l (Esat times Leff) and a source-drain resistance
+rds_beta (Rds times the prefactor) that falls with Veff:
 
-Below the join, weak inversion follows the forward-minus-reverse form, with its own slope
-factor n_low(VSB) = n_low / (1 + n_body VSB) and offset voff_low (the Voff of (3.3)):
+    Abulk = 1 + sqrt(0.8) / sqrt(0.8 + VSB) (abulk0 + abulk_gate Veff) / (1 + abulk_body VSB)
+    mob   = 1 + (ua + uc VSB) F + ub F^2,  F = Veff + 2 (VTH - vt0) + field0
+    Idsat = e^log_beta Veff VDSeff (1 - Abulk VDSeff / (2 (Veff + 2 UT))) / (mob (1 + VDSeff / (esat_l mob)))
+    Id    = Idsat / (1 + Rds Idsat / VDSeff) CLM DIBL
 
-    I_low = Is [F((VGS - VTH - voff_low) / (n_low UT)) - F((VGS - VTH - voff_low - n_low VDS) / (n_low UT))]
-    F(x)  = ln^2(1 + e^(x/2))
+VDSAT is BSIM4's root of its quadratic in the series resistance and vdsat_lambda, and VDSeff is
+BSIM4's smooth minimum of VDS and VDSAT with the width delta. Past saturation the current grows by
+channel-length modulation, 1 + pclm ln(1 + (VDS - VDSeff) / (vclm (1 + vclm_gate Veff))), and by
+the output-resistance DIBL term, 1 + pdibl (1 + pdibl_body VSB) (VDS - VDSeff) / (vdibl + Veff).
 
-The two branches are blended in log current by a smoothstep in VGS - VTH0 from -0.25 to
--0.05 V, so current and its first derivatives in VGS and VDS are continuous. The join lies
-wholly below VTH0, because a blend window above VTH0 left 3 to 8% of ripple on the judged
-points. Every point judged by the current limit therefore lies on the upper branch, and IOFF
-lies on the lower one.
+Quantities that must stay positive (n, Abulk, mob, the resistance and the output terms) pass through
+a smooth floor, so the card gives a finite positive current at every bias and parameter value the
+fit can reach.
+
+## Temperature
+
+Each parameter P of the card is P(T) = P + P_slope (T / 300 K - 1), except the prefactor, which
+follows the mobility law (4.6) as log_beta - M ln(T / 300 K). The threshold's slope gives the kappa
+of (4.7) as -vt0_slope / 300 K. The card refuses a temperature outside -40 to 150 C.
+
+The kit's models cover -40 to 125 C, so the card's 150 C end is extrapolated, as are the kit's
+own currents there.
+
+## Sweeps
+
+One deck a device, corner and temperature holds every sweep, so the models load once. Each
+instance is read at its own source terminal with gmin at 1e-18 S.
+
+| Sweep | Training values | Held-out curves |
+|---|---|---|
+| Id-Vg, VGS 0 to 1.95 V in 10 mV steps | VDS 0.05, 0.1, 0.2, 0.4, 0.9, 1.8 and 1.95 V | VDS 0.15, 0.3, 0.65 and 1.35 V |
+| Id-Vd, VDS 0 to 1.95 V in 25 mV steps | VGS 0.45 to 1.95 V in 0.15 V steps | VGS 0.525 to 1.875 V in 0.15 V steps |
+| Id-Vg with body bias | VSB 0.3 and 0.6 V at VDS 0.05, 0.2, 0.9 and 1.8 V | VSB 0.15 V at VDS 0.65 V, VSB 0.45 V at VDS 0.3 and 0.65 V |
+
+The held-out curves lie midway between neighbouring training curves, where a card is least held
+by its data. Each held-out Id-Vg curve takes a drain voltage between two training curves, each
+held-out Id-Vd curve a gate voltage between two, and the body curves a source bias between the body
+sweeps (and between zero and the first) at drain voltages that no training curve has. The fit never
+reads them.
 
 ## Fit
 
 | Step | Rule |
 |---|---|
-| held-out points | a quarter of the points, drawn with seed 1481 from all but the ID0 point, and the IOFF point |
-| VTH0 | peak-gm extrapolation on the training points of the VDS = 0.05 V sweep, less 0.025 V; held fixed |
-| ID0 | the measured current at VGS = VDS = 1.8 V, VSB = 0 |
-| training set | every point not held out, less the body-sweep points more than 0.15 V below VTH0 |
-| first stage | lmfit least squares on log current, at most 6000 evaluations |
-| second stage | the same on residuals in units of 5% raised to the 8th power above VTH0 - 0.05 V, and a plain residual at weight 0.3 below |
+| held-out quarter | a quarter of the training curves' points, drawn with seed 1481, and always the ID0 and IOFF points |
+| VTH0 | peak-gm extrapolation on the training points of the VDS = 0.05 V sweep, less 0.025 V |
+| training set | every point of the training curves that is not held out, less the body-sweep points more than 0.15 V below VTH0, thinned to every second point in deck order |
+| start | a card at the fit temperature nearest 27 C, least squares on log current, then the weighted stage below, 300 evaluations each at most |
+| joint fit | from that card moved to 300 K with VTH0's slope, every fit temperature at once, the same two stages, 120 evaluations each at most |
+| weighted stage | log residuals above VTH0 - 0.05 V in units of 5% raised to the 8th power, and a plain residual at weight 0.3 below |
 
-The body-sweep points far below threshold are left out of training because the source
-terminal there also carries the reverse-biased source-bulk junction current (a flat floor
-near 1e-14 A, with a sign change of the source current on the cold corners), which the
-channel model does not describe. No judged point is among them.
+The body-sweep points far below threshold are left out of training because the source terminal
+there also carries the reverse-biased source-bulk junction current (a flat floor near 1e-14 A,
+with a sign change of the source current on the cold corners), which the channel model does not
+describe. No judged point is among them. Thinning halves the fit's time, and the held-out figures
+did not move on the dense probes that chose the model.
 
-The fitted parameters trade against each other (alpha against theta, mstar and log_cdep in
-particular), so alpha is the exponent of this card and not a unique device constant. It
-ranges from 0.8 to 2.1 over the table, where the thesis's Table 3.3 gives 1.13 to 1.19.
+A card is cached in build/cards/ under the SHA-256 of the fit code, the seed and the numbers of
+every sweep table it reads, so each benchmark of one `signoff run` reads a card that was fitted
+once. A garbled entry is refused with its file named and fitted again.
 
-## Temperature law
+## Figures
 
-VTH0 follows (4.7), a straight line in temperature, and ID0 the mobility law (4.6), a power of
-absolute temperature, each fitted to the four fits of a device, corner and width. At any other
-temperature from -40 to 150 C the two neighbouring fits are moved to the law's VTH0 and ID0 and
-blended in log current, linearly in temperature:
+| Figure | Definition | Limit |
+|---|---|---|
+| current error | worst relative error at the held-out quarter's points and on the held-out curves with VGS above VTH0 | 5% |
+| IOFF error | worst abs(log10(I card / I ngspice)) at VGS = 0 and VDS = 1.8 V, and at VGS = 0 on the held-out Id-Vg curves without body bias | 0.15 decade |
 
-    ln I(T) = (1 - w) ln I_below(T) + w ln I_above(T),  w = (T - T_below) / (T_above - T_below)
+Each figure is the worse of its two parts, the quarter and the curves, and the report gives both.
+The same figures at 0, 85 and 125 C, which no fit sees, judge the card's temperature law.
 
-The fitted parameters trade against each other from one temperature to the next (alpha, theta
-and theta2 most of all), so interpolating each parameter on its own gave cards far from both
-neighbours. That version missed the ring period by up to 26% at ff, 1.2 V and 0 C, where the
-blend misses it by 4%. A temperature outside -40 to 150 C is refused.
+`lean-trace devices --held-out-seed N` draws the quarter with another seed. The cards are fitted
+again for that training set, the report names the seed, and nothing is gated. Its results go to
+results/seed-N/ unless `--out` is given.
+
+## Table 3.3 parameters
+
+| Parameter | Extraction |
+|---|---|
+| VTH0 | the fit's VTH0 above |
+| ID0 | the ngspice current at VGS = VDS = 1.8 V |
+| alpha | least squares of ln(ID / ID0) on ln((VGS - VTH0) / (1.8 V - VTH0)) on the Id-Vg curve at VDS = 1.8 V, for VGS from 1.5 VTH0 (where Section 3.6 starts to use (3.1)) to 1.8 V |
+| lambda | a line ID = IDSAT (1 + lambda VDS) through the Id-Vd curve at VGS = 1.8 V from 1.2 to 1.8 V |
+| IOFF | the ngspice current at VGS = 0 and VDS = 1.8 V |
+| VD0 | 2 IDSAT over the linear slope at the origin of the same Id-Vd curve, the parabola of (3.1) |
+
+The ring's closed forms of Section 4.5.2 take the same extraction from a card's own curves at the
+ring's supply and temperature. IOFF is the channel's subthreshold leakage at the source terminal.
+Junction leakage and GIDL are not part of it.
