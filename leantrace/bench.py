@@ -33,7 +33,7 @@ def _environment() -> tuple[str, float, str]:
     return spice.check_process(os.environ["SIGNOFF_PROCESS"]), temp, header.read_text()
 
 
-def judge(parts: list[characterise.Part], left_out: dict, bounds: characterise.Bounds
+def gate(parts: list[characterise.Part], left_out: dict, bounds: characterise.Bounds
           ) -> tuple[float, float, list[str]]:
     """Worst figures over the parts written (every width), and the lines that explain them."""
     notes = []
@@ -53,8 +53,8 @@ def judge(parts: list[characterise.Part], left_out: dict, bounds: characterise.B
         judged.append(part)
     if not judged:
         raise BenchError("no part is left to judge at this condition")
-    current = characterise.worst(judged, "current_error_pct").result.current_error_pct
-    ioff = characterise.worst(judged, "ioff_error_decades").result.ioff_error_decades
+    current = characterise.worst_part(judged, "current_error_pct").result.current_error_pct
+    ioff = characterise.worst_part(judged, "ioff_error_decades").result.ioff_error_decades
     return current, ioff, notes
 
 
@@ -97,7 +97,7 @@ def devices() -> int:
     parts = [characterise.judge(condition, points,
                                 found.lookup(condition.device.name, process, temp, points.width))
              for condition, points in own]
-    current, ioff, notes = judge(parts, left_out, bounds)
+    current, ioff, notes = gate(parts, left_out, bounds)
     for note in notes:
         _say("  " + note)
     prefix = "law_" if law else ""

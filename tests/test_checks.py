@@ -60,39 +60,39 @@ def test_worst_in_both_orders(figure):
     low = part(device="nfet_01v8", current=1.0, ioff=0.02)
     high = part(device="pfet_01v8_hvt", current=3.0, ioff=0.09)
     for order in ([low, high], [high, low]):
-        assert characterise.worst(order, figure) is high
+        assert characterise.worst_part(order, figure) is high
     with pytest.raises(ValueError):
-        characterise.worst([], figure)
+        characterise.worst_part([], figure)
 
 
-# bench judgement
-def test_judge_takes_worst_of_judged_parts():
+# bench gate
+def test_gate_takes_worst_of_judged_parts():
     parts = [part(device="nfet_01v8", current=2.0, ioff=0.10),
              part(device="pfet_01v8_hvt", current=4.0, ioff=0.03),
              part(device="nfet_01v8", width=0.42, current=4.5, ioff=0.01)]
     for order in (parts, parts[::-1]):
-        current, ioff, notes = bench.judge(order, {}, BOUNDS)
+        current, ioff, notes = bench.gate(order, {}, BOUNDS)
         assert (current, ioff) == (4.5, 0.10)
         assert len(notes) == 3
 
 
-def test_judge_leaves_listed_cell_width_out(tmp_path):
+def test_gate_leaves_listed_cell_width_out(tmp_path):
     rows = pending.read(write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/27/w0.42", "40% current error")))
     left_out = pending.left_out_devices(rows)
     assert set(left_out) == {("nfet_01v8", "tt", 27.0, 0.42)}
     parts = [part(current=2.0), part(width=0.42, current=40.0, ioff=1.0)]
     assert parts[1].pending_key == "left-out:devices/nfet_01v8/tt/27/w0.42"
-    current, ioff, _ = bench.judge(parts, left_out, BOUNDS)
+    current, ioff, _ = bench.gate(parts, left_out, BOUNDS)
     assert (current, ioff) == (2.0, 0.01)
-    current, ioff, _ = bench.judge(parts, {}, BOUNDS)
+    current, ioff, _ = bench.gate(parts, {}, BOUNDS)
     assert (current, ioff) == (40.0, 1.0)
 
 
-def test_judge_leaves_listed_parts_out(tmp_path):
+def test_gate_leaves_listed_parts_out(tmp_path):
     rows = pending.read(write_pending(tmp_path, ("left-out:devices/pfet_01v8_hvt/tt/27", "9.1% current error")))
     left_out = pending.left_out_devices(rows)
     parts = [part(device="nfet_01v8", current=2.0), part(device="pfet_01v8_hvt", current=9.1)]
-    current, _, notes = bench.judge(parts, left_out, BOUNDS)
+    current, _, notes = bench.gate(parts, left_out, BOUNDS)
     assert current == 2.0
     assert any(note.startswith("left out pfet_01v8_hvt/tt/27") for note in notes)
 
@@ -108,20 +108,20 @@ def test_law_parts_are_listed_apart(tmp_path):
     assert law.is_law and not table.is_law
     assert law.pending_key == "left-out:law/pfet_01v8_lvt/ff/85"
     assert part(temp=125, width=0.65).pending_key == "left-out:law/nfet_01v8/tt/125/w0.65"
-    current, _, _ = bench.judge([law, part(temp=85, current=2.0)], pending.left_out_law(rows), BOUNDS)
+    current, _, _ = bench.gate([law, part(temp=85, current=2.0)], pending.left_out_law(rows), BOUNDS)
     assert current == 2.0
 
 
-def test_judge_refuses_listed_part_that_meets(tmp_path):
+def test_gate_refuses_listed_part_that_meets(tmp_path):
     rows = pending.read(write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/27", "6% current error")))
     with pytest.raises(bench.BenchError, match="drop the row"):
-        bench.judge([part(current=2.0), part(device="pfet_01v8_hvt")], pending.left_out_devices(rows), BOUNDS)
+        bench.gate([part(current=2.0), part(device="pfet_01v8_hvt")], pending.left_out_devices(rows), BOUNDS)
 
 
-def test_judge_fails_with_nothing_to_judge(tmp_path):
+def test_gate_fails_with_nothing_to_judge(tmp_path):
     rows = pending.read(write_pending(tmp_path, ("left-out:devices/nfet_01v8/tt/27", "9% current error")))
     with pytest.raises(bench.BenchError, match="no part is left"):
-        bench.judge([part(current=9.0)], pending.left_out_devices(rows), BOUNDS)
+        bench.gate([part(current=9.0)], pending.left_out_devices(rows), BOUNDS)
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):

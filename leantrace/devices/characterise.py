@@ -37,6 +37,7 @@ class Part:
     result: fit.Judgement
     points: Points | None = None
     row_values: thesis.Row | None = None
+    form: thesis.FormError | None = None
 
     @property
     def key(self) -> tuple[str, str, float, float]:
@@ -106,6 +107,9 @@ class Part:
             "held_out_points": self.result.held_out_points,
             "curve_points": self.result.curve_points,
         })
+        if self.form is not None:
+            row["form_error_pct"] = self.form.above_vth0_pct
+            row["form_error_strong_pct"] = self.form.strong_pct
         return row
 
 
@@ -145,12 +149,13 @@ def judge(condition: sweeps.Condition, points: Points, card: model.Card, seed: i
     try:
         result = fit.judge(card, points, condition.temp, seed)
         values = thesis.from_points(points, seed)
+        form = thesis.form_error(values, points, seed)
     except (ValueError, RuntimeError) as error:
         raise FitFailed(f"{condition.label} w={points.width:g}: {error}") from error
-    return Part(condition, points.width, result, points, values)
+    return Part(condition, points.width, result, points, values, form)
 
 
-def worst(parts: list[Part], figure: str) -> Part:
+def worst_part(parts: list[Part], figure: str) -> Part:
     """The part with the greatest value of a figure; the first such on a tie."""
     if not parts:
         raise ValueError("no part to judge")

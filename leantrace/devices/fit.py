@@ -224,6 +224,32 @@ class FitRecord:
     stages: list[Stage] = field(default_factory=list)
 
 
+def joint_bounds() -> dict[str, tuple[float, float]]:
+    """Bounds of the joint fit by card column. The prefactor is left out: its bound sits 15 from
+    its start, which depends on the sweeps."""
+    bounds = {}
+    for name, (_, lower, upper) in model.PARAMETERS.items():
+        if name != "log_beta":
+            span = upper - lower
+            bounds[name] = (lower - 0.5 * span, upper + 0.5 * span)
+    for name in model.SLOPED:
+        bounds[f"{name}_slope"] = (-model.SLOPE_BOUND, model.SLOPE_BOUND)
+    bounds["mobility_exponent"] = model.MOBILITY_EXPONENT[1:]
+    return bounds
+
+
+def on_bounds(card: model.Card, share: float = 1e-6) -> list[tuple[str, float, float]]:
+    """Card columns that ended on a bound of the fit: (name, value, bound)."""
+    found = []
+    values = card.as_dict()
+    for name, (lower, upper) in joint_bounds().items():
+        tolerance = share * (upper - lower)
+        for bound in (lower, upper):
+            if abs(values[name] - bound) <= tolerance:
+                found.append((name, values[name], bound))
+    return found
+
+
 def fit(instances: dict[float, Points], seed: int = SEED, max_evaluations: int = JOINT_EVALUATIONS) -> FitRecord:
     """Fit one card to an instance's sweeps at every fit temperature. Each parameter is a line in
     temperature, so the card also serves the temperatures between and no fit sees."""

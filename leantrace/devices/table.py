@@ -8,14 +8,9 @@ import matplotlib
 import numpy as np
 import pandas as pd
 
-from leantrace.devices import characterise, model, temperature
+from leantrace.devices import fit, model, temperature
 from leantrace.devices.catalog import FIT_TEMPERATURES, KIT_RANGE_C, LAW_TEMPERATURES
 from leantrace.devices.characterise import Bounds, Part
-
-# the ring's devices and widths, and its temperatures, for naming the points a law miss touches
-RING_CARDS = (("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0))
-RING_TEMPERATURES = (-40, 0, 27, 70, 110, 125, 150)
-
 
 def _table_parts(parts: list[Part]) -> list[Part]:
     return [part for part in parts if not part.is_law]
@@ -87,13 +82,24 @@ def _status(part: Part, bounds: Bounds, left_out: set) -> str:
     return "left out, listed" if part.key in left_out else "left out, not listed"
 
 
+# Table 3.3 of the low-energy deep-submicron CMOS thesis: slow split, 110 C, five pulldown
+# thresholds (device, VTH0 V, alpha, ID0 uA/um, lambda 1/V, IOFF nA)
+THESIS_TABLE_3_3 = (
+    (1, 0.247, 1.13, 419, 0.24, 151.4),
+    (2, 0.269, 1.14, 403, 0.24, 85.02),
+    (3, 0.310, 1.16, 367, 0.25, 27.36),
+    (4, 0.380, 1.17, 330, 0.25, 7.22),
+    (5, 0.432, 1.19, 300, 0.25, 2.11),
+)
+
+
 def table_lines(parts: list[Part], bounds: Bounds, left_out: set) -> list[str]:
     """The worst-case table in the form of the thesis's Table 3.3, one line a part."""
     lines = [
         "| Device | Process | Temp (C) | VTH0 (V) | alpha | ID0 (uA/um) | lambda (1/V) | IOFF (nA/um) "
         "| Current error, quarter (%) | Current error, curves (%) | IOFF error, quarter (decade) "
-        "| IOFF error, curves (decade) | Status |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| IOFF error, curves (decade) | (3.1) alone, above VTH0 (%) | (3.1) alone, above 1.5 VTH0 (%) | Status |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     rows = [part for part in _table_parts(parts) if part.is_table_row]
     for part in sorted(rows, key=lambda p: (p.condition.device.name, p.condition.process, p.condition.temp)):
@@ -103,7 +109,75 @@ def table_lines(parts: list[Part], bounds: Bounds, left_out: set) -> list[str]:
             f"| {row['alpha']:.3f} | {row['id0_ua_per_um']:.1f} | {row['lambda_per_v']:.3f} "
             f"| {row['ioff_na_per_um']:.4g} | {row['quarter_current_error_pct']:.2f} "
             f"| {row['curve_current_error_pct']:.2f} | {row['quarter_ioff_error_decades']:.3f} "
-            f"| {row['curve_ioff_error_decades']:.3f} | {_status(part, bounds, left_out)} |")
+            f"| {row['curve_ioff_error_decades']:.3f} | {_form(part, 'above_vth0_pct')} "
+            f"| {_form(part, 'strong_pct')} | {_status(part, bounds, left_out)} |")
+    return lines
+
+
+def _form(part: Part, name: str) -> str:
+    if part.form is None:
+        return "not computed"
+    value = getattr(part.form, name)
+    return "no point" if np.isnan(value) else f"{value:.1f}"
+
+
+def bound_lines(found, parts: list[Part]) -> list[str]:
+    """Every card column that ended on a bound of the fit."""
+    lines = []
+    for device, process, width in sorted({(p.condition.device.name, p.condition.process, float(p.width))
+                                          for p in parts}):
+        try:
+            card = found.card(device, process, width)
+        except KeyError:
+            continue
+        for name, value, bound in fit.on_bounds(card):
+            lines.append(f"| {device} | {width:g} | {process} | {name} | {value:.6g} | {bound:.6g} |")
+    if not lines:
+        return ["No fitted column of any card ended on a bound of the fit."]
+    return ["| Device | W (um) | Process | Column | Value | Bound |", "|---|---|---|---|---|---|"] + lines
+
+
+def _ss_110(parts: list[Part]) -> list[Part]:
+    return sorted((p for p in _table_parts(parts) if p.is_table_row and p.condition.process == "ss"
+                   and float(p.condition.temp) == 110.0), key=lambda p: p.condition.device.name)
+
+
+def thesis_sentence(parts: list[Part]) -> str:
+    """What differs between the thesis's process and sky130, from the rows of this run."""
+    rows = [part.row() for part in _ss_110(parts)]
+    nfets = [row for row in rows if row["device"].startswith("nfet")]
+    pfets = [row for row in rows if row["device"].startswith("pfet")]
+
+    def span(items, column, digits):
+        values = [row[column] for row in items]
+        return f"{min(values):.{digits}f} to {max(values):.{digits}f}"
+
+    text = ("Table 3.3 of the thesis gives its pulldown devices at the slow split and 110 C for five "
+            "thresholds, and the sky130 rows at ss and 110 C follow. The sky130 devices run at 1.8 V with "
+            "a 0.15 um channel (0.35 um for pfet_01v8_lvt) and have higher thresholds ("
+            f"{span(rows, 'vth0_v', 2)} V against 0.25 to 0.43 V). Their IOFF spans "
+            f"{min(row['ioff_na_per_um'] for row in rows):.3g} to {max(row['ioff_na_per_um'] for row in rows):.3g} "
+            "nA/um against the thesis's 2.11 to 151.4 nA, which it gives without a width. ")
+    if nfets:
+        text += (f"The nfets' alpha is {span(nfets, 'alpha', 2)} against the thesis's 1.13 to 1.19, and their "
+                 f"lambda {span(nfets, 'lambda_per_v', 2)} per volt against 0.24 to 0.25. ")
+    if pfets:
+        text += f"The pfets, which the table does not hold, give alpha {span(pfets, 'alpha', 2)}."
+    return text.rstrip()
+
+
+def thesis_lines(parts: list[Part]) -> list[str]:
+    """The ss, 110 C rows beside Table 3.3 (slow split, 110 C)."""
+    rows = _ss_110(parts)
+    if not rows:
+        return []
+    lines = ["| Source | Device | VTH0 (V) | alpha | ID0 (uA/um) | lambda (1/V) | IOFF |", "|---|---|---|---|---|---|---|"]
+    for number, vth0, alpha, id0, lam, ioff in THESIS_TABLE_3_3:
+        lines.append(f"| Table 3.3 | {number} | {vth0:.3f} | {alpha:.2f} | {id0:g} | {lam:.2f} | {ioff:g} nA |")
+    for part in rows:
+        row = part.row()
+        lines.append(f"| sky130, ss, 110 C | {row['device']} | {row['vth0_v']:.3f} | {row['alpha']:.2f} "
+                     f"| {row['id0_ua_per_um']:.0f} | {row['lambda_per_v']:.2f} | {row['ioff_na_per_um']:.3g} nA/um |")
     return lines
 
 
@@ -163,15 +237,12 @@ def law_part_lines(parts: list[Part], bounds: Bounds, left_out: set) -> list[str
 
 
 def ring_points_of(part: Part) -> list[str]:
-    """Ring points whose card comes from the law in the interval of a law part's temperature."""
-    if (part.condition.device.name, part.width) not in RING_CARDS:
+    """Ring points whose card rests on this part, as PROCESS/*/TEMP."""
+    from leantrace.ring import flow
+
+    if not any(part.condition.device.name == name and abs(part.width - size) < 1e-9 for name, size in flow.RING_CARDS):
         return []
-    temps = sorted(float(t) for t in FIT_TEMPERATURES)
-    temp = float(part.condition.temp)
-    below = max((t for t in temps if t < temp), default=temps[0])
-    above = min((t for t in temps if t > temp), default=temps[-1])
-    touched = [t for t in RING_TEMPERATURES if below < t < above]
-    return [f"{part.condition.process}/*/{t:g}" for t in touched]
+    return [f"{part.condition.process}/*/{t:g}" for t in flow.temperatures_on(float(part.condition.temp), part.is_law)]
 
 
 def write_report(parts: list[Part], bounds: Bounds, law_bounds: Bounds, left_out: set, law_left_out: set,
@@ -233,6 +304,21 @@ def write_report(parts: list[Part], bounds: Bounds, law_bounds: Bounds, left_out
             "",
         ] + fitted_law
 
+    lines += [
+        "",
+        "## The form of (3.1) alone",
+        "",
+        "The two columns headed (3.1) alone give the worst error of (3.1) with the table's VTH0, "
+        "alpha, ID0, lambda and the saturation voltage VD0 ((VGS - VTH0) / (VDD - VTH0))^(alpha/2), "
+        "with no DIBL, body term or subthreshold current, on the same held-out points: over every "
+        "point above VTH0, and over those above 1.5 VTH0 without body bias, where Section 3.6 "
+        "uses (3.1). They show what the thesis's form reaches on sky130 and gate nothing.",
+    ]
+    side = thesis_lines(parts)
+    if side:
+        lines += ["", "## Beside Table 3.3", "", thesis_sentence(parts), ""] + side
+    lines += ["", "## Card columns on a bound", ""] + bound_lines(found, parts)
+
     law_rows = [part for part in parts if part.is_law]
     if law_rows:
         misses = [part for part in law_rows if not part.meets(law_bounds)]
@@ -247,7 +333,7 @@ def write_report(parts: list[Part], bounds: Bounds, law_bounds: Bounds, left_out
             "",
         ] + law_part_lines(law_rows, law_bounds, law_left_out)
         touched = sorted({point for part in misses for point in ring_points_of(part)})
-        lines += ["", ("Ring points whose card comes from a missed law interval: " + ", ".join(touched) + ".")
+        lines += ["", ("Ring points whose card rests on a missed law part: " + ", ".join(touched) + ".")
                   if touched else "No law miss touches the ring's cards (nfet_01v8 at 0.65 um, pfet_01v8_hvt at 1.0 um)."]
     lines.append("")
     path.parent.mkdir(parents=True, exist_ok=True)

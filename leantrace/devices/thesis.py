@@ -122,3 +122,35 @@ def from_card(card, temp: float, vdd: float = VDD) -> Row:
     drain = (drain_grid, card.current(vdd, drain_grid, 0.0, temp))
     ioff = float(card.current(0.0, vdd, 0.0, temp)[()])
     return extract(vth0, gate, drain, ioff, vdd)
+
+
+def current(row: Row, vgs, vds) -> np.ndarray:
+    """(3.1) with the table's parameters alone: VTH = VTH0 with no DIBL or body term, VDSAT of
+    the alpha-power law, VD0 ((VGS - VTH0) / (VDD - VTH0))^(alpha / 2), and no current below VTH0."""
+    vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
+    ratio = np.clip((vgs - row.vth0) / (row.vdd - row.vth0), 0.0, None)
+    idsat = row.id0 / (1 + row.lam * row.vdd) * ratio ** row.alpha
+    vdsat = np.maximum(row.vd0 * ratio ** (row.alpha / 2), 1e-12)
+    share = np.minimum(vds / vdsat, 1.0)
+    linear = idsat * (1 + row.lam * vdsat) * (2 - share) * share
+    saturated = idsat * (1 + row.lam * vds)
+    return np.where(vds < vdsat, linear, saturated)
+
+
+@dataclass(frozen=True)
+class FormError:
+    """Worst error of (3.1) with the table's parameters on the held-out points and curves."""
+    above_vth0_pct: float
+    strong_pct: float
+
+
+def form_error(row: Row, points: Points, seed: int = fit.SEED) -> FormError:
+    """Over every held-out point with VGS above VTH0, and over those above 1.5 VTH0 without body
+    bias, where Section 3.6 uses (3.1)."""
+    held = fit.held_out_mask(points, seed) | points.curve
+    errors = fit.error_pct(current(row, points.vgs, points.vds), points.current)
+    above = held & (points.vgs > row.vth0)
+    strong = held & (points.vgs > STRONG_INVERSION * row.vth0) & (points.vsb == 0)
+    if not above.any():
+        raise ExtractionError(f"instance w={points.width}: no held-out point above VTH0 = {row.vth0:.3f} V")
+    return FormError(float(errors[above].max()), float(errors[strong].max()) if strong.any() else float("nan"))

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from leantrace.devices import cards, catalog, characterise, sweeps
-from leantrace.devices.catalog import FIT_TEMPERATURES, PROCESSES
+from leantrace.devices.catalog import FIT_TEMPERATURES
 from leantrace.ring import capacitance, measure, predict
 
 SUPPLIES = tuple(round(1.2 + 0.05 * k, 2) for k in range(16))
@@ -62,7 +62,7 @@ def point(found: cards.CardSet, process: str, vdd: float, temp: float, header: s
     return Point(process, vdd, temp, predicted.period_s, ring.period_s, predicted, ring.retries)
 
 
-def worst(points: list[Point]) -> Point:
+def worst_ring_point(points: list[Point]) -> Point:
     """The point with the greatest period error; the first such on a tie."""
     if not points:
         raise ValueError("no ring point to judge")
@@ -72,3 +72,43 @@ def worst(points: list[Point]) -> Point:
 def misses(points: list[Point], limit_pct: float) -> list[Point]:
     """Points above the limit, worst first."""
     return sorted((p for p in points if p.error_pct > limit_pct), key=lambda p: -p.error_pct)
+
+
+# cards of the ring's devices, as the device table names them
+RING_CARDS = ((predict.NFET, predict.NFET_WIDTH), (predict.PFET, predict.PFET_WIDTH))
+
+
+def temperatures_on(temp: float, law: bool) -> list[float]:
+    """Ring temperatures whose card rests on a part judged at temp: that temperature for a fit
+    temperature's part, and every ring temperature in the law's interval for a law part."""
+    if not law:
+        return [float(t) for t in TEMPS if float(t) == float(temp)]
+    fits = sorted(float(t) for t in FIT_TEMPERATURES)
+    below = max((t for t in fits if t < temp), default=fits[0])
+    above = min((t for t in fits if t > temp), default=fits[-1])
+    return [float(t) for t in TEMPS if below < t < above]
+
+
+@dataclass(frozen=True)
+class ListedCard:
+    """A part of a ring card that signoff/pending leaves out."""
+    row: object
+    device: str
+    process: str
+    temp: float
+    width: float
+    law: bool
+
+    def carries(self, process: str, temp: float) -> bool:
+        return process == self.process and float(temp) in temperatures_on(self.temp, self.law)
+
+
+def listed_cards(rows) -> list[ListedCard]:
+    from leantrace import pending
+
+    found = []
+    for law, parts in ((False, pending.left_out_devices(rows)), (True, pending.left_out_law(rows))):
+        for (device, process, temp, width), row in parts.items():
+            if any(device == name and abs(width - size) < 1e-9 for name, size in RING_CARDS):
+                found.append(ListedCard(row, device, process, temp, width, law))
+    return sorted(found, key=lambda item: (item.device, item.process, item.temp, item.law))

@@ -36,6 +36,16 @@ def _table(data: pd.DataFrame, process: str, column: str) -> tuple[np.ndarray, n
     return part.index.to_numpy(float), part.columns.to_numpy(float), part.to_numpy(float)
 
 
+def flattest_note(data: pd.DataFrame) -> str | None:
+    """One line when the run has too few supplies or temperatures for the flattest supply."""
+    supplies = data.groupby("process")["vdd_v"].nunique().min()
+    temps = data.groupby("process")["temp_c"].nunique().min()
+    if supplies >= flat.MIN_SUPPLIES and temps >= flat.MIN_TEMPS:
+        return None
+    return (f"The flattest supply needs {flat.MIN_SUPPLIES} supplies or more and {flat.MIN_TEMPS} temperatures "
+            f"or more at each corner; this run has {supplies} and {temps}, so it was not computed.")
+
+
 def flattest(data: pd.DataFrame, process: str) -> tuple[flat.Flattest, flat.Flattest]:
     """Flattest supply from ngspice and from the prediction."""
     vdds, temps, measured = _table(data, process, "ngspice_mhz")
@@ -101,9 +111,26 @@ def closed_form_lines(points: list[Point], fo4: dict) -> list[str]:
     return lines
 
 
+def listed_card_lines(points: list[Point], rows) -> list[str]:
+    """Every ring point whose card is left out or listed, with that card's measured error."""
+    listed = flow.listed_cards(rows)
+    if not listed:
+        return ["No part of the ring's cards (nfet_01v8 at 0.65 um, pfet_01v8_hvt at 1.0 um) is left out or "
+                "listed in signoff/pending."]
+    lines = ["| Card part (signoff/pending) | Its measured error | Ring points of this run on it |", "|---|---|---|"]
+    for item in listed:
+        carried = [p.label for p in points if item.carries(p.process, p.temp)]
+        lines.append(f"| {item.row.key} (line {item.row.line}) | {item.row.reason} | "
+                     f"{', '.join(carried) if carried else 'none in this run'} |")
+    return lines
+
+
 def write_report(points: list[Point], data: pd.DataFrame, limit_pct: float, path: Path, command: str,
-                 date: str, provenance: str, fo4: dict, left_out: set) -> Path:
-    worst = flow.worst(points)
+                 date: str, provenance: str, fo4: dict, rows) -> Path:
+    from leantrace import pending
+
+    left_out = {f"{c}/{v:g}/{t:g}" for c, v, t in pending.left_out_ring(rows)}
+    worst = flow.worst_ring_point(points)
     misses = flow.misses(points, limit_pct)
     lines = [
         "# Ring period and the flattest supply",
@@ -111,7 +138,7 @@ def write_report(points: list[Point], data: pd.DataFrame, limit_pct: float, path
         f"This report was made by `{command}` on {date} ({provenance}). The ring is the 123-stage "
         "process-identifier ring: 122 FO4 stages of sky130_fd_sc_hd__inv_1 and one "
         "sky130_fd_sc_hd__nor2_1 enable stage, every instance written out. Each point is one ngspice "
-        "run of the ring beside a prediction from the device fits, made by integrating one loaded stage "
+        "run of the ring beside a prediction from the device cards, made by integrating one loaded stage "
         "in time. No prediction is calibrated on a ring run, so every point is unseen.",
         "",
         f"The worst period error is {worst.error_pct:.2f}% ({worst.label}, predicted "
@@ -131,12 +158,16 @@ def write_report(points: list[Point], data: pd.DataFrame, limit_pct: float, path
         "flattest supply is the minimum of a cubic through the spreads. It is found from ngspice and "
         "from the prediction and printed side by side, and it is not gated.",
         "",
-        "| Process | From ngspice | From the prediction |",
-        "|---|---|---|",
     ]
-    for process in sorted(data["process"].unique()):
-        measured, predicted = flattest(data, process)
-        lines.append(f"| {process} | {measured} | {predicted} |")
+    note = flattest_note(data)
+    if note:
+        lines.append(note)
+    else:
+        lines += ["| Process | From ngspice | From the prediction |", "|---|---|---|"]
+        for process in sorted(data["process"].unique()):
+            measured, predicted = flattest(data, process)
+            lines.append(f"| {process} | {measured} | {predicted} |")
+    lines += ["", "## Ring points on left-out cards", ""] + listed_card_lines(points, rows)
     lines += [
         "",
         "## Periods",

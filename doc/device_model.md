@@ -117,3 +117,11 @@ results/seed-N/ unless `--out` is given.
 The ring's closed forms of Section 4.5.2 take the same extraction from a card's own curves at the
 ring's supply and temperature. IOFF is the channel's subthreshold leakage at the source terminal.
 Junction leakage and GIDL are not part of it.
+
+The report puts two more columns beside each row: the worst error of (3.1) with the table's
+parameters alone on the same held-out points, once over every point above VTH0 and once over those
+above 1.5 VTH0 without body bias, where Section 3.6 uses (3.1). (3.1) needs a saturation voltage,
+which is taken as VD0 ((VGS - VTH0) / (1.8 V - VTH0))^(alpha / 2), the alpha-power law's own
+scaling, and it has no DIBL, body term or subthreshold current. These columns show what the
+thesis's form reaches on sky130 and gate nothing. The report also sets the ss, 110 C rows beside
+Table 3.3 (slow split, 110 C), and lists every card column that ended on a bound of the fit.
