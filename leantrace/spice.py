@@ -225,7 +225,11 @@ def run(deck: Deck, build: Path | None = None) -> Result:
 
         # read a complete entry
         if (final / "complete").is_file():
-            result = read_result(deck, final)
+            try:
+                result = read_result(deck, final)
+            except SpiceError as error:
+                raise SpiceError(f"{error}; the cached entry is garbled: remove the folder {final} "
+                                 "and the deck will run again") from None
             result.cached = True
             return result
 

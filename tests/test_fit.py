@@ -225,6 +225,42 @@ def test_fit_starts_at_the_temperature_nearest_27_c(synthetic, monkeypatch, temp
     assert caught.value.args[0] == start
 
 
+@pytest.mark.parametrize("first, second, kept, refits", [
+    (2.4, None, "first", False),
+    (2.5001, 1.0, "second", True),
+    (3.0, 4.0, "first", True),
+    (4.0, 3.0, "second", True),
+])
+def test_poor_card_is_fitted_again_from_the_next_start(synthetic, monkeypatch, first, second, kept, refits):
+    cards = {"first": known_card(), "second": model.Card(known_card().base + 0.01, known_card().slopes, 1.5)}
+    errors = {"first": first, "second": second}
+    starts = []
+
+    def joint(data, start, evaluations):
+        name = "first" if not starts else "second"
+        starts.append(start.temp)
+        return fit.FitRecord(cards[name], 10, [fit.Stage(name, 10, "")])
+
+    monkeypatch.setattr(fit, "_joint", joint)
+    monkeypatch.setattr(fit, "training_error_pct",
+                        lambda card, data: errors["first" if card == cards["first"] else "second"])
+    record = fit.fit({-40.0: synthetic, 27.0: synthetic, 110.0: synthetic})
+    print(f"training errors {first} and {second}: starts at {starts}, kept the {kept}")
+    assert starts == ([27.0, -40.0] if refits else [27.0])
+    assert record.card == cards[kept]
+    assert record.training_error_pct == errors[kept]
+
+
+def test_training_error_by_hand(synthetic):
+    card = known_card()
+    data = [fit.training(synthetic, 27.0)]
+    assert fit.training_error_pct(card, data) == pytest.approx(0.0, abs=1e-9)
+    scaled = model.Card(card.base.copy(), card.slopes, card.mobility_exponent)
+    scaled.base[model.POSITION["log_beta"]] += math.log(1.03)
+    print(f"a card 3% high misses its training points by {fit.training_error_pct(scaled, data):.4f}%")
+    assert fit.training_error_pct(scaled, data) == pytest.approx(3.0, rel=1e-6)
+
+
 def test_fit_needs_two_temperatures(synthetic):
     print("fitting at 27 C alone")
     with pytest.raises(fit.FitError, match="two or more temperatures, got 1"):

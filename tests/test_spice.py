@@ -199,3 +199,13 @@ def test_cached_rerun(build, monkeypatch):
     assert not (build / "runs").exists()
     assert second.folder == first.folder
     assert second.tables == first.tables
+
+
+def test_garbled_cache_entry_names_its_folder(build):
+    deck = case_deck("divider", tables=["divider.dat"])
+    first = spice.run(deck, build)
+    (first.folder / "divider.dat").write_text(" v-sweep v(b)\n 0.0 nan\n")
+    with pytest.raises(spice.SpiceError) as error:
+        spice.run(deck, build)
+    print(error.value)
+    assert "remove the folder" in str(error.value) and str(first.folder) in str(error.value)

@@ -37,6 +37,9 @@ START_EVALUATIONS = 300
 JOINT_EVALUATIONS = 120
 DIFFERENCE_STEP = 1e-6
 
+# a card that misses its own training points by more than this is fitted again from another start
+RETRY_ABOVE_PCT = 2.5
+
 
 class FitError(RuntimeError):
     """The optimiser gave no usable card."""
@@ -222,6 +225,7 @@ class FitRecord:
     card: model.Card
     evaluations: int
     stages: list[Stage] = field(default_factory=list)
+    training_error_pct: float = float("nan")
 
 
 def joint_bounds() -> dict[str, tuple[float, float]]:
@@ -250,6 +254,17 @@ def on_bounds(card: model.Card, share: float = 1e-6) -> list[tuple[str, float, f
     return found
 
 
+def training_error_pct(card: model.Card, data: list[Training]) -> float:
+    """Worst relative error of a card on its own training points above VTH0."""
+    worst_seen = 0.0
+    for item in data:
+        above = item.vgs > item.vth0
+        if above.any():
+            error = np.abs(np.expm1(item.residual(card.at(item.temp))[above]))
+            worst_seen = max(worst_seen, float(error.max()) * 100)
+    return worst_seen
+
+
 def fit(instances: dict[float, Points], seed: int = SEED, max_evaluations: int = JOINT_EVALUATIONS) -> FitRecord:
     """Fit one card to an instance's sweeps at every fit temperature. Each parameter is a line in
     temperature, so the card also serves the temperatures between and no fit sees."""
@@ -257,8 +272,28 @@ def fit(instances: dict[float, Points], seed: int = SEED, max_evaluations: int =
         raise FitError(f"a card needs sweeps at two or more temperatures, got {len(instances)}")
     data = [training(points, temp, seed) for temp, points in sorted(instances.items())]
 
-    # start from a card at the fit temperature nearest 27 C
-    first = min(data, key=lambda item: abs(item.temp - 27))
+    # start from the fit temperature nearest 27 C
+    order = sorted(data, key=lambda item: abs(item.temp - 27))
+    record = _joint(data, order[0], max_evaluations)
+
+    # The joint fit can settle in a poor minimum from one start (3.6% on its own training points
+    # where another start reaches 1.2%), so a poor card is fitted again from the next start and
+    # the better of the two is kept. The choice reads training points only.
+    record.training_error_pct = training_error_pct(record.card, data)
+    if record.training_error_pct > RETRY_ABOVE_PCT and len(order) > 1:
+        second = _joint(data, order[1], max_evaluations)
+        second.training_error_pct = training_error_pct(second.card, data)
+        second.stages = record.stages + [Stage("second start", 0, f"first start left {record.training_error_pct:.2f}% "
+                                                                f"on the training points")] + second.stages
+        second.evaluations += record.evaluations
+        if second.training_error_pct < record.training_error_pct:
+            return second
+        record.stages, record.evaluations = second.stages, second.evaluations
+    return record
+
+
+def _joint(data: list[Training], first: Training, max_evaluations: int) -> FitRecord:
+    """The joint fit over every fit temperature, started from a card at one of them."""
     start, stages = fit_one_temperature(first)
 
     # move the start to T0, with VTH0's slope and a first mobility exponent
@@ -306,7 +341,7 @@ def fit(instances: dict[float, Points], seed: int = SEED, max_evaluations: int =
 
         result = least_squares(residual, vector, jac=jacobian, bounds=(lower, upper), x_scale="jac",
                                max_nfev=max_evaluations)
-        stages.append(Stage(name, int(result.nfev), result.message))
+        stages.append(Stage(f"{name} from {first.temp:g} C", int(result.nfev), result.message))
         evaluations += int(result.nfev)
         vector = result.x
         if not np.all(np.isfinite(vector)):
