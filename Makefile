@@ -13,16 +13,19 @@ setup: .venv/installed
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-# full device table and ring grid
+# full device table, ring grid and wire study
 run: setup
 	$(PYTHON) -m leantrace.cli devices --jobs $(JOBS)
 	$(PYTHON) -m leantrace.cli ring --jobs $(JOBS)
+	$(PYTHON) -m leantrace.cli wires --jobs $(JOBS)
 
 # the CI steps, in order
 test: setup
 	$(PYTHON) -m pytest -q
 	rm -rf build/ci
 	$(PYTHON) -m leantrace.cli devices --sample ci --jobs $(JOBS) --out build/ci
+	$(PYTHON) -m leantrace.cli wires --sample ci --jobs $(JOBS) --out build/ci
+	$(PYTHON) -m leantrace.wires.sta check build/ci/wires/spef/*/*/*.spef
 	$(PYTHON) -m leantrace.consistency build/ci
 	signoff run signoff/lean-trace.toml
 

@@ -2,7 +2,8 @@ Design review
 =============
 
 The tables below hold the faults found in the plan before design work began (round 1), the
-cases filed against it later (round 2) and the findings of the review of the landed device table.
+cases filed against it later (round 2), the review of the revised wire plan and the device repair
+(round 3) and the findings of the review of the landed device table.
 Each row gives the failing case, its severity, the fix and the test or run that covers it in this
 repository. A part that is not built yet says
 so plainly, and its rule stands in the description of its ``not-built:`` row in
@@ -117,9 +118,11 @@ Round 2
        at the sink, so the wire takes 178 ps, while D2M from the pin gives 115 ps and Elmore
        151 ps. Adding a ramp-based wire delay to the pin delay lands at most near 269 ps,
        well outside 5%.
-     - The sink delay will apply D2M to the moments of the whole sink response, the
-       driver-pin waveform's moments combined with the tree's, instead of adding a wire delay.
-     - Not built yet. The rule stands in the ``not-built:wires:*`` row.
+     - The sink delay is taken from the whole sink response rather than by adding a wire
+       delay to the pin's. Round 3, finding J, replaced the combined moments by a convolution.
+     - ``tests/test_reductions.py::test_strong_driver_long_line`` (D2M and pi-model sink
+       delays within 5% of ngspice on this case, with and without the sink pin); the wire-only
+       figure of ``lean-trace wires`` (reports/wires.md).
    * - 2
      - high
      - The ring rows judge six points a corner, so a 15% miss at ss, 1.2 V and 70 C passes CI.
@@ -132,7 +135,57 @@ Round 2
      - The wire rows judge only 300 and 2000 um, so a miss at 100 or 1000 um (light loads,
        where the cell's own capacitance matters most) is never judged.
      - The wires bench will run all four lengths.
-     - Not built yet. The rule stands in the ``not-built:wires:*`` row.
+     - The wire-only figure of ``lean-trace wires`` runs all four lengths. The wires bench is
+       not built yet, and the rule stands in its ``not-built:`` row.
+
+Round 3
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 34
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - J
+     - high
+     - D2M on the combined moments of the pin waveform and the tree depends on where time zero
+       lies, and misses by ratios of 7.7 and 15.6 with a 400 ps ramp on line20 at 100 and
+       300 um behind 1.5 kohm.
+     - D2M's sink response is the pin waveform convolved with the lognormal impulse response
+       whose median is D2M and whose mean is m1.
+     - ``tests/test_reductions.py::test_ramp_delay_moves_every_sink`` (an input 1 ns later
+       moves every model's sink delay by 1 ns to 0.01 ps); the wire-only figure of
+       ``lean-trace wires`` with 50, 150 and 400 ps ramps and a step on every tree and length
+       (reports/wires.md).
+   * - K
+     - high
+     - The wires budget scaled a 144-transistor probe to decks of about 1,690 transistors.
+     - One reference deck per driver, corner, temperature and length.
+     - Not built yet: the driver decks and the wires bench belong to the next part of the
+       wires. The README gives CI's 2-core time.
+   * - L
+     - high
+     - Leaving out every driver that rests on a left-out fit empties the wire rows.
+     - A driver is built from the fits it needs and left out only on its own wire error; a
+       wires bench with nothing to judge fails.
+     - Not built yet: the drivers and the wires bench. The device table leaves no part of
+       nfet_01v8 or pfet_01v8_hvt out today.
+   * - M
+     - medium
+     - The lvt-for-hvt fault on a driver row would look up an lvt card at 0.42 um, which is
+       never fitted, and crash.
+     - The fault stays on the device row device_current_error.
+     - The ``[[fault]]`` entry lvt-for-hvt in every ``signoff run``.
+   * - N
+     - low
+     - The ring bench's 30 minutes were set from 2 s of one core per simulated ns, which two
+       reruns could pass.
+     - No change: the slowest gated ring took 2.5 minutes with no rerun.
+     - The ring bench's record in every ``signoff run``.
 
 Review of the landed device table
 ---------------------------------

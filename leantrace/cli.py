@@ -119,6 +119,33 @@ def ring(args) -> int:
     return 1 if grid.failures or misses else 0
 
 
+def wires(args) -> int:
+    from leantrace.wires import liberty, run as wire_run, sta, technology, trees
+
+    try:
+        chosen = wire_run.points(args.tree, args.length, args.sample)
+        spice.pdk_root()
+        spice.provenance()
+        technology.read()
+        liberty.thresholds()
+        sta.sta_version()
+    except (spice.SpiceError, trees.TreeError, technology.TechnologyError, liberty.LibertyError,
+            sta.StaError, ValueError) as error:
+        _progress(f"lean-trace: {error}")
+        return 2
+
+    start = time.monotonic()
+    command = "lean-trace " + " ".join(shlex.quote(a) for a in args.argv)
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    try:
+        wire_run.execute(chosen, Path(args.out) if args.out else None, args.jobs, command, date, _progress)
+    except (spice.SpiceError, sta.StaError, trees.TreeError, ValueError, RuntimeError) as error:
+        _progress(f"lean-trace wires failed: {error}")
+        return 1
+    _progress(f"lean-trace wires: {len(chosen)} trees and lengths in {time.monotonic() - start:.0f} s")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="lean-trace", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -138,6 +165,12 @@ def main(argv: list[str] | None = None) -> int:
     ring_command.add_argument("--temp", action="append", type=float, help="temperature in C (repeatable)")
     ring_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice workers")
     ring_command.add_argument("--out", help="folder for the CSV, plots and report")
+    wires_command = commands.add_parser("wires", help="RC trees, SPEF, reductions and the OpenSTA table")
+    wires_command.add_argument("--tree", action="append", help="tree: line20, branch3 or line_buf8 (repeatable)")
+    wires_command.add_argument("--length", action="append", type=float, help="wire length in um (repeatable)")
+    wires_command.add_argument("--sample", choices=("ci",), help="a fixed sample: one length of each tree")
+    wires_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel sta runs")
+    wires_command.add_argument("--out", help="folder for the SPEF files and the report")
     argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(argv)
     args.argv = argv
@@ -151,6 +184,12 @@ def main(argv: list[str] | None = None) -> int:
         if args.jobs < 1:
             parser.error("--jobs must be at least 1")
         return ring(args)
+    if args.command == "wires":
+        if args.jobs < 1:
+            parser.error("--jobs must be at least 1")
+        if args.sample and (args.tree or args.length):
+            parser.error("--sample fixes the trees and lengths")
+        return wires(args)
     return 2
 
 

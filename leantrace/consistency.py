@@ -10,6 +10,13 @@ import pandas as pd
 from leantrace import pending
 
 REPORT = Path("reports/device_table.md")
+WIRES = Path("reports/wires.md")
+
+# wire report tables: the start of each header line, and the columns that name a row
+WIRE_TABLES = {
+    "| Tree | Length (um) | Figure |": (0, 1, 2),
+    "| Driver | Tree | Length (um) | Input edge |": (0, 1, 2, 3, 4, 8),
+}
 
 
 class ConsistencyError(RuntimeError):
@@ -74,6 +81,43 @@ def check_report(sample: Path, committed: Path = REPORT) -> int:
     return len(fresh)
 
 
+def keyed_rows(path: Path, header: str, key: tuple[int, ...]) -> dict[tuple[str, ...], str]:
+    """Rows of the table whose header line starts with header, keyed by the given columns."""
+    if not path.is_file():
+        raise ConsistencyError(f"no report at {path}")
+    rows = {}
+    in_table = False
+    for line in path.read_text().splitlines():
+        if line.startswith(header):
+            in_table = True
+            continue
+        if in_table and line.startswith("|---"):
+            continue
+        if in_table and line.startswith("|"):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            rows[tuple(cells[k] for k in key)] = line
+            continue
+        in_table = False
+    if not rows:
+        raise ConsistencyError(f"{path} holds no rows under {header!r}")
+    return rows
+
+
+def check_wires(sample: Path, committed: Path = WIRES) -> int:
+    """Each row of the sample's wire tables equals the committed report's row. Returns rows compared."""
+    compared = 0
+    for header, key in WIRE_TABLES.items():
+        fresh = keyed_rows(sample, header, key)
+        kept = keyed_rows(committed, header, key)
+        for name, line in fresh.items():
+            if name not in kept:
+                raise ConsistencyError(f"{committed} has no row for {'/'.join(name)}")
+            if kept[name] != line:
+                raise ConsistencyError(f"row {'/'.join(name)} differs:\n  {committed}: {kept[name]}\n  {sample}: {line}")
+            compared += 1
+    return compared
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -85,6 +129,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"consistency: {count} CSVs hold no left-out part", file=sys.stderr)
         rows = check_report(out / "device_table.md")
         print(f"consistency: {rows} sample rows equal reports/device_table.md", file=sys.stderr)
+        rows = check_wires(out / "wires.md")
+        print(f"consistency: {rows} sample rows equal reports/wires.md", file=sys.stderr)
     except (ConsistencyError, pending.PendingError) as error:
         print(f"consistency: FAIL: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,140 @@
+"""Input pin capacitance from ngspice"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from leantrace import cells, spice
+from leantrace.wires.trees import BUF_8, INV_1, RCTree
+
+# list each cell with its input and output pins
+CELLS = {
+    INV_1: ("A", "Y"),
+    BUF_8: ("A", "X"),
+}
+SUPPLIES = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
+
+EDGE_S = 100e-12
+START_S = 0.5e-9
+SETTLE_S = 1.5e-9
+GAP_S = EDGE_S + SETTLE_S
+STOP_S = START_S + 2 * GAP_S
+STEP_S = 1e-12
+
+# default to the Liberty file's own condition
+PROCESS = "tt"
+TEMP_C = 25.0
+VDD = 1.8
+
+
+class PinError(spice.SpiceError):
+    """A pin capacitance that could not be measured or makes no sense."""
+
+
+@dataclass(frozen=True)
+class PinCap:
+    """Charge per volt of one full input swing, farads."""
+    rise: float
+    fall: float
+
+
+def _tag(cell: str) -> str:
+    return cells.full_name(cell).removeprefix(cells.PREFIX)
+
+
+def _ports(cell: str, node_in: str, node_out: str) -> str:
+    pin, output = CELLS[cell]
+    ports = dict(SUPPLIES, **{pin: node_in, output: node_out})
+    text = cells.netlist(cell)
+    header = next((line for line in text.splitlines() if line.lower().startswith(".subckt")), None)
+    if header is None:
+        raise PinError(f"netlist of {cell} holds no .subckt line")
+    order = header.split()[2:]
+    unknown = [name for name in order if name not in ports]
+    if unknown:
+        raise PinError(f"{cell} has ports {', '.join(unknown)} that the pin deck does not drive")
+    return " ".join(ports[name] for name in order)
+
+
+def fixtures(vdd: float) -> str:
+    """A source a cell that rises at START_S and falls one gap later."""
+    rise, fall = START_S, START_S + GAP_S
+    lines = []
+    for cell in CELLS:
+        tag = _tag(cell)
+        lines.append(f"vin_{tag} in_{tag} 0 pwl(0 0 {rise:g} 0 {rise + EDGE_S:g} {vdd:g} "
+                     f"{fall:g} {vdd:g} {fall + EDGE_S:g} 0)")
+        lines.append(f"x_{tag} {_ports(cell, f'in_{tag}', f'out_{tag}')} {cells.full_name(cell)}")
+    return "\n".join(lines)
+
+
+def measure_lines() -> tuple[str, list[str]]:
+    """Integrate each source's current over its edge and the settling after it."""
+    lines, names = [], []
+    for cell in CELLS:
+        tag = _tag(cell)
+        for edge, start in (("rise", START_S), ("fall", START_S + GAP_S)):
+            name = f"q_{tag}_{edge}"
+            lines.append(f".measure tran {name} integ i(vin_{tag}) from={start:g} to={start + GAP_S:g}")
+            names.append(name)
+    return "\n".join(lines), names
+
+
+def deck(process: str = PROCESS, temp: float = TEMP_C, vdd: float = VDD, header: str | None = None) -> spice.Deck:
+    if not vdd > 0:
+        raise PinError(f"supply {vdd!r} V must be positive")
+    measures, names = measure_lines()
+    text = spice.render(
+        "pin_cap.sp",
+        process=process,
+        temp_label=f"{temp:g}C",
+        vdd_label=f"{vdd:g}V",
+        models=spice.model_lines(process, temp, header),
+        cells="".join(cells.netlist(cell) for cell in CELLS),
+        vdd=f"{vdd:g}",
+        fixtures=fixtures(vdd),
+        step=f"{STEP_S:g}",
+        stop=f"{STOP_S:g}",
+        measures=measures)
+    return spice.Deck(f"pin caps {process}/{temp:g}C/{vdd:g}V", text, measures=tuple(names))
+
+
+def caps_from(measures: dict[str, float], vdd: float, name: str = "pin caps") -> dict[str, PinCap]:
+    """A source's current is positive flowing into its positive node from outside, so the charge it
+    delivers into the circuit is minus the integral. A falling input takes charge back."""
+    out = {}
+    for cell in CELLS:
+        tag = _tag(cell)
+        charges = {}
+        for edge in ("rise", "fall"):
+            key = f"q_{tag}_{edge}"
+            if key not in measures:
+                raise PinError(f"deck {name}: measurement {key} missing")
+            charges[edge] = -measures[key]
+        cap = PinCap(rise=charges["rise"] / vdd, fall=-charges["fall"] / vdd)
+        if not (cap.rise > 0 and cap.fall > 0):
+            raise PinError(f"deck {name}: {cell} input charge gives rise {cap.rise:.4g} F and "
+                           f"fall {cap.fall:.4g} F, which must both be positive")
+        out[cells.full_name(cell)] = cap
+    return out
+
+
+def measure(process: str = PROCESS, temp: float = TEMP_C, vdd: float = VDD, header: str | None = None,
+            build: Path | None = None) -> dict[str, PinCap]:
+    """Rise and fall input capacitance of every study cell, by full cell name."""
+    pins = deck(process, temp, vdd, header)
+    result = spice.run(pins, build)
+    return caps_from(result.measures, vdd, pins.name)
+
+
+def loads(tree: RCTree, caps: dict[str, PinCap], rising: bool = True) -> dict[str, float]:
+    """Capacitance at each sink pin of a tree, by pin name, for a rising or falling sink."""
+    out = {}
+    for sink in tree.sinks:
+        if sink.cell not in caps:
+            raise PinError(f"net {tree.net}: no measured capacitance for sink cell {sink.cell}")
+        if sink.pin != CELLS[sink.cell][0]:
+            raise PinError(f"net {tree.net}: sink {sink.name} is not the measured pin {CELLS[sink.cell][0]}")
+        out[sink.name] = caps[sink.cell].rise if rising else caps[sink.cell].fall
+    return out

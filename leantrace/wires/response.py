@@ -1,0 +1,129 @@
+"""Sink responses of the reduced wire models"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.signal import fftconvolve, lfilter, lfiltic
+from scipy.special import ndtr
+
+from leantrace.ring.stage import Waveform
+from leantrace.wires import moments
+from leantrace.wires.moments import PiModel, Poles
+
+# samples of the uniform grid a response is computed on
+SAMPLES = 40000
+
+
+class ResponseError(ValueError):
+    """A waveform or model that gives no response."""
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Liberty's delay and slew thresholds, as shares of the swing."""
+    input_rise: float = 0.5
+    input_fall: float = 0.5
+    output_rise: float = 0.5
+    output_fall: float = 0.5
+    slew_lower_rise: float = 0.2
+    slew_upper_rise: float = 0.8
+    slew_lower_fall: float = 0.2
+    slew_upper_fall: float = 0.8
+    slew_derate: float = 1.0
+
+    def full_ramp(self, slew: float, rising: bool) -> float:
+        """The 0 to 100% time of a straight ramp whose Liberty slew is slew."""
+        share = (self.slew_upper_rise - self.slew_lower_rise) if rising else (self.slew_upper_fall - self.slew_lower_fall)
+        return slew * self.slew_derate / share
+
+
+def ramp(vdd: float, full: float, rising: bool, start: float, span: float, samples: int = SAMPLES) -> Waveform:
+    """A straight ramp lasting full from start, on a uniform grid that begins at start and spans
+    span. The grid starts with the ramp, so a later start moves every response by exactly as much."""
+    if not span > full >= 0:
+        raise ResponseError("the grid must span more than the ramp")
+    local = np.linspace(0.0, span, samples + 1)
+    share = np.clip(local / full, 0.0, 1.0) if full > 0 else np.where(local > 0, 1.0, 0.0)
+    return Waveform(start + local, vdd * share if rising else vdd * (1 - share))
+
+
+def _check_uniform(wave: Waveform) -> float:
+    steps = np.diff(wave.time)
+    if steps.size == 0 or not np.allclose(steps, steps[0], rtol=1e-6, atol=0):
+        raise ResponseError("a response needs a waveform on a uniform grid")
+    return float(steps[0])
+
+
+def first_order(wave: Waveform, pole: float, residue: float) -> np.ndarray:
+    """y' = pole y + residue u, exact for u linear between samples, from y = -residue u(0) / pole."""
+    step = _check_uniform(wave)
+    u = np.asarray(wave.volts, dtype=float)
+    decay = np.exp(pole * step)
+
+    # y[k+1] = decay y[k] + hold u[k] + ramp (u[k+1] - u[k]) / step, as a filter
+    hold = residue * (decay - 1) / pole
+    ramp_term = residue * (decay - 1 - pole * step) / pole ** 2 / step
+    numerator = [ramp_term, hold - ramp_term]
+    denominator = [1.0, -decay]
+    start = -residue * u[0] / pole
+    return lfilter(numerator, denominator, u, zi=lfiltic(numerator, denominator, [start], [u[0]]))[0]
+
+
+def through(wave: Waveform, poles: Poles) -> Waveform:
+    """The waveform carried through a transfer given by its poles and residues."""
+    out = sum(first_order(wave, p, r) for p, r in zip(poles.poles, poles.residues))
+    return Waveform(wave.time, out)
+
+
+def pi_pin(source: Waveform, drive_ohm: float, pi: PiModel) -> Waveform:
+    """The pin voltage of a source behind drive_ohm on a pi-model."""
+    if not (pi.near > 0 and pi.far > 0 and pi.resistance > 0 and drive_ohm > 0):
+        raise ResponseError(f"pi-model {pi} behind {drive_ohm:g} ohm has no two-pole response")
+    matrix = np.array([
+        [-(1 / drive_ohm + 1 / pi.resistance) / pi.near, 1 / (pi.resistance * pi.near)],
+        [1 / (pi.resistance * pi.far), -1 / (pi.resistance * pi.far)],
+    ])
+    drive = np.array([1 / (drive_ohm * pi.near), 0.0])
+    values, vectors = np.linalg.eig(matrix)
+    if np.any(np.abs(values.imag) > 0) or np.any(values.real >= 0):
+        raise ResponseError(f"pi-model {pi} gives poles {values}")
+    weights = np.linalg.solve(vectors, drive)
+    poles = Poles(tuple(values.real), tuple((vectors[0] * weights).real), False)
+    return through(source, poles)
+
+
+def lognormal(pin: Waveform, m1: float, m2: float) -> tuple[Waveform, bool]:
+    """The pin waveform convolved with the lognormal impulse response whose median is D2M and whose
+    mean is m1. Where D2M is not below m1 no such lognormal exists, and a pure delay of D2M stands
+    in; the second value says so."""
+    step = _check_uniform(pin)
+    median = float(moments.d2m(m1, m2))
+    increments = np.diff(pin.volts, prepend=pin.volts[0])
+    if median >= m1:
+        shift = int(round(median / step))
+        volts = np.concatenate([np.full(shift, pin.volts[0]), pin.volts[:len(pin.volts) - shift]])
+        return Waveform(pin.time, volts), True
+    sigma = np.sqrt(2 * np.log(m1 / median))
+
+    # each sample's change is spread over its step, so it starts at the step's middle
+    lag = (np.arange(len(pin.volts)) + 0.5) * step
+    cdf = ndtr((np.log(lag) - np.log(median)) / sigma)
+    volts = pin.volts[0] + fftconvolve(increments, cdf)[:len(pin.volts)]
+    return Waveform(pin.time, volts), False
+
+
+def delay(source: Waveform, sink: Waveform, vdd: float, rising_in: bool, rising_out: bool,
+          thresholds: Thresholds) -> float:
+    """From the source's input threshold crossing to the sink's output threshold crossing."""
+    start = source.crossing(vdd * (thresholds.input_rise if rising_in else thresholds.input_fall))
+    end = sink.crossing(vdd * (thresholds.output_rise if rising_out else thresholds.output_fall))
+    return end - start
+
+
+def slew(wave: Waveform, vdd: float, rising: bool, thresholds: Thresholds) -> float:
+    """The Liberty slew of a waveform, its lower-to-upper time over the derate."""
+    low = thresholds.slew_lower_rise if rising else thresholds.slew_upper_fall
+    high = thresholds.slew_upper_rise if rising else thresholds.slew_lower_fall
+    return abs(wave.crossing(vdd * high) - wave.crossing(vdd * low)) / thresholds.slew_derate

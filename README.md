@@ -125,52 +125,87 @@ ss and ff (336 rings). The command writes `results/ring/ring.csv`, a plot of fre
 supply per corner and `reports/ring.md`. It exits with an error if any point misses the 10%
 limit, and a release needs a passing full-grid run.
 
+## Wires
+
+```
+lean-trace wires [--tree T ...] [--length L ...] [--sample ci] [--jobs N] [--out DIR]
+```
+
+The study's RC trees are line20 (a uniform met1 line in 20 segments to one
+sky130_fd_sc_hd__inv_1 A), branch3 (a trunk of 8 segments and branches of 4, 8 and 12 segments
+to three inv_1 A pins) and line_buf8 (line20 ending at a sky130_fd_sc_hd__buf_8 A), each at 100,
+300, 1000 and 2000 um. Every segment is a pi section, with met1's 0.893 ohm and 0.0848 fF a
+micron read from the kit's nominal technology LEF. Each tree is written as SPEF and read back by
+lean-trace's own SPEF reader, which refuses a missing unit line, an unknown node, a negative or
+non-numeric value, a resistor loop and a net with no driver pin, with the file and line.
+
+The reductions are the transfer moments m1 to m3 to every node, Elmore (m1), D2M
+(ln 2 m1^2 / sqrt(m2)) and the pi-model of O'Brien and Savarino from the admittance moments y1
+to y3. A pin waveform reaches each sink through a two-pole transfer matched to m1, m2 and m3
+(one pole where the two are not both real and negative), or for D2M through the lognormal
+impulse response whose median is D2M and whose mean is m1. Slew and delay thresholds come from
+the header of the kit's sky130_fd_sc_hd__tt_025C_1v80 Liberty.
+
+The command writes `reports/wires.md` (or `DIR/wires.md`) with two tables, and the netlists and
+SPEF files under `results/wires/spef/`:
+
+| Table | Contents |
+|---|---|
+| wire-only figure | each tree driven through 1.5 kohm by 50, 150 and 400 ps ramps and a step, the full ladder in ngspice against the pi-model path, D2M and Elmore, as the worst of abs(model - ngspice) / max(5% of ngspice, 2 ps) per method, tree and length; it gates nothing yet |
+| OpenSTA | OpenSTA 3.1.0 with the tt Liberty, the netlist and the SPEF, for each of the five drivers (inv_2, clkbuf_4, nand3_2, a21oi_1, mux2_1): the driver arc from report_dcalc and each sink's wire delay from report_checks |
+
+The sink pin capacitances are measured in ngspice on the kit netlist as charge per volt of
+swing. `python -m leantrace.wires.sta check FILE.spef ...` reads SPEF files into OpenSTA and
+fails on any warning or error; `make test` runs it on every SPEF of the CI sample. The driver
+models and the gated wires bench are not built yet and stand as a `not-built:` row in
+`signoff/pending`.
+
 ## Results
 
-The committed `reports/device_table.md` was made by `lean-trace devices` on 8 workers on
-2026-12-22 on this project's 8-core machine. With an empty cache the same
-command ran its 70 decks (60 table conditions and 10 held-out temperatures), 96 fits and 16
-law judgements in 58 s on 8 workers, and gave the same table rows. With the decks cached it
-takes about 20 s.
+The committed `reports/device_table.md` was made by `lean-trace devices --jobs 8` on
+2026-12-23 on this project's 8-core machine, in 82 s with the decks cached and every card
+fitted afresh. Every part meets both limits on the held-out quarter and on the held-out curves,
+at the fit temperatures and at 0, 85 and 125 C, and `signoff/pending` leaves no device out.
 
-| Device | Worst current error, rows written | Worst IOFF error, rows written | Rows left out |
-|---|---|---|---|
-| nfet_01v8 | 4.39% (ff, -40 C) | 0.075 decade (ff, -40 C) | none |
-| nfet_01v8_lvt | 3.68% (ff, -40 C) | 0.010 decade (ff, 110 C) | none |
-| pfet_01v8 | 4.93% (ss, 27 C) | 0.087 decade (tt, 27 C) | tt, ss and ff at -40 C (5.30 to 6.11%) |
-| pfet_01v8_hvt | 4.49% (ss, -40 C) | 0.145 decade (ff, -40 C) | none |
-| pfet_01v8_lvt | 4.97% (tt, -40 C) | 0.149 decade (tt, -40 C) | ff at -40 C (5.68%, 0.170 decade) |
+| Device | W (um) | Worst current error, fit temperatures | Worst current error, 0, 85 and 125 C | Worst IOFF error |
+|---|---|---|---|---|
+| nfet_01v8 | 1.0 | 1.90% (ff, -40 C) | 2.00% (ff, 85 C) | 0.001 decade |
+| nfet_01v8 | 0.42 | 2.10% (ff, 150 C) | 2.13% (ss, 85 C) | 0.005 decade |
+| nfet_01v8 | 0.65 | 2.14% (tt, 150 C) | 2.30% (ss, 0 C) | 0.005 decade |
+| nfet_01v8_lvt | 1.0 | 2.80% (ss, 150 C) | 2.81% (ss, 85 C) | 0.006 decade |
+| pfet_01v8 | 1.0 | 1.34% (ff, -40 C) | 1.18% (ff, 0 C) | 0.001 decade |
+| pfet_01v8_hvt | 1.0 | 1.67% (ff, 27 C) | 1.76% (ff, 0 C) | 0.001 decade |
+| pfet_01v8_hvt | 0.42 | 1.21% (ss, 150 C) | 1.06% (tt, 85 C) | 0.001 decade |
+| pfet_01v8_lvt | 1.0 | 1.47% (ff, -40 C) | 1.33% (ff, 0 C) | 0.003 decade |
 
-Four of the 60 table rows miss a limit, all at -40 C, and 3 of the 36 fits at the cells'
-widths miss the current limit by 0.11 to 0.56 points (nfet_01v8 at 0.42 and 0.65 um at ff).
-They are left out of the CSVs and stand in `signoff/pending` with their errors. The misses
-sit in moderate inversion just above VTH0 at VDS = 0.05 V, and on the VSB = 0.6 V sweep at
-VGS = 1.95 V and VDS = 0.05 V.
+The same command with `--held-out-seed 7` and with `--held-out-seed 20261222` also left no part
+past a limit: the worst current error was 2.58% and 2.79%, and the worst IOFF error 0.004 and
+0.005 decade. Four cards of the three runs missed their own training points by more than 2.5%
+from the first start and were fitted again from the next one (nfet_01v8_lvt at ss in all
+three runs, nfet_01v8_lvt at tt with seed 1481, pfet_01v8_lvt at ff with seed 7).
 
-The current limit is tight for this model. Across the table the worst held-out error lies
-between 3.1% and 5%, so a fit change that moves one corner by a point can push it past 5%.
-The package pins numpy, scipy and lmfit so that a fit reruns to the same digits.
+The alpha-power form (3.1) with the table's five parameters alone misses the same held-out
+points by 130 to 690% near threshold and by 24 to 49% above 1.5 VTH0 (ss, 110 C); the report
+gives it for every row.
 
-The temperature law does much worse than the fits at the temperatures it never saw. Between
-the fit temperatures it moves the two neighbouring fits to the VTH0 of (4.7) and the ID0 of
-(4.6) and blends them in log current. At 70 and 125 C (tt) its worst current error on the
-held-out bias points is 19.2% (pfet_01v8_hvt at 0.42 um, 70 C) and 15.1% at the table width
-(nfet_01v8, 70 C). At 70 C the straight VTH0 line of (4.7) lies 2.4 to 7.4 mV above the VTH0
-extracted there, and near threshold 2 mV moves the current by about 5%. The report gives the
-figure for every device and width.
-
-`lean-trace ring --jobs 8` ran the 336 rings of the full grid on 2026-12-22 in 31 minutes on
-8 workers (about 50 s of one core a ring), finishing at 18:30 UTC, and no point needed a rerun.
-The committed `reports/ring.md` was written at 19:35 UTC by the same command, which read those
-rings from the cache and took 37 s. Every point meets the 10% limit. The worst period error is
-5.69% (ss, 1.2 V, 0 C), and the prediction lies between 5.7% below and 0.2% above ngspice across the grid.
+`lean-trace ring --jobs 8` ran the 336 rings of the full grid on 2026-12-22 and 23 in 37 minutes
+on 8 workers with the current cards, and no point needed a rerun. The committed `reports/ring.md`
+was written by the same command from those cached rings. Every point meets the 10% limit. The
+worst period error is 3.40% (ff, 1.95 V, -40 C), and the prediction lies between 3.4% and 0.5%
+below ngspice across the grid.
 
 | Process | Flattest supply, ngspice | Flattest supply, prediction |
 |---|---|---|
-| tt | 1.847 V (spread 0.96%) | 1.860 V (spread 1.94%) |
-| ss | 1.831 V (spread 0.61%) | 1.854 V (spread 0.85%) |
-| ff | 1.598 V (spread 3.34%) | 1.616 V (spread 3.53%) |
+| tt | 1.847 V (spread 0.96%) | 1.849 V (spread 0.96%) |
+| ss | 1.831 V (spread 0.61%) | 1.847 V (spread 0.82%) |
+| ff | 1.598 V (spread 3.34%) | 1.602 V (spread 3.40%) |
 
-The closed forms (4.9) to (4.12) of Section 4.5.2, evaluated on the same cards, miss the
-ring's mean stage delay by 44% at the median, against the thesis's 4 to 5%, and (4.9) is at or
-past its pole at 48 of the 336 points. That comparison gates nothing.
+The closed forms (4.9) to (4.12) of Section 4.5.2, evaluated with the Table 3.3 parameters
+extracted from the cards' own curves, miss the ring's mean stage delay by 50% at the median,
+against the thesis's 4 to 5%, and (4.9) is at or past its pole at 17 of the 336 points. That
+comparison gates nothing.
+
+The committed `reports/wires.md` was made by `lean-trace wires --jobs 8` in 5 s. On the
+wire-only figure the pi-model path stays within 0.07 of the limit and D2M within 0.38 on every
+tree and length; Elmore passes 1.0 only at 2000 um (1.86 on line20 and 1.93 on line_buf8, both
+on the step), which is reported and not gated.

@@ -1,0 +1,686 @@
+# Wires
+
+This report was made by `lean-trace wires --jobs 8` on 2026-12-23 00:16 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). It holds the wire-only figure, which drives each tree from an ideal source through 1.5 kohm, and the OpenSTA table of the five drivers on the same trees. The driver models and the gated wires bench are not built yet.
+
+## Wire-only figure
+
+Each tree (line20, branch3 and line_buf8) was built at 100, 300, 1000 and 2000 um of met1, with 0.8929 ohm and 0.08474 fF a micron from the technology LEF. One ngspice deck a tree and length holds the full ladder four times, each copy driven through 1.5 kohm by a rising ramp of 50, 150 or 400 ps Liberty slew or by a 0.1 ps step. Each sink pin carries the rise input capacitance measured in ngspice at tt, 25 C and 1.8 V (inv_1 A 2.057 fF and buf_8 A 6.170 fF). The models read the SPEF written for the same tree, with the same loads. Delays run from the source's 50% crossing to the node's 50% crossing, and slews are 20-80% over a derate of 1, as in the header of sky130_fd_sc_hd__tt_025C_1v80.lib. A ratio is abs(model - ngspice) / max(5% of ngspice, 2 ps), the worst over the stimuli and sinks. A ratio past 1.0 is listed as a miss; the figure gates nothing yet.
+
+| Tree | Length (um) | Figure | Worst ratio | Where | Model (ps) | ngspice (ps) | Fallbacks |
+|---|---:|---|---:|---|---:|---:|---:|
+| line20 | 100 | pi-model sink delay | 0.00 | step sink1:A | 11.4 | 11.4 | 0 of 4 |
+| line20 | 100 | D2M sink delay | 0.00 | step sink1:A | 11.4 | 11.4 | 0 of 4 |
+| line20 | 100 | Elmore sink delay | 0.00 | step sink1:A | 11.4 | 11.4 | n/a |
+| line20 | 100 | pi-model pin delay | 0.00 | step pin | 10.8 | 10.8 | n/a |
+| line20 | 100 | pi-model sink slew | 0.00 | step sink1:A | 22.4 | 22.4 | 0 of 4 |
+| line20 | 300 | pi-model sink delay | 0.00 | step sink1:A | 31.7 | 31.7 | 0 of 4 |
+| line20 | 300 | D2M sink delay | 0.01 | step sink1:A | 31.7 | 31.7 | 0 of 4 |
+| line20 | 300 | Elmore sink delay | 0.06 | step sink1:A | 31.6 | 31.7 | n/a |
+| line20 | 300 | pi-model pin delay | 0.00 | step pin | 27.6 | 27.6 | n/a |
+| line20 | 300 | pi-model sink slew | 0.00 | step sink1:A | 60.9 | 60.9 | 0 of 4 |
+| line20 | 1000 | pi-model sink delay | 0.00 | ramp150 sink1:A | 137.7 | 137.7 | 0 of 4 |
+| line20 | 1000 | D2M sink delay | 0.11 | ramp50 sink1:A | 122.8 | 123.5 | 0 of 4 |
+| line20 | 1000 | Elmore sink delay | 0.63 | step sink1:A | 117.9 | 121.7 | n/a |
+| line20 | 1000 | pi-model pin delay | 0.01 | step pin | 78.2 | 78.2 | n/a |
+| line20 | 1000 | pi-model sink slew | 0.02 | step sink1:A | 218.6 | 218.5 | 0 of 4 |
+| line20 | 2000 | pi-model sink delay | 0.01 | ramp150 sink1:A | 307.6 | 307.8 | 0 of 4 |
+| line20 | 2000 | D2M sink delay | 0.37 | step sink1:A | 295.2 | 300.8 | 0 of 4 |
+| line20 | 2000 | Elmore sink delay | 1.86 | step sink1:A | 272.7 | 300.8 | n/a |
+| line20 | 2000 | pi-model pin delay | 0.18 | ramp50 pin | 118.7 | 119.7 | n/a |
+| line20 | 2000 | pi-model sink slew | 0.03 | step sink1:A | 510.1 | 509.3 | 0 of 4 |
+| branch3 | 100 | pi-model sink delay | 0.00 | step sink3:A | 15.6 | 15.6 | 4 of 12 |
+| branch3 | 100 | D2M sink delay | 0.00 | step sink3:A | 15.6 | 15.6 | 0 of 12 |
+| branch3 | 100 | Elmore sink delay | 0.00 | step sink1:A | 15.5 | 15.5 | n/a |
+| branch3 | 100 | pi-model pin delay | 0.00 | step pin | 15.1 | 15.1 | n/a |
+| branch3 | 100 | pi-model sink slew | 0.00 | step sink3:A | 30.9 | 30.9 | 4 of 12 |
+| branch3 | 300 | pi-model sink delay | 0.00 | step sink2:A | 34.5 | 34.5 | 4 of 12 |
+| branch3 | 300 | D2M sink delay | 0.00 | step sink3:A | 34.8 | 34.8 | 0 of 12 |
+| branch3 | 300 | Elmore sink delay | 0.02 | step sink3:A | 34.8 | 34.8 | n/a |
+| branch3 | 300 | pi-model pin delay | 0.00 | step pin | 32.2 | 32.2 | n/a |
+| branch3 | 300 | pi-model sink slew | 0.00 | ramp50 sink2:A | 79.9 | 79.9 | 4 of 12 |
+| branch3 | 1000 | pi-model sink delay | 0.03 | step sink2:A | 109.8 | 109.7 | 4 of 12 |
+| branch3 | 1000 | D2M sink delay | 0.05 | ramp50 sink1:A | 109.2 | 109.5 | 0 of 12 |
+| branch3 | 1000 | Elmore sink delay | 0.25 | step sink3:A | 111.5 | 112.9 | n/a |
+| branch3 | 1000 | pi-model pin delay | 0.00 | step pin | 87.6 | 87.6 | n/a |
+| branch3 | 1000 | pi-model sink slew | 0.04 | ramp50 sink2:A | 214.9 | 214.5 | 4 of 12 |
+| branch3 | 2000 | pi-model sink delay | 0.07 | step sink2:A | 241.1 | 240.3 | 4 of 12 |
+| branch3 | 2000 | D2M sink delay | 0.29 | step sink1:A | 229.3 | 232.7 | 0 of 12 |
+| branch3 | 2000 | Elmore sink delay | 0.85 | step sink1:A | 222.8 | 232.7 | n/a |
+| branch3 | 2000 | pi-model pin delay | 0.01 | ramp150 pin | 158.8 | 158.9 | n/a |
+| branch3 | 2000 | pi-model sink slew | 0.11 | ramp150 sink2:A | 471.1 | 468.5 | 4 of 12 |
+| line_buf8 | 100 | pi-model sink delay | 0.00 | step sink1:A | 15.9 | 15.9 | 0 of 4 |
+| line_buf8 | 100 | D2M sink delay | 0.00 | step sink1:A | 15.9 | 15.9 | 0 of 4 |
+| line_buf8 | 100 | Elmore sink delay | 0.01 | step sink1:A | 15.9 | 15.9 | n/a |
+| line_buf8 | 100 | pi-model pin delay | 0.00 | ramp50 pin | 20.6 | 20.6 | n/a |
+| line_buf8 | 100 | pi-model sink slew | 0.00 | step sink1:A | 31.4 | 31.4 | 0 of 4 |
+| line_buf8 | 300 | pi-model sink delay | 0.00 | step sink1:A | 36.8 | 36.8 | 0 of 4 |
+| line_buf8 | 300 | D2M sink delay | 0.00 | step sink1:A | 36.8 | 36.8 | 0 of 4 |
+| line_buf8 | 300 | Elmore sink delay | 0.09 | step sink1:A | 36.6 | 36.8 | n/a |
+| line_buf8 | 300 | pi-model pin delay | 0.00 | step pin | 31.6 | 31.6 | n/a |
+| line_buf8 | 300 | pi-model sink slew | 0.00 | step sink1:A | 70.6 | 70.6 | 0 of 4 |
+| line_buf8 | 1000 | pi-model sink delay | 0.01 | ramp150 sink1:A | 144.1 | 144.1 | 0 of 4 |
+| line_buf8 | 1000 | D2M sink delay | 0.13 | ramp50 sink1:A | 129.7 | 130.6 | 0 of 4 |
+| line_buf8 | 1000 | Elmore sink delay | 0.68 | step sink1:A | 124.5 | 128.8 | n/a |
+| line_buf8 | 1000 | pi-model pin delay | 0.01 | step pin | 81.1 | 81.1 | n/a |
+| line_buf8 | 1000 | pi-model sink slew | 0.02 | step sink1:A | 231.0 | 230.8 | 0 of 4 |
+| line_buf8 | 2000 | pi-model sink delay | 0.01 | ramp150 sink1:A | 317.4 | 317.6 | 0 of 4 |
+| line_buf8 | 2000 | D2M sink delay | 0.38 | step sink1:A | 304.9 | 310.8 | 0 of 4 |
+| line_buf8 | 2000 | Elmore sink delay | 1.93 | step sink1:A | 280.8 | 310.8 | n/a |
+| line_buf8 | 2000 | pi-model pin delay | 0.21 | ramp50 pin | 119.4 | 120.7 | n/a |
+| line_buf8 | 2000 | pi-model sink slew | 0.03 | step sink1:A | 526.3 | 525.4 | 0 of 4 |
+
+Fallbacks count the sink cases where the two-pole match fell back to the Elmore pole (pi-model rows) or where D2M was not below m1, so a pure delay stood in for the lognormal (D2M rows).
+
+Misses:
+
+- line20 at 2000 um, Elmore sink delay: ratio 1.86 at step sink1:A (272.7 ps against 300.8 ps)
+- line_buf8 at 2000 um, Elmore sink delay: ratio 1.93 at step sink1:A (280.8 ps against 310.8 ps)
+
+## OpenSTA driver and wire delays
+
+These delays are computed by OpenSTA 3.1.0 from the sky130_fd_sc_hd__tt_025C_1v80 Liberty (tt corner, 1.80 V, 25 C) and the SPEF that lean-trace writes for each net. The input port switches at 0 ps with the given input slew, and the driver's side inputs are tied so that the arc is sensitised. The arc delay is looked up at OpenSTA's effective capacitance (Ceff) of the net's pi model. The wire delay is the sink pin's arrival less the driver output pin's. Times are in ps and capacitances in fF.
+
+| Driver | Tree | Length (um) | Input edge | Input slew (ps) | Arc delay (ps) | Output slew (ps) | Ceff (fF) | Sink | Wire delay (ps) | Sink arrival (ps) | Sink slew (ps) |
+|---|---|---:|---|---:|---:|---:|---:|---|---:|---:|---:|
+| inv_2 | line20 | 100 | rise | 50 | 43.13 | 29.59 | 10.53 | sink1 | 0.575 | 43.70 | 29.61 |
+| inv_2 | line20 | 100 | fall | 50 | 68.13 | 55.47 | 10.78 | sink1 | 0.592 | 68.72 | 55.48 |
+| inv_2 | line20 | 100 | rise | 150 | 66.22 | 49.95 | 10.59 | sink1 | 0.575 | 66.80 | 49.95 |
+| inv_2 | line20 | 100 | fall | 150 | 109.08 | 70.60 | 10.80 | sink1 | 0.591 | 109.67 | 70.61 |
+| inv_2 | line20 | 100 | rise | 400 | 92.83 | 88.10 | 10.64 | sink1 | 0.575 | 93.40 | 88.11 |
+| inv_2 | line20 | 100 | fall | 400 | 181.74 | 118.78 | 10.82 | sink1 | 0.591 | 182.34 | 118.78 |
+| inv_2 | line20 | 300 | rise | 50 | 69.27 | 64.02 | 26.34 | sink1 | 3.963 | 73.23 | 64.39 |
+| inv_2 | line20 | 300 | fall | 50 | 119.51 | 129.85 | 27.21 | sink1 | 4.031 | 123.55 | 130.03 |
+| inv_2 | line20 | 300 | rise | 150 | 101.44 | 80.47 | 26.61 | sink1 | 3.972 | 105.42 | 80.76 |
+| inv_2 | line20 | 300 | fall | 150 | 164.02 | 136.63 | 27.23 | sink1 | 4.032 | 168.05 | 136.81 |
+| inv_2 | line20 | 300 | rise | 400 | 152.67 | 130.14 | 27.00 | sink1 | 3.982 | 156.65 | 130.32 |
+| inv_2 | line20 | 300 | fall | 400 | 259.41 | 179.87 | 27.36 | sink1 | 4.035 | 263.44 | 180.08 |
+| inv_2 | line20 | 1000 | rise | 50 | 143.00 | 194.94 | 72.44 | sink1 | 38.006 | 181.01 | 207.26 |
+| inv_2 | line20 | 1000 | fall | 50 | 286.11 | 397.32 | 80.54 | sink1 | 39.350 | 325.45 | 403.37 |
+| inv_2 | line20 | 1000 | rise | 150 | 182.19 | 201.42 | 73.19 | sink1 | 38.096 | 220.28 | 213.33 |
+| inv_2 | line20 | 1000 | fall | 150 | 330.03 | 396.88 | 80.60 | sink1 | 39.361 | 369.39 | 402.95 |
+| inv_2 | line20 | 1000 | rise | 400 | 265.27 | 247.93 | 76.03 | sink1 | 38.585 | 303.86 | 257.60 |
+| inv_2 | line20 | 1000 | fall | 400 | 441.52 | 413.11 | 80.95 | sink1 | 39.405 | 480.93 | 418.96 |
+| inv_2 | line20 | 2000 | rise | 50 | 209.46 | 378.57 | 114.14 | sink1 | 148.421 | 357.88 | 471.09 |
+| inv_2 | line20 | 2000 | fall | 50 | 486.62 | 776.80 | 145.20 | sink1 | 149.224 | 635.84 | 824.13 |
+| inv_2 | line20 | 2000 | rise | 150 | 249.94 | 380.42 | 114.60 | sink1 | 148.061 | 398.00 | 472.46 |
+| inv_2 | line20 | 2000 | fall | 150 | 529.89 | 779.97 | 145.21 | sink1 | 149.225 | 679.12 | 827.10 |
+| inv_2 | line20 | 2000 | rise | 400 | 351.71 | 402.81 | 121.17 | sink1 | 144.206 | 495.92 | 489.47 |
+| inv_2 | line20 | 2000 | fall | 400 | 642.97 | 777.00 | 145.45 | sink1 | 149.232 | 792.20 | 824.32 |
+| inv_2 | branch3 | 100 | rise | 50 | 50.92 | 37.31 | 14.97 | sink1 | 0.344 | 51.26 | 37.31 |
+| inv_2 | branch3 | 100 | rise | 50 | 50.92 | 37.31 | 14.97 | sink2 | 0.386 | 51.30 | 37.32 |
+| inv_2 | branch3 | 100 | rise | 50 | 50.92 | 37.31 | 14.97 | sink3 | 0.441 | 51.36 | 37.33 |
+| inv_2 | branch3 | 100 | fall | 50 | 83.12 | 76.11 | 15.57 | sink1 | 0.358 | 83.48 | 76.11 |
+| inv_2 | branch3 | 100 | fall | 50 | 83.12 | 76.11 | 15.57 | sink2 | 0.402 | 83.52 | 76.12 |
+| inv_2 | branch3 | 100 | fall | 50 | 83.12 | 76.11 | 15.57 | sink3 | 0.459 | 83.58 | 76.12 |
+| inv_2 | branch3 | 100 | rise | 150 | 77.98 | 56.43 | 15.03 | sink1 | 0.344 | 78.33 | 56.43 |
+| inv_2 | branch3 | 100 | rise | 150 | 77.98 | 56.43 | 15.03 | sink2 | 0.386 | 78.37 | 56.43 |
+| inv_2 | branch3 | 100 | rise | 150 | 77.98 | 56.43 | 15.03 | sink3 | 0.440 | 78.42 | 56.43 |
+| inv_2 | branch3 | 100 | fall | 150 | 126.55 | 86.72 | 15.58 | sink1 | 0.358 | 126.91 | 86.72 |
+| inv_2 | branch3 | 100 | fall | 150 | 126.55 | 86.72 | 15.58 | sink2 | 0.402 | 126.95 | 86.72 |
+| inv_2 | branch3 | 100 | fall | 150 | 126.55 | 86.72 | 15.58 | sink3 | 0.458 | 127.01 | 86.72 |
+| inv_2 | branch3 | 100 | rise | 400 | 112.65 | 97.60 | 15.07 | sink1 | 0.344 | 113.00 | 97.60 |
+| inv_2 | branch3 | 100 | rise | 400 | 112.65 | 97.60 | 15.07 | sink2 | 0.386 | 113.04 | 97.60 |
+| inv_2 | branch3 | 100 | rise | 400 | 112.65 | 97.60 | 15.07 | sink3 | 0.441 | 113.09 | 97.60 |
+| inv_2 | branch3 | 100 | fall | 400 | 208.63 | 134.32 | 15.61 | sink1 | 0.359 | 208.99 | 134.32 |
+| inv_2 | branch3 | 100 | fall | 400 | 208.63 | 134.32 | 15.61 | sink2 | 0.403 | 209.03 | 134.32 |
+| inv_2 | branch3 | 100 | fall | 400 | 208.63 | 134.32 | 15.61 | sink3 | 0.459 | 209.09 | 134.32 |
+| inv_2 | branch3 | 300 | rise | 50 | 76.91 | 73.21 | 31.07 | sink1 | 2.054 | 78.97 | 73.29 |
+| inv_2 | branch3 | 300 | rise | 50 | 76.91 | 73.21 | 31.07 | sink2 | 2.286 | 79.20 | 73.31 |
+| inv_2 | branch3 | 300 | rise | 50 | 76.91 | 73.21 | 31.07 | sink3 | 2.623 | 79.53 | 73.34 |
+| inv_2 | branch3 | 300 | fall | 50 | 134.87 | 151.68 | 32.12 | sink1 | 2.100 | 136.97 | 151.72 |
+| inv_2 | branch3 | 300 | fall | 50 | 134.87 | 151.68 | 32.12 | sink2 | 2.339 | 137.21 | 151.74 |
+| inv_2 | branch3 | 300 | fall | 50 | 134.87 | 151.68 | 32.12 | sink3 | 2.684 | 137.55 | 151.75 |
+| inv_2 | branch3 | 300 | rise | 150 | 110.80 | 88.92 | 31.22 | sink1 | 2.055 | 112.85 | 89.00 |
+| inv_2 | branch3 | 300 | rise | 150 | 110.80 | 88.92 | 31.22 | sink2 | 2.287 | 113.08 | 89.02 |
+| inv_2 | branch3 | 300 | rise | 150 | 110.80 | 88.92 | 31.22 | sink3 | 2.625 | 113.42 | 89.05 |
+| inv_2 | branch3 | 300 | fall | 150 | 179.78 | 156.09 | 32.13 | sink1 | 2.100 | 181.88 | 156.13 |
+| inv_2 | branch3 | 300 | fall | 150 | 179.78 | 156.09 | 32.13 | sink2 | 2.339 | 182.12 | 156.14 |
+| inv_2 | branch3 | 300 | fall | 150 | 179.78 | 156.09 | 32.13 | sink3 | 2.684 | 182.46 | 156.15 |
+| inv_2 | branch3 | 300 | rise | 400 | 167.88 | 142.29 | 31.53 | sink1 | 2.058 | 169.94 | 142.33 |
+| inv_2 | branch3 | 300 | rise | 400 | 167.88 | 142.29 | 31.53 | sink2 | 2.290 | 170.17 | 142.34 |
+| inv_2 | branch3 | 300 | rise | 400 | 167.88 | 142.29 | 31.53 | sink3 | 2.629 | 170.51 | 142.35 |
+| inv_2 | branch3 | 300 | fall | 400 | 280.35 | 198.76 | 32.21 | sink1 | 2.100 | 282.45 | 198.79 |
+| inv_2 | branch3 | 300 | fall | 400 | 280.35 | 198.76 | 32.21 | sink2 | 2.339 | 282.69 | 198.79 |
+| inv_2 | branch3 | 300 | fall | 400 | 280.35 | 198.76 | 32.21 | sink3 | 2.684 | 283.04 | 198.80 |
+| inv_2 | branch3 | 1000 | rise | 50 | 157.83 | 204.56 | 81.74 | sink1 | 18.573 | 176.40 | 207.09 |
+| inv_2 | branch3 | 1000 | rise | 50 | 157.83 | 204.56 | 81.74 | sink2 | 20.520 | 178.35 | 207.69 |
+| inv_2 | branch3 | 1000 | rise | 50 | 157.83 | 204.56 | 81.74 | sink3 | 23.586 | 181.41 | 208.78 |
+| inv_2 | branch3 | 1000 | fall | 50 | 307.71 | 417.76 | 87.46 | sink1 | 18.896 | 326.61 | 419.01 |
+| inv_2 | branch3 | 1000 | fall | 50 | 307.71 | 417.76 | 87.46 | sink2 | 20.909 | 328.62 | 419.31 |
+| inv_2 | branch3 | 1000 | fall | 50 | 307.71 | 417.76 | 87.46 | sink3 | 24.083 | 331.80 | 419.84 |
+| inv_2 | branch3 | 1000 | rise | 150 | 196.55 | 209.88 | 81.96 | sink1 | 18.582 | 215.13 | 212.34 |
+| inv_2 | branch3 | 1000 | rise | 150 | 196.55 | 209.88 | 81.96 | sink2 | 20.531 | 217.08 | 212.93 |
+| inv_2 | branch3 | 1000 | rise | 150 | 196.55 | 209.88 | 81.96 | sink3 | 23.603 | 220.15 | 213.99 |
+| inv_2 | branch3 | 1000 | fall | 150 | 351.30 | 417.34 | 87.50 | sink1 | 18.898 | 370.19 | 418.60 |
+| inv_2 | branch3 | 1000 | fall | 150 | 351.30 | 417.34 | 87.50 | sink2 | 20.911 | 372.21 | 418.89 |
+| inv_2 | branch3 | 1000 | fall | 150 | 351.30 | 417.34 | 87.50 | sink3 | 24.086 | 375.38 | 419.42 |
+| inv_2 | branch3 | 1000 | rise | 400 | 280.36 | 253.50 | 83.62 | sink1 | 18.647 | 299.01 | 255.53 |
+| inv_2 | branch3 | 1000 | rise | 400 | 280.36 | 253.50 | 83.62 | sink2 | 20.614 | 300.98 | 256.01 |
+| inv_2 | branch3 | 1000 | rise | 400 | 280.36 | 253.50 | 83.62 | sink3 | 23.716 | 304.08 | 256.88 |
+| inv_2 | branch3 | 1000 | fall | 400 | 462.75 | 431.36 | 87.64 | sink1 | 18.903 | 481.65 | 432.58 |
+| inv_2 | branch3 | 1000 | fall | 400 | 462.75 | 431.36 | 87.64 | sink2 | 20.918 | 483.67 | 432.87 |
+| inv_2 | branch3 | 1000 | fall | 400 | 462.75 | 431.36 | 87.64 | sink3 | 24.095 | 486.84 | 433.38 |
+| inv_2 | branch3 | 2000 | rise | 50 | 246.43 | 393.61 | 137.32 | sink1 | 69.003 | 315.43 | 413.55 |
+| inv_2 | branch3 | 2000 | rise | 50 | 246.43 | 393.61 | 137.32 | sink2 | 76.044 | 322.47 | 418.09 |
+| inv_2 | branch3 | 2000 | rise | 50 | 246.43 | 393.61 | 137.32 | sink3 | 87.558 | 333.98 | 426.20 |
+| inv_2 | branch3 | 2000 | fall | 50 | 529.83 | 797.76 | 159.23 | sink1 | 71.272 | 601.10 | 807.43 |
+| inv_2 | branch3 | 2000 | fall | 50 | 529.83 | 797.76 | 159.23 | sink2 | 78.649 | 608.48 | 809.68 |
+| inv_2 | branch3 | 2000 | fall | 50 | 529.83 | 797.76 | 159.23 | sink3 | 90.532 | 620.36 | 813.82 |
+| inv_2 | branch3 | 2000 | rise | 150 | 286.15 | 393.81 | 137.27 | sink1 | 69.009 | 355.16 | 413.73 |
+| inv_2 | branch3 | 2000 | rise | 150 | 286.15 | 393.81 | 137.27 | sink2 | 76.062 | 362.21 | 418.28 |
+| inv_2 | branch3 | 2000 | rise | 150 | 286.15 | 393.81 | 137.27 | sink3 | 87.591 | 373.74 | 426.38 |
+| inv_2 | branch3 | 2000 | fall | 150 | 573.42 | 800.82 | 159.24 | sink1 | 71.270 | 644.69 | 810.44 |
+| inv_2 | branch3 | 2000 | fall | 150 | 573.42 | 800.82 | 159.24 | sink2 | 78.647 | 652.07 | 812.68 |
+| inv_2 | branch3 | 2000 | fall | 150 | 573.42 | 800.82 | 159.24 | sink3 | 90.530 | 663.95 | 816.80 |
+| inv_2 | branch3 | 2000 | rise | 400 | 384.31 | 415.42 | 141.38 | sink1 | 69.411 | 453.72 | 434.35 |
+| inv_2 | branch3 | 2000 | rise | 400 | 384.31 | 415.42 | 141.38 | sink2 | 76.320 | 460.63 | 438.62 |
+| inv_2 | branch3 | 2000 | rise | 400 | 384.31 | 415.42 | 141.38 | sink3 | 87.346 | 471.65 | 446.25 |
+| inv_2 | branch3 | 2000 | fall | 400 | 685.84 | 800.84 | 159.37 | sink1 | 71.289 | 757.13 | 810.49 |
+| inv_2 | branch3 | 2000 | fall | 400 | 685.84 | 800.84 | 159.37 | sink2 | 78.673 | 764.51 | 812.73 |
+| inv_2 | branch3 | 2000 | fall | 400 | 685.84 | 800.84 | 159.37 | sink3 | 90.554 | 776.39 | 816.85 |
+| inv_2 | line_buf8 | 100 | rise | 50 | 50.72 | 37.31 | 14.85 | sink1 | 0.972 | 51.69 | 37.35 |
+| inv_2 | line_buf8 | 100 | fall | 50 | 83.36 | 76.90 | 15.64 | sink1 | 1.032 | 84.39 | 76.92 |
+| inv_2 | line_buf8 | 100 | rise | 150 | 77.86 | 56.55 | 14.97 | sink1 | 0.973 | 78.84 | 56.57 |
+| inv_2 | line_buf8 | 100 | fall | 150 | 126.86 | 87.29 | 15.68 | sink1 | 1.033 | 127.89 | 87.35 |
+| inv_2 | line_buf8 | 100 | rise | 400 | 112.58 | 97.78 | 15.04 | sink1 | 0.974 | 113.55 | 97.83 |
+| inv_2 | line_buf8 | 100 | fall | 400 | 209.16 | 134.92 | 15.73 | sink1 | 1.033 | 210.19 | 134.92 |
+| inv_2 | line_buf8 | 300 | rise | 50 | 75.69 | 73.63 | 30.31 | sink1 | 5.140 | 80.83 | 74.17 |
+| inv_2 | line_buf8 | 300 | fall | 50 | 134.20 | 152.55 | 31.91 | sink1 | 5.348 | 139.55 | 152.83 |
+| inv_2 | line_buf8 | 300 | rise | 150 | 109.54 | 89.77 | 30.60 | sink1 | 5.149 | 114.69 | 90.20 |
+| inv_2 | line_buf8 | 300 | fall | 150 | 179.10 | 157.17 | 31.92 | sink1 | 5.349 | 184.45 | 157.44 |
+| inv_2 | line_buf8 | 300 | rise | 400 | 166.60 | 143.45 | 31.15 | sink1 | 5.166 | 171.77 | 143.75 |
+| inv_2 | line_buf8 | 300 | fall | 400 | 279.76 | 200.36 | 32.08 | sink1 | 5.352 | 285.11 | 200.63 |
+| inv_2 | line_buf8 | 1000 | rise | 50 | 147.78 | 204.69 | 75.44 | sink1 | 41.700 | 189.48 | 218.88 |
+| inv_2 | line_buf8 | 1000 | fall | 50 | 299.11 | 419.75 | 84.71 | sink1 | 43.652 | 342.76 | 426.81 |
+| inv_2 | line_buf8 | 1000 | rise | 150 | 186.90 | 211.18 | 76.07 | sink1 | 41.774 | 228.67 | 224.94 |
+| inv_2 | line_buf8 | 1000 | fall | 150 | 342.88 | 419.14 | 84.77 | sink1 | 43.663 | 386.54 | 426.24 |
+| inv_2 | line_buf8 | 1000 | rise | 400 | 271.33 | 258.29 | 79.08 | sink1 | 42.307 | 313.64 | 269.52 |
+| inv_2 | line_buf8 | 1000 | fall | 400 | 454.64 | 434.04 | 85.09 | sink1 | 43.705 | 498.35 | 440.90 |
+| inv_2 | line_buf8 | 2000 | rise | 50 | 211.65 | 387.78 | 115.51 | sink1 | 156.241 | 367.89 | 487.25 |
+| inv_2 | line_buf8 | 2000 | fall | 50 | 496.97 | 799.10 | 148.57 | sink1 | 157.414 | 654.39 | 850.46 |
+| inv_2 | line_buf8 | 2000 | rise | 150 | 252.31 | 389.70 | 116.08 | sink1 | 155.843 | 408.15 | 488.65 |
+| inv_2 | line_buf8 | 2000 | fall | 150 | 540.33 | 802.40 | 148.58 | sink1 | 157.417 | 697.75 | 853.54 |
+| inv_2 | line_buf8 | 2000 | rise | 400 | 354.26 | 411.96 | 122.75 | sink1 | 151.707 | 505.96 | 505.26 |
+| inv_2 | line_buf8 | 2000 | fall | 400 | 653.22 | 798.89 | 148.78 | sink1 | 157.411 | 810.64 | 850.27 |
+| clkbuf_4 | line20 | 100 | rise | 50 | 135.67 | 48.96 | 10.78 | sink1 | 0.592 | 136.26 | 48.97 |
+| clkbuf_4 | line20 | 100 | fall | 50 | 145.56 | 39.20 | 10.58 | sink1 | 0.575 | 146.14 | 39.21 |
+| clkbuf_4 | line20 | 100 | rise | 150 | 172.19 | 49.67 | 10.78 | sink1 | 0.591 | 172.78 | 49.68 |
+| clkbuf_4 | line20 | 100 | fall | 150 | 190.77 | 39.48 | 10.59 | sink1 | 0.575 | 191.35 | 39.49 |
+| clkbuf_4 | line20 | 100 | rise | 400 | 239.68 | 56.17 | 10.79 | sink1 | 0.592 | 240.27 | 56.18 |
+| clkbuf_4 | line20 | 100 | fall | 400 | 289.09 | 44.92 | 10.60 | sink1 | 0.576 | 289.67 | 44.92 |
+| clkbuf_4 | line20 | 300 | rise | 50 | 171.66 | 94.71 | 27.01 | sink1 | 4.028 | 175.68 | 94.98 |
+| clkbuf_4 | line20 | 300 | fall | 50 | 173.25 | 68.32 | 26.53 | sink1 | 3.972 | 177.22 | 68.74 |
+| clkbuf_4 | line20 | 300 | rise | 150 | 208.24 | 95.12 | 27.02 | sink1 | 4.028 | 212.27 | 95.45 |
+| clkbuf_4 | line20 | 300 | fall | 150 | 218.42 | 68.47 | 26.54 | sink1 | 3.972 | 222.39 | 68.89 |
+| clkbuf_4 | line20 | 300 | rise | 400 | 277.32 | 99.23 | 27.06 | sink1 | 4.029 | 281.35 | 99.45 |
+| clkbuf_4 | line20 | 300 | fall | 400 | 318.35 | 72.96 | 26.62 | sink1 | 3.975 | 322.33 | 73.25 |
+| clkbuf_4 | line20 | 1000 | rise | 50 | 274.67 | 263.80 | 77.35 | sink1 | 38.928 | 313.60 | 273.03 |
+| clkbuf_4 | line20 | 1000 | fall | 50 | 239.44 | 175.71 | 71.78 | sink1 | 37.873 | 277.31 | 189.37 |
+| clkbuf_4 | line20 | 1000 | rise | 150 | 311.23 | 264.07 | 77.45 | sink1 | 38.940 | 350.17 | 273.30 |
+| clkbuf_4 | line20 | 1000 | fall | 150 | 284.59 | 175.79 | 71.78 | sink1 | 37.872 | 322.47 | 189.44 |
+| clkbuf_4 | line20 | 1000 | rise | 400 | 381.14 | 264.99 | 77.53 | sink1 | 38.952 | 420.09 | 274.20 |
+| clkbuf_4 | line20 | 1000 | fall | 400 | 386.41 | 177.94 | 72.16 | sink1 | 37.944 | 424.35 | 191.46 |
+| clkbuf_4 | line20 | 2000 | rise | 50 | 382.91 | 505.25 | 131.16 | sink1 | 145.138 | 528.05 | 576.51 |
+| clkbuf_4 | line20 | 2000 | fall | 50 | 289.42 | 325.64 | 108.38 | sink1 | 146.542 | 435.96 | 429.47 |
+| clkbuf_4 | line20 | 2000 | rise | 150 | 418.59 | 504.33 | 131.07 | sink1 | 145.136 | 563.73 | 575.71 |
+| clkbuf_4 | line20 | 2000 | fall | 150 | 334.64 | 325.99 | 108.37 | sink1 | 146.600 | 481.24 | 429.76 |
+| clkbuf_4 | line20 | 2000 | rise | 400 | 488.25 | 505.95 | 131.08 | sink1 | 145.213 | 633.46 | 577.12 |
+| clkbuf_4 | line20 | 2000 | fall | 400 | 437.03 | 327.99 | 109.14 | sink1 | 146.201 | 583.23 | 431.13 |
+| clkbuf_4 | branch3 | 100 | rise | 50 | 147.56 | 61.38 | 15.55 | sink1 | 0.358 | 147.92 | 61.38 |
+| clkbuf_4 | branch3 | 100 | rise | 50 | 147.56 | 61.38 | 15.55 | sink2 | 0.403 | 147.96 | 61.38 |
+| clkbuf_4 | branch3 | 100 | rise | 50 | 147.56 | 61.38 | 15.55 | sink3 | 0.459 | 148.02 | 61.38 |
+| clkbuf_4 | branch3 | 100 | fall | 50 | 154.83 | 47.59 | 15.00 | sink1 | 0.344 | 155.18 | 47.59 |
+| clkbuf_4 | branch3 | 100 | fall | 50 | 154.83 | 47.59 | 15.00 | sink2 | 0.386 | 155.22 | 47.59 |
+| clkbuf_4 | branch3 | 100 | fall | 50 | 154.83 | 47.59 | 15.00 | sink3 | 0.440 | 155.27 | 47.59 |
+| clkbuf_4 | branch3 | 100 | rise | 150 | 184.11 | 62.02 | 15.55 | sink1 | 0.358 | 184.47 | 62.02 |
+| clkbuf_4 | branch3 | 100 | rise | 150 | 184.11 | 62.02 | 15.55 | sink2 | 0.403 | 184.52 | 62.02 |
+| clkbuf_4 | branch3 | 100 | rise | 150 | 184.11 | 62.02 | 15.55 | sink3 | 0.459 | 184.57 | 62.02 |
+| clkbuf_4 | branch3 | 100 | fall | 150 | 200.02 | 47.84 | 15.00 | sink1 | 0.344 | 200.37 | 47.84 |
+| clkbuf_4 | branch3 | 100 | fall | 150 | 200.02 | 47.84 | 15.00 | sink2 | 0.387 | 200.41 | 47.84 |
+| clkbuf_4 | branch3 | 100 | fall | 150 | 200.02 | 47.84 | 15.00 | sink3 | 0.441 | 200.46 | 47.84 |
+| clkbuf_4 | branch3 | 100 | rise | 400 | 252.63 | 67.55 | 15.56 | sink1 | 0.358 | 252.99 | 67.55 |
+| clkbuf_4 | branch3 | 100 | rise | 400 | 252.63 | 67.55 | 15.56 | sink2 | 0.402 | 253.03 | 67.55 |
+| clkbuf_4 | branch3 | 100 | rise | 400 | 252.63 | 67.55 | 15.56 | sink3 | 0.458 | 253.09 | 67.55 |
+| clkbuf_4 | branch3 | 100 | fall | 400 | 299.06 | 52.96 | 15.01 | sink1 | 0.344 | 299.40 | 52.96 |
+| clkbuf_4 | branch3 | 100 | fall | 400 | 299.06 | 52.96 | 15.01 | sink2 | 0.386 | 299.44 | 52.96 |
+| clkbuf_4 | branch3 | 100 | fall | 400 | 299.06 | 52.96 | 15.01 | sink3 | 0.441 | 299.50 | 52.96 |
+| clkbuf_4 | branch3 | 300 | rise | 50 | 181.99 | 107.57 | 31.97 | sink1 | 2.099 | 184.09 | 107.67 |
+| clkbuf_4 | branch3 | 300 | rise | 50 | 181.99 | 107.57 | 31.97 | sink2 | 2.338 | 184.32 | 107.69 |
+| clkbuf_4 | branch3 | 300 | rise | 50 | 181.99 | 107.57 | 31.97 | sink3 | 2.682 | 184.67 | 107.71 |
+| clkbuf_4 | branch3 | 300 | fall | 50 | 180.44 | 75.75 | 31.19 | sink1 | 2.056 | 182.49 | 75.82 |
+| clkbuf_4 | branch3 | 300 | fall | 50 | 180.44 | 75.75 | 31.19 | sink2 | 2.288 | 182.72 | 75.84 |
+| clkbuf_4 | branch3 | 300 | fall | 50 | 180.44 | 75.75 | 31.19 | sink3 | 2.625 | 183.06 | 75.87 |
+| clkbuf_4 | branch3 | 300 | rise | 150 | 218.57 | 107.98 | 31.97 | sink1 | 2.099 | 220.67 | 108.02 |
+| clkbuf_4 | branch3 | 300 | rise | 150 | 218.57 | 107.98 | 31.97 | sink2 | 2.337 | 220.91 | 108.03 |
+| clkbuf_4 | branch3 | 300 | rise | 150 | 218.57 | 107.98 | 31.97 | sink3 | 2.682 | 221.25 | 108.06 |
+| clkbuf_4 | branch3 | 300 | fall | 150 | 225.60 | 75.86 | 31.19 | sink1 | 2.056 | 227.66 | 75.93 |
+| clkbuf_4 | branch3 | 300 | fall | 150 | 225.60 | 75.86 | 31.19 | sink2 | 2.288 | 227.89 | 75.95 |
+| clkbuf_4 | branch3 | 300 | fall | 150 | 225.60 | 75.86 | 31.19 | sink3 | 2.626 | 228.23 | 75.98 |
+| clkbuf_4 | branch3 | 300 | rise | 400 | 287.79 | 111.62 | 32.00 | sink1 | 2.099 | 289.89 | 111.67 |
+| clkbuf_4 | branch3 | 300 | rise | 400 | 287.79 | 111.62 | 32.00 | sink2 | 2.338 | 290.12 | 111.68 |
+| clkbuf_4 | branch3 | 300 | rise | 400 | 287.79 | 111.62 | 32.00 | sink3 | 2.683 | 290.47 | 111.70 |
+| clkbuf_4 | branch3 | 300 | fall | 400 | 325.77 | 80.15 | 31.25 | sink1 | 2.056 | 327.83 | 80.22 |
+| clkbuf_4 | branch3 | 300 | fall | 400 | 325.77 | 80.15 | 31.25 | sink2 | 2.289 | 328.06 | 80.23 |
+| clkbuf_4 | branch3 | 300 | fall | 400 | 325.77 | 80.15 | 31.25 | sink3 | 2.627 | 328.40 | 80.26 |
+| clkbuf_4 | branch3 | 1000 | rise | 50 | 290.55 | 277.42 | 85.25 | sink1 | 18.830 | 309.38 | 279.35 |
+| clkbuf_4 | branch3 | 1000 | rise | 50 | 290.55 | 277.42 | 85.25 | sink2 | 20.827 | 311.38 | 279.80 |
+| clkbuf_4 | branch3 | 1000 | rise | 50 | 290.55 | 277.42 | 85.25 | sink3 | 23.969 | 314.52 | 280.62 |
+| clkbuf_4 | branch3 | 1000 | fall | 50 | 252.13 | 183.39 | 81.08 | sink1 | 18.552 | 270.68 | 186.27 |
+| clkbuf_4 | branch3 | 1000 | fall | 50 | 252.13 | 183.39 | 81.08 | sink2 | 20.493 | 272.62 | 186.95 |
+| clkbuf_4 | branch3 | 1000 | fall | 50 | 252.13 | 183.39 | 81.08 | sink3 | 23.547 | 275.68 | 188.16 |
+| clkbuf_4 | branch3 | 1000 | rise | 150 | 326.85 | 277.21 | 85.25 | sink1 | 18.830 | 345.68 | 279.15 |
+| clkbuf_4 | branch3 | 1000 | rise | 150 | 326.85 | 277.21 | 85.25 | sink2 | 20.827 | 347.68 | 279.60 |
+| clkbuf_4 | branch3 | 1000 | rise | 150 | 326.85 | 277.21 | 85.25 | sink3 | 23.970 | 350.82 | 280.42 |
+| clkbuf_4 | branch3 | 1000 | fall | 150 | 297.31 | 183.47 | 81.07 | sink1 | 18.552 | 315.86 | 186.35 |
+| clkbuf_4 | branch3 | 1000 | fall | 150 | 297.31 | 183.47 | 81.07 | sink2 | 20.493 | 317.80 | 187.03 |
+| clkbuf_4 | branch3 | 1000 | fall | 150 | 297.31 | 183.47 | 81.07 | sink3 | 23.547 | 320.85 | 188.24 |
+| clkbuf_4 | branch3 | 1000 | rise | 400 | 396.68 | 278.08 | 85.30 | sink1 | 18.833 | 415.52 | 280.01 |
+| clkbuf_4 | branch3 | 1000 | rise | 400 | 396.68 | 278.08 | 85.30 | sink2 | 20.830 | 417.51 | 280.46 |
+| clkbuf_4 | branch3 | 1000 | rise | 400 | 396.68 | 278.08 | 85.30 | sink3 | 23.974 | 420.66 | 281.27 |
+| clkbuf_4 | branch3 | 1000 | fall | 400 | 398.91 | 185.55 | 81.29 | sink1 | 18.569 | 417.47 | 188.40 |
+| clkbuf_4 | branch3 | 1000 | fall | 400 | 398.91 | 185.55 | 81.29 | sink2 | 20.514 | 419.42 | 189.08 |
+| clkbuf_4 | branch3 | 1000 | fall | 400 | 398.91 | 185.55 | 81.29 | sink3 | 23.575 | 422.48 | 190.28 |
+| clkbuf_4 | branch3 | 2000 | rise | 50 | 419.78 | 524.15 | 149.48 | sink1 | 70.477 | 490.25 | 539.16 |
+| clkbuf_4 | branch3 | 2000 | rise | 50 | 419.78 | 524.15 | 149.48 | sink2 | 77.641 | 497.42 | 542.61 |
+| clkbuf_4 | branch3 | 2000 | rise | 50 | 419.78 | 524.15 | 149.48 | sink3 | 89.106 | 508.88 | 548.82 |
+| clkbuf_4 | branch3 | 2000 | fall | 50 | 322.11 | 341.31 | 132.31 | sink1 | 68.546 | 390.65 | 364.54 |
+| clkbuf_4 | branch3 | 2000 | fall | 50 | 322.11 | 341.31 | 132.31 | sink2 | 75.553 | 397.66 | 369.68 |
+| clkbuf_4 | branch3 | 2000 | fall | 50 | 322.11 | 341.31 | 132.31 | sink3 | 86.983 | 409.09 | 378.71 |
+| clkbuf_4 | branch3 | 2000 | rise | 150 | 455.66 | 522.72 | 149.58 | sink1 | 70.466 | 526.13 | 537.77 |
+| clkbuf_4 | branch3 | 2000 | rise | 150 | 455.66 | 522.72 | 149.58 | sink2 | 77.626 | 533.29 | 541.22 |
+| clkbuf_4 | branch3 | 2000 | rise | 150 | 455.66 | 522.72 | 149.58 | sink3 | 89.085 | 544.75 | 547.45 |
+| clkbuf_4 | branch3 | 2000 | fall | 150 | 367.38 | 341.63 | 132.31 | sink1 | 68.553 | 435.94 | 364.84 |
+| clkbuf_4 | branch3 | 2000 | fall | 150 | 367.38 | 341.63 | 132.31 | sink2 | 75.564 | 442.95 | 369.97 |
+| clkbuf_4 | branch3 | 2000 | fall | 150 | 367.38 | 341.63 | 132.31 | sink3 | 87.002 | 454.38 | 379.00 |
+| clkbuf_4 | branch3 | 2000 | rise | 400 | 525.18 | 523.87 | 149.55 | sink1 | 70.460 | 595.64 | 538.86 |
+| clkbuf_4 | branch3 | 2000 | rise | 400 | 525.18 | 523.87 | 149.55 | sink2 | 77.620 | 602.80 | 542.31 |
+| clkbuf_4 | branch3 | 2000 | rise | 400 | 525.18 | 523.87 | 149.55 | sink3 | 89.076 | 614.26 | 548.53 |
+| clkbuf_4 | branch3 | 2000 | fall | 400 | 469.26 | 343.15 | 132.69 | sink1 | 68.537 | 537.80 | 366.25 |
+| clkbuf_4 | branch3 | 2000 | fall | 400 | 469.26 | 343.15 | 132.69 | sink2 | 75.522 | 544.78 | 371.36 |
+| clkbuf_4 | branch3 | 2000 | fall | 400 | 469.26 | 343.15 | 132.69 | sink3 | 86.924 | 556.19 | 380.35 |
+| clkbuf_4 | line_buf8 | 100 | rise | 50 | 147.73 | 61.64 | 15.62 | sink1 | 1.032 | 148.76 | 61.66 |
+| clkbuf_4 | line_buf8 | 100 | fall | 50 | 154.63 | 47.75 | 14.90 | sink1 | 0.972 | 155.60 | 47.78 |
+| clkbuf_4 | line_buf8 | 100 | rise | 150 | 184.28 | 62.29 | 15.62 | sink1 | 1.032 | 185.32 | 62.30 |
+| clkbuf_4 | line_buf8 | 100 | fall | 150 | 199.83 | 48.00 | 14.91 | sink1 | 0.972 | 200.80 | 48.03 |
+| clkbuf_4 | line_buf8 | 100 | rise | 400 | 252.84 | 67.84 | 15.64 | sink1 | 1.033 | 253.87 | 67.86 |
+| clkbuf_4 | line_buf8 | 100 | fall | 400 | 298.88 | 53.13 | 14.93 | sink1 | 0.973 | 299.85 | 53.14 |
+| clkbuf_4 | line_buf8 | 300 | rise | 50 | 181.24 | 108.57 | 31.61 | sink1 | 5.341 | 186.59 | 108.98 |
+| clkbuf_4 | line_buf8 | 300 | fall | 50 | 179.41 | 76.43 | 30.53 | sink1 | 5.149 | 184.56 | 77.03 |
+| clkbuf_4 | line_buf8 | 300 | rise | 150 | 217.83 | 108.98 | 31.62 | sink1 | 5.341 | 223.17 | 109.39 |
+| clkbuf_4 | line_buf8 | 300 | fall | 150 | 224.59 | 76.54 | 30.53 | sink1 | 5.149 | 229.73 | 77.14 |
+| clkbuf_4 | line_buf8 | 300 | rise | 400 | 287.08 | 112.57 | 31.67 | sink1 | 5.343 | 292.42 | 113.05 |
+| clkbuf_4 | line_buf8 | 300 | fall | 400 | 324.78 | 80.88 | 30.63 | sink1 | 5.153 | 329.94 | 81.32 |
+| clkbuf_4 | line_buf8 | 1000 | rise | 50 | 282.19 | 278.15 | 81.09 | sink1 | 43.135 | 325.32 | 288.95 |
+| clkbuf_4 | line_buf8 | 1000 | fall | 50 | 243.20 | 184.18 | 74.53 | sink1 | 41.493 | 284.69 | 199.92 |
+| clkbuf_4 | line_buf8 | 1000 | rise | 150 | 318.80 | 278.50 | 81.23 | sink1 | 43.149 | 361.95 | 289.30 |
+| clkbuf_4 | line_buf8 | 1000 | fall | 150 | 288.35 | 184.27 | 74.53 | sink1 | 41.492 | 329.85 | 200.01 |
+| clkbuf_4 | line_buf8 | 1000 | rise | 400 | 388.70 | 279.36 | 81.31 | sink1 | 43.162 | 431.86 | 290.13 |
+| clkbuf_4 | line_buf8 | 1000 | fall | 400 | 390.19 | 186.35 | 74.92 | sink1 | 41.568 | 431.76 | 201.94 |
+| clkbuf_4 | line_buf8 | 2000 | rise | 50 | 387.83 | 518.96 | 133.60 | sink1 | 153.251 | 541.08 | 596.25 |
+| clkbuf_4 | line_buf8 | 2000 | fall | 50 | 290.87 | 333.06 | 109.44 | sink1 | 154.258 | 445.13 | 444.68 |
+| clkbuf_4 | line_buf8 | 2000 | rise | 150 | 423.47 | 518.00 | 133.51 | sink1 | 153.252 | 576.73 | 595.42 |
+| clkbuf_4 | line_buf8 | 2000 | fall | 150 | 336.10 | 333.43 | 109.44 | sink1 | 154.320 | 490.42 | 444.97 |
+| clkbuf_4 | line_buf8 | 2000 | rise | 400 | 493.11 | 519.66 | 133.51 | sink1 | 153.346 | 646.46 | 596.87 |
+| clkbuf_4 | line_buf8 | 2000 | fall | 400 | 438.51 | 335.45 | 110.22 | sink1 | 153.904 | 592.42 | 446.32 |
+| nand3_2 | line20 | 100 | rise | 50 | 81.66 | 79.90 | 10.64 | sink1 | 0.576 | 82.23 | 79.91 |
+| nand3_2 | line20 | 100 | fall | 50 | 80.61 | 68.19 | 10.80 | sink1 | 0.591 | 81.20 | 68.19 |
+| nand3_2 | line20 | 100 | rise | 150 | 110.66 | 91.01 | 10.64 | sink1 | 0.576 | 111.24 | 91.04 |
+| nand3_2 | line20 | 100 | fall | 150 | 123.96 | 78.84 | 10.81 | sink1 | 0.592 | 124.55 | 78.85 |
+| nand3_2 | line20 | 100 | rise | 400 | 156.64 | 135.35 | 10.66 | sink1 | 0.576 | 157.22 | 135.40 |
+| nand3_2 | line20 | 100 | fall | 400 | 209.02 | 128.06 | 10.83 | sink1 | 0.592 | 209.62 | 128.06 |
+| nand3_2 | line20 | 300 | rise | 50 | 148.99 | 172.09 | 27.21 | sink1 | 3.989 | 152.97 | 172.23 |
+| nand3_2 | line20 | 300 | fall | 50 | 137.63 | 149.54 | 27.30 | sink1 | 4.033 | 141.67 | 149.70 |
+| nand3_2 | line20 | 300 | rise | 150 | 180.60 | 177.98 | 27.20 | sink1 | 3.989 | 184.59 | 178.11 |
+| nand3_2 | line20 | 300 | fall | 150 | 182.54 | 153.37 | 27.32 | sink1 | 4.034 | 186.57 | 153.53 |
+| nand3_2 | line20 | 300 | rise | 400 | 247.73 | 218.65 | 27.27 | sink1 | 3.990 | 251.72 | 218.76 |
+| nand3_2 | line20 | 300 | fall | 400 | 286.97 | 193.31 | 27.40 | sink1 | 4.036 | 291.01 | 193.51 |
+| nand3_2 | line20 | 1000 | rise | 50 | 369.17 | 504.17 | 81.84 | sink1 | 39.351 | 408.52 | 508.84 |
+| nand3_2 | line20 | 1000 | fall | 50 | 321.93 | 440.38 | 81.28 | sink1 | 39.443 | 361.38 | 445.85 |
+| nand3_2 | line20 | 1000 | rise | 150 | 401.18 | 504.69 | 81.85 | sink1 | 39.354 | 440.54 | 509.36 |
+| nand3_2 | line20 | 1000 | fall | 150 | 365.90 | 441.04 | 81.34 | sink1 | 39.453 | 405.36 | 446.52 |
+| nand3_2 | line20 | 1000 | rise | 400 | 483.25 | 522.14 | 81.97 | sink1 | 39.366 | 522.62 | 526.63 |
+| nand3_2 | line20 | 1000 | fall | 400 | 480.30 | 451.49 | 81.49 | sink1 | 39.466 | 519.76 | 456.83 |
+| nand3_2 | line20 | 2000 | rise | 50 | 644.23 | 984.11 | 150.28 | sink1 | 150.589 | 794.82 | 1021.17 |
+| nand3_2 | line20 | 2000 | fall | 50 | 547.54 | 855.96 | 147.80 | sink1 | 150.101 | 697.64 | 898.95 |
+| nand3_2 | line20 | 2000 | rise | 150 | 676.08 | 983.84 | 150.26 | sink1 | 150.583 | 826.66 | 1020.90 |
+| nand3_2 | line20 | 2000 | fall | 150 | 592.44 | 860.30 | 147.91 | sink1 | 150.139 | 742.57 | 903.07 |
+| nand3_2 | line20 | 2000 | rise | 400 | 761.88 | 991.12 | 150.95 | sink1 | 150.709 | 912.58 | 1027.95 |
+| nand3_2 | line20 | 2000 | fall | 400 | 706.84 | 859.48 | 148.05 | sink1 | 150.167 | 857.00 | 902.31 |
+| nand3_2 | branch3 | 100 | rise | 50 | 99.69 | 103.78 | 15.07 | sink1 | 0.345 | 100.03 | 103.78 |
+| nand3_2 | branch3 | 100 | rise | 50 | 99.69 | 103.78 | 15.07 | sink2 | 0.387 | 100.08 | 103.78 |
+| nand3_2 | branch3 | 100 | rise | 50 | 99.69 | 103.78 | 15.07 | sink3 | 0.441 | 100.13 | 103.78 |
+| nand3_2 | branch3 | 100 | fall | 50 | 97.17 | 90.99 | 15.58 | sink1 | 0.358 | 97.53 | 90.99 |
+| nand3_2 | branch3 | 100 | fall | 50 | 97.17 | 90.99 | 15.58 | sink2 | 0.403 | 97.57 | 90.99 |
+| nand3_2 | branch3 | 100 | fall | 50 | 97.17 | 90.99 | 15.58 | sink3 | 0.459 | 97.63 | 90.99 |
+| nand3_2 | branch3 | 100 | rise | 150 | 129.71 | 112.63 | 15.07 | sink1 | 0.344 | 130.06 | 112.67 |
+| nand3_2 | branch3 | 100 | rise | 150 | 129.71 | 112.63 | 15.07 | sink2 | 0.387 | 130.10 | 112.67 |
+| nand3_2 | branch3 | 100 | rise | 150 | 129.71 | 112.63 | 15.07 | sink3 | 0.441 | 130.15 | 112.67 |
+| nand3_2 | branch3 | 100 | fall | 150 | 141.18 | 99.11 | 15.59 | sink1 | 0.358 | 141.54 | 99.11 |
+| nand3_2 | branch3 | 100 | fall | 150 | 141.18 | 99.11 | 15.59 | sink2 | 0.402 | 141.58 | 99.11 |
+| nand3_2 | branch3 | 100 | fall | 150 | 141.18 | 99.11 | 15.59 | sink3 | 0.458 | 141.64 | 99.11 |
+| nand3_2 | branch3 | 100 | rise | 400 | 182.27 | 155.72 | 15.08 | sink1 | 0.344 | 182.62 | 155.72 |
+| nand3_2 | branch3 | 100 | rise | 400 | 182.27 | 155.72 | 15.08 | sink2 | 0.387 | 182.66 | 155.72 |
+| nand3_2 | branch3 | 100 | rise | 400 | 182.27 | 155.72 | 15.08 | sink3 | 0.441 | 182.71 | 155.72 |
+| nand3_2 | branch3 | 100 | fall | 400 | 232.57 | 145.37 | 15.61 | sink1 | 0.358 | 232.93 | 145.37 |
+| nand3_2 | branch3 | 100 | fall | 400 | 232.57 | 145.37 | 15.61 | sink2 | 0.402 | 232.97 | 145.37 |
+| nand3_2 | branch3 | 100 | fall | 400 | 232.57 | 145.37 | 15.61 | sink3 | 0.458 | 233.03 | 145.37 |
+| nand3_2 | branch3 | 300 | rise | 50 | 167.31 | 196.83 | 31.72 | sink1 | 2.059 | 169.37 | 196.86 |
+| nand3_2 | branch3 | 300 | rise | 50 | 167.31 | 196.83 | 31.72 | sink2 | 2.292 | 169.61 | 196.87 |
+| nand3_2 | branch3 | 300 | rise | 50 | 167.31 | 196.83 | 31.72 | sink3 | 2.632 | 169.95 | 196.88 |
+| nand3_2 | branch3 | 300 | fall | 50 | 154.57 | 172.44 | 32.21 | sink1 | 2.100 | 156.67 | 172.48 |
+| nand3_2 | branch3 | 300 | fall | 50 | 154.57 | 172.44 | 32.21 | sink2 | 2.339 | 156.91 | 172.49 |
+| nand3_2 | branch3 | 300 | fall | 50 | 154.57 | 172.44 | 32.21 | sink3 | 2.684 | 157.26 | 172.51 |
+| nand3_2 | branch3 | 300 | rise | 150 | 199.59 | 200.02 | 31.73 | sink1 | 2.059 | 201.65 | 200.05 |
+| nand3_2 | branch3 | 300 | rise | 150 | 199.59 | 200.02 | 31.73 | sink2 | 2.293 | 201.88 | 200.06 |
+| nand3_2 | branch3 | 300 | rise | 150 | 199.59 | 200.02 | 31.73 | sink3 | 2.632 | 202.22 | 200.07 |
+| nand3_2 | branch3 | 300 | fall | 150 | 199.73 | 174.26 | 32.20 | sink1 | 2.101 | 201.83 | 174.29 |
+| nand3_2 | branch3 | 300 | fall | 150 | 199.73 | 174.26 | 32.20 | sink2 | 2.340 | 202.07 | 174.30 |
+| nand3_2 | branch3 | 300 | fall | 150 | 199.73 | 174.26 | 32.20 | sink3 | 2.685 | 202.41 | 174.32 |
+| nand3_2 | branch3 | 300 | rise | 400 | 271.98 | 234.38 | 31.79 | sink1 | 2.061 | 274.04 | 234.41 |
+| nand3_2 | branch3 | 300 | rise | 400 | 271.98 | 234.38 | 31.79 | sink2 | 2.294 | 274.28 | 234.42 |
+| nand3_2 | branch3 | 300 | rise | 400 | 271.98 | 234.38 | 31.79 | sink3 | 2.633 | 274.62 | 234.43 |
+| nand3_2 | branch3 | 300 | fall | 400 | 309.56 | 204.86 | 32.29 | sink1 | 2.102 | 311.66 | 204.88 |
+| nand3_2 | branch3 | 300 | fall | 400 | 309.56 | 204.86 | 32.29 | sink2 | 2.341 | 311.90 | 204.89 |
+| nand3_2 | branch3 | 300 | fall | 400 | 309.56 | 204.86 | 32.29 | sink3 | 2.686 | 312.24 | 204.90 |
+| nand3_2 | branch3 | 1000 | rise | 50 | 393.46 | 527.00 | 87.87 | sink1 | 18.785 | 412.24 | 527.96 |
+| nand3_2 | branch3 | 1000 | rise | 50 | 393.46 | 527.00 | 87.87 | sink2 | 20.785 | 414.24 | 528.19 |
+| nand3_2 | branch3 | 1000 | rise | 50 | 393.46 | 527.00 | 87.87 | sink3 | 23.951 | 417.41 | 528.60 |
+| nand3_2 | branch3 | 1000 | fall | 50 | 344.69 | 462.16 | 87.96 | sink1 | 18.912 | 363.60 | 463.30 |
+| nand3_2 | branch3 | 1000 | fall | 50 | 344.69 | 462.16 | 87.96 | sink2 | 20.929 | 365.62 | 463.57 |
+| nand3_2 | branch3 | 1000 | fall | 50 | 344.69 | 462.16 | 87.96 | sink3 | 24.110 | 368.80 | 464.05 |
+| nand3_2 | branch3 | 1000 | rise | 150 | 425.39 | 527.51 | 87.88 | sink1 | 18.785 | 444.18 | 528.48 |
+| nand3_2 | branch3 | 1000 | rise | 150 | 425.39 | 527.51 | 87.88 | sink2 | 20.786 | 446.18 | 528.70 |
+| nand3_2 | branch3 | 1000 | rise | 150 | 425.39 | 527.51 | 87.88 | sink3 | 23.951 | 449.34 | 529.11 |
+| nand3_2 | branch3 | 1000 | fall | 150 | 388.32 | 464.47 | 87.97 | sink1 | 18.913 | 407.23 | 465.60 |
+| nand3_2 | branch3 | 1000 | fall | 150 | 388.32 | 464.47 | 87.97 | sink2 | 20.930 | 409.25 | 465.86 |
+| nand3_2 | branch3 | 1000 | fall | 150 | 388.32 | 464.47 | 87.97 | sink3 | 24.111 | 412.43 | 466.34 |
+| nand3_2 | branch3 | 1000 | rise | 400 | 508.45 | 538.49 | 87.97 | sink1 | 18.789 | 527.24 | 539.43 |
+| nand3_2 | branch3 | 1000 | rise | 400 | 508.45 | 538.49 | 87.97 | sink2 | 20.790 | 529.24 | 539.66 |
+| nand3_2 | branch3 | 1000 | rise | 400 | 508.45 | 538.49 | 87.97 | sink3 | 23.957 | 532.40 | 540.06 |
+| nand3_2 | branch3 | 1000 | fall | 400 | 503.04 | 469.11 | 88.04 | sink1 | 18.916 | 521.96 | 470.24 |
+| nand3_2 | branch3 | 1000 | fall | 400 | 503.04 | 469.11 | 88.04 | sink2 | 20.934 | 523.98 | 470.50 |
+| nand3_2 | branch3 | 1000 | fall | 400 | 503.04 | 469.11 | 88.04 | sink3 | 24.117 | 527.16 | 470.98 |
+| nand3_2 | branch3 | 2000 | rise | 50 | 691.67 | 1005.53 | 162.08 | sink1 | 71.233 | 762.90 | 1013.00 |
+| nand3_2 | branch3 | 2000 | rise | 50 | 691.67 | 1005.53 | 162.08 | sink2 | 78.632 | 770.30 | 1014.75 |
+| nand3_2 | branch3 | 2000 | rise | 50 | 691.67 | 1005.53 | 162.08 | sink3 | 90.596 | 782.26 | 1017.97 |
+| nand3_2 | branch3 | 2000 | fall | 50 | 591.89 | 878.37 | 160.89 | sink1 | 71.398 | 663.29 | 887.13 |
+| nand3_2 | branch3 | 2000 | fall | 50 | 591.89 | 878.37 | 160.89 | sink2 | 78.808 | 670.70 | 889.17 |
+| nand3_2 | branch3 | 2000 | fall | 50 | 591.89 | 878.37 | 160.89 | sink3 | 90.756 | 682.65 | 892.92 |
+| nand3_2 | branch3 | 2000 | rise | 150 | 723.53 | 1005.11 | 162.07 | sink1 | 71.231 | 794.76 | 1012.58 |
+| nand3_2 | branch3 | 2000 | rise | 150 | 723.53 | 1005.11 | 162.07 | sink2 | 78.630 | 802.16 | 1014.32 |
+| nand3_2 | branch3 | 2000 | rise | 150 | 723.53 | 1005.11 | 162.07 | sink3 | 90.594 | 814.12 | 1017.55 |
+| nand3_2 | branch3 | 2000 | fall | 150 | 636.89 | 882.80 | 160.96 | sink1 | 71.403 | 708.29 | 891.52 |
+| nand3_2 | branch3 | 2000 | fall | 150 | 636.89 | 882.80 | 160.96 | sink2 | 78.815 | 715.71 | 893.55 |
+| nand3_2 | branch3 | 2000 | fall | 150 | 636.89 | 882.80 | 160.96 | sink3 | 90.765 | 727.66 | 897.28 |
+| nand3_2 | branch3 | 2000 | rise | 400 | 807.13 | 1010.13 | 162.23 | sink1 | 71.246 | 878.37 | 1017.58 |
+| nand3_2 | branch3 | 2000 | rise | 400 | 807.13 | 1010.13 | 162.23 | sink2 | 78.648 | 885.78 | 1019.32 |
+| nand3_2 | branch3 | 2000 | rise | 400 | 807.13 | 1010.13 | 162.23 | sink3 | 90.616 | 897.74 | 1022.53 |
+| nand3_2 | branch3 | 2000 | fall | 400 | 750.97 | 883.88 | 161.07 | sink1 | 71.416 | 822.38 | 892.61 |
+| nand3_2 | branch3 | 2000 | fall | 400 | 750.97 | 883.88 | 161.07 | sink2 | 78.829 | 829.80 | 894.63 |
+| nand3_2 | branch3 | 2000 | fall | 400 | 750.97 | 883.88 | 161.07 | sink3 | 90.783 | 841.75 | 898.36 |
+| nand3_2 | line_buf8 | 100 | rise | 50 | 99.60 | 104.00 | 15.04 | sink1 | 0.973 | 100.58 | 104.02 |
+| nand3_2 | line_buf8 | 100 | fall | 50 | 97.49 | 91.82 | 15.68 | sink1 | 1.033 | 98.53 | 91.84 |
+| nand3_2 | line_buf8 | 100 | rise | 150 | 129.65 | 112.89 | 15.06 | sink1 | 0.974 | 130.62 | 112.90 |
+| nand3_2 | line_buf8 | 100 | fall | 150 | 141.55 | 99.75 | 15.70 | sink1 | 1.032 | 142.58 | 99.80 |
+| nand3_2 | line_buf8 | 100 | rise | 400 | 182.28 | 155.87 | 15.09 | sink1 | 0.974 | 183.25 | 155.88 |
+| nand3_2 | line_buf8 | 100 | fall | 400 | 233.15 | 145.99 | 15.73 | sink1 | 1.033 | 234.18 | 146.00 |
+| nand3_2 | line_buf8 | 300 | rise | 50 | 166.43 | 196.42 | 31.50 | sink1 | 5.178 | 171.61 | 196.62 |
+| nand3_2 | line_buf8 | 300 | fall | 50 | 153.96 | 173.88 | 32.04 | sink1 | 5.353 | 159.32 | 174.13 |
+| nand3_2 | line_buf8 | 300 | rise | 150 | 198.63 | 200.45 | 31.50 | sink1 | 5.179 | 203.81 | 200.65 |
+| nand3_2 | line_buf8 | 300 | fall | 150 | 199.17 | 175.26 | 32.04 | sink1 | 5.353 | 204.53 | 175.51 |
+| nand3_2 | line_buf8 | 300 | rise | 400 | 271.00 | 234.74 | 31.60 | sink1 | 5.183 | 276.18 | 234.92 |
+| nand3_2 | line_buf8 | 300 | fall | 400 | 309.14 | 205.69 | 32.20 | sink1 | 5.359 | 314.50 | 205.92 |
+| nand3_2 | line_buf8 | 1000 | rise | 50 | 384.93 | 529.06 | 85.75 | sink1 | 43.258 | 428.18 | 534.46 |
+| nand3_2 | line_buf8 | 1000 | fall | 50 | 336.44 | 463.99 | 85.54 | sink1 | 43.763 | 380.21 | 470.41 |
+| nand3_2 | line_buf8 | 1000 | rise | 150 | 416.89 | 529.65 | 85.76 | sink1 | 43.259 | 460.15 | 535.04 |
+| nand3_2 | line_buf8 | 1000 | fall | 150 | 380.19 | 466.34 | 85.57 | sink1 | 43.767 | 423.96 | 472.71 |
+| nand3_2 | line_buf8 | 1000 | rise | 400 | 499.83 | 541.18 | 85.92 | sink1 | 43.284 | 543.12 | 546.47 |
+| nand3_2 | line_buf8 | 1000 | fall | 400 | 495.07 | 471.54 | 85.75 | sink1 | 43.792 | 538.87 | 477.88 |
+| nand3_2 | line_buf8 | 2000 | rise | 50 | 657.46 | 1009.63 | 153.57 | sink1 | 158.134 | 815.59 | 1049.57 |
+| nand3_2 | line_buf8 | 2000 | fall | 50 | 559.39 | 880.38 | 151.30 | sink1 | 158.379 | 717.77 | 927.05 |
+| nand3_2 | line_buf8 | 2000 | rise | 150 | 689.30 | 1009.32 | 153.55 | sink1 | 158.127 | 847.43 | 1049.27 |
+| nand3_2 | line_buf8 | 2000 | fall | 150 | 604.38 | 884.85 | 151.42 | sink1 | 158.421 | 762.80 | 931.29 |
+| nand3_2 | line_buf8 | 2000 | rise | 400 | 773.46 | 1014.37 | 153.84 | sink1 | 158.225 | 931.68 | 1054.15 |
+| nand3_2 | line_buf8 | 2000 | fall | 400 | 718.64 | 883.66 | 151.53 | sink1 | 158.443 | 877.08 | 930.18 |
+| a21oi_1 | line20 | 100 | rise | 50 | 96.86 | 90.79 | 10.64 | sink1 | 0.576 | 97.43 | 90.80 |
+| a21oi_1 | line20 | 100 | fall | 50 | 232.87 | 236.86 | 10.85 | sink1 | 0.592 | 233.46 | 236.86 |
+| a21oi_1 | line20 | 100 | rise | 150 | 129.93 | 99.27 | 10.65 | sink1 | 0.576 | 130.50 | 99.27 |
+| a21oi_1 | line20 | 100 | fall | 150 | 272.40 | 237.44 | 10.85 | sink1 | 0.592 | 272.99 | 237.51 |
+| a21oi_1 | line20 | 100 | rise | 400 | 187.80 | 144.84 | 10.66 | sink1 | 0.576 | 188.37 | 144.84 |
+| a21oi_1 | line20 | 100 | fall | 400 | 366.19 | 252.25 | 10.85 | sink1 | 0.592 | 366.78 | 252.25 |
+| a21oi_1 | line20 | 300 | rise | 50 | 181.47 | 205.80 | 27.25 | sink1 | 3.990 | 185.46 | 205.91 |
+| a21oi_1 | line20 | 300 | fall | 50 | 465.79 | 558.59 | 27.66 | sink1 | 4.042 | 469.83 | 558.63 |
+| a21oi_1 | line20 | 300 | rise | 150 | 215.34 | 208.40 | 27.26 | sink1 | 3.990 | 219.34 | 208.52 |
+| a21oi_1 | line20 | 300 | fall | 150 | 506.29 | 558.97 | 27.66 | sink1 | 4.042 | 510.33 | 559.01 |
+| a21oi_1 | line20 | 300 | rise | 400 | 293.86 | 244.15 | 27.31 | sink1 | 3.991 | 297.85 | 244.24 |
+| a21oi_1 | line20 | 300 | fall | 400 | 604.51 | 563.78 | 27.67 | sink1 | 4.042 | 608.56 | 563.82 |
+| a21oi_1 | line20 | 1000 | rise | 50 | 460.17 | 614.88 | 82.67 | sink1 | 39.438 | 499.61 | 618.65 |
+| a21oi_1 | line20 | 1000 | fall | 50 | 1278.00 | 1708.90 | 85.60 | sink1 | 39.851 | 1317.85 | 1710.22 |
+| a21oi_1 | line20 | 1000 | rise | 150 | 494.12 | 614.82 | 82.67 | sink1 | 39.437 | 533.55 | 618.59 |
+| a21oi_1 | line20 | 1000 | fall | 150 | 1304.73 | 1694.75 | 85.61 | sink1 | 39.852 | 1344.58 | 1696.09 |
+| a21oi_1 | line20 | 1000 | rise | 400 | 581.56 | 621.10 | 82.67 | sink1 | 39.435 | 620.99 | 624.82 |
+| a21oi_1 | line20 | 1000 | fall | 400 | 1402.84 | 1689.05 | 85.60 | sink1 | 39.850 | 1442.69 | 1690.39 |
+| a21oi_1 | line20 | 2000 | rise | 50 | 819.98 | 1209.45 | 154.29 | sink1 | 151.680 | 971.66 | 1239.35 |
+| a21oi_1 | line20 | 2000 | fall | 50 | 2403.45 | 3357.64 | 165.78 | sink1 | 154.607 | 2558.06 | 3368.02 |
+| a21oi_1 | line20 | 2000 | rise | 150 | 853.74 | 1206.91 | 154.20 | sink1 | 151.650 | 1005.39 | 1236.86 |
+| a21oi_1 | line20 | 2000 | fall | 150 | 2408.82 | 3326.46 | 165.78 | sink1 | 154.614 | 2563.44 | 3336.98 |
+| a21oi_1 | line20 | 2000 | rise | 400 | 943.15 | 1190.89 | 153.21 | sink1 | 151.330 | 1094.48 | 1221.09 |
+| a21oi_1 | line20 | 2000 | fall | 400 | 2505.51 | 3309.05 | 165.72 | sink1 | 154.599 | 2660.11 | 3319.59 |
+| a21oi_1 | branch3 | 100 | rise | 50 | 119.72 | 120.50 | 15.07 | sink1 | 0.344 | 120.06 | 120.50 |
+| a21oi_1 | branch3 | 100 | rise | 50 | 119.72 | 120.50 | 15.07 | sink2 | 0.387 | 120.11 | 120.50 |
+| a21oi_1 | branch3 | 100 | rise | 50 | 119.72 | 120.50 | 15.07 | sink3 | 0.441 | 120.16 | 120.51 |
+| a21oi_1 | branch3 | 100 | fall | 50 | 299.47 | 326.55 | 15.63 | sink1 | 0.358 | 299.83 | 326.55 |
+| a21oi_1 | branch3 | 100 | fall | 50 | 299.47 | 326.55 | 15.63 | sink2 | 0.403 | 299.88 | 326.55 |
+| a21oi_1 | branch3 | 100 | fall | 50 | 299.47 | 326.55 | 15.63 | sink3 | 0.459 | 299.93 | 326.55 |
+| a21oi_1 | branch3 | 100 | rise | 150 | 153.70 | 125.48 | 15.07 | sink1 | 0.344 | 154.05 | 125.48 |
+| a21oi_1 | branch3 | 100 | rise | 150 | 153.70 | 125.48 | 15.07 | sink2 | 0.387 | 154.09 | 125.48 |
+| a21oi_1 | branch3 | 100 | rise | 150 | 153.70 | 125.48 | 15.07 | sink3 | 0.441 | 154.14 | 125.48 |
+| a21oi_1 | branch3 | 100 | fall | 150 | 339.04 | 327.50 | 15.63 | sink1 | 0.358 | 339.40 | 327.50 |
+| a21oi_1 | branch3 | 100 | fall | 150 | 339.04 | 327.50 | 15.63 | sink2 | 0.402 | 339.44 | 327.50 |
+| a21oi_1 | branch3 | 100 | fall | 150 | 339.04 | 327.50 | 15.63 | sink3 | 0.459 | 339.50 | 327.50 |
+| a21oi_1 | branch3 | 100 | rise | 400 | 221.42 | 169.06 | 15.09 | sink1 | 0.345 | 221.77 | 169.06 |
+| a21oi_1 | branch3 | 100 | rise | 400 | 221.42 | 169.06 | 15.09 | sink2 | 0.387 | 221.81 | 169.06 |
+| a21oi_1 | branch3 | 100 | rise | 400 | 221.42 | 169.06 | 15.09 | sink3 | 0.442 | 221.87 | 169.06 |
+| a21oi_1 | branch3 | 100 | fall | 400 | 435.89 | 335.88 | 15.63 | sink1 | 0.359 | 436.25 | 335.88 |
+| a21oi_1 | branch3 | 100 | fall | 400 | 435.89 | 335.88 | 15.63 | sink2 | 0.403 | 436.29 | 335.88 |
+| a21oi_1 | branch3 | 100 | fall | 400 | 435.89 | 335.88 | 15.63 | sink3 | 0.459 | 436.35 | 335.88 |
+| a21oi_1 | branch3 | 300 | rise | 50 | 204.39 | 235.37 | 31.77 | sink1 | 2.060 | 206.45 | 235.39 |
+| a21oi_1 | branch3 | 300 | rise | 50 | 204.39 | 235.37 | 31.77 | sink2 | 2.293 | 206.68 | 235.40 |
+| a21oi_1 | branch3 | 300 | rise | 50 | 204.39 | 235.37 | 31.77 | sink3 | 2.632 | 207.02 | 235.41 |
+| a21oi_1 | branch3 | 300 | fall | 50 | 532.34 | 651.74 | 32.48 | sink1 | 2.102 | 534.44 | 651.75 |
+| a21oi_1 | branch3 | 300 | fall | 50 | 532.34 | 651.74 | 32.48 | sink2 | 2.342 | 534.68 | 651.75 |
+| a21oi_1 | branch3 | 300 | fall | 50 | 532.34 | 651.74 | 32.48 | sink3 | 2.687 | 535.02 | 651.75 |
+| a21oi_1 | branch3 | 300 | rise | 150 | 238.19 | 237.35 | 31.77 | sink1 | 2.060 | 240.24 | 237.37 |
+| a21oi_1 | branch3 | 300 | rise | 150 | 238.19 | 237.35 | 31.77 | sink2 | 2.293 | 240.48 | 237.38 |
+| a21oi_1 | branch3 | 300 | rise | 150 | 238.19 | 237.35 | 31.77 | sink3 | 2.632 | 240.82 | 237.39 |
+| a21oi_1 | branch3 | 300 | fall | 150 | 573.15 | 648.41 | 32.48 | sink1 | 2.102 | 575.25 | 648.42 |
+| a21oi_1 | branch3 | 300 | fall | 150 | 573.15 | 648.41 | 32.48 | sink2 | 2.342 | 575.49 | 648.42 |
+| a21oi_1 | branch3 | 300 | fall | 150 | 573.15 | 648.41 | 32.48 | sink3 | 2.688 | 575.84 | 648.42 |
+| a21oi_1 | branch3 | 300 | rise | 400 | 320.55 | 265.62 | 31.82 | sink1 | 2.060 | 322.60 | 265.65 |
+| a21oi_1 | branch3 | 300 | rise | 400 | 320.55 | 265.62 | 31.82 | sink2 | 2.294 | 322.84 | 265.65 |
+| a21oi_1 | branch3 | 300 | rise | 400 | 320.55 | 265.62 | 31.82 | sink3 | 2.633 | 323.18 | 265.66 |
+| a21oi_1 | branch3 | 300 | fall | 400 | 671.89 | 650.70 | 32.48 | sink1 | 2.103 | 673.99 | 650.71 |
+| a21oi_1 | branch3 | 300 | fall | 400 | 671.89 | 650.70 | 32.48 | sink2 | 2.342 | 674.23 | 650.71 |
+| a21oi_1 | branch3 | 300 | fall | 400 | 671.89 | 650.70 | 32.48 | sink3 | 2.688 | 674.57 | 650.72 |
+| a21oi_1 | branch3 | 1000 | rise | 50 | 489.19 | 643.28 | 88.45 | sink1 | 18.800 | 507.99 | 644.06 |
+| a21oi_1 | branch3 | 1000 | rise | 50 | 489.19 | 643.28 | 88.45 | sink2 | 20.803 | 510.00 | 644.24 |
+| a21oi_1 | branch3 | 1000 | rise | 50 | 489.19 | 643.28 | 88.45 | sink3 | 23.976 | 513.17 | 644.57 |
+| a21oi_1 | branch3 | 1000 | fall | 50 | 1351.74 | 1799.33 | 90.86 | sink1 | 18.986 | 1370.72 | 1799.61 |
+| a21oi_1 | branch3 | 1000 | fall | 50 | 1351.74 | 1799.33 | 90.86 | sink2 | 21.021 | 1372.76 | 1799.68 |
+| a21oi_1 | branch3 | 1000 | fall | 50 | 1351.74 | 1799.33 | 90.86 | sink3 | 24.233 | 1375.97 | 1799.79 |
+| a21oi_1 | branch3 | 1000 | rise | 150 | 523.16 | 642.99 | 88.45 | sink1 | 18.800 | 541.96 | 643.77 |
+| a21oi_1 | branch3 | 1000 | rise | 150 | 523.16 | 642.99 | 88.45 | sink2 | 20.804 | 543.97 | 643.95 |
+| a21oi_1 | branch3 | 1000 | rise | 150 | 523.16 | 642.99 | 88.45 | sink3 | 23.976 | 547.14 | 644.28 |
+| a21oi_1 | branch3 | 1000 | fall | 150 | 1377.07 | 1784.46 | 90.86 | sink1 | 18.987 | 1396.05 | 1784.74 |
+| a21oi_1 | branch3 | 1000 | fall | 150 | 1377.07 | 1784.46 | 90.86 | sink2 | 21.022 | 1398.09 | 1784.81 |
+| a21oi_1 | branch3 | 1000 | fall | 150 | 1377.07 | 1784.46 | 90.86 | sink3 | 24.234 | 1401.30 | 1784.92 |
+| a21oi_1 | branch3 | 1000 | rise | 400 | 611.08 | 646.88 | 88.43 | sink1 | 18.799 | 629.88 | 647.65 |
+| a21oi_1 | branch3 | 1000 | rise | 400 | 611.08 | 646.88 | 88.43 | sink2 | 20.802 | 631.88 | 647.83 |
+| a21oi_1 | branch3 | 1000 | rise | 400 | 611.08 | 646.88 | 88.43 | sink3 | 23.974 | 635.05 | 648.16 |
+| a21oi_1 | branch3 | 1000 | fall | 400 | 1475.16 | 1777.98 | 90.85 | sink1 | 18.986 | 1494.14 | 1778.26 |
+| a21oi_1 | branch3 | 1000 | fall | 400 | 1475.16 | 1777.98 | 90.85 | sink2 | 21.021 | 1496.18 | 1778.32 |
+| a21oi_1 | branch3 | 1000 | fall | 400 | 1475.16 | 1777.98 | 90.85 | sink3 | 24.234 | 1499.39 | 1778.44 |
+| a21oi_1 | branch3 | 2000 | rise | 50 | 871.49 | 1232.72 | 164.55 | sink1 | 71.393 | 942.89 | 1238.73 |
+| a21oi_1 | branch3 | 2000 | rise | 50 | 871.49 | 1232.72 | 164.55 | sink2 | 78.832 | 950.32 | 1240.13 |
+| a21oi_1 | branch3 | 2000 | rise | 50 | 871.49 | 1232.72 | 164.55 | sink3 | 90.869 | 962.36 | 1242.72 |
+| a21oi_1 | branch3 | 2000 | fall | 50 | 2502.51 | 3424.40 | 172.84 | sink1 | 72.110 | 2574.62 | 3426.52 |
+| a21oi_1 | branch3 | 2000 | fall | 50 | 2502.51 | 3424.40 | 172.84 | sink2 | 79.692 | 2582.20 | 3427.01 |
+| a21oi_1 | branch3 | 2000 | fall | 50 | 2502.51 | 3424.40 | 172.84 | sink3 | 91.966 | 2594.47 | 3427.90 |
+| a21oi_1 | branch3 | 2000 | rise | 150 | 905.44 | 1229.71 | 164.48 | sink1 | 71.387 | 976.83 | 1235.73 |
+| a21oi_1 | branch3 | 2000 | rise | 150 | 905.44 | 1229.71 | 164.48 | sink2 | 78.824 | 984.27 | 1237.12 |
+| a21oi_1 | branch3 | 2000 | rise | 150 | 905.44 | 1229.71 | 164.48 | sink3 | 90.858 | 996.30 | 1239.72 |
+| a21oi_1 | branch3 | 2000 | fall | 150 | 2505.66 | 3393.21 | 172.81 | sink1 | 72.112 | 2577.77 | 3395.37 |
+| a21oi_1 | branch3 | 2000 | fall | 150 | 2505.66 | 3393.21 | 172.81 | sink2 | 79.694 | 2585.35 | 3395.86 |
+| a21oi_1 | branch3 | 2000 | fall | 150 | 2505.66 | 3393.21 | 172.81 | sink3 | 91.968 | 2597.63 | 3396.76 |
+| a21oi_1 | branch3 | 2000 | rise | 400 | 997.28 | 1208.57 | 163.77 | sink1 | 71.320 | 1068.60 | 1214.63 |
+| a21oi_1 | branch3 | 2000 | rise | 400 | 997.28 | 1208.57 | 163.77 | sink2 | 78.742 | 1076.02 | 1216.03 |
+| a21oi_1 | branch3 | 2000 | rise | 400 | 997.28 | 1208.57 | 163.77 | sink3 | 90.749 | 1088.03 | 1218.65 |
+| a21oi_1 | branch3 | 2000 | fall | 400 | 2602.70 | 3374.66 | 172.79 | sink1 | 72.109 | 2674.81 | 3376.82 |
+| a21oi_1 | branch3 | 2000 | fall | 400 | 2602.70 | 3374.66 | 172.79 | sink2 | 79.691 | 2682.39 | 3377.31 |
+| a21oi_1 | branch3 | 2000 | fall | 400 | 2602.70 | 3374.66 | 172.79 | sink3 | 91.964 | 2694.66 | 3378.22 |
+| a21oi_1 | line_buf8 | 100 | rise | 50 | 119.64 | 120.81 | 15.06 | sink1 | 0.973 | 120.61 | 120.82 |
+| a21oi_1 | line_buf8 | 100 | fall | 50 | 301.48 | 329.81 | 15.77 | sink1 | 1.034 | 302.51 | 329.82 |
+| a21oi_1 | line_buf8 | 100 | rise | 150 | 153.64 | 125.81 | 15.06 | sink1 | 0.974 | 154.61 | 125.82 |
+| a21oi_1 | line_buf8 | 100 | fall | 150 | 341.06 | 330.76 | 15.77 | sink1 | 1.033 | 342.09 | 330.77 |
+| a21oi_1 | line_buf8 | 100 | rise | 400 | 221.44 | 169.22 | 15.09 | sink1 | 0.974 | 222.42 | 169.22 |
+| a21oi_1 | line_buf8 | 100 | fall | 400 | 437.93 | 339.09 | 15.77 | sink1 | 1.033 | 438.97 | 339.09 |
+| a21oi_1 | line_buf8 | 300 | rise | 50 | 203.39 | 235.90 | 31.57 | sink1 | 5.180 | 208.57 | 236.07 |
+| a21oi_1 | line_buf8 | 300 | fall | 50 | 533.38 | 655.41 | 32.55 | sink1 | 5.366 | 538.74 | 655.47 |
+| a21oi_1 | line_buf8 | 300 | rise | 150 | 237.21 | 237.91 | 31.58 | sink1 | 5.181 | 242.39 | 238.07 |
+| a21oi_1 | line_buf8 | 300 | fall | 150 | 574.18 | 652.01 | 32.55 | sink1 | 5.365 | 579.55 | 652.07 |
+| a21oi_1 | line_buf8 | 300 | rise | 400 | 319.60 | 266.09 | 31.66 | sink1 | 5.183 | 324.78 | 266.24 |
+| a21oi_1 | line_buf8 | 300 | fall | 400 | 672.92 | 654.28 | 32.55 | sink1 | 5.366 | 678.29 | 654.34 |
+| a21oi_1 | line_buf8 | 1000 | rise | 50 | 480.29 | 645.94 | 86.68 | sink1 | 43.359 | 523.64 | 650.29 |
+| a21oi_1 | line_buf8 | 1000 | fall | 50 | 1344.93 | 1804.93 | 90.37 | sink1 | 44.247 | 1389.18 | 1806.47 |
+| a21oi_1 | line_buf8 | 1000 | rise | 150 | 514.23 | 645.74 | 86.67 | sink1 | 43.358 | 557.59 | 650.08 |
+| a21oi_1 | line_buf8 | 1000 | fall | 150 | 1371.86 | 1780.79 | 90.48 | sink1 | 44.246 | 1416.10 | 1782.35 |
+| a21oi_1 | line_buf8 | 1000 | rise | 400 | 601.93 | 650.64 | 86.64 | sink1 | 43.353 | 645.28 | 654.94 |
+| a21oi_1 | line_buf8 | 1000 | fall | 400 | 1468.44 | 1783.40 | 90.36 | sink1 | 44.247 | 1512.68 | 1784.97 |
+| a21oi_1 | line_buf8 | 2000 | rise | 50 | 837.75 | 1241.06 | 157.83 | sink1 | 159.331 | 997.08 | 1273.29 |
+| a21oi_1 | line_buf8 | 2000 | fall | 50 | 2467.86 | 3454.33 | 170.37 | sink1 | 163.351 | 2631.21 | 3465.61 |
+| a21oi_1 | line_buf8 | 2000 | rise | 150 | 871.49 | 1238.40 | 157.73 | sink1 | 159.297 | 1030.79 | 1270.68 |
+| a21oi_1 | line_buf8 | 2000 | fall | 150 | 2472.01 | 3422.10 | 170.37 | sink1 | 163.358 | 2635.37 | 3433.53 |
+| a21oi_1 | line_buf8 | 2000 | rise | 400 | 960.83 | 1221.42 | 156.66 | sink1 | 158.942 | 1119.77 | 1254.01 |
+| a21oi_1 | line_buf8 | 2000 | fall | 400 | 2568.59 | 3404.05 | 170.31 | sink1 | 163.342 | 2731.93 | 3415.51 |
+| mux2_1 | line20 | 100 | rise | 50 | 169.69 | 106.53 | 10.82 | sink1 | 0.592 | 170.28 | 106.53 |
+| mux2_1 | line20 | 100 | fall | 50 | 329.15 | 91.11 | 10.64 | sink1 | 0.576 | 329.73 | 91.11 |
+| mux2_1 | line20 | 100 | rise | 150 | 201.46 | 107.03 | 10.82 | sink1 | 0.592 | 202.05 | 107.04 |
+| mux2_1 | line20 | 100 | fall | 150 | 367.87 | 90.80 | 10.64 | sink1 | 0.576 | 368.44 | 90.80 |
+| mux2_1 | line20 | 100 | rise | 400 | 251.09 | 110.33 | 10.82 | sink1 | 0.591 | 251.68 | 110.33 |
+| mux2_1 | line20 | 100 | fall | 400 | 475.80 | 91.48 | 10.64 | sink1 | 0.576 | 476.38 | 91.55 |
+| mux2_1 | line20 | 300 | rise | 50 | 271.11 | 249.09 | 27.49 | sink1 | 4.038 | 275.14 | 249.19 |
+| mux2_1 | line20 | 300 | fall | 50 | 403.04 | 160.94 | 27.19 | sink1 | 3.988 | 407.03 | 161.06 |
+| mux2_1 | line20 | 300 | rise | 150 | 302.96 | 248.70 | 27.49 | sink1 | 4.039 | 307.00 | 248.79 |
+| mux2_1 | line20 | 300 | fall | 150 | 442.23 | 160.40 | 27.18 | sink1 | 3.988 | 446.22 | 160.51 |
+| mux2_1 | line20 | 300 | rise | 400 | 353.27 | 249.81 | 27.49 | sink1 | 4.038 | 357.31 | 249.99 |
+| mux2_1 | line20 | 300 | fall | 400 | 550.29 | 160.85 | 27.19 | sink1 | 3.989 | 554.28 | 160.97 |
+| mux2_1 | line20 | 1000 | rise | 50 | 610.63 | 762.88 | 83.76 | sink1 | 39.694 | 650.33 | 765.96 |
+| mux2_1 | line20 | 1000 | fall | 50 | 592.58 | 415.79 | 80.60 | sink1 | 39.216 | 631.79 | 421.48 |
+| mux2_1 | line20 | 1000 | rise | 150 | 642.12 | 760.98 | 83.73 | sink1 | 39.688 | 681.81 | 764.05 |
+| mux2_1 | line20 | 1000 | fall | 150 | 631.94 | 415.79 | 80.59 | sink1 | 39.215 | 671.16 | 421.47 |
+| mux2_1 | line20 | 1000 | rise | 400 | 691.99 | 759.60 | 83.75 | sink1 | 39.693 | 731.68 | 762.69 |
+| mux2_1 | line20 | 1000 | fall | 400 | 740.03 | 415.52 | 80.59 | sink1 | 39.215 | 779.25 | 421.21 |
+| mux2_1 | line20 | 2000 | rise | 50 | 1060.72 | 1500.27 | 158.35 | sink1 | 153.062 | 1213.78 | 1524.49 |
+| mux2_1 | line20 | 2000 | fall | 50 | 806.79 | 802.36 | 144.81 | sink1 | 148.706 | 955.49 | 847.86 |
+| mux2_1 | line20 | 2000 | rise | 150 | 1094.89 | 1500.96 | 158.28 | sink1 | 153.040 | 1247.93 | 1525.12 |
+| mux2_1 | line20 | 2000 | fall | 150 | 845.63 | 803.05 | 144.59 | sink1 | 148.714 | 994.34 | 848.50 |
+| mux2_1 | line20 | 2000 | rise | 400 | 1140.01 | 1495.34 | 158.32 | sink1 | 153.055 | 1293.06 | 1519.65 |
+| mux2_1 | line20 | 2000 | fall | 400 | 953.91 | 805.24 | 144.71 | sink1 | 148.776 | 1102.69 | 850.57 |
+| mux2_1 | branch3 | 100 | rise | 50 | 198.84 | 146.45 | 15.60 | sink1 | 0.358 | 199.20 | 146.45 |
+| mux2_1 | branch3 | 100 | rise | 50 | 198.84 | 146.45 | 15.60 | sink2 | 0.402 | 199.24 | 146.45 |
+| mux2_1 | branch3 | 100 | rise | 50 | 198.84 | 146.45 | 15.60 | sink3 | 0.458 | 199.30 | 146.45 |
+| mux2_1 | branch3 | 100 | fall | 50 | 349.58 | 110.36 | 15.07 | sink1 | 0.344 | 349.92 | 110.36 |
+| mux2_1 | branch3 | 100 | fall | 50 | 349.58 | 110.36 | 15.07 | sink2 | 0.387 | 349.96 | 110.36 |
+| mux2_1 | branch3 | 100 | fall | 50 | 349.58 | 110.36 | 15.07 | sink3 | 0.441 | 350.02 | 110.36 |
+| mux2_1 | branch3 | 100 | rise | 150 | 230.66 | 146.81 | 15.60 | sink1 | 0.358 | 231.02 | 146.81 |
+| mux2_1 | branch3 | 100 | rise | 150 | 230.66 | 146.81 | 15.60 | sink2 | 0.402 | 231.06 | 146.81 |
+| mux2_1 | branch3 | 100 | rise | 150 | 230.66 | 146.81 | 15.60 | sink3 | 0.459 | 231.12 | 146.81 |
+| mux2_1 | branch3 | 100 | fall | 150 | 388.44 | 110.08 | 15.07 | sink1 | 0.344 | 388.78 | 110.08 |
+| mux2_1 | branch3 | 100 | fall | 150 | 388.44 | 110.08 | 15.07 | sink2 | 0.387 | 388.83 | 110.08 |
+| mux2_1 | branch3 | 100 | fall | 150 | 388.44 | 110.08 | 15.07 | sink3 | 0.441 | 388.88 | 110.08 |
+| mux2_1 | branch3 | 100 | rise | 400 | 280.51 | 149.31 | 15.61 | sink1 | 0.358 | 280.86 | 149.31 |
+| mux2_1 | branch3 | 100 | rise | 400 | 280.51 | 149.31 | 15.61 | sink2 | 0.403 | 280.91 | 149.31 |
+| mux2_1 | branch3 | 100 | rise | 400 | 280.51 | 149.31 | 15.61 | sink3 | 0.459 | 280.97 | 149.31 |
+| mux2_1 | branch3 | 100 | fall | 400 | 496.41 | 110.71 | 15.07 | sink1 | 0.345 | 496.76 | 110.71 |
+| mux2_1 | branch3 | 100 | fall | 400 | 496.41 | 110.71 | 15.07 | sink2 | 0.387 | 496.80 | 110.71 |
+| mux2_1 | branch3 | 100 | fall | 400 | 496.41 | 110.71 | 15.07 | sink3 | 0.441 | 496.85 | 110.71 |
+| mux2_1 | branch3 | 300 | rise | 50 | 300.40 | 290.32 | 32.34 | sink1 | 2.101 | 302.50 | 290.34 |
+| mux2_1 | branch3 | 300 | rise | 50 | 300.40 | 290.32 | 32.34 | sink2 | 2.341 | 302.74 | 290.35 |
+| mux2_1 | branch3 | 300 | rise | 50 | 300.40 | 290.32 | 32.34 | sink3 | 2.686 | 303.09 | 290.36 |
+| mux2_1 | branch3 | 300 | fall | 50 | 419.41 | 179.80 | 31.69 | sink1 | 2.060 | 421.47 | 179.82 |
+| mux2_1 | branch3 | 300 | fall | 50 | 419.41 | 179.80 | 31.69 | sink2 | 2.293 | 421.71 | 179.82 |
+| mux2_1 | branch3 | 300 | fall | 50 | 419.41 | 179.80 | 31.69 | sink3 | 2.632 | 422.05 | 179.84 |
+| mux2_1 | branch3 | 300 | rise | 150 | 332.15 | 289.23 | 32.34 | sink1 | 2.102 | 334.25 | 289.33 |
+| mux2_1 | branch3 | 300 | rise | 150 | 332.15 | 289.23 | 32.34 | sink2 | 2.341 | 334.49 | 289.34 |
+| mux2_1 | branch3 | 300 | rise | 150 | 332.15 | 289.23 | 32.34 | sink3 | 2.686 | 334.84 | 289.35 |
+| mux2_1 | branch3 | 300 | fall | 150 | 458.62 | 179.32 | 31.69 | sink1 | 2.059 | 460.68 | 179.34 |
+| mux2_1 | branch3 | 300 | fall | 150 | 458.62 | 179.32 | 31.69 | sink2 | 2.292 | 460.91 | 179.35 |
+| mux2_1 | branch3 | 300 | fall | 150 | 458.62 | 179.32 | 31.69 | sink3 | 2.631 | 461.25 | 179.36 |
+| mux2_1 | branch3 | 300 | rise | 400 | 382.53 | 290.48 | 32.34 | sink1 | 2.102 | 384.63 | 290.49 |
+| mux2_1 | branch3 | 300 | rise | 400 | 382.53 | 290.48 | 32.34 | sink2 | 2.341 | 384.87 | 290.50 |
+| mux2_1 | branch3 | 300 | rise | 400 | 382.53 | 290.48 | 32.34 | sink3 | 2.686 | 385.22 | 290.50 |
+| mux2_1 | branch3 | 300 | fall | 400 | 566.69 | 179.68 | 31.69 | sink1 | 2.059 | 568.75 | 179.70 |
+| mux2_1 | branch3 | 300 | fall | 400 | 566.69 | 179.68 | 31.69 | sink2 | 2.293 | 568.98 | 179.71 |
+| mux2_1 | branch3 | 300 | fall | 400 | 566.69 | 179.68 | 31.69 | sink3 | 2.632 | 569.32 | 179.72 |
+| mux2_1 | branch3 | 1000 | rise | 50 | 646.27 | 798.33 | 89.67 | sink1 | 18.955 | 665.23 | 798.97 |
+| mux2_1 | branch3 | 1000 | rise | 50 | 646.27 | 798.33 | 89.67 | sink2 | 20.983 | 667.25 | 799.12 |
+| mux2_1 | branch3 | 1000 | rise | 50 | 646.27 | 798.33 | 89.67 | sink3 | 24.182 | 670.45 | 799.39 |
+| mux2_1 | branch3 | 1000 | fall | 50 | 614.16 | 433.77 | 87.06 | sink1 | 18.760 | 632.92 | 434.94 |
+| mux2_1 | branch3 | 1000 | fall | 50 | 614.16 | 433.77 | 87.06 | sink2 | 20.755 | 634.91 | 435.22 |
+| mux2_1 | branch3 | 1000 | fall | 50 | 614.16 | 433.77 | 87.06 | sink3 | 23.910 | 638.07 | 435.72 |
+| mux2_1 | branch3 | 1000 | rise | 150 | 678.11 | 796.38 | 89.65 | sink1 | 18.955 | 697.06 | 797.02 |
+| mux2_1 | branch3 | 1000 | rise | 150 | 678.11 | 796.38 | 89.65 | sink2 | 20.982 | 699.09 | 797.17 |
+| mux2_1 | branch3 | 1000 | rise | 150 | 678.11 | 796.38 | 89.65 | sink3 | 24.181 | 702.29 | 797.44 |
+| mux2_1 | branch3 | 1000 | fall | 150 | 653.55 | 433.61 | 87.06 | sink1 | 18.760 | 672.31 | 434.95 |
+| mux2_1 | branch3 | 1000 | fall | 150 | 653.55 | 433.61 | 87.06 | sink2 | 20.754 | 674.30 | 435.23 |
+| mux2_1 | branch3 | 1000 | fall | 150 | 653.55 | 433.61 | 87.06 | sink3 | 23.909 | 677.46 | 435.72 |
+| mux2_1 | branch3 | 1000 | rise | 400 | 727.49 | 794.99 | 89.66 | sink1 | 18.955 | 746.45 | 795.64 |
+| mux2_1 | branch3 | 1000 | rise | 400 | 727.49 | 794.99 | 89.66 | sink2 | 20.983 | 748.48 | 795.79 |
+| mux2_1 | branch3 | 1000 | rise | 400 | 727.49 | 794.99 | 89.66 | sink3 | 24.182 | 751.67 | 796.06 |
+| mux2_1 | branch3 | 1000 | fall | 400 | 761.62 | 433.38 | 87.06 | sink1 | 18.761 | 780.39 | 434.72 |
+| mux2_1 | branch3 | 1000 | fall | 400 | 761.62 | 433.38 | 87.06 | sink2 | 20.755 | 782.38 | 435.00 |
+| mux2_1 | branch3 | 1000 | fall | 400 | 761.62 | 433.38 | 87.06 | sink3 | 23.910 | 785.53 | 435.49 |
+| mux2_1 | branch3 | 2000 | rise | 50 | 1117.61 | 1537.47 | 167.78 | sink1 | 71.847 | 1189.46 | 1542.37 |
+| mux2_1 | branch3 | 2000 | rise | 50 | 1117.61 | 1537.47 | 167.78 | sink2 | 79.368 | 1196.98 | 1543.50 |
+| mux2_1 | branch3 | 2000 | rise | 50 | 1117.61 | 1537.47 | 167.78 | sink3 | 91.526 | 1209.14 | 1545.59 |
+| mux2_1 | branch3 | 2000 | fall | 50 | 852.14 | 820.29 | 158.41 | sink1 | 70.949 | 923.09 | 829.46 |
+| mux2_1 | branch3 | 2000 | fall | 50 | 852.14 | 820.29 | 158.41 | sink2 | 78.277 | 930.41 | 831.60 |
+| mux2_1 | branch3 | 2000 | fall | 50 | 852.14 | 820.29 | 158.41 | sink3 | 90.103 | 942.24 | 835.58 |
+| mux2_1 | branch3 | 2000 | rise | 150 | 1152.31 | 1537.97 | 167.73 | sink1 | 71.842 | 1224.15 | 1542.86 |
+| mux2_1 | branch3 | 2000 | rise | 150 | 1152.31 | 1537.97 | 167.73 | sink2 | 79.362 | 1231.67 | 1543.98 |
+| mux2_1 | branch3 | 2000 | rise | 150 | 1152.31 | 1537.97 | 167.73 | sink3 | 91.517 | 1243.83 | 1546.07 |
+| mux2_1 | branch3 | 2000 | fall | 150 | 891.74 | 820.65 | 158.41 | sink1 | 70.949 | 962.69 | 829.81 |
+| mux2_1 | branch3 | 2000 | fall | 150 | 891.74 | 820.65 | 158.41 | sink2 | 78.278 | 970.02 | 831.96 |
+| mux2_1 | branch3 | 2000 | fall | 150 | 891.74 | 820.65 | 158.41 | sink3 | 90.104 | 981.85 | 835.93 |
+| mux2_1 | branch3 | 2000 | rise | 400 | 1196.73 | 1532.55 | 167.76 | sink1 | 71.846 | 1268.58 | 1537.47 |
+| mux2_1 | branch3 | 2000 | rise | 400 | 1196.73 | 1532.55 | 167.76 | sink2 | 79.366 | 1276.10 | 1538.61 |
+| mux2_1 | branch3 | 2000 | rise | 400 | 1196.73 | 1532.55 | 167.76 | sink3 | 91.523 | 1288.25 | 1540.71 |
+| mux2_1 | branch3 | 2000 | fall | 400 | 999.69 | 820.67 | 158.43 | sink1 | 70.949 | 1070.63 | 829.84 |
+| mux2_1 | branch3 | 2000 | fall | 400 | 999.69 | 820.67 | 158.43 | sink2 | 78.278 | 1077.96 | 831.98 |
+| mux2_1 | branch3 | 2000 | fall | 400 | 999.69 | 820.67 | 158.43 | sink3 | 90.105 | 1089.79 | 835.96 |
+| mux2_1 | line_buf8 | 100 | rise | 50 | 199.56 | 147.93 | 15.72 | sink1 | 1.033 | 200.60 | 147.93 |
+| mux2_1 | line_buf8 | 100 | fall | 50 | 349.48 | 110.67 | 15.05 | sink1 | 0.974 | 350.46 | 110.68 |
+| mux2_1 | line_buf8 | 100 | rise | 150 | 231.39 | 148.29 | 15.72 | sink1 | 1.032 | 232.42 | 148.29 |
+| mux2_1 | line_buf8 | 100 | fall | 150 | 388.34 | 110.39 | 15.05 | sink1 | 0.974 | 389.32 | 110.40 |
+| mux2_1 | line_buf8 | 100 | rise | 400 | 281.25 | 150.76 | 15.72 | sink1 | 1.032 | 282.28 | 150.77 |
+| mux2_1 | line_buf8 | 100 | fall | 400 | 496.32 | 111.03 | 15.05 | sink1 | 0.973 | 497.29 | 111.03 |
+| mux2_1 | line_buf8 | 300 | rise | 50 | 300.19 | 291.82 | 32.31 | sink1 | 5.359 | 305.55 | 291.96 |
+| mux2_1 | line_buf8 | 300 | fall | 50 | 418.56 | 179.69 | 31.46 | sink1 | 5.178 | 423.74 | 179.87 |
+| mux2_1 | line_buf8 | 300 | rise | 150 | 331.93 | 290.96 | 32.31 | sink1 | 5.359 | 337.29 | 291.10 |
+| mux2_1 | line_buf8 | 300 | fall | 150 | 457.76 | 179.21 | 31.45 | sink1 | 5.177 | 462.94 | 179.39 |
+| mux2_1 | line_buf8 | 300 | rise | 400 | 382.33 | 292.25 | 32.31 | sink1 | 5.359 | 387.69 | 292.39 |
+| mux2_1 | line_buf8 | 300 | fall | 400 | 565.83 | 179.58 | 31.45 | sink1 | 5.177 | 571.01 | 179.76 |
+| mux2_1 | line_buf8 | 1000 | rise | 50 | 638.09 | 805.77 | 88.31 | sink1 | 44.061 | 682.15 | 809.37 |
+| mux2_1 | line_buf8 | 1000 | fall | 50 | 605.08 | 436.11 | 84.34 | sink1 | 43.096 | 648.17 | 442.68 |
+| mux2_1 | line_buf8 | 1000 | rise | 150 | 669.74 | 804.02 | 88.28 | sink1 | 44.055 | 713.80 | 807.61 |
+| mux2_1 | line_buf8 | 1000 | fall | 150 | 644.45 | 436.12 | 84.34 | sink1 | 43.095 | 687.55 | 442.69 |
+| mux2_1 | line_buf8 | 1000 | rise | 400 | 719.32 | 802.41 | 88.30 | sink1 | 44.059 | 763.38 | 806.02 |
+| mux2_1 | line_buf8 | 1000 | fall | 400 | 752.53 | 435.87 | 84.33 | sink1 | 43.094 | 795.63 | 442.44 |
+| mux2_1 | line_buf8 | 2000 | rise | 50 | 1085.74 | 1543.58 | 162.49 | sink1 | 161.656 | 1247.40 | 1569.88 |
+| mux2_1 | line_buf8 | 2000 | fall | 50 | 816.67 | 822.80 | 147.77 | sink1 | 156.095 | 972.76 | 871.84 |
+| mux2_1 | line_buf8 | 2000 | rise | 150 | 1120.06 | 1544.40 | 162.42 | sink1 | 161.618 | 1281.68 | 1570.65 |
+| mux2_1 | line_buf8 | 2000 | fall | 150 | 856.24 | 823.15 | 147.77 | sink1 | 156.096 | 1012.34 | 872.18 |
+| mux2_1 | line_buf8 | 2000 | rise | 400 | 1164.92 | 1538.52 | 162.46 | sink1 | 161.650 | 1326.57 | 1564.93 |
+| mux2_1 | line_buf8 | 2000 | fall | 400 | 963.87 | 826.04 | 147.69 | sink1 | 156.165 | 1120.04 | 874.89 |
+
+You can rebuild this section with `python -m leantrace.wires.sta table`.
