@@ -46,26 +46,9 @@ def check_left_out(folder: Path, rows: list[pending.Row]) -> int:
     return len(csvs)
 
 
-def table_rows(path: Path) -> dict[tuple[str, str, str], str]:
+def table_rows(path: Path) -> dict[tuple[str, ...], str]:
     """Rows of the device table, keyed by device, process and temperature."""
-    if not path.is_file():
-        raise ConsistencyError(f"no report at {path}")
-    rows = {}
-    in_table = False
-    for line in path.read_text().splitlines():
-        if line.startswith("| Device | Process | Temp"):
-            in_table = True
-            continue
-        if in_table and line.startswith("|---"):
-            continue
-        if in_table and line.startswith("|"):
-            cells = [cell.strip() for cell in line.strip("|").split("|")]
-            rows[tuple(cells[:3])] = line
-            continue
-        in_table = False
-    if not rows:
-        raise ConsistencyError(f"{path} holds no device table rows")
-    return rows
+    return keyed_rows(path, "| Device | Process | Temp", (0, 1, 2))
 
 
 def check_report(sample: Path, committed: Path = REPORT) -> int:
@@ -99,7 +82,7 @@ def keyed_rows(path: Path, header: str, key: tuple[int, ...]) -> dict[tuple[str,
             continue
         in_table = False
     if not rows:
-        raise ConsistencyError(f"{path} holds no rows under {header!r}")
+        raise ConsistencyError(f"{path} holds no table rows under {header!r}")
     return rows
 
 

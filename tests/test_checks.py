@@ -222,7 +222,7 @@ def test_consistency_report_rows(tmp_path):
     with pytest.raises(consistency.ConsistencyError, match="no row"):
         consistency.check_report(sample, committed)
     sample.write_text("# Device table\n\nnothing here\n")
-    with pytest.raises(consistency.ConsistencyError, match="no device table rows"):
+    with pytest.raises(consistency.ConsistencyError, match="no table rows"):
         consistency.check_report(sample, committed)
 
 
@@ -244,3 +244,33 @@ def test_csv_row_units_by_hand():
     assert model.Card.from_dict(row) == card
     with pytest.raises(ValueError, match="no Table 3.3 parameters"):
         characterise.Part(condition, 0.42, result).row()
+
+
+WIRES = """# Wires
+
+| Tree | Length (um) | Figure | Worst ratio |
+|---|---:|---|---:|
+| line20 | 2000 | D2M sink delay | 0.37 |
+| line20 | 2000 | Elmore sink delay | 1.86 |
+
+| Driver | Tree | Length (um) | Input edge | Input slew (ps) | Arc delay (ps) | Output slew (ps) | Ceff (fF) | Sink | Wire delay (ps) |
+|---|---|---:|---|---:|---:|---:|---:|---|---:|
+| inv_2 | line20 | 2000 | rise | 50 | 43.13 | 29.59 | 10.53 | sink1:A | 0.575 |
+"""
+
+
+def test_consistency_wire_rows(tmp_path):
+    committed = tmp_path / "committed.md"
+    committed.write_text(WIRES)
+    sample = tmp_path / "sample.md"
+    sample.write_text(WIRES.replace("| line20 | 2000 | Elmore sink delay | 1.86 |\n", ""))
+    assert consistency.check_wires(sample, committed) == 2
+    sample.write_text(WIRES.replace("0.575", "0.576"))
+    with pytest.raises(consistency.ConsistencyError, match="differs"):
+        consistency.check_wires(sample, committed)
+    sample.write_text(WIRES.replace("| rise | 50 |", "| fall | 50 |"))
+    with pytest.raises(consistency.ConsistencyError, match="no row"):
+        consistency.check_wires(sample, committed)
+    sample.write_text(WIRES.split("| Driver")[0])
+    with pytest.raises(consistency.ConsistencyError, match="no table rows"):
+        consistency.check_wires(sample, committed)

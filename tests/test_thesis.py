@@ -5,6 +5,8 @@ import math
 import numpy as np
 import pytest
 
+from synthetic import card_points, known_card
+
 from leantrace.devices import fit, model, sweeps, thesis
 
 VDD = 1.8
@@ -32,25 +34,6 @@ def drain_curve():
     """Current at VGS = VDD over VDS: the parabola up to VDSAT, then flat, both times (1 + lambda VDS)."""
     ratio = np.minimum(DRAIN / VDSAT, 1.0)
     return IDSAT * (2 - ratio) * ratio * (1 + LAMBDA * DRAIN)
-
-
-def known_card():
-    base = np.array([bound[0] for bound in model.PARAMETERS.values()])
-    return model.Card(base, np.zeros(len(model.SLOPED)), 1.5)
-
-
-def card_points(card, temp=27.0):
-    """Points of a card at the biases of the sweep plan, laid out as sweeps.points lays out a deck."""
-    blocks = []
-    for position, sweep in enumerate(sweeps.PLAN):
-        scale = np.round(np.arange(round(sweeps.SWEEP_TOP / sweep.step) + 1) * sweep.step, 6)
-        fixed = np.full_like(scale, sweep.fixed)
-        vgs, vds = (scale, fixed) if sweep.swept == "vg" else (fixed, scale)
-        keep = vds > 1e-9
-        vgs, vds = vgs[keep], vds[keep]
-        vsb = np.full_like(vgs, sweep.vsb)
-        blocks.append((vgs, vds, vsb, card.current(vgs, vds, vsb, temp), np.full(len(vgs), position)))
-    return sweeps.Points(1.0, *(np.concatenate(column) for column in zip(*blocks)))
 
 
 # extraction on exact (3.1) curves
