@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+import lmfit
 import numpy as np
 from scipy.optimize import least_squares
 
@@ -33,7 +34,7 @@ MINIMAX_BAND = 0.05
 SUBTHRESHOLD_WEIGHT = 0.3
 
 # evaluation bounds of each stage: the one-temperature start, then the joint fit
-START_EVALUATIONS = 300
+START_EVALUATIONS = 3000
 JOINT_EVALUATIONS = 120
 DIFFERENCE_STEP = 1e-6
 
@@ -204,20 +205,25 @@ def _start_values(data: Training) -> np.ndarray:
     return values
 
 
-def fit_one_temperature(data: Training, start: np.ndarray | None = None,
-                        max_evaluations: int = START_EVALUATIONS) -> tuple[np.ndarray, list[Stage]]:
-    """A card at one temperature, from the default start or from a neighbour's card."""
-    values = _start_values(data) if start is None else np.array(start, dtype=float)
-    lower, upper = _bounds(_start_values(data)[model.POSITION["log_beta"]])
-    values = np.clip(values, lower, upper)
+def fit_one_temperature(data: Training, max_evaluations: int = START_EVALUATIONS) -> tuple[np.ndarray, list[Stage]]:
+    """A card at one temperature, the start of the joint fit, with lmfit's named parameters."""
+    values = _start_values(data)
+    lower, upper = _bounds(values[model.POSITION["log_beta"]])
+    parameters = lmfit.Parameters()
+    for name, value, low, high in zip(model.NAMES, np.clip(values, lower, upper), lower, upper):
+        parameters.add(name, value=value, min=low, max=high)
+
+    def card_values(trial: lmfit.Parameters) -> np.ndarray:
+        return np.array([trial[name].value for name in model.NAMES])
+
     stages = []
     for name, minimax in (("start log", False), ("start minimax", True)):
         def residual(trial):
-            return _weigh(data.residual(trial), data.near_on, minimax)[0]
-        result = least_squares(residual, values, bounds=(lower, upper), x_scale="jac", max_nfev=max_evaluations)
+            return _weigh(data.residual(card_values(trial)), data.near_on, minimax)[0]
+        result = lmfit.minimize(residual, parameters, method="least_squares", x_scale="jac", max_nfev=max_evaluations)
         stages.append(Stage(name, int(result.nfev), result.message))
-        values = result.x
-    return values, stages
+        parameters = result.params
+    return card_values(parameters), stages
 
 
 @dataclass

@@ -162,43 +162,43 @@ models and the gated wires bench are not built yet and stand as a `not-built:` r
 
 ## Results
 
-The committed `reports/device_table.md` was made by `lean-trace devices --jobs 8` on
-2026-12-23 on this project's 8-core machine, in 82 s with the decks cached and every card
+The committed `reports/device_table.md` was made by `lean-trace devices --jobs 6` on
+2026-12-23 on this project's 8-core machine, in 93 s with the decks cached and every card
 fitted afresh. Every part meets both limits on the held-out quarter and on the held-out curves,
 at the fit temperatures and at 0, 85 and 125 C, and `signoff/pending` leaves no device out.
 
 | Device | W (um) | Worst current error, fit temperatures | Worst current error, 0, 85 and 125 C | Worst IOFF error |
 |---|---|---|---|---|
-| nfet_01v8 | 1.0 | 1.90% (ff, -40 C) | 2.00% (ff, 85 C) | 0.001 decade |
-| nfet_01v8 | 0.42 | 2.10% (ff, 150 C) | 2.13% (ss, 85 C) | 0.005 decade |
-| nfet_01v8 | 0.65 | 2.14% (tt, 150 C) | 2.30% (ss, 0 C) | 0.005 decade |
-| nfet_01v8_lvt | 1.0 | 2.80% (ss, 150 C) | 2.81% (ss, 85 C) | 0.006 decade |
+| nfet_01v8 | 1.0 | 2.17% (ff, 27 C) | 2.87% (ff, 0 C) | 0.005 decade |
+| nfet_01v8 | 0.42 | 2.22% (ff, 150 C) | 2.06% (ff, 125 C) | 0.001 decade |
+| nfet_01v8 | 0.65 | 2.17% (tt, 150 C) | 2.04% (ff, 0 C) | 0.001 decade |
+| nfet_01v8_lvt | 1.0 | 2.79% (ss, 150 C) | 2.83% (ss, 85 C) | 0.006 decade |
 | pfet_01v8 | 1.0 | 1.34% (ff, -40 C) | 1.18% (ff, 0 C) | 0.001 decade |
-| pfet_01v8_hvt | 1.0 | 1.67% (ff, 27 C) | 1.76% (ff, 0 C) | 0.001 decade |
-| pfet_01v8_hvt | 0.42 | 1.21% (ss, 150 C) | 1.06% (tt, 85 C) | 0.001 decade |
-| pfet_01v8_lvt | 1.0 | 1.47% (ff, -40 C) | 1.33% (ff, 0 C) | 0.003 decade |
+| pfet_01v8_hvt | 1.0 | 1.68% (ff, 27 C) | 1.77% (ff, 0 C) | 0.001 decade |
+| pfet_01v8_hvt | 0.42 | 1.18% (tt, 27 C) | 1.14% (ss, 0 C) | 0.001 decade |
+| pfet_01v8_lvt | 1.0 | 1.15% (ff, -40 C) | 1.07% (ff, 0 C) | 0.001 decade |
 
 The same command with `--held-out-seed 7` and with `--held-out-seed 20261222` also left no part
-past a limit: the worst current error was 2.58% and 2.79%, and the worst IOFF error 0.004 and
-0.005 decade. Four cards of the three runs missed their own training points by more than 2.5%
-from the first start and were fitted again from the next one (nfet_01v8_lvt at ss in all
-three runs, nfet_01v8_lvt at tt with seed 1481, pfet_01v8_lvt at ff with seed 7).
+past a limit: the worst current error was 2.50% and 2.96%, and the worst IOFF error 0.004 and
+0.008 decade. In each of the three runs the card of nfet_01v8_lvt at ss missed its own training
+points by more than 2.5% from the first start (2.71 to 2.76%) and was fitted again from the next
+one.
 
 The alpha-power form (3.1) with the table's five parameters alone misses the same held-out
 points by 130 to 690% near threshold and by 24 to 49% above 1.5 VTH0 (ss, 110 C); the report
 gives it for every row.
 
 `lean-trace ring --jobs 8` ran the 336 rings of the full grid on 2026-12-22 and 23 in 37 minutes
-on 8 workers with the current cards, and no point needed a rerun. The committed `reports/ring.md`
-was written by the same command from those cached rings. Every point meets the 10% limit. The
-worst period error is 3.40% (ff, 1.95 V, -40 C), and the prediction lies between 3.4% and 0.5%
-below ngspice across the grid.
+on 8 workers, and no point needed a rerun. The committed `reports/ring.md` was written by
+`lean-trace ring --jobs 6` with the final cards, which read 335 of those rings from the cache and
+ran one again, in 54 s. Every point meets the 10% limit. The worst period error is 3.40% (ff,
+1.95 V, -40 C), and the prediction lies below ngspice at every point, by at most 3.4%.
 
 | Process | Flattest supply, ngspice | Flattest supply, prediction |
 |---|---|---|
-| tt | 1.847 V (spread 0.96%) | 1.849 V (spread 0.96%) |
-| ss | 1.831 V (spread 0.61%) | 1.847 V (spread 0.82%) |
-| ff | 1.598 V (spread 3.34%) | 1.602 V (spread 3.40%) |
+| tt | 1.847 V (spread 0.96%) | 1.850 V (spread 0.90%) |
+| ss | 1.831 V (spread 0.61%) | 1.850 V (spread 0.56%) |
+| ff | 1.598 V (spread 3.34%) | 1.603 V (spread 3.38%) |
 
 The closed forms (4.9) to (4.12) of Section 4.5.2, evaluated with the Table 3.3 parameters
 extracted from the cards' own curves, miss the ring's mean stage delay by 50% at the median,

@@ -75,8 +75,9 @@ reads them.
 | held-out quarter | a quarter of the training curves' points, drawn with seed 1481, and always the ID0 and IOFF points |
 | VTH0 | peak-gm extrapolation on the training points of the VDS = 0.05 V sweep, less 0.025 V |
 | training set | every point of the training curves that is not held out, less the body-sweep points more than 0.15 V below VTH0, thinned to every second point in deck order |
-| start | a card at the fit temperature nearest 27 C, least squares on log current, then the weighted stage below, 300 evaluations each at most |
-| joint fit | from that card moved to 300 K with VTH0's slope, every fit temperature at once, the same two stages, 120 evaluations each at most |
+| start | a card at the fit temperature nearest 27 C, fitted with lmfit: least squares on log current, then the weighted stage below, 3000 residual evaluations each at most (lmfit counts those of the finite-difference Jacobian too) |
+| joint fit | from that card moved to 300 K with VTH0's slope, every fit temperature at once, the same two stages with a Jacobian built from each temperature's card, 120 evaluations each at most |
+| second start | a card that misses its own training points above VTH0 by more than 2.5% is fitted again from the fit temperature next nearest 27 C, and the better of the two is kept |
 | weighted stage | log residuals above VTH0 - 0.05 V in units of 5% raised to the 8th power, and a plain residual at weight 0.3 below |
 
 The body-sweep points far below threshold are left out of training because the source terminal
