@@ -11,8 +11,6 @@ from leantrace.devices import cardcache, fit, model, sweeps, thesis
 from leantrace.devices.catalog import FIT_TEMPERATURES, TABLE_WIDTH, Device
 from leantrace.devices.sweeps import Points
 
-VDD = 1.8
-
 
 class FitFailed(RuntimeError):
     """A fit that did not converge or gave unusable figures."""

@@ -14,7 +14,6 @@ from leantrace.devices.sweeps import Points
 SEED = 1481
 VTH0_VDS = 0.05
 ID0_BIAS = (1.8, 1.8)
-IOFF_VDS = 1.8
 
 # Body sweeps below VTH0 - 0.15 V are left out of training. There the source terminal also
 # carries the reverse-biased source-bulk junction current (a flat 1e-14 A floor and a sign flip
@@ -94,12 +93,18 @@ def extract_vth0(points: Points, train: np.ndarray | None = None) -> float:
     if np.count_nonzero(mask) < 3:
         raise ValueError(f"instance w={points.width}: sweep {sweeps.VTH0_SWEEP} (VDS = {VTH0_VDS} V) is missing")
     order = np.argsort(points.vgs[mask])
-    vgs = points.vgs[mask][order]
-    current = points.current[mask][order]
+    try:
+        return vth0_from_curve(points.vgs[mask][order], points.current[mask][order])
+    except ValueError as error:
+        raise ValueError(f"instance w={points.width}: {error} on sweep {sweeps.VTH0_SWEEP}") from None
+
+
+def vth0_from_curve(vgs: np.ndarray, current: np.ndarray) -> float:
+    """Linear extrapolation at peak gm of an Id-Vg curve at VDS = 0.05 V, less VDS/2; VGS ascending."""
     gm = np.gradient(current, vgs)
     peak = int(np.argmax(gm))
     if not gm[peak] > 0:
-        raise ValueError(f"instance w={points.width}: no positive gm on sweep {sweeps.VTH0_SWEEP}")
+        raise ValueError("no positive gm")
     return float(vgs[peak] - current[peak] / gm[peak] - VTH0_VDS / 2)
 
 

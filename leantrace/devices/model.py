@@ -190,7 +190,7 @@ class Card:
 
     @classmethod
     def from_dict(cls, values: dict) -> Card:
-        wanted = list(NAMES) + [f"{name}_slope" for name in SLOPED] + ["mobility_exponent"]
+        wanted = names()
         missing = [name for name in wanted if name not in values]
         if missing:
             raise ValueError(f"model card lacks {', '.join(missing)}")

@@ -113,10 +113,7 @@ def from_points(points: Points, seed: int = fit.SEED) -> Row:
 def from_card(card, temp: float, vdd: float = VDD) -> Row:
     """The same extraction on a card's own curves, at any temperature and supply."""
     grid = np.round(np.arange(0, round(vdd / GATE_STEP) + 1) * GATE_STEP, 6)
-    low = card.current(grid, fit.VTH0_VDS, 0.0, temp)
-    order = np.gradient(low, grid)
-    peak = int(np.argmax(order))
-    vth0 = float(grid[peak] - low[peak] / order[peak] - fit.VTH0_VDS / 2)
+    vth0 = fit.vth0_from_curve(grid, card.current(grid, fit.VTH0_VDS, 0.0, temp))
     drain_grid = np.round(np.arange(1, round(vdd / sweeps.VDS_STEP) + 1) * sweeps.VDS_STEP, 6)
     gate = (grid, card.current(grid, vdd, 0.0, temp))
     drain = (drain_grid, card.current(vdd, drain_grid, 0.0, temp))

@@ -35,20 +35,9 @@ def points(tree_names: list[str] | None, lengths: list[float] | None, sample: st
     return [(name, float(length)) for name in names for length in chosen]
 
 
-def write_designs(chosen: list[tuple[str, float]], folder: Path, say: Say = _say) -> list[Path]:
-    """A netlist and a SPEF a driver, tree and length, for OpenSTA; returns the SPEF paths."""
-    layer = technology.read()
-    written = []
-    for drv in sta.DRIVERS:
-        for name, length in chosen:
-            tree = trees.build(name, length, layer.ohm_per_um, layer.farad_per_um)
-            _, parasitics = sta.write_design(tree, drv, folder / drv.name / f"{name}_{length:g}um")
-            written.append(parasitics)
-    say(f"wires: wrote {len(written)} SPEF files under {folder}")
-    return written
-
-
-def timing_table(chosen: list[tuple[str, float]], jobs: int, say: Say = _say) -> list[sta.Row]:
+def timing_table(chosen: list[tuple[str, float]], folder: Path, jobs: int, say: Say = _say) -> list[sta.Row]:
+    """One sta run a driver, tree and length; each leaves its netlist and SPEF in folder, so the
+    files that CI checks are the ones that were timed."""
     work = [(drv, name, length) for drv in sta.DRIVERS for name, length in chosen]
     sta.sta_version()
     layer = technology.read()
@@ -56,7 +45,7 @@ def timing_table(chosen: list[tuple[str, float]], jobs: int, say: Say = _say) ->
     def one(point):
         drv, name, length = point
         started = time.monotonic()
-        rows = sta.run_point(drv, name, length, sta.SLEWS_PS, layer)
+        rows = sta.run_point(drv, name, length, sta.SLEWS_PS, layer, folder / drv.name / f"{name}_{length:g}um")
         say(f"wires: sta {drv.name} {name} {length:g} um, {time.monotonic() - started:.1f} s")
         return rows
 
@@ -77,9 +66,9 @@ def execute(chosen: list[tuple[str, float]], out: Path | None, jobs: int, comman
         say(f"wires: [{number}/{len(chosen)}] {name} at {length:g} um")
         rows += study.run_case(name, length, setup)
 
-    # OpenSTA designs and table
-    write_designs(chosen, folder / "spef", say)
-    timing = timing_table(chosen, jobs, say)
+    # OpenSTA table, with its netlists and SPEF files
+    timing = timing_table(chosen, folder / "spef", jobs, say)
+    say(f"wires: wrote {len(timing) // (2 * len(sta.SLEWS_PS))} netlists and SPEF files under {folder / 'spef'}")
 
     lines = [
         "# Wires",
