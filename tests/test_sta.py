@@ -185,6 +185,16 @@ def test_table_reports_progress_and_renders(build, capsys):
         sta.table([], [100.0])
 
 
+def test_run_point_into_a_relative_folder(build, tmp_path, monkeypatch):
+    # lean-trace wires passes a folder under --out, which make test gives as a relative path
+    monkeypatch.chdir(tmp_path)
+    rows = sta.run_point(sta.driver("inv_2"), "line20", 100.0, (150.0,), folder=Path("out") / "inv_2")
+    print(f"{len(rows)} rows; files {sorted(path.name for path in (tmp_path / 'out' / 'inv_2').iterdir())}")
+    assert [row.edge for row in rows] == ["rise", "fall"]
+    assert (tmp_path / "out" / "inv_2" / "line20.spef").is_file()
+    assert (tmp_path / "out" / "inv_2" / "line20.v").is_file()
+
+
 def test_markdown_has_a_line_per_sink():
     text = sta.markdown(parse_capture(captured_lines()))
     assert sum(line.startswith("| inv_2 | branch3 | 300 |") for line in text.splitlines()) == 18

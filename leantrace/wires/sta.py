@@ -275,7 +275,7 @@ def run_point(drv: Driver, tree: str, length_um: float, slews_ps: Sequence[float
     """One sta run; its netlist, SPEF, script and log go to folder (the build folder's by default)."""
     layer = layer or technology.read()
     net = trees.build(tree, length_um, layer.ohm_per_um, layer.farad_per_um)
-    folder = folder or point_folder(drv, tree, length_um)
+    folder = Path(folder).resolve() if folder else point_folder(drv, tree, length_um)
     verilog, parasitics = write_design(net, drv, folder)
 
     # run sta and read its output
