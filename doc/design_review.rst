@@ -56,7 +56,7 @@ Round 1
      - ``tests/test_fit.py::test_narrow_fit_meets_limit_with_body_bias`` (the 0.42 um nfet_01v8
        card at tt meets the current limit on its held-out VSB = 0.45 V curves at every fit
        temperature), and the devices bench, which judges the cards at every width. The nand3_2 stack current against
-       ngspice belongs to the drivers, which are not built yet.
+       ngspice belongs to the nand3_2 driver, which is not built yet.
    * - E
      - high
      - The closed form (4.9) has a pole inside the ring's supply grid.
@@ -90,14 +90,15 @@ Round 1
        file, hashed into each deck, serves every mode.
      - ``make test`` steps 2 and 4 (``lean-trace devices --sample ci`` and
        ``python -m leantrace.consistency``), and ``tests/test_spice.py::test_key_follows_startup_file``.
-       OpenSTA on SPEF waits for the wires, which are not built yet.
+       ``make test`` step 3 reads every SPEF of ``lean-trace wires --sample ci`` into OpenSTA.
    * - I
      - high
      - The CI budget undercounted the ring and the wire decks.
      - Budget recomputed, and wire circuits grouped 12 to a deck.
      - ``.ci/run`` prints its duration. The ring bench runs 21 rings (7 rows at 3 corners);
        each ring deck takes about 60 s of one core whatever its period, because the maximum
-       time step is a fixed share of the period. The wire bench is not built yet.
+       time step is a fixed share of the period. The wires bench runs one deck of 18 circuits a
+       driver, corner, temperature and length; the README gives CI's 2-core time.
 
 Round 2
 -------
@@ -135,8 +136,10 @@ Round 2
      - The wire rows judge only 300 and 2000 um, so a miss at 100 or 1000 um (light loads,
        where the cell's own capacitance matters most) is never judged.
      - The wires bench will run all four lengths.
-     - The wire-only figure of ``lean-trace wires`` runs all four lengths. The wires bench is
-       not built yet, and the rule stands in its ``not-built:`` row.
+     - The wire-only figure of ``lean-trace wires`` runs all four lengths, and the wires bench
+       runs inv_2 and clkbuf_4 at all four (``length_um`` of the locked rows in
+       ``signoff/wires.limits.toml``, judged in every ``signoff run``). The three stacked drivers
+       are not built yet and stand in their ``not-built:`` row.
 
 Round 3
 -------
@@ -165,15 +168,18 @@ Round 3
      - high
      - The wires budget scaled a 144-transistor probe to decks of about 1,690 transistors.
      - One reference deck per driver, corner, temperature and length.
-     - Not built yet: the driver decks and the wires bench belong to the next part of the
-       wires. The README gives CI's 2-core time.
+     - ``leantrace/wires/reference.py`` writes one deck a driver, corner, temperature and
+       length, so the inv2-pmos-length fault reruns the inv_2 decks only. The README gives
+       CI's 2-core time and where a wires deck spends it.
    * - L
      - high
      - Leaving out every driver that rests on a left-out fit empties the wire rows.
      - A driver is built from the fits it needs and left out only on its own wire error; a
        wires bench with nothing to judge fails.
-     - Not built yet: the drivers and the wires bench. The device table leaves no part of
-       nfet_01v8 or pfet_01v8_hvt out today.
+     - ``tests/test_wires_flow.py::test_bench_with_nothing_left_to_judge_fails`` and
+       ``test_left_out_fit_must_name_the_driver`` (a driver resting on a left-out fit is judged,
+       and its row must name it). The device table leaves no part of nfet_01v8 or pfet_01v8_hvt
+       out today.
    * - M
      - medium
      - The lvt-for-hvt fault on a driver row would look up an lvt card at 0.42 um, which is

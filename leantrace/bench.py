@@ -132,7 +132,34 @@ def ring() -> int:
     return 0
 
 
-BENCHES = {"devices": devices, "ring": ring}
+def wires() -> int:
+    from leantrace.wires import flow
+
+    process, temp, header = _environment()
+    length_text = os.environ.get("SIGNOFF_LENGTH_UM")
+    if not length_text:
+        raise BenchError("SIGNOFF_LENGTH_UM not set; run this bench through signoff")
+    try:
+        length = float(length_text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_LENGTH_UM={length_text!r} is not a number") from None
+    rows = pending.read()
+
+    # models and references of every built driver
+    _say(f"wires bench: {process} {temp:g} C {length:g} um, drivers {', '.join(flow.BUILT)}")
+    condition = flow.run(process, temp, length, header, say=_say)
+    worst, notes = flow.gate(condition, rows)
+    for note in notes:
+        _say("  " + note)
+    for figure, case in worst.items():
+        _say(f"  worst {figure}: ratio {case.ratio:.3f} at {case.where} "
+             f"(model {case.model * 1e12:.2f} ps, ngspice {case.ngspice * 1e12:.2f} ps)")
+    for figure in ("pi", "d2m", "elmore", "pin", "slew"):
+        print(f"{figure}_error_ratio = {worst[figure].ratio:.4f}")
+    return 0
+
+
+BENCHES = {"devices": devices, "ring": ring, "wires": wires}
 
 
 def main(argv: list[str] | None = None) -> int:

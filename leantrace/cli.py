@@ -138,7 +138,8 @@ def wires(args) -> int:
     command = "lean-trace " + " ".join(shlex.quote(a) for a in args.argv)
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     try:
-        wire_run.execute(chosen, Path(args.out) if args.out else None, args.jobs, command, date, _progress)
+        wire_run.execute(chosen, Path(args.out) if args.out else None, args.jobs, command, date, _progress,
+                         args.sample, args.length)
     except (spice.SpiceError, sta.StaError, trees.TreeError, ValueError, RuntimeError) as error:
         _progress(f"lean-trace wires failed: {error}")
         return 1

@@ -15,7 +15,10 @@ WIRES = Path("reports/wires.md")
 # wire report tables: the start of each header line, and the columns that name a row
 WIRE_TABLES = {
     "| Tree | Length (um) | Figure |": (0, 1, 2),
-    "| Driver | Tree | Length (um) | Input edge |": (0, 1, 2, 3, 4, 8),
+    "| Driver | Tree | Length (um) | Input edge | Input slew (ps) | Arc delay": (0, 1, 2, 3, 4, 8),
+    "| Driver | Tree | Length (um) | Input edge | Input slew (ps) | Sink | ngspice pin": (0, 1, 2, 3, 4, 5),
+    "| Corner | Temp (C) | Length (um) |": (0, 1, 2),
+    "| Corner | Temp (C) | Driver |": (0, 1, 2),
 }
 
 

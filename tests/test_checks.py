@@ -256,6 +256,18 @@ WIRES = """# Wires
 | Driver | Tree | Length (um) | Input edge | Input slew (ps) | Arc delay (ps) | Output slew (ps) | Ceff (fF) | Sink | Wire delay (ps) |
 |---|---|---:|---|---:|---:|---:|---:|---|---:|
 | inv_2 | line20 | 2000 | rise | 50 | 43.13 | 29.59 | 10.53 | sink1:A | 0.575 |
+
+| Driver | Tree | Length (um) | Input edge | Input slew (ps) | Sink | ngspice pin (ps) | Model pin (ps) |
+|---|---|---:|---|---:|---|---:|---:|
+| inv_2 | line20 | 300 | rise | 50 | sink1 | 65.8 | 65.9 |
+
+| Corner | Temp (C) | Length (um) | pi-model | D2M |
+|---|---:|---:|---:|---:|
+| tt | 27 | 300 | 0.20 | 0.20 |
+
+| Corner | Temp (C) | Driver | Cases | Worst ratio |
+|---|---:|---|---:|---:|
+| tt | 25 | inv_2 | 24 | 0.12 |
 """
 
 
@@ -264,7 +276,7 @@ def test_consistency_wire_rows(tmp_path):
     committed.write_text(WIRES)
     sample = tmp_path / "sample.md"
     sample.write_text(WIRES.replace("| line20 | 2000 | Elmore sink delay | 1.86 |\n", ""))
-    assert consistency.check_wires(sample, committed) == 2
+    assert consistency.check_wires(sample, committed) == 5
     sample.write_text(WIRES.replace("0.575", "0.576"))
     with pytest.raises(consistency.ConsistencyError, match="differs"):
         consistency.check_wires(sample, committed)
@@ -274,3 +286,20 @@ def test_consistency_wire_rows(tmp_path):
     sample.write_text(WIRES.split("| Driver")[0])
     with pytest.raises(consistency.ConsistencyError, match="no table rows"):
         consistency.check_wires(sample, committed)
+    sample.write_text(WIRES.replace("| 65.9 |", "| 66.9 |"))
+    with pytest.raises(consistency.ConsistencyError, match="differs"):
+        consistency.check_wires(sample, committed)
+
+
+def test_wires_bench_needs_its_length(monkeypatch, capsys, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.delenv("SIGNOFF_LENGTH_UM", raising=False)
+    assert bench.main(["wires"]) == 1
+    assert "SIGNOFF_LENGTH_UM not set" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_LENGTH_UM", "long")
+    assert bench.main(["wires"]) == 1
+    assert "is not a number" in capsys.readouterr().err

@@ -6,8 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from leantrace import spice
-from leantrace.wires import ladder, liberty, pins, response, study, trees
+from leantrace.wires import ladder, liberty, response, study, trees
 from leantrace.wires.response import Thresholds
 
 CASE = Path(__file__).parent / "cases" / "wires" / "thresholds_30_70.lib"

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from leantrace import cells, spice
+from leantrace import spice
 from leantrace.wires import liberty, pins, trees
 
 # Fake cells on the kit's ports. The diode charges 1 fF on the rising input and holds it on the
@@ -67,13 +67,18 @@ def test_kit_cells_against_liberty(build):
             print(f"{cell} A {edge}: ngspice {ours * 1e15:.3f} fF, Liberty {theirs * 1e15:.3f} fF, "
                   f"ratio {ours / theirs:.3f}")
             assert 0.75 <= ours / theirs <= 1.33
+            early = getattr(cap, f"{edge}_to_threshold")
+            print(f"{cell} A {edge}: {early * 1e15:.3f} fF up to the delay threshold")
+            assert 0.5 * ours < early < 1.2 * ours
 
 
 def test_missing_or_reversed_charge_fails():
-    good = {"q_inv_1_rise": -3.6e-15, "q_inv_1_fall": 3.6e-15, "q_buf_8_rise": -1.1e-14, "q_buf_8_fall": 1.1e-14}
+    good = {"q_inv_1_rise": -3.6e-15, "q_inv_1_fall": 3.6e-15, "q_buf_8_rise": -1.1e-14, "q_buf_8_fall": 1.1e-14,
+            "q_inv_1_rise_threshold": -1.53e-15, "q_inv_1_fall_threshold": 1.62e-15,
+            "q_buf_8_rise_threshold": -5e-15, "q_buf_8_fall_threshold": 5e-15}
     caps = pins.caps_from(good, 1.8)
     print(f"from hand charges: {caps}")
-    assert caps[trees.INV_1] == pins.PinCap(2e-15, 2e-15)
+    assert caps[trees.INV_1] == pytest.approx(pins.PinCap(2e-15, 2e-15, 1.7e-15, 1.8e-15))
 
     missing = dict(good)
     del missing["q_buf_8_fall"]
@@ -84,7 +89,7 @@ def test_missing_or_reversed_charge_fails():
 
     # a sign slip gives a negative capacitance
     reversed_sense = dict(good, q_inv_1_rise=3.6e-15)
-    with pytest.raises(pins.PinError, match="must both be positive") as caught:
+    with pytest.raises(pins.PinError, match="must all be positive") as caught:
         pins.caps_from(reversed_sense, 1.8)
     print(caught.value)
 
@@ -112,10 +117,12 @@ def test_unknown_port_fails(build):
 def test_loads_pick_the_edge():
     tree = trees.build("branch3", 300, 0.9, 0.08e-15)
     for rise, fall in ((2e-15, 3e-15), (3e-15, 2e-15)):
-        caps = {trees.INV_1: pins.PinCap(rise, fall)}
+        caps = {trees.INV_1: pins.PinCap(rise, fall, rise / 2, fall / 3)}
         rising, falling = pins.loads(tree, caps, True), pins.loads(tree, caps, False)
         print(f"rise {rise:g} fall {fall:g}: rising {rising}, falling {falling}")
         assert rising == {"sink1:A": rise, "sink2:A": rise, "sink3:A": rise}
         assert falling == {"sink1:A": fall, "sink2:A": fall, "sink3:A": fall}
+        assert pins.loads(tree, caps, True, to_threshold=True)["sink2:A"] == rise / 2
+        assert pins.loads(tree, caps, False, to_threshold=True)["sink3:A"] == fall / 3
     with pytest.raises(pins.PinError, match="no measured capacitance"):
         pins.loads(trees.build("line_buf8", 300, 0.9, 0.08e-15), caps)

@@ -7,7 +7,7 @@ import pytest
 
 from synthetic import card_points, known_card
 
-from leantrace.devices import fit, model, sweeps, thesis
+from leantrace.devices import fit, sweeps, thesis
 
 VDD = 1.8
 

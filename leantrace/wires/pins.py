@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from leantrace import cells, spice
+from leantrace.wires.response import Thresholds
 from leantrace.wires.trees import BUF_8, INV_1, RCTree
 
 # list each cell with its input and output pins
@@ -34,9 +35,12 @@ class PinError(spice.SpiceError):
 
 @dataclass(frozen=True)
 class PinCap:
-    """Charge per volt of one full input swing, farads."""
+    """Charge per volt of one full input swing, farads, and per volt of the part of the swing up to
+    the input's delay threshold, which is the charge that sets the delay."""
     rise: float
     fall: float
+    rise_to_threshold: float
+    fall_to_threshold: float
 
 
 def _tag(cell: str) -> str:
@@ -69,22 +73,31 @@ def fixtures(vdd: float) -> str:
     return "\n".join(lines)
 
 
-def measure_lines() -> tuple[str, list[str]]:
-    """Integrate each source's current over its edge and the settling after it."""
+def measure_lines(thresholds: Thresholds) -> tuple[str, list[str]]:
+    """Integrate each source's current over its edge and the settling after it, and over the edge
+    up to the input's delay threshold."""
     lines, names = [], []
     for cell in CELLS:
         tag = _tag(cell)
         for edge, start in (("rise", START_S), ("fall", START_S + GAP_S)):
             name = f"q_{tag}_{edge}"
             lines.append(f".measure tran {name} integ i(vin_{tag}) from={start:g} to={start + GAP_S:g}")
-            names.append(name)
+            share = thresholds.input_rise if edge == "rise" else 1 - thresholds.input_fall
+            early = f"q_{tag}_{edge}_threshold"
+            lines.append(f".measure tran {early} integ i(vin_{tag}) from={start:g} to={start + share * EDGE_S:.6g}")
+            names += [name, early]
     return "\n".join(lines), names
 
 
-def deck(process: str = PROCESS, temp: float = TEMP_C, vdd: float = VDD, header: str | None = None) -> spice.Deck:
+def deck(process: str = PROCESS, temp: float = TEMP_C, vdd: float = VDD, header: str | None = None,
+         thresholds: Thresholds | None = None) -> spice.Deck:
     if not vdd > 0:
         raise PinError(f"supply {vdd!r} V must be positive")
-    measures, names = measure_lines()
+    thresholds = thresholds or Thresholds()
+    if not (0 < thresholds.input_rise < 1 and 0 < thresholds.input_fall < 1):
+        raise PinError(f"input thresholds {thresholds.input_rise:g} and {thresholds.input_fall:g} must lie "
+                       "inside the swing")
+    measures, names = measure_lines(thresholds)
     text = spice.render(
         "pin_cap.sp",
         process=process,
@@ -100,41 +113,52 @@ def deck(process: str = PROCESS, temp: float = TEMP_C, vdd: float = VDD, header:
     return spice.Deck(f"pin caps {process}/{temp:g}C/{vdd:g}V", text, measures=tuple(names))
 
 
-def caps_from(measures: dict[str, float], vdd: float, name: str = "pin caps") -> dict[str, PinCap]:
+def caps_from(measures: dict[str, float], vdd: float, name: str = "pin caps",
+              thresholds: Thresholds | None = None) -> dict[str, PinCap]:
     """A source's current is positive flowing into its positive node from outside, so the charge it
     delivers into the circuit is minus the integral. A falling input takes charge back."""
+    thresholds = thresholds or Thresholds()
     out = {}
     for cell in CELLS:
         tag = _tag(cell)
         charges = {}
         for edge in ("rise", "fall"):
-            key = f"q_{tag}_{edge}"
-            if key not in measures:
-                raise PinError(f"deck {name}: measurement {key} missing")
-            charges[edge] = -measures[key]
-        cap = PinCap(rise=charges["rise"] / vdd, fall=-charges["fall"] / vdd)
-        if not (cap.rise > 0 and cap.fall > 0):
-            raise PinError(f"deck {name}: {cell} input charge gives rise {cap.rise:.4g} F and "
-                           f"fall {cap.fall:.4g} F, which must both be positive")
+            for key in (f"q_{tag}_{edge}", f"q_{tag}_{edge}_threshold"):
+                if key not in measures:
+                    raise PinError(f"deck {name}: measurement {key} missing")
+                charges[key] = -measures[key]
+        rise_part = vdd * thresholds.input_rise
+        fall_part = vdd * (1 - thresholds.input_fall)
+        cap = PinCap(rise=charges[f"q_{tag}_rise"] / vdd, fall=-charges[f"q_{tag}_fall"] / vdd,
+                     rise_to_threshold=charges[f"q_{tag}_rise_threshold"] / rise_part,
+                     fall_to_threshold=-charges[f"q_{tag}_fall_threshold"] / fall_part)
+        if not all(value > 0 for value in (cap.rise, cap.fall, cap.rise_to_threshold, cap.fall_to_threshold)):
+            raise PinError(f"deck {name}: {cell} input charge gives {cap} farads, which must all be positive")
         out[cells.full_name(cell)] = cap
     return out
 
 
 def measure(process: str = PROCESS, temp: float = TEMP_C, vdd: float = VDD, header: str | None = None,
-            build: Path | None = None) -> dict[str, PinCap]:
+            build: Path | None = None, thresholds: Thresholds | None = None) -> dict[str, PinCap]:
     """Rise and fall input capacitance of every study cell, by full cell name."""
-    pins = deck(process, temp, vdd, header)
+    pins = deck(process, temp, vdd, header, thresholds)
     result = spice.run(pins, build)
-    return caps_from(result.measures, vdd, pins.name)
+    return caps_from(result.measures, vdd, pins.name, thresholds)
 
 
-def loads(tree: RCTree, caps: dict[str, PinCap], rising: bool = True) -> dict[str, float]:
-    """Capacitance at each sink pin of a tree, by pin name, for a rising or falling sink."""
+def loads(tree: RCTree, caps: dict[str, PinCap], rising: bool = True, to_threshold: bool = False
+          ) -> dict[str, float]:
+    """Capacitance at each sink pin of a tree, by pin name, for a rising or falling sink: of the
+    whole swing, or up to the delay threshold."""
     out = {}
     for sink in tree.sinks:
         if sink.cell not in caps:
             raise PinError(f"net {tree.net}: no measured capacitance for sink cell {sink.cell}")
         if sink.pin != CELLS[sink.cell][0]:
             raise PinError(f"net {tree.net}: sink {sink.name} is not the measured pin {CELLS[sink.cell][0]}")
-        out[sink.name] = caps[sink.cell].rise if rising else caps[sink.cell].fall
+        cap = caps[sink.cell]
+        if to_threshold:
+            out[sink.name] = cap.rise_to_threshold if rising else cap.fall_to_threshold
+        else:
+            out[sink.name] = cap.rise if rising else cap.fall
     return out

@@ -4,17 +4,23 @@ from __future__ import annotations
 
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 from typing import Callable
 
-from leantrace import spice
-from leantrace.wires import sta, study, technology, trees
+from leantrace import pending, spice
+from leantrace.wires import flow, liberty, lumped, report, sta, study, technology, trees
 
 Say = Callable[[str], None]
 
 # one length of each tree; line20 at 2000 um is the strong-driver case of the plan's review
 SAMPLES = {"ci": (("line20", 2000.0), ("branch3", 300.0), ("line_buf8", 1000.0))}
+
+# the driver figures: the report's own condition, the bench's corners and temperatures
+REPORT = ("tt", 25.0)
+CORNERS = ("tt", "ss", "ff")
+BENCH_TEMPS = (27.0, 150.0)
+DRIVER_SAMPLES = {"ci": {"lengths": (300.0,), "grid": (("tt", 27.0),), "driver_only": (("tt", 25.0),)}}
 
 
 def _say(message: str) -> None:
@@ -53,11 +59,41 @@ def timing_table(chosen: list[tuple[str, float]], folder: Path, jobs: int, say: 
         return [row for rows in pool.map(one, work) for row in rows]
 
 
+def _grid_point(process: str, temp: float, length: float) -> report.GridPoint:
+    condition = flow.run(process, temp, length)
+    return report.GridPoint(process, temp, length, tuple(case for run_ in condition.runs for case in run_.cases))
+
+
+def _driver_only(process: str, temp: float) -> list:
+    thresholds = liberty.thresholds(liberty.default_path())
+    cases = []
+    for model in flow.models(process, temp).values():
+        cases += lumped.compare(model, thresholds)
+    return cases
+
+
+def driver_figures(lengths: tuple[float, ...], grid: tuple[tuple[str, float], ...],
+                   driver_only: tuple[tuple[str, float], ...], jobs: int, say: Say = _say):
+    """Driver figures at the report's condition and at each corner and temperature of the grid, and
+    the driver-only figure, one worker a condition."""
+    report_points = [(REPORT[0], REPORT[1], length) for length in lengths]
+    grid_points = [(process, temp, length) for process, temp in grid for length in lengths]
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {point: pool.submit(_grid_point, *point) for point in report_points + grid_points}
+        lumps = {point: pool.submit(_driver_only, *point) for point in driver_only}
+        done = {}
+        for number, (point, future) in enumerate(futures.items(), start=1):
+            done[point] = future.result()
+            say(f"wires: [{number}/{len(futures)}] drivers at {point[0]} {point[1]:g} C {point[2]:g} um")
+        only = {point: future.result() for point, future in lumps.items()}
+    return [done[point] for point in report_points], [done[point] for point in grid_points], only
+
+
 def execute(chosen: list[tuple[str, float]], out: Path | None, jobs: int, command: str, date: str,
-            say: Say = _say) -> Path:
+            say: Say = _say, sample: str | None = None, lengths: list[float] | None = None) -> Path:
     """The wire-only figure and the OpenSTA table of the trees and lengths chosen, written as a report."""
     folder = (out or Path("results")) / "wires"
-    report = (out / "wires.md") if out else Path("reports/wires.md")
+    report_file = (out / "wires.md") if out else Path("reports/wires.md")
 
     # wire-only figure against ngspice
     setup = study.prepare()
@@ -70,18 +106,59 @@ def execute(chosen: list[tuple[str, float]], out: Path | None, jobs: int, comman
     timing = timing_table(chosen, folder / "spef", jobs, say)
     say(f"wires: wrote {len(timing) // (2 * len(sta.SLEWS_PS))} netlists and SPEF files under {folder / 'spef'}")
 
+    # driver models against ngspice
+    plan = DRIVER_SAMPLES.get(sample) if sample else None
+    driver_lengths = plan["lengths"] if plan else tuple(lengths or trees.LENGTHS_UM)
+    grid = plan["grid"] if plan else tuple((process, temp) for process in CORNERS for temp in BENCH_TEMPS)
+    only = plan["driver_only"] if plan else (REPORT,) + grid
+    at_report, at_grid, driver_only = driver_figures(driver_lengths, grid, only, jobs, say)
+    grid_text, notes = report.grid_table(at_grid, pending.read())
+
     lines = [
         "# Wires",
         "",
         f"This report was made by `{command}` on {date} ({spice.provenance()}). It holds the "
-        "wire-only figure, which drives each tree from an ideal source through 1.5 kohm, and the "
-        "OpenSTA table of the five drivers on the same trees. The driver models and the gated wires "
-        "bench are not built yet.",
+        "wire-only figure, which drives each tree from an ideal source through 1.5 kohm, the OpenSTA "
+        f"table of the five drivers on the same trees, and the driver figures of {', '.join(flow.BUILT)}, "
+        "whose models rest on the device cards. The models of nand3_2, a21oi_1 and mux2_1 are not built yet.",
         "",
         study.section(rows, setup),
         sta.markdown(timing),
+        "## Driver and wire delays at tt and 25 C",
+        "",
+        "Each driver model is integrated against the pi-model of the tree that the SPEF reader gives "
+        "back, and its pin waveform is carried to each sink through the two-pole transfer (pi-model) or "
+        "convolved with the D2M lognormal. Elmore adds the tree's m1 to the model's pin delay. ngspice "
+        "runs the kit netlist of the driver on the full ladder with the kit's sink cells. Each sink pin "
+        "carries the charge per volt that the sink cell takes up to its input delay threshold. Delays run "
+        "from the input's 50% crossing, and slews are 20-80%. Times are in ps. The rows share their "
+        "keys with the OpenSTA table above.",
+        "",
+        report.delay_table(at_report),
+        "",
+        "## Worst ratios by corner and temperature",
+        "",
+        "These are the figures of the wires bench: the worst of abs(model - ngspice) / max(5% of ngspice, "
+        "2 ps) over the drivers, edges, slews, trees and sinks at each corner, temperature and length. "
+        "The pi-model and D2M rows gate at 1.0. Elmore, pin and slew are reported only.",
+        "",
+        grid_text,
+        "",
     ]
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(lines).rstrip() + "\n")
-    say(f"wrote {report}")
-    return report
+    if notes:
+        lines += ["Notes from signoff/pending:", ""] + [f"- {note}" for note in notes] + [""]
+    lines += [
+        "## Driver-only figure",
+        "",
+        "Each driver model drives a lumped capacitor of "
+        f"{report.loads_text()} fF against ngspice of the kit netlist into the same capacitor, under both "
+        "input edges and the three input slews. The ratio is taken on the pin delay as above. A wire "
+        "miss with a small driver-only ratio lies in the wire model.",
+        "",
+        report.driver_only_table(driver_only),
+    ]
+    report_path = report_file
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text("\n".join(lines).rstrip() + "\n")
+    say(f"wrote {report_path}")
+    return report_path

@@ -50,6 +50,7 @@ class Driver:
     input: str
     output: str
     ties: tuple[tuple[str, int], ...] = ()
+    inverting: bool = True
 
     @property
     def name(self) -> str:
@@ -59,10 +60,10 @@ class Driver:
 # the side inputs hold the arc from input to output sensitised
 DRIVERS = (
     Driver("sky130_fd_sc_hd__inv_2", "A", "Y"),
-    Driver("sky130_fd_sc_hd__clkbuf_4", "A", "X"),
+    Driver("sky130_fd_sc_hd__clkbuf_4", "A", "X", inverting=False),
     Driver("sky130_fd_sc_hd__nand3_2", "A", "Y", (("B", 1), ("C", 1))),
     Driver("sky130_fd_sc_hd__a21oi_1", "A1", "Y", (("A2", 1), ("B1", 0))),
-    Driver("sky130_fd_sc_hd__mux2_1", "A0", "X", (("S", 0), ("A1", 0))),
+    Driver("sky130_fd_sc_hd__mux2_1", "A0", "X", (("S", 0), ("A1", 0)), inverting=False),
 )
 
 

@@ -1,0 +1,149 @@
+"""Driver and wire figures against ngspice"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from leantrace.ring.stage import StageError
+from leantrace.wires import moments, pins, response
+from leantrace.wires.drive import DriveError, DriverModel, Load
+from leantrace.wires.ladder import SLEWS_S
+from leantrace.wires.reference import EDGES, DriverReference
+from leantrace.wires.response import Thresholds
+from leantrace.wires.study import FLOOR_S, SHARE
+from leantrace.wires.trees import RCTree
+
+SETTLE_ELMORES = 10.0
+
+# figure names as the bench prints them, in report order
+FIGURES = {
+    "pi": "pi-model sink delay",
+    "d2m": "D2M sink delay",
+    "elmore": "Elmore sink delay",
+    "pin": "pi-model pin delay",
+    "slew": "pi-model sink slew",
+}
+
+
+class DrivenError(RuntimeError):
+    """A driver case that gave no figure."""
+
+
+@dataclass(frozen=True)
+class Case:
+    """One figure of one sink (or of the pin) under one driver, edge, slew and tree."""
+    figure: str
+    driver: str
+    edge: str
+    slew: float
+    tree: str
+    length_um: float
+    sink: str
+    model: float
+    ngspice: float
+
+    @property
+    def ratio(self) -> float:
+        return ratio(self.model, self.ngspice)
+
+    @property
+    def where(self) -> str:
+        return f"{self.driver} {self.edge} {self.slew * 1e12:g} ps {self.tree} {self.sink}"
+
+
+@dataclass(frozen=True)
+class Figures:
+    """Model figures of one circuit: the pin delay, and per sink pin the three sink delays and
+    the pi-path slew."""
+    pin: float
+    pi: dict[str, float]
+    d2m: dict[str, float]
+    elmore: dict[str, float]
+    slew: dict[str, float]
+
+
+def ratio(model: float, ngspice: float) -> float:
+    """abs(model - ngspice) over 5% of ngspice or 2 ps, whichever is larger."""
+    if not (math.isfinite(model) and math.isfinite(ngspice)):
+        raise DrivenError(f"model {model!r} s or ngspice {ngspice!r} s is not a finite time")
+    return abs(model - ngspice) / max(SHARE * abs(ngspice), FLOOR_S)
+
+
+def worst(cases: list[Case]) -> Case:
+    """The case with the largest ratio; the first of equals."""
+    if not cases:
+        raise DrivenError("no cases to pick the worst from")
+    found = cases[0]
+    for case in cases[1:]:
+        if case.ratio > found.ratio:
+            found = case
+    return found
+
+
+def figures(model: DriverModel, tree: RCTree, rising_input: bool, full: float, thresholds: Thresholds
+            ) -> Figures:
+    """Pin and sink figures of one circuit, tree loaded with its sink pins."""
+    vdd = model.vdd
+    rising_output = model.output_rising(rising_input)
+    transfer = moments.transfer_moments(tree, 3)
+    slowest = max(float(transfer[0, sink.node]) for sink in tree.sinks)
+    label = f"the pi-model of {tree.net} at {tree.length_um:g} um"
+    source, pin = model.pin(rising_input, full, Load.pi(moments.pi_model(tree), label),
+                            extra=SETTLE_ELMORES * slowest)
+    pin_delay = response.delay(source, pin, vdd, rising_input, rising_output, thresholds)
+
+    found = Figures(pin_delay, {}, {}, {}, {})
+    for sink in tree.sinks:
+        m1, m2, m3 = (float(value) for value in transfer[:, sink.node])
+
+        # carry the pin waveform through the two-pole sink transfer
+        wave = response.through(pin, moments.two_pole(m1, m2, m3))
+        found.pi[sink.name] = response.delay(source, wave, vdd, rising_input, rising_output, thresholds)
+        found.slew[sink.name] = response.slew(wave, vdd, rising_output, thresholds)
+
+        # convolve the pin waveform with the D2M lognormal
+        wave, _ = response.lognormal(pin, m1, m2)
+        found.d2m[sink.name] = response.delay(source, wave, vdd, rising_input, rising_output, thresholds)
+        found.elmore[sink.name] = pin_delay + m1
+    return found
+
+
+def compare(model: DriverModel, reference: DriverReference, read_trees: dict[str, RCTree],
+            caps: dict[str, pins.PinCap]) -> list[Case]:
+    """Every figure of every circuit of one driver deck, the trees as the SPEF reader gave them."""
+    plan = reference.plan
+    cases = []
+    for edge in EDGES:
+        rising_input = edge == "rise"
+        rising_output = model.output_rising(rising_input)
+        for slew in SLEWS_S:
+            full = plan.thresholds.full_ramp(slew, rising_input)
+            for name, tree in read_trees.items():
+                timing = reference.at(edge, slew, name)
+                if timing.circuit.output != ("rise" if rising_output else "fall"):
+                    raise DrivenError(f"deck {plan.deck.name}: circuit {timing.circuit.name} has a "
+                                      f"{timing.circuit.output} output, the model a "
+                                      f"{'rising' if rising_output else 'falling'} one")
+                loaded = tree.with_loads(pins.loads(timing.circuit.tree, caps, rising_output, to_threshold=True))
+                try:
+                    found = figures(model, loaded, rising_input, full, plan.thresholds)
+                except (DriveError, moments.ReductionError, response.ResponseError, StageError) as error:
+                    raise DrivenError(f"{model.driver.name} {edge} {slew * 1e12:g} ps {name}: {error}") from error
+                common = (model.driver.name, edge, slew, name, plan.length_um)
+                cases.append(Case("pin", *common, "pin", found.pin, timing.pin.delay))
+                for sink in tree.sinks:
+                    measured = timing.sinks[sink.name]
+                    for figure in ("pi", "d2m", "elmore"):
+                        cases.append(Case(figure, *common, sink.name, getattr(found, figure)[sink.name],
+                                          measured.delay))
+                    cases.append(Case("slew", *common, sink.name, found.slew[sink.name], measured.slew))
+    return cases
+
+
+def worst_by_figure(cases: list[Case]) -> dict[str, Case]:
+    found = {}
+    for figure in FIGURES:
+        chosen = [case for case in cases if case.figure == figure]
+        found[figure] = worst(chosen)
+    return found

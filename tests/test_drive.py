@@ -1,0 +1,116 @@
+"""Driver model integration"""
+
+import math
+
+import numpy as np
+import pytest
+
+from leantrace.ring.stage import CurrentTable
+from leantrace.wires import cellnet, drive, response
+from leantrace.wires.drive import DriverModel, Load, StageModel
+from leantrace.wires.moments import PiModel
+from leantrace.wires.nodecaps import BINS, NodeCaps
+from leantrace.wires.sta import Driver
+
+VDD = 1.8
+OHM = 10e3
+SELF_F = 1e-15
+
+
+def resistor_driver(inverting=False):
+    """A stage whose output follows its input through OHM, so its response has a closed form."""
+    stage = cellnet.Stage("A", "Y", (("pfet_01v8_hvt", 1.0, 1),), (("nfet_01v8", 0.65, 1),))
+    up = CurrentTable(VDD, lambda vin, vout: (vin - vout) / OHM)
+    down = CurrentTable(VDD, lambda vin, vout: 0.0 * vin)
+    edge = NodeCaps(("Y",), VDD, np.full((1, BINS), SELF_F), np.zeros((1, 1, BINS)), np.zeros((1, BINS)))
+    caps = {True: edge, False: edge}
+    driver = Driver("sky130_fd_sc_hd__resistor", "A", "Y", inverting=inverting)
+    return DriverModel(driver, "tt", 27.0, VDD, [StageModel(stage, up, down)], caps)
+
+
+def ramp_into_rc(full, tau):
+    """50% time of the response of RC to a 0-to-1 ramp lasting full, past the ramp's end."""
+    return tau * math.log(2 * tau * (math.exp(full / tau) - 1) / full)
+
+
+@pytest.mark.parametrize("full", [50e-12, 500e-12, 1.5e-9])
+def test_lumped_load_against_the_closed_form(full):
+    model = resistor_driver()
+    load_f = 99e-15
+    tau = OHM * (load_f + SELF_F)
+    source, pin = model.respond(True, full, Load.lumped(load_f, "99 fF"), 12 * tau + full)
+    expected = ramp_into_rc(full, tau) - full / 2
+    found = pin.crossing(VDD / 2) - source.crossing(VDD / 2)
+    print(f"ramp {full * 1e12:g} ps into {tau * 1e9:g} ns: {found * 1e12:.3f} ps against {expected * 1e12:.3f} ps")
+    assert found == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_pi_load_against_the_two_pole_response():
+    model = resistor_driver()
+    pi = PiModel(near=30e-15, resistance=2e3, far=60e-15)
+    span = 12 * OHM * 91e-15
+    source, pin = model.respond(True, 150e-12, Load.pi(pi, "pi"), span)
+    exact = response.pi_pin(source, OHM, PiModel(pi.near + SELF_F, pi.resistance, pi.far))
+    worst = np.max(np.abs(pin.volts - exact.volts))
+    print(f"driver on a pi-model against the two-pole response: worst {worst * 1e3:.4f} mV")
+    assert worst < 1e-4 * VDD
+
+
+def test_falling_edge_mirrors_rising():
+    model = resistor_driver()
+    load = Load.lumped(50e-15, "50 fF")
+    _, rising = model.respond(True, 200e-12, load, 6e-9)
+    _, falling = model.respond(False, 200e-12, load, 6e-9)
+    assert np.max(np.abs(rising.volts + falling.volts - VDD)) < 1e-4 * VDD
+
+
+def test_pin_waits_for_the_tail():
+    model = resistor_driver()
+    source, pin = model.pin(True, 100e-12, Load.lumped(50e-15, "50 fF"), extra=5e-9)
+    print(f"span {pin.time[-1] * 1e9:.2f} ns")
+    assert pin.time[-1] >= 5e-9 and abs(pin.volts[-1] - VDD) < drive.SETTLED * VDD
+
+
+def test_step_bound_names_cell_edge_and_load(monkeypatch):
+    monkeypatch.setattr(drive, "MAX_EVALUATIONS", 50)
+    with pytest.raises(drive.DriveError, match=r"resistor falling input into line20 pi-model: .*50 evaluations"):
+        resistor_driver().respond(False, 100e-12, Load.lumped(50e-15, "line20 pi-model"), 5e-9)
+
+
+def test_unsettled_pin_fails(monkeypatch):
+    model = resistor_driver()
+    monkeypatch.setattr(DriverModel, "drive_resistance", lambda self: 1.0)
+    monkeypatch.setattr(drive, "MAX_SPANS", 1)
+    with pytest.raises(drive.DriveError, match="did not settle within 1 spans"):
+        model.pin(True, 100e-12, Load.lumped(50e-15, "50 fF"))
+
+
+def test_negative_load_fails():
+    with pytest.raises(drive.DriveError, match="must not be negative"):
+        resistor_driver().respond(True, 100e-12, Load(-1e-15, 0.0, 0.0, "bad"), 1e-9)
+
+
+def test_settled_levels_of_an_inverter():
+    model = resistor_driver()
+    assert model.settled(0.0)[0] == pytest.approx(0.0, abs=1e-6)
+    assert model.settled(VDD)[0] == pytest.approx(VDD, abs=1e-6)
+
+
+def test_width_without_a_fit_is_named():
+    with pytest.raises(drive.DriveError, match="nfet_01v8 at W = 0.5 um"):
+        drive.fit_cards("tt", {("nfet_01v8", 0.5)})
+
+
+def test_needs_reads_the_cell_widths():
+    print("inv_2 and clkbuf_4 rest on", drive.needs(Driver("sky130_fd_sc_hd__inv_2", "A", "Y")),
+          drive.needs(Driver("sky130_fd_sc_hd__clkbuf_4", "A", "X", inverting=False)))
+    assert drive.needs(Driver("sky130_fd_sc_hd__inv_2", "A", "Y")) == {("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0)}
+    assert drive.needs(Driver("sky130_fd_sc_hd__clkbuf_4", "A", "X", inverting=False)) == {
+        ("nfet_01v8", 0.42), ("pfet_01v8_hvt", 1.0)}
+
+
+def test_caps_for_other_nodes_are_refused():
+    edge = NodeCaps(("Q",), VDD, np.full((1, BINS), SELF_F), np.zeros((1, 1, BINS)), np.zeros((1, BINS)))
+    caps = {True: edge, False: edge}
+    with pytest.raises(drive.DriveError, match="capacitances are for nodes"):
+        drive.build(Driver("sky130_fd_sc_hd__inv_2", "A", "Y"), None, caps, "tt", 27.0, VDD)

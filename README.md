@@ -13,8 +13,12 @@ __pfet_01v8_hvt, at the tt, ss and ff corners and at -40, 27, 110 and 150 C. Eac
 its own temperature law, (4.6) and (4.7) of the same thesis, and is judged at 0, 85 and 125 C,
 which no fit sees. From those cards lean-trace predicts the
 period of the thesis's 123-stage process-identifier ring (Section 5.1), measures it in ngspice
-over supply and temperature, and finds the supply where its frequency is flattest. The wire
-models are not built yet and stand as a `not-built:` row in `signoff/pending`.
+over supply and temperature, and finds the supply where its frequency is flattest. It reduces
+RC trees written as SPEF to Elmore, D2M and pi-model delays, drives them with models of kit
+cells built from the same cards, and holds the sink delays against ngspice runs of the
+transistor driver and the full ladder. The drivers sky130_fd_sc_hd__inv_2 and __clkbuf_4 are
+built; __nand3_2, __a21oi_1 and __mux2_1 are not built yet and stand as a `not-built:` row in
+`signoff/pending`.
 
 ## Set-up and use
 
@@ -24,7 +28,7 @@ set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make run` | creates `.venv`, installs the package, writes the full device table and runs the full ring grid |
+| `make run` | creates `.venv`, installs the package, writes the full device table, runs the full ring grid and writes the wires report |
 | `make test` | creates `.venv` if needed and runs the CI steps: pytest, the CLI on the CI sample, the consistency check and `signoff run signoff/lean-trace.toml` |
 
 `.ci/run` runs `make test` after installing any missing Debian packages, and prints the
@@ -149,19 +153,63 @@ to y3. A pin waveform reaches each sink through a two-pole transfer matched to m
 impulse response whose median is D2M and whose mean is m1. Slew and delay thresholds come from
 the header of the kit's sky130_fd_sc_hd__tt_025C_1v80 Liberty.
 
-The command writes `reports/wires.md` (or `DIR/wires.md`) with two tables, and the netlists and
-SPEF files under `results/wires/spef/`:
+### Driver models
+
+Each driver model is built from the kit netlist of its cell: the stages from the driven input to
+the output, and in each stage the devices between the output node and the rails, parallel
+fingers added. Every device current comes from the device card at the cell's own width
+(nfet_01v8 at 0.42 and 0.65 um, pfet_01v8_hvt at 1.0 um), and a width with no card is an error
+that names the width. The charge that each stage node takes per volt is measured in ngspice on
+the kit netlist, in six parts of the swing, with the node forced and every other node held as
+it is while that node moves during a rising or a falling input edge. The model is integrated in
+time with scipy against the pi-model of the loaded tree, with a bound on the number of
+evaluations. Nothing in a driver model is calibrated on a tree, so every tree load is unseen.
+[doc/wires.md](doc/wires.md) gives the equations.
+
+The sink pins carry the charge per volt that the sink cell takes up to its input delay
+threshold, measured in ngspice with the cell's output free.
+
+### Reference decks and the wires bench
+
+One ngspice deck a driver, corner, temperature and length holds 18 circuits: both input edges,
+input ramps of 50, 150 and 400 ps Liberty slew, and the three trees, each with the driver's kit
+netlist, the full ladder and the kit's sink cells. A deck ends once every measurement has its
+crossing (`.option autostop`). The wires bench (`python -m leantrace.bench wires`) runs the
+decks of every built driver at the corner, temperature and length that `signoff` sets, and
+prints the worst ratio of each figure:
+
+| Figure | Definition | Limit |
+|---|---|---|
+| `wires.pi_error_ratio` | abs(sink delay - ngspice) / max(5% of ngspice, 2 ps), driver model on the pi-model, pin waveform through the two-pole transfer | 1.0 |
+| `wires.d2m_error_ratio` | the same, pin waveform convolved with the D2M lognormal | 1.0 |
+| `wires.elmore_error_ratio` | the same, model pin delay plus m1 | reported |
+| `wires.pin_error_ratio` | the same ratio on the driver-pin delay | reported |
+| `wires.slew_error_ratio` | the same ratio on the 20-80% sink slew of the pi-model path | reported |
+
+The rows hold at tt, ss and ff, at 27 and 150 C, and at 100, 300, 1000 and 2000 um. A driver,
+tree or edge whose figure misses is left out and listed in `signoff/pending` as
+`left-out:wires/DRIVER/CORNER/TEMP/LENGTH`, optionally followed by `/TREE` and `/EDGE`, with its
+measured ratio. The bench fails if a listed case meets the limit, or if nothing is left to
+judge. A driver whose device card is left out of the device table is still built and judged, and
+the device's `left-out:` row must name it.
+
+### Report
+
+The command writes `reports/wires.md` (or `DIR/wires.md`) and the netlists and SPEF files
+under `results/wires/spef/`:
 
 | Table | Contents |
 |---|---|
-| wire-only figure | each tree driven through 1.5 kohm by 50, 150 and 400 ps ramps and a step, the full ladder in ngspice against the pi-model path, D2M and Elmore, as the worst of abs(model - ngspice) / max(5% of ngspice, 2 ps) per method, tree and length; it gates nothing yet |
+| wire-only figure | each tree driven through 1.5 kohm by 50, 150 and 400 ps ramps and a step, the full ladder in ngspice against the pi-model path, D2M and Elmore, as the worst ratio per method, tree and length; it gates nothing |
 | OpenSTA | OpenSTA 3.1.0 with the tt Liberty, the netlist and the SPEF, for each of the five drivers (inv_2, clkbuf_4, nand3_2, a21oi_1, mux2_1): the driver arc from report_dcalc and each sink's wire delay from report_checks |
+| driver and wire delays | at tt and 25 C, for every built driver, tree, length, edge, slew and sink: the ngspice and model pin delays, the ngspice, pi-model, D2M and Elmore sink delays and both sink slews |
+| worst ratios | the bench's five figures at each corner, 27 and 150 C, and length |
+| driver-only figure | each driver model into lumped capacitors of 10, 30, 90 and 180 fF against ngspice, so that a miss splits into its driver and wire parts |
 
-The sink pin capacitances are measured in ngspice on the kit netlist as charge per volt of
-swing. `python -m leantrace.wires.sta check FILE.spef ...` reads SPEF files into OpenSTA and
-fails on any warning or error; `make test` runs it on every SPEF of the CI sample. The driver
-models and the gated wires bench are not built yet and stand as a `not-built:` row in
-`signoff/pending`.
+`python -m leantrace.wires.sta check FILE.spef ...` reads SPEF files into OpenSTA and fails on
+any warning or error; `make test` runs it on every SPEF of the CI sample. With `--sample ci` the
+driver figures run at 300 um only, at tt and 25 C, at tt and 27 C, and the driver-only figure at
+tt and 25 C.
 
 ## Results
 
@@ -208,7 +256,16 @@ extracted from the cards' own curves, miss the ring's mean stage delay by 50% at
 against the thesis's 4 to 5%, and (4.9) is at or past its pole at 17 of the 336 points. That
 comparison gates nothing.
 
-The committed `reports/wires.md` was made by `lean-trace wires --jobs 8` in 5 s. On the
-wire-only figure the pi-model path stays within 0.07 of the limit and D2M within 0.38 on every
-tree and length; Elmore passes 1.0 only at 2000 um (1.86 on line20 and 1.93 on line_buf8, both
-on the step), which is reported and not gated.
+The committed `reports/wires.md` was made by `lean-trace wires --jobs 8` on 2026-12-23 in
+141 s, with the device cards cached. On the wire-only figure the pi-model path stays within
+0.07 of the limit and D2M within 0.38 on every tree and length; Elmore passes 1.0 only at
+2000 um (1.86 on line20 and 1.93 on line_buf8, both on the step), which is reported and not
+gated.
+
+With the inv_2 and clkbuf_4 models driving the trees, the worst ratio over the 24 corners,
+temperatures and lengths of the wires bench is 0.41 for the pi-model and for D2M (inv_2,
+falling input of 400 ps, branch3 at 100 um, ff, 27 C), 0.53 for Elmore and 0.39 for the pin
+delay. The pi-model sink slew passes 1.0 at light loads, up to 1.90 (tt, 150 C, 100 um),
+because each sink pin carries the charge up to its delay threshold, which is less than the
+charge of its whole swing. That row is reported and gates nothing. Into lumped capacitors the
+driver models stay within 0.21 at every corner and temperature.
