@@ -55,8 +55,9 @@ Round 1
        in the same deck.
      - ``tests/test_fit.py::test_narrow_fit_meets_limit_with_body_bias`` (the 0.42 um nfet_01v8
        card at tt meets the current limit on its held-out VSB = 0.45 V curves at every fit
-       temperature), and the devices bench, which judges the cards at every width. The nand3_2 stack current against
-       ngspice belongs to the nand3_2 driver, which is not built yet.
+       temperature), and the devices bench, which judges the cards at every width. The nand3_2 pull-down stack's DC
+       current with every gate at 1.8 V and the output at 0.9 V is within 0.5% of ngspice on the
+       kit netlist (``tests/test_stacks.py::test_nand3_2_stack_current_against_ngspice``).
    * - E
      - high
      - The closed form (4.9) has a pole inside the ring's supply grid.
@@ -123,7 +124,9 @@ Round 2
        delay to the pin's. Round 3, finding J, replaced the combined moments by a convolution.
      - ``tests/test_reductions.py::test_strong_driver_long_line`` (D2M and pi-model sink
        delays within 5% of ngspice on this case, with and without the sink pin); the wire-only
-       figure of ``lean-trace wires`` (reports/wires.md).
+       figure of ``lean-trace wires`` (reports/wires.md); and the rows wire_pi_error and
+       wire_d2m_error of every ``signoff run``, where the five driver models carry the pin
+       waveform to each sink through the two-pole transfer or the D2M lognormal.
    * - 2
      - high
      - The ring rows judge six points a corner, so a 15% miss at ss, 1.2 V and 70 C passes CI.
@@ -137,9 +140,8 @@ Round 2
        where the cell's own capacitance matters most) is never judged.
      - The wires bench will run all four lengths.
      - The wire-only figure of ``lean-trace wires`` runs all four lengths, and the wires bench
-       runs inv_2 and clkbuf_4 at all four (``length_um`` of the locked rows in
-       ``signoff/wires.limits.toml``, judged in every ``signoff run``). The three stacked drivers
-       are not built yet and stand in their ``not-built:`` row.
+       runs the five drivers at all four (``length_um`` of the locked rows in
+       ``signoff/wires.limits.toml``, judged in every ``signoff run``).
 
 Round 3
 -------

@@ -3,7 +3,7 @@
 import pytest
 
 from leantrace import cells
-from leantrace.wires import cellnet
+from leantrace.wires import cellnet, network, sta
 
 GARBLED = {
     "no subckt": ("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n", "no .subckt"),
@@ -31,29 +31,19 @@ def test_inv_2_as_the_kit_has_it():
     assert sorted((item.device, item.width, item.length) for item in cell.transistors) == [
         ("nfet_01v8", 0.65, 0.15), ("nfet_01v8", 0.65, 0.15),
         ("pfet_01v8_hvt", 1.0, 0.15), ("pfet_01v8_hvt", 1.0, 0.15)]
-    chain = cellnet.stages(cell, "A", "Y")
-    assert len(chain) == 1
-    assert chain[0].pull_down == (("nfet_01v8", 0.65, 2),)
-    assert chain[0].pull_up == (("pfet_01v8_hvt", 1.0, 2),)
+    net = network.build(sta.driver("inv_2"))
+    assert net.states == ("Y",)
+    assert sorted((g.device, g.width, g.ends, g.fingers) for g in net.groups) == [
+        ("nfet_01v8", 0.65, ("VGND", "Y"), 2), ("pfet_01v8_hvt", 1.0, ("VPWR", "Y"), 2)]
 
 
 def test_clkbuf_4_has_two_stages():
-    cell = cellnet.read("clkbuf_4")
-    chain = cellnet.stages(cell, "A", "X")
-    print("clkbuf_4 stages:", [(stage.gate, stage.output) for stage in chain])
-    assert [(stage.gate, stage.output) for stage in chain] == [("A", "a_27_47#"), ("a_27_47#", "X")]
-    assert chain[0].pull_down == (("nfet_01v8", 0.42, 1),) and chain[0].pull_up == (("pfet_01v8_hvt", 1.0, 1),)
-    assert chain[1].pull_down == (("nfet_01v8", 0.42, 4),) and chain[1].pull_up == (("pfet_01v8_hvt", 1.0, 4),)
-
-
-def test_series_stack_is_refused():
-    with pytest.raises(cellnet.CellNetError, match="series stacks|not one node"):
-        cellnet.stages(cellnet.read("nand3_2"), "A", "Y")
-
-
-def test_wrong_output_is_refused():
-    with pytest.raises(cellnet.CellNetError, match="reaches port|no chain|not one node"):
-        cellnet.stages(cellnet.read("inv_2"), "A", "X")
+    net = network.build(sta.driver("clkbuf_4"))
+    print("clkbuf_4 moves", net.states, "at depths", net.depth)
+    assert net.states == ("a_27_47#", "X") and net.depth == {"a_27_47#": 1, "X": 2}
+    assert sorted((g.device, g.width, g.gate, g.fingers) for g in net.groups) == [
+        ("nfet_01v8", 0.42, "A", 1), ("nfet_01v8", 0.42, "a_27_47#", 4),
+        ("pfet_01v8_hvt", 1.0, "A", 1), ("pfet_01v8_hvt", 1.0, "a_27_47#", 4)]
 
 
 @pytest.mark.parametrize("case", sorted(GARBLED))

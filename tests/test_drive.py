@@ -5,9 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from leantrace.ring.stage import CurrentTable
-from leantrace.wires import cellnet, drive, response
-from leantrace.wires.drive import DriverModel, Load, StageModel
+from leantrace.wires import drive, network, response
+from leantrace.wires.drive import DriverModel, GroupModel, Load
 from leantrace.wires.moments import PiModel
 from leantrace.wires.nodecaps import BINS, NodeCaps
 from leantrace.wires.sta import Driver
@@ -17,15 +16,26 @@ OHM = 10e3
 SELF_F = 1e-15
 
 
+class Resistor:
+    """A device table that is a plain resistor whatever its gate."""
+
+    def __call__(self, vgs, vds, vsb):
+        return vds / OHM
+
+
+class ResistorNetwork(network.Network):
+    def levels(self, high):
+        return {"A": high, "Y": high}
+
+
 def resistor_driver(inverting=False):
-    """A stage whose output follows its input through OHM, so its response has a closed form."""
-    stage = cellnet.Stage("A", "Y", (("pfet_01v8_hvt", 1.0, 1),), (("nfet_01v8", 0.65, 1),))
-    up = CurrentTable(VDD, lambda vin, vout: (vin - vout) / OHM)
-    down = CurrentTable(VDD, lambda vin, vout: 0.0 * vin)
+    """A driver whose output follows its input through OHM, so its response has a closed form."""
+    driver = Driver("sky130_fd_sc_hd__resistor", "A", "Y", inverting=inverting)
+    group = network.Group("nfet_01v8", "n", 0.65, "A", ("A", "Y"), "VNB", 1)
+    net = ResistorNetwork(driver, None, ("Y",), {"VNB": False}, (group,), {"Y": 1})
     edge = NodeCaps(("Y",), VDD, np.full((1, BINS), SELF_F), np.zeros((1, 1, BINS)), np.zeros((1, BINS)))
     caps = {True: edge, False: edge}
-    driver = Driver("sky130_fd_sc_hd__resistor", "A", "Y", inverting=inverting)
-    return DriverModel(driver, "tt", 27.0, VDD, [StageModel(stage, up, down)], caps)
+    return DriverModel(driver, "tt", 27.0, VDD, net, [GroupModel(group, Resistor(), 1, (1, 0), 2)], caps)
 
 
 def ramp_into_rc(full, tau):
@@ -107,6 +117,18 @@ def test_needs_reads_the_cell_widths():
     assert drive.needs(Driver("sky130_fd_sc_hd__inv_2", "A", "Y")) == {("nfet_01v8", 0.65), ("pfet_01v8_hvt", 1.0)}
     assert drive.needs(Driver("sky130_fd_sc_hd__clkbuf_4", "A", "X", inverting=False)) == {
         ("nfet_01v8", 0.42), ("pfet_01v8_hvt", 1.0)}
+
+
+def test_device_table_against_the_card():
+    from synthetic import known_card
+
+    card = known_card()
+    table = drive.DeviceTable(card, 27.0, VDD)
+    for vgs, vds, vsb in ((0.9, 0.9, 0.0), (1.23, 0.41, 0.37), (1.79, 1.87, 1.73), (0.35, 0.05, 0.2),
+                           (2.09, 2.09, 1.85)):
+        exact = float(card.current(vgs, vds, vsb, 27.0))
+        print(f"VGS {vgs}, VDS {vds}, VSB {vsb}: table {table(vgs, vds, vsb):.5g} A, card {exact:.5g} A")
+        assert table(vgs, vds, vsb) == pytest.approx(exact, rel=2e-3)
 
 
 def test_caps_for_other_nodes_are_refused():

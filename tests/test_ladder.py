@@ -13,8 +13,8 @@ from leantrace.wires import ladder, moments, pins, spef, study, technology, tree
 from leantrace.wires.response import Thresholds
 
 CASE = Path(__file__).parent / "cases" / "wires" / "line20_2000um_step.sp"
-CAPS = {trees.INV_1: pins.PinCap(2.0e-15, 2.2e-15, 1.8e-15, 1.7e-15),
-        trees.BUF_8: pins.PinCap(6.0e-15, 6.6e-15, 5.6e-15, 4.9e-15)}
+CAPS = {trees.INV_1: pins.PinCap(2.0e-15, 2.2e-15, (1.8e-15,) * 5, (1.7e-15,) * 5),
+        trees.BUF_8: pins.PinCap(6.0e-15, 6.6e-15, (5.6e-15,) * 5, (4.9e-15,) * 5)}
 
 
 def layer():

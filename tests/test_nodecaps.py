@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from leantrace.wires import cellnet, nodecaps, sta
+from leantrace.wires import network, nodecaps, sta
 
 INV_2 = sta.driver("inv_2")
 CLKBUF_4 = sta.driver("clkbuf_4")
@@ -13,8 +13,7 @@ VDD = 1.8
 def charges(driver, own_f=2e-15, cross_f=-0.5e-15, input_f=-1e-15, channel=3e-14):
     """Integrals a deck would give for constant charges per volt, with a channel current that is
     the same on the up and the down ramp."""
-    chain = cellnet.stages(cellnet.read(driver.cell), driver.input, driver.output)
-    nodes = [stage.output for stage in chain]
+    nodes = list(network.build(driver).states)
     part = VDD / nodecaps.BINS
     found = {}
     for edge in ("r", "f"):
@@ -38,9 +37,10 @@ def test_hand_charges_give_the_matrix():
 
 
 def test_parts_of_the_swing_interpolate_between_centres():
-    caps = nodecaps.NodeCaps(("Y",), VDD, np.array([[1.0, 1.0, 2.0, 4.0, 4.0, 4.0]]) * 1e-15,
+    caps = nodecaps.NodeCaps(("Y",), VDD, np.array([[1.0, 1.5, 2.0, 3.0, 4.0, 5.5]]) * 1e-15,
                              np.zeros((1, 1, 6)), np.zeros((1, 6)))
-    for volts, expected in ((0.0, 1.0), (0.75, 1.5), (1.2, 4.0), (1.8, 4.0)):
+    # centres at 0.15, 0.45 ... 1.65 V; flat beyond the end centres
+    for volts, expected in ((0.0, 1.0), (0.75, 1.75), (1.2, 3.5), (1.5, 4.75), (1.8, 5.5)):
         assert caps.matrix([volts])[0, 0] == pytest.approx(expected * 1e-15)
 
 
@@ -59,18 +59,19 @@ def test_missing_or_reversed_charge_fails(change, message):
         nodecaps.caps_from(INV_2, found, VDD)
 
 
-def test_coupling_of_the_wrong_sense_fails():
-    with pytest.raises(nodecaps.NodeCapError, match="others not"):
-        nodecaps.caps_from(INV_2, charges(INV_2, input_f=1e-15), VDD)
+def test_charges_that_store_nothing_fail():
+    # two nodes that each give up more charge to the other than they take themselves
+    with pytest.raises(nodecaps.NodeCapError, match="must store charge"):
+        nodecaps.caps_from(CLKBUF_4, charges(CLKBUF_4, own_f=1e-15, cross_f=-3e-15), VDD)
 
 
 def test_held_levels_follow_the_edge():
-    chain = cellnet.stages(cellnet.read(CLKBUF_4.cell), "A", "X")
-    # rising input: the stage ahead of the moving node has switched, the one behind it not yet
-    assert nodecaps.context(CLKBUF_4, chain, True, "A") == {"A": True, "a_27_47#": True, "X": False}
-    assert nodecaps.context(CLKBUF_4, chain, True, "a_27_47#") == {"A": True, "a_27_47#": True, "X": False}
-    assert nodecaps.context(CLKBUF_4, chain, True, "X") == {"A": True, "a_27_47#": False, "X": False}
-    assert nodecaps.context(CLKBUF_4, chain, False, "X") == {"A": False, "a_27_47#": True, "X": True}
+    net = network.build(CLKBUF_4)
+    # rising input: the nodes nearer the input have switched, the ones farther on not yet
+    assert nodecaps.context(net, True, "A") == {"A": True, "a_27_47#": True, "X": False}
+    assert nodecaps.context(net, True, "a_27_47#") == {"A": True, "a_27_47#": False, "X": False}
+    assert nodecaps.context(net, True, "X") == {"A": True, "a_27_47#": False, "X": True}
+    assert nodecaps.context(net, False, "X") == {"A": False, "a_27_47#": True, "X": False}
 
 
 def test_deck_forces_each_node_and_holds_the_rest():

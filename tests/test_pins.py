@@ -2,6 +2,7 @@
 
 import re
 
+import numpy as np
 import pytest
 
 from leantrace import spice
@@ -68,17 +69,29 @@ def test_kit_cells_against_liberty(build):
                   f"ratio {ours / theirs:.3f}")
             assert 0.75 <= ours / theirs <= 1.33
             early = getattr(cap, f"{edge}_to_threshold")
-            print(f"{cell} A {edge}: {early * 1e15:.3f} fF up to the delay threshold")
-            assert 0.5 * ours < early < 1.2 * ours
+            print(f"{cell} A {edge}: " + ", ".join(f"{value * 1e15:.3f}" for value in early)
+                  + " fF up to the delay threshold at ramps of " + ", ".join(f"{r * 1e12:g}" for r in pins.RAMPS_S) + " ps")
+            assert all(0.5 * ours < value < 1.2 * ours for value in early)
+
+
+def hand_charges():
+    found = {"q_inv_1_rise": -3.6e-15, "q_inv_1_fall": 3.6e-15, "q_buf_8_rise": -1.1e-14, "q_buf_8_fall": 1.1e-14}
+    for ramp, scale in zip(pins.RAMPS_S, (1.0, 1.1, 1.2, 1.3, 1.4)):
+        copy = pins._copy(ramp)
+        found[f"q_inv_1_rise_threshold{copy}"] = -1.53e-15 * scale
+        found[f"q_inv_1_fall_threshold{copy}"] = 1.62e-15 * scale
+        found[f"q_buf_8_rise_threshold{copy}"] = -5e-15 * scale
+        found[f"q_buf_8_fall_threshold{copy}"] = 5e-15 * scale
+    return found
 
 
 def test_missing_or_reversed_charge_fails():
-    good = {"q_inv_1_rise": -3.6e-15, "q_inv_1_fall": 3.6e-15, "q_buf_8_rise": -1.1e-14, "q_buf_8_fall": 1.1e-14,
-            "q_inv_1_rise_threshold": -1.53e-15, "q_inv_1_fall_threshold": 1.62e-15,
-            "q_buf_8_rise_threshold": -5e-15, "q_buf_8_fall_threshold": 5e-15}
+    good = hand_charges()
     caps = pins.caps_from(good, 1.8)
     print(f"from hand charges: {caps}")
-    assert caps[trees.INV_1] == pytest.approx(pins.PinCap(2e-15, 2e-15, 1.7e-15, 1.8e-15))
+    assert caps[trees.INV_1].rise == pytest.approx(2e-15) and caps[trees.INV_1].fall == pytest.approx(2e-15)
+    assert caps[trees.INV_1].rise_to_threshold == pytest.approx((1.7e-15, 1.87e-15, 2.04e-15, 2.21e-15, 2.38e-15))
+    assert caps[trees.INV_1].fall_to_threshold[0] == pytest.approx(1.8e-15)
 
     missing = dict(good)
     del missing["q_buf_8_fall"]
@@ -88,7 +101,7 @@ def test_missing_or_reversed_charge_fails():
     assert "pin caps tt/25C/1.8V" in str(caught.value)
 
     # a sign slip gives a negative capacitance
-    reversed_sense = dict(good, q_inv_1_rise=3.6e-15)
+    reversed_sense = dict(good, q_inv_1_rise_threshold_r250=3.6e-15)
     with pytest.raises(pins.PinError, match="must all be positive") as caught:
         pins.caps_from(reversed_sense, 1.8)
     print(caught.value)
@@ -117,12 +130,30 @@ def test_unknown_port_fails(build):
 def test_loads_pick_the_edge():
     tree = trees.build("branch3", 300, 0.9, 0.08e-15)
     for rise, fall in ((2e-15, 3e-15), (3e-15, 2e-15)):
-        caps = {trees.INV_1: pins.PinCap(rise, fall, rise / 2, fall / 3)}
+        early = tuple(rise / 2 + k * 1e-17 for k in range(5)), tuple(fall / 3 + k * 2e-17 for k in range(5))
+        caps = {trees.INV_1: pins.PinCap(rise, fall, *early)}
         rising, falling = pins.loads(tree, caps, True), pins.loads(tree, caps, False)
         print(f"rise {rise:g} fall {fall:g}: rising {rising}, falling {falling}")
         assert rising == {"sink1:A": rise, "sink2:A": rise, "sink3:A": rise}
         assert falling == {"sink1:A": fall, "sink2:A": fall, "sink3:A": fall}
-        assert pins.loads(tree, caps, True, to_threshold=True)["sink2:A"] == rise / 2
-        assert pins.loads(tree, caps, False, to_threshold=True)["sink3:A"] == fall / 3
+        ramps = {"sink1:A": 100e-12, "sink2:A": 100e-12, "sink3:A": 1000e-12}
+        assert pins.loads(tree, caps, True, ramps)["sink2:A"] == pytest.approx(early[0][1])
+        assert pins.loads(tree, caps, False, ramps)["sink3:A"] == pytest.approx(early[1][4])
     with pytest.raises(pins.PinError, match="no measured capacitance"):
         pins.loads(trees.build("line_buf8", 300, 0.9, 0.08e-15), caps)
+    with pytest.raises(pins.PinError, match="no input ramp"):
+        pins.loads(tree, caps, True, {"sink1:A": 1e-10})
+
+
+def test_threshold_charge_between_ramps():
+    # every measured point differs, so a wrong interval or edge shows
+    cap = pins.PinCap(2e-15, 2e-15, (1.0, 1.2, 1.5, 1.9, 2.4), (0.9, 1.0, 1.3, 1.6, 2.2))
+    cases = [(True, 150e-12, 1.2 + 0.3 * np.log(1.5) / np.log(2.5)),
+             (True, 700e-12, 1.9 + 0.5 * np.log(1.4) / np.log(2)),
+             (False, 700e-12, 1.6 + 0.6 * np.log(1.4) / np.log(2)),
+             (True, 20e-12, 1.0),
+             (False, 3e-9, 2.2)]
+    for rising, ramp, expected in cases:
+        found = cap.at_threshold(rising, ramp)
+        print(f"{'rise' if rising else 'fall'} at {ramp * 1e12:g} ps: {found:.4f}, by hand {expected:.4f}")
+        assert found == pytest.approx(expected)

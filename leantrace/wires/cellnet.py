@@ -7,7 +7,6 @@ from dataclasses import dataclass
 
 from leantrace import cells
 
-RAILS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "gnd", "VNB": "gnd"}
 PREFIX = "sky130_fd_pr__"
 
 # SPICE scale suffixes. The kit's models set .option scale=1e-6, so w=650000u is 0.65 um.
@@ -33,16 +32,6 @@ class Transistor:
     @property
     def polarity(self) -> str:
         return "n" if self.device.startswith("nfet") else "p"
-
-
-@dataclass(frozen=True)
-class Stage:
-    """A channel-connected group: devices between one output node and the rails, all gated by
-    one node. Each entry of pull_up and pull_down is (device, width, fingers)."""
-    gate: str
-    output: str
-    pull_up: tuple[tuple[str, float, int], ...]
-    pull_down: tuple[tuple[str, float, int], ...]
 
 
 @dataclass(frozen=True)
@@ -110,55 +99,6 @@ def read(cell: str) -> Cell:
     """The cell as the kit netlist has it. The driver model reads the kit's own file, never the
     build copy that the reference decks inline."""
     return parse(cells.extract(cell))
-
-
-def rail(node: str) -> str | None:
-    return RAILS.get(node)
-
-
-def _channel(item: Transistor) -> tuple[str, str]:
-    return item.drain, item.source
-
-
-def stages(cell: Cell, driven: str, output: str) -> list[Stage]:
-    """The chain of inverting stages from the driven input to the output, in order.
-
-    Each stage must be devices in parallel between its output node and a rail. Series stacks and
-    pass devices are refused here with the devices named."""
-    chain, gate = [], driven
-    for _ in range(len(cell.transistors)):
-        gated = [item for item in cell.transistors if item.gate == gate]
-        if not gated:
-            raise CellNetError(f"{cell.name}: no device is gated by {gate}")
-        outputs = {node for item in gated for node in _channel(item) if rail(node) is None}
-        if len(outputs) != 1:
-            raise CellNetError(f"{cell.name}: devices gated by {gate} drive {sorted(outputs)}, not one node")
-        node = outputs.pop()
-        up, down = {}, {}
-        for item in cell.transistors:
-            if node not in _channel(item):
-                continue
-            other = item.source if item.drain == node else item.drain
-            if item.gate != gate or rail(other) is None:
-                raise CellNetError(f"{cell.name}: {item.name} on {node} is not a device between the rail and "
-                                   f"{node} gated by {gate}; series stacks are not modelled here")
-            wanted = "vdd" if item.polarity == "p" else "gnd"
-            if rail(other) != wanted or rail(item.body) != wanted:
-                raise CellNetError(f"{cell.name}: {item.name} ({item.device}) has its source or body on "
-                                   f"{other}/{item.body}")
-            side = up if item.polarity == "p" else down
-            key = (item.device, item.width)
-            side[key] = side.get(key, 0) + 1
-        if not up or not down:
-            raise CellNetError(f"{cell.name}: node {node} lacks a pull-up or a pull-down")
-        chain.append(Stage(gate, node, tuple((d, w, n) for (d, w), n in sorted(up.items())),
-                           tuple((d, w, n) for (d, w), n in sorted(down.items()))))
-        if node == output:
-            return chain
-        if node in cell.ports:
-            raise CellNetError(f"{cell.name}: the chain from {driven} reaches port {node}, not {output}")
-        gate = node
-    raise CellNetError(f"{cell.name}: no chain from {driven} to {output}")
 
 
 def probe(cell: Cell, text: str, exposed: tuple[str, ...], name: str) -> str:

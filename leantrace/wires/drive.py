@@ -2,15 +2,16 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.interpolate import RectBivariateSpline
 
+from leantrace.devices import model as card_model
 from leantrace.devices.cards import CardSet
-from leantrace.ring.predict import _current
-from leantrace.ring.stage import CurrentTable, Waveform
-from leantrace.wires import cellnet, response
+from leantrace.ring.stage import Waveform
+from leantrace.wires import network, response
 from leantrace.wires.moments import PiModel
 from leantrace.wires.nodecaps import NodeCaps
 from leantrace.wires.sta import Driver
@@ -18,9 +19,19 @@ from leantrace.wires.sta import Driver
 MAX_EVALUATIONS = 400_000
 MAX_SPANS = 5
 SETTLED = 0.002
-RTOL = 1e-8
+RTOL = 1e-5
 RAMP_STEPS = 20
-TAIL_STEPS = 2000
+TAIL_STEPS = 100
+
+# a pass that only estimates slews
+COARSE_RTOL = 1e-3
+COARSE_TAIL_STEPS = 60
+SETTLE_S = 100e-9
+
+# device tables: gate and drain in 20 mV steps, body in 0.1 V steps
+TABLE_STEP = 0.02
+BODY_STEP = 0.1
+TABLE_MARGIN = 0.3
 
 
 class DriveError(RuntimeError):
@@ -48,15 +59,44 @@ class Load:
         return self.near + self.far
 
 
-@dataclass
-class StageModel:
-    stage: cellnet.Stage
-    pull_up: CurrentTable
-    pull_down: CurrentTable
+class DeviceTable:
+    """A card's drain current at one temperature on a grid of VGS, VDS and VSB, as magnitudes: a
+    cubic spline in VGS and VDS at each body bias, straight between body biases. The spline keeps
+    the currents smooth, which the stiff integrator needs to take long steps."""
 
-    def current(self, vin: float, vout: float) -> float:
-        """Current into the stage's output node."""
-        return self.pull_up(vin, vout) - self.pull_down(vin, vout)
+    def __init__(self, card: card_model.Card, temp: float, vdd: float):
+        self.gates = np.arange(-TABLE_MARGIN, vdd + TABLE_MARGIN + 1e-9, TABLE_STEP)
+        self.drains = np.arange(0.0, vdd + TABLE_MARGIN + 1e-9, TABLE_STEP)
+        self.bodies = np.arange(0.0, vdd + BODY_STEP + 1e-9, BODY_STEP)
+        vgs, vds = np.meshgrid(self.gates, self.drains, indexing="ij")
+        self.splines = []
+        for vsb in self.bodies:
+            with np.errstate(all="ignore"):
+                values = card.current(vgs, np.maximum(vds, 1e-9), vsb, temp)
+            values = np.where(vds > 0, values, 0.0)
+            if not np.all(np.isfinite(values)):
+                raise DriveError(f"device card gives a current that is not finite at VSB = {vsb:g} V")
+            self.splines.append(RectBivariateSpline(self.gates, self.drains, values, kx=3, ky=3))
+
+    def __call__(self, vgs: float, vds: float, vsb: float) -> float:
+        vgs = min(max(vgs, self.gates[0]), self.gates[-1])
+        vds = min(max(vds, 0.0), self.drains[-1])
+        place = min(max(vsb, 0.0), self.bodies[-1] - 1e-12) / BODY_STEP
+        k = int(place)
+        share = place - k
+        low = float(self.splines[k].ev(vgs, vds))
+        if share == 0.0:
+            return low
+        return low + share * (float(self.splines[k + 1].ev(vgs, vds)) - low)
+
+
+@dataclass
+class GroupModel:
+    group: network.Group
+    table: DeviceTable
+    gate: int
+    ends: tuple[int, int]
+    body: int
 
 
 @dataclass
@@ -65,56 +105,108 @@ class DriverModel:
     process: str
     temp: float
     vdd: float
-    stages: list[StageModel]
+    net: network.Network
+    groups: list[GroupModel]
     caps: dict[bool, NodeCaps]
+    dc: dict[float, np.ndarray] = field(default_factory=dict)
 
     @property
     def nodes(self) -> tuple[str, ...]:
-        return tuple(model.stage.output for model in self.stages)
+        return self.net.states
+
+    def voltages(self, states, vin: float) -> np.ndarray:
+        """Every node voltage: the states, the input, then the fixed nodes."""
+        fixed = [self.vdd if level else 0.0 for level in self.net.fixed.values()]
+        return np.concatenate([np.asarray(states, dtype=float), [vin], fixed])
+
+    def currents(self, states, vin: float) -> np.ndarray:
+        """Channel current into each state node. Every device's current flows from its higher to
+        its lower end, the lower end being an nfet's source and the higher a pfet's."""
+        volts = self.voltages(states, vin)
+        into = np.zeros(len(volts))
+        for item in self.groups:
+            a, b = item.ends
+            high, low = (a, b) if volts[a] >= volts[b] else (b, a)
+            if item.group.polarity == "n":
+                vgs = volts[item.gate] - volts[low]
+                vsb = volts[low] - volts[item.body]
+            else:
+                vgs = volts[high] - volts[item.gate]
+                vsb = volts[item.body] - volts[high]
+            current = item.group.fingers * item.table(vgs, volts[high] - volts[low], vsb)
+            into[high] -= current
+            into[low] += current
+        return into[:len(self.net.states)]
 
     def settled(self, vin: float) -> np.ndarray:
-        """DC node voltages for a held input, stage by stage."""
-        values, gate = [], vin
-        for model in self.stages:
-            low, high = -0.05 * self.vdd, 1.05 * self.vdd
-            for _ in range(60):
-                middle = 0.5 * (low + high)
-                if model.current(gate, middle) > 0:
-                    low = middle
-                else:
-                    high = middle
-            gate = 0.5 * (low + high)
-            values.append(gate)
-        return np.array(values)
+        """DC state voltages for a held input. From the switch-level levels each node relaxes
+        through SETTLE_S with 1 fF to ground, so a node held only by leakage keeps its level."""
+        if vin in self.dc:
+            return self.dc[vin].copy()
+        levels = self.net.levels(vin > self.vdd / 2)
+        start = np.array([self.vdd if levels[node] else 0.0 for node in self.net.states])
+        relaxed = solve_ivp(lambda t, y: self.currents(y, vin) / 1e-15, (0.0, SETTLE_S), start, method="LSODA",
+                            rtol=1e-9, atol=1e-9 * self.vdd)
+        if not relaxed.success:
+            raise DriveError(f"{self.driver.name}: no DC state for the input at {vin:g} V ({relaxed.message})")
+        self.dc[vin] = relaxed.y[:, -1]
+        return self.dc[vin].copy()
+
+    def held_current(self, vin: float, vout: float) -> float:
+        """DC current into the output held at vout, the other nodes relaxed as in settled."""
+        output = self.net.states.index(self.net.output)
+        levels = self.net.levels(vin > self.vdd / 2)
+        start = np.array([self.vdd if levels[node] else 0.0 for node in self.net.states])
+        start[output] = vout
+
+        def rates(t, y):
+            found = self.currents(y, vin) / 1e-15
+            found[output] = 0.0
+            return found
+
+        relaxed = solve_ivp(rates, (0.0, SETTLE_S), start, method="LSODA", rtol=1e-9, atol=1e-9 * self.vdd)
+        if not relaxed.success:
+            raise DriveError(f"{self.driver.name}: no DC state with the output held at {vout:g} V")
+        return float(self.currents(relaxed.y[:, -1], vin)[output])
+
+    def drive_currents(self) -> tuple[float, float]:
+        """The rising and the falling drive current: into and out of the output held at the rail
+        it leaves, with the input at the level that drives each edge."""
+        rising_input = self.output_rising(True)
+        rise = self.held_current(self.vdd if rising_input else 0.0, 0.0)
+        fall = -self.held_current(0.0 if rising_input else self.vdd, self.vdd)
+        return rise, fall
 
     def drive_resistance(self) -> float:
-        """Supply over the weaker on-current of the output stage, a scale for the time span."""
+        """Supply over the weaker current into the output at the start of an edge, a scale for
+        the time span."""
         currents = []
+        output = self.net.states.index(self.net.output)
         for vin in (0.0, self.vdd):
-            levels = self.settled(vin)
-            gate = levels[-2] if len(levels) > 1 else vin
-            start = self.vdd if levels[-1] < self.vdd / 2 else 0.0
-            currents.append(abs(self.stages[-1].current(gate, start)))
+            after = self.settled(vin)
+            start = after.copy()
+            start[output] = self.vdd - after[output]
+            currents.append(abs(self.currents(start, vin)[output]))
         if not min(currents) > 0:
-            raise DriveError(f"{self.driver.name}: output stage has no on-current")
+            raise DriveError(f"{self.driver.name}: output has no on-current")
         return self.vdd / min(currents)
 
     def output_rising(self, rising_input: bool) -> bool:
         return rising_input != self.driver.inverting
 
     def respond(self, rising_input: bool, full: float, load: Load, span: float,
-                samples: int = response.SAMPLES) -> tuple[Waveform, Waveform]:
+                samples: int = response.SAMPLES, coarse: bool = False) -> tuple[Waveform, Waveform]:
         """The input ramp and the driver-pin waveform on a uniform grid over span."""
-        return _integrate(self, rising_input, full, load, span, samples)
+        return _integrate(self, rising_input, full, load, span, samples, coarse=coarse)
 
     def pin(self, rising_input: bool, full: float, load: Load, extra: float = 0.0,
-            samples: int = response.SAMPLES) -> tuple[Waveform, Waveform]:
+            samples: int = response.SAMPLES, coarse: bool = False) -> tuple[Waveform, Waveform]:
         """The input and pin waveforms, over a span that grows until the pin has settled and lasts
         extra beyond that, so sinks behind the pin settle too."""
         span = full + 10 * self.drive_resistance() * max(load.total, 1e-16) + extra
         edge = "rising" if rising_input else "falling"
         for _ in range(MAX_SPANS):
-            source, pin = self.respond(rising_input, full, load, span, samples)
+            source, pin = self.respond(rising_input, full, load, span, samples, coarse)
             target = self.vdd if self.output_rising(rising_input) else 0.0
             settle = _settle_time(pin, target, SETTLED * self.vdd)
             if settle is not None and pin.time[-1] - settle >= extra:
@@ -135,7 +227,7 @@ def _settle_time(wave: Waveform, target: float, band: float) -> float | None:
 
 
 def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, span: float,
-               samples: int, every: bool = False):
+               samples: int, every: bool = False, coarse: bool = False):
     vdd = model.vdd
     source = response.ramp(vdd, full, rising_input, 0.0, span, samples)
     edge = "rising" if rising_input else "falling"
@@ -145,10 +237,10 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
     has_far = load.resistance > 0 and load.far > 0
 
     # near capacitance of the load on the pin
-    output = model.nodes[-1]
-    extra = {output: load.near if has_far else load.total}
+    output = model.nodes.index(model.net.output)
+    extra = {model.net.output: load.near if has_far else load.total}
     caps = model.caps[rising_input]
-    size = len(model.stages)
+    size = len(model.nodes)
     slope = (vdd if rising_input else -vdd) / full if full > 0 else 0.0
 
     def vin(t: float) -> float:
@@ -164,29 +256,26 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
             raise DriveError(f"{where}: integration passed {MAX_EVALUATIONS} evaluations")
         gate = vin(t)
         ramping = slope if 0 <= t < full else 0.0
-        currents = np.empty(size)
-        for k, stage in enumerate(model.stages):
-            currents[k] = stage.current(gate, y[k])
-            gate = y[k]
         nodes = y[:size]
-        currents -= caps.from_input(vin(t)) * ramping
+        currents = model.currents(nodes, gate) - caps.from_input(gate) * ramping
         out = np.empty(len(y))
         if has_far:
-            flow = (y[size - 1] - y[size]) / load.resistance
-            currents[size - 1] -= flow
+            flow = (y[output] - y[size]) / load.resistance
+            currents[output] -= flow
             out[size] = flow / load.far
         out[:size] = np.linalg.solve(caps.matrix(nodes, extra), currents)
         return out
 
     start = model.settled(vin(0.0))
-    initial = list(start) + ([start[-1]] if has_far else [])
+    initial = list(start) + ([start[output]] if has_far else [])
 
     # resolve the ramp finely, then let the steps grow over the settling tail
-    pieces = [(0.0, full, full / RAMP_STEPS), (full, span, span / TAIL_STEPS)] if full > 0 else [
-        (0.0, span, span / TAIL_STEPS)]
+    tail = COARSE_TAIL_STEPS if coarse else TAIL_STEPS
+    rtol = COARSE_RTOL if coarse else RTOL
+    pieces = [(0.0, full, full / RAMP_STEPS), (full, span, span / tail)] if full > 0 else [(0.0, span, span / tail)]
     volts = np.empty((len(initial), len(source.time)))
     for begin, end, step in pieces:
-        solution = solve_ivp(rhs, (begin, end), initial, method="LSODA", rtol=RTOL, atol=RTOL * vdd,
+        solution = solve_ivp(rhs, (begin, end), initial, method="LSODA", rtol=rtol, atol=rtol * vdd,
                              max_step=step, dense_output=True)
         if not solution.success:
             raise DriveError(f"{where}: integration failed: {solution.message}")
@@ -195,39 +284,35 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
         initial = solution.y[:, -1]
     if every:
         return source, {node: Waveform(source.time, volts[k]) for k, node in enumerate(model.nodes)}
-    return source, Waveform(source.time, volts[size - 1])
+    return source, Waveform(source.time, volts[output])
 
 
 def needs(driver: Driver) -> set[tuple[str, float]]:
     """The device fits a driver rests on, as (device, width)."""
-    cell = cellnet.read(driver.cell)
-    chain = cellnet.stages(cell, driver.input, driver.output)
-    return {(device, width) for stage in chain for device, width, _ in stage.pull_up + stage.pull_down}
+    return {(group.device, group.width) for group in network.build(driver).groups}
 
 
 def build(driver: Driver, found: CardSet, caps: dict[bool, NodeCaps], process: str, temp: float, vdd: float
           ) -> DriverModel:
-    """The driver's stages from the kit netlist, each device from its fit at its own width."""
-    cell = cellnet.read(driver.cell)
-    chain = cellnet.stages(cell, driver.input, driver.output)
+    """The driver's network from the kit netlist, each device from its fit at its own width."""
+    net = network.build(driver)
     nodes = {edge: edge_caps.nodes for edge, edge_caps in caps.items()}
-    if set(caps) != {True, False} or any(found_nodes != tuple(stage.output for stage in chain)
-                                         for found_nodes in nodes.values()):
-        raise DriveError(f"{driver.name}: capacitances are for nodes {nodes}, the stages drive "
-                         f"{tuple(stage.output for stage in chain)}")
-    models = []
-    for stage in chain:
-        ups = [(found.lookup(device, process, temp, width), fingers) for device, width, fingers in stage.pull_up]
-        downs = [(found.lookup(device, process, temp, width), fingers) for device, width, fingers in stage.pull_down]
-
-        def up(vin, vout, ups=ups):
-            return sum(fingers * _current(card, vdd - vin, vdd - vout, 0.0, temp) for card, fingers in ups)
-
-        def down(vin, vout, downs=downs):
-            return sum(fingers * _current(card, vin, vout, 0.0, temp) for card, fingers in downs)
-
-        models.append(StageModel(stage, CurrentTable(vdd, up), CurrentTable(vdd, down)))
-    return DriverModel(driver, process, temp, vdd, models, caps)
+    if set(caps) != {True, False} or any(found_nodes != net.states for found_nodes in nodes.values()):
+        raise DriveError(f"{driver.name}: capacitances are for nodes {nodes}, the network moves {net.states}")
+    order = list(net.states) + [driver.input] + list(net.fixed)
+    tables: dict[tuple[str, float], DeviceTable] = {}
+    groups = []
+    for group in net.groups:
+        key = (group.device, group.width)
+        if key not in tables:
+            tables[key] = DeviceTable(found.lookup(group.device, process, temp, group.width), temp, vdd)
+        try:
+            index = [order.index(node) for node in (group.gate, *group.ends, group.body)]
+        except ValueError as error:
+            raise DriveError(f"{driver.name}: a {group.device} connects a node the network does not hold ({error})")
+        groups.append(GroupModel(group, tables[key], index[0], (index[1], index[2]), index[3]))
+    model = DriverModel(driver, process, temp, vdd, net, groups, caps)
+    return model
 
 
 def fit_cards(process: str, wanted: set[tuple[str, float]], build=None) -> CardSet:

@@ -81,8 +81,8 @@ def worst(cases: list[Case]) -> Case:
     return found
 
 
-def figures(model: DriverModel, tree: RCTree, rising_input: bool, full: float, thresholds: Thresholds
-            ) -> Figures:
+def figures(model: DriverModel, tree: RCTree, rising_input: bool, full: float, thresholds: Thresholds,
+            coarse: bool = False) -> Figures:
     """Pin and sink figures of one circuit, tree loaded with its sink pins."""
     vdd = model.vdd
     rising_output = model.output_rising(rising_input)
@@ -90,7 +90,7 @@ def figures(model: DriverModel, tree: RCTree, rising_input: bool, full: float, t
     slowest = max(float(transfer[0, sink.node]) for sink in tree.sinks)
     label = f"the pi-model of {tree.net} at {tree.length_um:g} um"
     source, pin = model.pin(rising_input, full, Load.pi(moments.pi_model(tree), label),
-                            extra=SETTLE_ELMORES * slowest)
+                            extra=SETTLE_ELMORES * slowest, coarse=coarse)
     pin_delay = response.delay(source, pin, vdd, rising_input, rising_output, thresholds)
 
     found = Figures(pin_delay, {}, {}, {}, {})
@@ -109,6 +109,20 @@ def figures(model: DriverModel, tree: RCTree, rising_input: bool, full: float, t
     return found
 
 
+def sink_figures(model: DriverModel, tree: RCTree, built: RCTree, caps: dict[str, pins.PinCap],
+                 rising_input: bool, full: float, thresholds: Thresholds) -> Figures:
+    """Figures of one circuit on the tree as the SPEF reader gave it. Each sink pin carries its
+    charge up to the delay threshold under the ramp that reaches it: a coarse first pass takes the
+    pin deck's own ramp, the second the ramp that the first pass's pi-model sink slew gives."""
+    rising_output = model.output_rising(rising_input)
+    ramps = {sink.name: pins.EDGE_S for sink in built.sinks}
+    found = figures(model, tree.with_loads(pins.loads(built, caps, rising_output, ramps)), rising_input, full,
+                    thresholds, coarse=True)
+    ramps = {name: thresholds.full_ramp(slew, rising_output) for name, slew in found.slew.items()}
+    return figures(model, tree.with_loads(pins.loads(built, caps, rising_output, ramps)), rising_input, full,
+                   thresholds)
+
+
 def compare(model: DriverModel, reference: DriverReference, read_trees: dict[str, RCTree],
             caps: dict[str, pins.PinCap]) -> list[Case]:
     """Every figure of every circuit of one driver deck, the trees as the SPEF reader gave them."""
@@ -125,9 +139,8 @@ def compare(model: DriverModel, reference: DriverReference, read_trees: dict[str
                     raise DrivenError(f"deck {plan.deck.name}: circuit {timing.circuit.name} has a "
                                       f"{timing.circuit.output} output, the model a "
                                       f"{'rising' if rising_output else 'falling'} one")
-                loaded = tree.with_loads(pins.loads(timing.circuit.tree, caps, rising_output, to_threshold=True))
                 try:
-                    found = figures(model, loaded, rising_input, full, plan.thresholds)
+                    found = sink_figures(model, tree, timing.circuit.tree, caps, rising_input, full, plan.thresholds)
                 except (DriveError, moments.ReductionError, response.ResponseError, StageError) as error:
                     raise DrivenError(f"{model.driver.name} {edge} {slew * 1e12:g} ps {name}: {error}") from error
                 common = (model.driver.name, edge, slew, name, plan.length_um)

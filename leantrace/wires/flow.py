@@ -12,7 +12,7 @@ from leantrace.devices import catalog
 from leantrace.wires import drive, driven, liberty, nodecaps, pins, reference, sta, study, technology, trees
 
 # drivers whose models are built
-BUILT = ("inv_2", "clkbuf_4")
+BUILT = ("inv_2", "clkbuf_4", "nand3_2", "a21oi_1", "mux2_1")
 GATED = ("pi", "d2m")
 VDD = 1.8
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from leantrace import cells, spice
-from leantrace.wires import cellnet
+from leantrace.wires import cellnet, network
 from leantrace.wires.sta import Driver
 
 RISE_S = 120e-12
@@ -39,24 +39,35 @@ class NodeCaps:
     cross: np.ndarray
     input: np.ndarray
 
+    def _weights(self, volts) -> tuple[np.ndarray, np.ndarray]:
+        """Lower part index and the share of the next part for each voltage, flat beyond the
+        centres of the end parts."""
+        place = np.clip(np.asarray(volts, dtype=float) * BINS / self.vdd - 0.5, 0.0, BINS - 1 - 1e-12)
+        index = place.astype(int)
+        return index, place - index
+
     def _at(self, values: np.ndarray, volts: float) -> float:
-        centres = (np.arange(values.shape[-1]) + 0.5) * self.vdd / values.shape[-1]
-        return float(np.interp(volts, centres, values))
+        index, share = self._weights(volts)
+        return float(values[..., index] * (1 - share) + values[..., index + 1] * share)
 
     def matrix(self, volts, extra: dict[str, float] | None = None) -> np.ndarray:
-        """dQ/dV of the nodes at their voltages, with extra capacitance to ground by node."""
+        """dQ/dV of the nodes at their voltages, with extra capacitance to ground by node. Column j
+        is read at node j's voltage."""
         size = len(self.nodes)
-        matrix = np.empty((size, size))
-        for k in range(size):
-            for j in range(size):
-                matrix[k, j] = self._at(self.own[k] if j == k else self.cross[k, j], volts[j])
-            if extra and self.nodes[k] in extra:
-                matrix[k, k] += extra[self.nodes[k]]
+        full = self.cross.copy()
+        full[np.arange(size), np.arange(size)] = self.own
+        index, share = self._weights(volts)
+        columns = np.arange(size)
+        matrix = full[:, columns, index] * (1 - share) + full[:, columns, index + 1] * share
+        if extra:
+            for k, node in enumerate(self.nodes):
+                matrix[k, k] += extra.get(node, 0.0)
         return matrix
 
     def from_input(self, vin: float) -> np.ndarray:
         """Charge each node takes per volt of the input pin's swing, at the input's voltage."""
-        return np.array([self._at(self.input[k], vin) for k in range(len(self.nodes))])
+        index, share = self._weights(vin)
+        return self.input[:, index] * (1 - share) + self.input[:, index + 1] * share
 
     def swing(self) -> dict[str, float]:
         """Each node's own capacitance over the whole swing, the mean of its parts."""
@@ -67,25 +78,17 @@ def _label(node: str) -> str:
     return "".join(ch if ch.isalnum() else "_" for ch in node).lower()
 
 
-def context(driver: Driver, chain: list[cellnet.Stage], rising: bool, forced: str) -> dict[str, bool]:
-    """Levels held while one node moves during an edge of the input: the input and the stages
-    ahead of the moving node have switched, the stages behind it not yet."""
-    before, after = levels(chain, not rising), levels(chain, rising)
-    order = [driver.input] + [stage.output for stage in chain]
-    place = order.index(forced)
-    held = {driver.input: rising}
-    for index, stage in enumerate(chain, start=1):
-        held[stage.output] = after[stage.output] if index < place else before[stage.output]
+def context(net: network.Network, rising: bool, forced: str) -> dict[str, bool]:
+    """Levels held while one node moves during an edge of the input: the input and the nodes
+    nearer the input than the moving node have switched, the nodes farther on not yet. Nodes as
+    near as the moving one are held at their levels after the edge."""
+    before, after = net.levels(not rising), net.levels(rising)
+    driven = net.driver.input
+    place = 0 if forced == driven else net.depth[forced]
+    held = {driven: rising}
+    for node in net.states:
+        held[node] = after[node] if net.depth[node] <= place else before[node]
     return held
-
-
-def levels(chain: list[cellnet.Stage], high: bool) -> dict[str, bool]:
-    """Logic level of each stage node with the input held high or low."""
-    found, level = {}, high
-    for stage in chain:
-        level = not level
-        found[stage.output] = level
-    return found
 
 
 def _pwl(vdd: float) -> str:
@@ -103,24 +106,22 @@ def windows() -> list[tuple[str, float, float]]:
     return found
 
 
-def fixtures(driver: Driver, cell: cellnet.Cell, chain: list[cellnet.Stage], probe_name: str,
-             vdd: float) -> tuple[str, list[str]]:
-    """Each copy forces the input or one stage node up and down, the others held as they are while
-    that node moves during a rising or a falling input edge. Returns the lines and the measurement names."""
-    nodes = [stage.output for stage in chain]
-    internal = tuple(node for node in nodes if node not in cell.ports)
-    ties = dict(driver.ties)
+def fixtures(net: network.Network, probe_name: str, vdd: float) -> tuple[str, list[str]]:
+    """Each copy forces the input or one moving node up and down, the others held as they are while
+    that node moves during a rising or a falling input edge. Returns the lines and the measures."""
+    driver, cell = net.driver, net.cell
+    internal = tuple(node for node in net.states if node not in cell.ports)
     lines, measures = [], []
     for rising in (True, False):
-        for forced in [driver.input] + nodes:
-            state = context(driver, chain, rising, forced)
+        for forced in [driver.input] + list(net.states):
+            state = context(net, rising, forced)
             tag = f"{'r' if rising else 'f'}_{_label(forced)}"
-            net = {port: SUPPLIES[port] for port in SUPPLIES}
-            for pin, level in ties.items():
-                net[pin] = "vpwr" if level else "vgnd"
+            ports = {port: SUPPLIES[port] for port in SUPPLIES}
+            for pin, level in driver.ties:
+                ports[pin] = "vpwr" if level else "vgnd"
             lines.append(f"* {forced} forced as it moves on a {'rising' if rising else 'falling'} input")
             sources = {}
-            for node in [driver.input] + nodes:
+            for node in [driver.input] + list(net.states):
                 wire = f"{tag}_{_label(node)}"
                 source = f"v{wire}"
                 if node == forced:
@@ -128,12 +129,12 @@ def fixtures(driver: Driver, cell: cellnet.Cell, chain: list[cellnet.Stage], pro
                 else:
                     lines.append(f"{source} {wire} 0 dc {vdd if state[node] else 0:g}")
                 sources[node] = source
-                net[node] = wire
+                ports[node] = wire
             order = list(cell.ports) + list(internal)
-            missing = [port for port in order if port not in net]
+            missing = [port for port in order if port not in ports]
             if missing:
                 raise NodeCapError(f"{cell.name}: ports {', '.join(missing)} are neither driven nor tied")
-            lines.append(f"x{tag} {' '.join(net[port] for port in order)} {probe_name}")
+            lines.append(f"x{tag} {' '.join(ports[port] for port in order)} {probe_name}")
             for node, source in sources.items():
                 if node == driver.input and forced != driver.input:
                     continue
@@ -146,12 +147,11 @@ def fixtures(driver: Driver, cell: cellnet.Cell, chain: list[cellnet.Stage], pro
 def deck(driver: Driver, process: str, temp: float, vdd: float, header: str | None = None) -> spice.Deck:
     if not vdd > 0:
         raise NodeCapError(f"supply {vdd!r} V must be positive")
-    cell = cellnet.read(driver.cell)
-    chain = cellnet.stages(cell, driver.input, driver.output)
-    internal = tuple(stage.output for stage in chain if stage.output not in cell.ports)
+    net = network.build(driver)
+    internal = tuple(node for node in net.states if node not in net.cell.ports)
     probe_name = f"lt_probe_{driver.name}"
-    text = cellnet.probe(cell, cells.netlist(driver.cell), internal, probe_name)
-    lines, measures = fixtures(driver, cell, chain, probe_name, vdd)
+    text = cellnet.probe(net.cell, cells.netlist(driver.cell), internal, probe_name)
+    lines, measures = fixtures(net, probe_name, vdd)
     deck_text = spice.render(
         "driver_caps.sp",
         cell=driver.name,
@@ -176,9 +176,7 @@ def caps_from(driver: Driver, measures: dict[str, float], vdd: float, name: str 
     A source's current is positive flowing into its positive node from outside, so the charge it
     delivers is minus the integral. The channel currents depend on the forced voltage alone, and it
     spends as long in each part on the up ramp as on the down ramp, so they cancel in the difference."""
-    cell = cellnet.read(driver.cell)
-    chain = cellnet.stages(cell, driver.input, driver.output)
-    nodes = [stage.output for stage in chain]
+    nodes = list(network.build(driver).states)
     size = len(nodes)
     part = vdd / BINS
 
@@ -208,11 +206,13 @@ def caps_from(driver: Driver, measures: dict[str, float], vdd: float, name: str 
                     else:
                         cross[k, j, b] = value
 
-        # a node takes charge of its own swing, and gives charge up as another node or the input rises
-        if not (np.all(own > 0) and np.all(cross <= RESIDUE_F) and np.all(from_input <= RESIDUE_F)):
+        # a node takes charge of its own swing, and the nodes together store charge
+        stores = all(np.all(np.linalg.eigvals(np.diag(own[:, b]) + cross[:, :, b]).real > 0) for b in range(BINS))
+        if not (np.all(own > 0) and stores and np.all(np.isfinite(from_input))):
             raise NodeCapError(f"deck {name}: {driver.name} gives own {own}, cross {cross} and input "
-                               f"{from_input} farads; own charges must be positive and the others not")
-        found[rising] = NodeCaps(tuple(nodes), vdd, own, np.minimum(cross, 0.0), np.minimum(from_input, 0.0))
+                               f"{from_input} farads; own charges must be positive and the matrix must store "
+                               "charge")
+        found[rising] = NodeCaps(tuple(nodes), vdd, own, cross, from_input)
     return found
 
 

@@ -5,6 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from leantrace import cells, spice
 from leantrace.wires.response import Thresholds
 from leantrace.wires.trees import BUF_8, INV_1, RCTree
@@ -19,7 +21,11 @@ SUPPLIES = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
 EDGE_S = 100e-12
 START_S = 0.5e-9
 SETTLE_S = 1.5e-9
-GAP_S = EDGE_S + SETTLE_S
+
+# input ramps, 0 to 100%, at which the charge up to the delay threshold is measured; the
+# EDGE_S copy also gives the charge of the whole swing
+RAMPS_S = (50e-12, 100e-12, 250e-12, 500e-12, 1000e-12)
+GAP_S = max(RAMPS_S) + SETTLE_S
 STOP_S = START_S + 2 * GAP_S
 STEP_S = 1e-12
 
@@ -36,11 +42,18 @@ class PinError(spice.SpiceError):
 @dataclass(frozen=True)
 class PinCap:
     """Charge per volt of one full input swing, farads, and per volt of the part of the swing up to
-    the input's delay threshold, which is the charge that sets the delay."""
+    the input's delay threshold under each input ramp of RAMPS_S, which is the charge that sets
+    the delay. A slower ramp lets more of the output's Miller charge in before the threshold."""
     rise: float
     fall: float
-    rise_to_threshold: float
-    fall_to_threshold: float
+    rise_to_threshold: tuple[float, ...]
+    fall_to_threshold: tuple[float, ...]
+
+    def at_threshold(self, rising: bool, ramp: float) -> float:
+        """The charge per volt up to the threshold under a ramp of ramp seconds, straight in the
+        logarithm of the ramp between measured ramps and flat beyond them."""
+        values = self.rise_to_threshold if rising else self.fall_to_threshold
+        return float(np.interp(np.log(max(ramp, 1e-15)), np.log(RAMPS_S), values))
 
 
 def _tag(cell: str) -> str:
@@ -61,15 +74,20 @@ def _ports(cell: str, node_in: str, node_out: str) -> str:
     return " ".join(ports[name] for name in order)
 
 
+def _copy(ramp: float) -> str:
+    return "" if ramp == EDGE_S else f"_r{round(ramp * 1e12)}"
+
+
 def fixtures(vdd: float) -> str:
-    """A source a cell that rises at START_S and falls one gap later."""
+    """A source a cell and ramp that rises at START_S and falls one gap later."""
     rise, fall = START_S, START_S + GAP_S
     lines = []
     for cell in CELLS:
-        tag = _tag(cell)
-        lines.append(f"vin_{tag} in_{tag} 0 pwl(0 0 {rise:g} 0 {rise + EDGE_S:g} {vdd:g} "
-                     f"{fall:g} {vdd:g} {fall + EDGE_S:g} 0)")
-        lines.append(f"x_{tag} {_ports(cell, f'in_{tag}', f'out_{tag}')} {cells.full_name(cell)}")
+        for ramp in RAMPS_S:
+            tag = _tag(cell) + _copy(ramp)
+            lines.append(f"vin_{tag} in_{tag} 0 pwl(0 0 {rise:g} 0 {rise + ramp:g} {vdd:g} "
+                         f"{fall:g} {vdd:g} {fall + ramp:g} 0)")
+            lines.append(f"x_{tag} {_ports(cell, f'in_{tag}', f'out_{tag}')} {cells.full_name(cell)}")
     return "\n".join(lines)
 
 
@@ -82,10 +100,13 @@ def measure_lines(thresholds: Thresholds) -> tuple[str, list[str]]:
         for edge, start in (("rise", START_S), ("fall", START_S + GAP_S)):
             name = f"q_{tag}_{edge}"
             lines.append(f".measure tran {name} integ i(vin_{tag}) from={start:g} to={start + GAP_S:g}")
+            names.append(name)
             share = thresholds.input_rise if edge == "rise" else 1 - thresholds.input_fall
-            early = f"q_{tag}_{edge}_threshold"
-            lines.append(f".measure tran {early} integ i(vin_{tag}) from={start:g} to={start + share * EDGE_S:.6g}")
-            names += [name, early]
+            for ramp in RAMPS_S:
+                early = f"q_{tag}_{edge}_threshold{_copy(ramp)}"
+                lines.append(f".measure tran {early} integ i(vin_{tag}{_copy(ramp)}) from={start:g} "
+                             f"to={start + share * ramp:.6g}")
+                names.append(early)
     return "\n".join(lines), names
 
 
@@ -123,16 +144,20 @@ def caps_from(measures: dict[str, float], vdd: float, name: str = "pin caps",
         tag = _tag(cell)
         charges = {}
         for edge in ("rise", "fall"):
-            for key in (f"q_{tag}_{edge}", f"q_{tag}_{edge}_threshold"):
+            keys = [f"q_{tag}_{edge}"] + [f"q_{tag}_{edge}_threshold{_copy(ramp)}" for ramp in RAMPS_S]
+            for key in keys:
                 if key not in measures:
                     raise PinError(f"deck {name}: measurement {key} missing")
                 charges[key] = -measures[key]
         rise_part = vdd * thresholds.input_rise
         fall_part = vdd * (1 - thresholds.input_fall)
         cap = PinCap(rise=charges[f"q_{tag}_rise"] / vdd, fall=-charges[f"q_{tag}_fall"] / vdd,
-                     rise_to_threshold=charges[f"q_{tag}_rise_threshold"] / rise_part,
-                     fall_to_threshold=-charges[f"q_{tag}_fall_threshold"] / fall_part)
-        if not all(value > 0 for value in (cap.rise, cap.fall, cap.rise_to_threshold, cap.fall_to_threshold)):
+                     rise_to_threshold=tuple(charges[f"q_{tag}_rise_threshold{_copy(ramp)}"] / rise_part
+                                             for ramp in RAMPS_S),
+                     fall_to_threshold=tuple(-charges[f"q_{tag}_fall_threshold{_copy(ramp)}"] / fall_part
+                                             for ramp in RAMPS_S))
+        values = (cap.rise, cap.fall) + cap.rise_to_threshold + cap.fall_to_threshold
+        if not all(value > 0 for value in values):
             raise PinError(f"deck {name}: {cell} input charge gives {cap} farads, which must all be positive")
         out[cells.full_name(cell)] = cap
     return out
@@ -146,10 +171,10 @@ def measure(process: str = PROCESS, temp: float = TEMP_C, vdd: float = VDD, head
     return caps_from(result.measures, vdd, pins.name, thresholds)
 
 
-def loads(tree: RCTree, caps: dict[str, PinCap], rising: bool = True, to_threshold: bool = False
+def loads(tree: RCTree, caps: dict[str, PinCap], rising: bool = True, ramps: dict[str, float] | None = None
           ) -> dict[str, float]:
     """Capacitance at each sink pin of a tree, by pin name, for a rising or falling sink: of the
-    whole swing, or up to the delay threshold."""
+    whole swing, or with ramps (0 to 100% input ramp by pin name) up to the delay threshold."""
     out = {}
     for sink in tree.sinks:
         if sink.cell not in caps:
@@ -157,8 +182,10 @@ def loads(tree: RCTree, caps: dict[str, PinCap], rising: bool = True, to_thresho
         if sink.pin != CELLS[sink.cell][0]:
             raise PinError(f"net {tree.net}: sink {sink.name} is not the measured pin {CELLS[sink.cell][0]}")
         cap = caps[sink.cell]
-        if to_threshold:
-            out[sink.name] = cap.rise_to_threshold if rising else cap.fall_to_threshold
+        if ramps is not None:
+            if sink.name not in ramps:
+                raise PinError(f"net {tree.net}: no input ramp for sink {sink.name}")
+            out[sink.name] = cap.at_threshold(rising, ramps[sink.name])
         else:
             out[sink.name] = cap.rise if rising else cap.fall
     return out

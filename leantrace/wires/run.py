@@ -119,8 +119,8 @@ def execute(chosen: list[tuple[str, float]], out: Path | None, jobs: int, comman
         "",
         f"This report was made by `{command}` on {date} ({spice.provenance()}). It holds the "
         "wire-only figure, which drives each tree from an ideal source through 1.5 kohm, the OpenSTA "
-        f"table of the five drivers on the same trees, and the driver figures of {', '.join(flow.BUILT)}, "
-        "whose models rest on the device cards. The models of nand3_2, a21oi_1 and mux2_1 are not built yet.",
+        "table of the five drivers on the same trees, and the driver figures of the same five drivers, "
+        "whose models rest on the device cards.",
         "",
         study.section(rows, setup),
         sta.markdown(timing),
@@ -130,7 +130,8 @@ def execute(chosen: list[tuple[str, float]], out: Path | None, jobs: int, comman
         "back, and its pin waveform is carried to each sink through the two-pole transfer (pi-model) or "
         "convolved with the D2M lognormal. Elmore adds the tree's m1 to the model's pin delay. ngspice "
         "runs the kit netlist of the driver on the full ladder with the kit's sink cells. Each sink pin "
-        "carries the charge per volt that the sink cell takes up to its input delay threshold. Delays run "
+        "carries the charge per volt that the sink cell takes up to its input delay threshold, under the "
+        "input ramp that a first pass of the model gives it. Delays run "
         "from the input's 50% crossing, and slews are 20-80%. Times are in ps. The rows share their "
         "keys with the OpenSTA table above.",
         "",

@@ -15,10 +15,9 @@ which no fit sees. From those cards lean-trace predicts the
 period of the thesis's 123-stage process-identifier ring (Section 5.1), measures it in ngspice
 over supply and temperature, and finds the supply where its frequency is flattest. It reduces
 RC trees written as SPEF to Elmore, D2M and pi-model delays, drives them with models of kit
-cells built from the same cards, and holds the sink delays against ngspice runs of the
-transistor driver and the full ladder. The drivers sky130_fd_sc_hd__inv_2 and __clkbuf_4 are
-built; __nand3_2, __a21oi_1 and __mux2_1 are not built yet and stand as a `not-built:` row in
-`signoff/pending`.
+cells built from the same cards (sky130_fd_sc_hd__inv_2, __clkbuf_4, __nand3_2, __a21oi_1 and
+__mux2_1), and holds the sink delays against ngspice runs of the transistor driver and the full
+ladder.
 
 ## Set-up and use
 
@@ -32,10 +31,11 @@ set-up on a fresh machine:
 | `make test` | creates `.venv` if needed and runs the CI steps: pytest, the CLI on the CI sample, the consistency check and `signoff run signoff/lean-trace.toml` |
 
 `.ci/run` runs `make test` after installing any missing Debian packages, and prints the
-pending list and its own duration. On a clean clone with an empty HOME and an empty cache,
-held to two cores of this machine with `taskset -c 0,1` (so `nproc` gives 2), it passed in
-18 min 2 s, ending in SIGNOFF PASS; that time was measured, not estimated. The CLI sample took
-6 minutes of it, most of that fitting the 24 cards on two workers, and `signoff run` 9 minutes.
+pending list and its own duration. On a clean clone with an empty HOME and an empty cache, held
+to two cores of this machine with `taskset -c 0,1` (so `nproc` gives 2), commit 4fa2b58 (the
+inv_2 and clkbuf_4 drivers) passed in 36 min 26 s, ending in SIGNOFF PASS: pytest took 3 min 24 s,
+`signoff run` 24 minutes (its spec rows 893 s and its three faults 524 s). That time was measured,
+not estimated. That run judged the inv_2 and clkbuf_4 drivers only.
 
 ### Sign-off
 
@@ -155,19 +155,22 @@ the header of the kit's sky130_fd_sc_hd__tt_025C_1v80 Liberty.
 
 ### Driver models
 
-Each driver model is built from the kit netlist of its cell: the stages from the driven input to
-the output, and in each stage the devices between the output node and the rails, parallel
-fingers added. Every device current comes from the device card at the cell's own width
-(nfet_01v8 at 0.42 and 0.65 um, pfet_01v8_hvt at 1.0 um), and a width with no card is an error
-that names the width. The charge that each stage node takes per volt is measured in ngspice on
-the kit netlist, in six parts of the swing, with the node forced and every other node held as
-it is while that node moves during a rising or a falling input edge. The model is integrated in
-time with scipy against the pi-model of the loaded tree, with a bound on the number of
-evaluations. Nothing in a driver model is calibrated on a tree, so every tree load is unseen.
-[doc/wires.md](doc/wires.md) gives the equations.
+Each driver model is built from the kit netlist of its cell, with the side inputs tied as the
+OpenSTA table has them (nand3_2 B = C = 1; a21oi_1 A2 = 1, B1 = 0; mux2_1 S = 0, A1 = 0). Every
+node that moves when the driven input switches is a state of the model, the internal nodes of
+series stacks too, and every device current comes from the device card at the device's own width
+(nfet_01v8 at 0.42 and 0.65 um, pfet_01v8_hvt at 0.42 and 1.0 um), with the body term of a lifted
+source. A width with no card is an error that names the width. The charge that each moving node
+takes per volt is measured in ngspice on the kit netlist, in six parts of the swing, with the node
+forced and every other node held as it is while that node moves during a rising or a falling input
+edge. The model is integrated in time with scipy against the pi-model of the loaded tree, with a
+bound on the number of evaluations. Nothing in a driver model is calibrated on a tree, so every
+tree load is unseen. [doc/wires.md](doc/wires.md) gives the equations and how mux2_1's select
+inverter and transmission paths are modelled.
 
 The sink pins carry the charge per volt that the sink cell takes up to its input delay
-threshold, measured in ngspice with the cell's output free.
+threshold, measured in ngspice with the cell's output free under input ramps of 50 to 1000 ps,
+and read at the ramp that reaches each sink.
 
 ### Reference decks and the wires bench
 
@@ -192,6 +195,25 @@ tree or edge whose figure misses is left out and listed in `signoff/pending` as
 measured ratio. The bench fails if a listed case meets the limit, or if nothing is left to
 judge. A driver whose device card is left out of the device table is still built and judged, and
 the device's `left-out:` row must name it.
+
+### Where a wires deck spends its time
+
+The plan measured a 90-circuit deck of all five drivers at 96 s of one core, 74 s of it before the
+transient. Decks written by `leantrace/wires/reference.py` at tt, 27 C and 1000 um were timed on
+this machine with `/usr/bin/time` on 2026-12-23, one thread each (the probe scripts are not part
+of the project):
+
+| Deck | Transistors | Before the transient | Of that, loading the models | Transient, no autostop | Whole run with `.option autostop` |
+|---|---|---|---|---|---|
+| inv_2, 18 circuits | 252 | 3.7 to 4.5 s | 3.4 to 4.1 s | 7.3 to 8.4 s | 5.0 to 5.4 s |
+| clkbuf_4, 18 circuits | 360 | 4.4 to 5.1 s | 3.8 to 4.5 s | 10.6 to 12.9 s | 4.9 to 6.0 s |
+| all five drivers, 90 circuits | 1,692 | 8.6 to 10.0 s | 3.9 to 5.1 s | 105 to 125 s | 41 to 45 s |
+
+With the project's start-up file the set-up is mostly the model library's load. Without its
+`set ngbehavior=hsa` line the 90-circuit deck's set-up rose to 50 to 76 s, which matches the plan's
+74 s. The number of `.measure` lines, the pwl sources, KLU and `ng_nomodcheck` made no measurable
+difference. `.option autostop` ends each deck at the last crossing of its measurements, and gave
+the same measurements to the last printed digit, so the decks use it.
 
 ### Report
 
@@ -262,10 +284,11 @@ The committed `reports/wires.md` was made by `lean-trace wires --jobs 8` on 2026
 2000 um (1.86 on line20 and 1.93 on line_buf8, both on the step), which is reported and not
 gated.
 
-With the inv_2 and clkbuf_4 models driving the trees, the worst ratio over the 24 corners,
-temperatures and lengths of the wires bench is 0.41 for the pi-model and for D2M (inv_2,
-falling input of 400 ps, branch3 at 100 um, ff, 27 C), 0.53 for Elmore and 0.39 for the pin
-delay. The pi-model sink slew passes 1.0 at light loads, up to 1.90 (tt, 150 C, 100 um),
-because each sink pin carries the charge up to its delay threshold, which is less than the
-charge of its whole swing. That row is reported and gates nothing. Into lumped capacitors the
-driver models stay within 0.21 at every corner and temperature.
+With the five driver models driving the trees, the worst ratio over the 24 corners,
+temperatures and lengths of the wires bench is 0.71 for the pi-model, for D2M, for Elmore and for
+the pin delay (mux2_1, falling input of 50 ps, line20 at 100 um, ff, 150 C). The same case into a
+lumped 10 fF gives 0.70, so that miss lies in the driver model. The pi-model sink slew passes 1.0
+at light loads, up to 2.32 (tt, 150 C, 100 um), and is reported only. Into lumped capacitors the
+driver models stay within 0.70 at every corner and temperature. On the report's condition, tt and
+25 C, the nand3_2 pull-down stack draws 224.2 uA with every gate at 1.8 V and the output at
+0.9 V, against 225.3 uA in ngspice (`tests/test_stacks.py`).

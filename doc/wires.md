@@ -1,33 +1,50 @@
 # Driver models
 
 A driver model is the cell's own transistors, each carried by its device card, with the charge of
-each internal node measured in ngspice. This page gives the equations that `leantrace/wires/drive.py`
+each moving node measured in ngspice. This page gives the equations that `leantrace/wires/drive.py`
 integrates and the measurements that feed them.
 
-## Stages
+## Network
 
 The kit netlist of the cell is read from `$PDK_ROOT` (never from the copy under `build/cells/`
-that the reference decks inline). From the driven input, each stage is the set of devices gated
-by one node, and its output is the one node they drive that is not a rail. Every device of a
-stage must lie between that output and a rail, with its body on the same rail. Parallel fingers
-of one device and width are added.
+that the reference decks inline). The side inputs are tied as the study's table gives them, and a
+switch-level evaluation from the rails and the ties finds the levels that the ties alone decide.
+A device whose gate is so decided and which is off is dropped. A node moves when it shares a
+channel path with a device whose gate moves, starting from the driven input, and its depth is the
+number of gates between the input and that path. Parallel fingers of one device, width and
+connection are added.
 
-| Driver | Stage | Gate | Output | Pull-down | Pull-up |
-|---|---|---|---|---|---|
-| inv_2 | 1 | A | Y | 2 x nfet_01v8, 0.65 um | 2 x pfet_01v8_hvt, 1.0 um |
-| clkbuf_4 | 1 | A | a_27_47# | 1 x nfet_01v8, 0.42 um | 1 x pfet_01v8_hvt, 1.0 um |
-| clkbuf_4 | 2 | a_27_47# | X | 4 x nfet_01v8, 0.42 um | 4 x pfet_01v8_hvt, 1.0 um |
+| Driver | Moving nodes (depth) | Held by the ties |
+|---|---|---|
+| inv_2 | Y (1) | none |
+| clkbuf_4 | a_27_47# (1), X (2) | none |
+| nand3_2 | Y, a_27_47#, a_277_47# (1) | B = C = 1; the B and C pfets are off |
+| a21oi_1 | Y, a_113_297#, a_199_47# (1) | A2 = 1, B1 = 0; the A2 pfet and the B1 nfet are off |
+| mux2_1 | a_76_199#, a_218_374#, a_439_47#, a_535_374# (1), X (2) | S = 0, A1 = 0, a_505_21# = 1 |
 
-The series stacks and the pass devices of nand3_2, a21oi_1 and mux2_1 are refused with the
-devices named. They are not built yet.
+Every moving node is a state of the model, so the internal nodes of a series stack carry their own
+charge, and the current through a stack is the one that the node equations give, equal in every
+device once the internal nodes have settled. Each device takes VGS, VDS and VSB from its own
+terminals, so an upper device of a stack carries the body term of its lifted source.
 
-Each stage's current into its output is I(Vg, Vo) = I_up(Vg, Vo) - I_down(Vg, Vo), read from
-a cubic spline on a 121 by 121 grid of gate and output voltage, 10% beyond each rail. The grid
-points are the cards' currents at the stage's process and temperature.
+mux2_1 is modelled as the netlist has it. The select inverter (a_505_21#) is held at 1 by S = 0.
+The A0 path to the mux node a_76_199# is the pfet stack from VPWR through the S pfet
+(a_218_374#) and the nfet stack to VGND through the a_505_21# nfet (a_439_47#). The A1 pfet is on
+with A1 = 0 and hangs a_535_374# off the mux node, whose other device is off, so that node moves
+with the mux node and adds its charge. The A1 and S nfets are off and are dropped. The output stage
+is the inverter from a_76_199# to X.
+
+## Device currents
+
+Each device's current is read from a table of its card at the model's process and temperature:
+a cubic spline in VGS and VDS on a 20 mV grid, 0.3 V beyond the rails, at body biases 0.1 V
+apart, and straight between body biases. The current flows from the device's higher end to its
+lower end, the lower end being an nfet's source and the higher a pfet's. A width with no card is
+an error that names the width.
 
 ## Node charges
 
-For every stage node k and the input A, the node equations are
+For the moving nodes and the input A, the node equations are
 
     sum over j of C[k, j](Vj) dVj/dt = I_k(V) - C_A[k](VA) dVA/dt
 
@@ -37,14 +54,14 @@ capacitance of the load is added to C[k, k], and the far capacitance hangs behin
 resistance as one more node.
 
 The charges are measured in `leantrace/decks/driver_caps.sp`. A probe copy of the cell names its
-internal nodes as ports. For each edge of the input and each node that moves during it, one copy
-forces that node with a 120 ps ramp up and back down, and holds every other node with a source:
-the input and the stages ahead of the moving node at their levels after the edge, the stages
-behind it at their levels before the edge. Each source's charge is integrated over each sixth of
-the ramp. The charge of the up ramp less that of the down ramp, over twice the part's voltage,
-gives the charge per volt in that part of the swing, and the channel currents cancel because the
-forced node spends as long at each voltage on either ramp. The model interpolates between the
-six parts.
+internal moving nodes as ports. For each edge of the input and each moving node, one copy forces
+that node with a 120 ps ramp up and back down, and holds every other one with a source: the input
+and the nodes no deeper than the moving node at their levels after the edge, the deeper nodes at
+their levels before it. Each source's charge is integrated over each sixth of the ramp. The
+charge of the up ramp less that of the down ramp, over twice the part's voltage, gives the charge
+per volt in that part of the swing, and the channel currents cancel because the forced node spends
+as long at each voltage on either ramp. The model reads each column of C at its own node's
+voltage, straight between the centres of the six parts and flat beyond the end ones.
 
 Because each column of C is taken with its own node forced, charge that MOS devices do not share
 reciprocally, such as the channel charge drawn from the output as the input turns a device on,
@@ -52,14 +69,23 @@ enters the equation of the node that supplies it.
 
 ## Integration and figures
 
-The equations are integrated with `scipy.integrate.solve_ivp` (LSODA, relative tolerance 1e-8),
-with a step of at most a twentieth of the input ramp during the ramp and a two-thousandth of the
-span after it. A run that passes 400,000 evaluations fails with the cell, edge and load named.
-The span grows by doubling, at most five times, until the pin has settled within 0.2% of the rail
-and ten m1 of the slowest sink have passed.
+The equations are integrated with `scipy.integrate.solve_ivp` (LSODA, relative tolerance 1e-5),
+with a step of at most a twentieth of the input ramp during the ramp and a hundredth of the
+span after it. Against a tolerance of 1e-8 with a two-thousandth, the pin delay of nand3_2 into
+30 fF moves by less than 0.01 ps (`tests/test_stacks.py::test_tolerance_moves_no_delay`). A run that passes 400,000 evaluations fails with the cell, edge
+and load named. The span grows by doubling, at most five times, until the pin has settled within
+0.2% of the rail and ten m1 of the slowest sink have passed. The start of each edge is the DC
+state: each node relaxes from its switch-level level through 100 ns with 1 fF to ground, so a node
+held only by leakage keeps its level.
 
 The pin waveform is sampled on a uniform grid and carried to each sink as the wire study does:
 through the two-pole transfer for the pi-model, or convolved with the lognormal whose median is
-D2M and whose mean is m1. Each sink pin of the tree carries the charge per volt that the sink
-cell takes up to its input delay threshold (`leantrace/wires/pins.py`), with the cell's output
-free.
+D2M and whose mean is m1. Each sink pin carries the charge per volt that the sink cell takes up to
+its input delay threshold (`leantrace/wires/pins.py`, with the cell's output free), measured under
+input ramps of 50, 100, 250, 500 and 1000 ps and read straight in the logarithm of the ramp. A
+slower ramp lets more of the sink's Miller charge in before the threshold. The first pass takes
+the 100 ps value, and the second the ramp that the first pass's pi-model sink slew gives.
+
+The drive currents that the nand3-rise-fall fault swaps are the current into the output held at
+the rail it leaves, with the input at the level that drives the edge and the other nodes relaxed.
+At tt and 27 C nand3_2 gives 269.0 uA rising and 244.5 uA falling (`tests/test_stacks.py`).
