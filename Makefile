@@ -13,11 +13,12 @@ setup: .venv/installed
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-# full device table, ring grid and wire study
+# full device table, ring grid, wire study and domino claim
 run: setup
 	$(PYTHON) -m leantrace.cli devices --jobs $(JOBS)
 	$(PYTHON) -m leantrace.cli ring --jobs $(JOBS)
 	$(PYTHON) -m leantrace.cli wires --jobs $(JOBS)
+	$(PYTHON) -m leantrace.cli domino --jobs $(JOBS)
 
 # the CI steps, in order
 test: setup
@@ -25,6 +26,7 @@ test: setup
 	rm -rf build/ci
 	$(PYTHON) -m leantrace.cli devices --sample ci --jobs $(JOBS) --out build/ci
 	$(PYTHON) -m leantrace.cli wires --sample ci --jobs $(JOBS) --out build/ci
+	$(PYTHON) -m leantrace.cli domino --sample ci --jobs $(JOBS) --out build/ci
 	$(PYTHON) -m leantrace.wires.sta check build/ci/wires/spef/*/*/*.spef
 	$(PYTHON) -m leantrace.consistency build/ci
 	signoff run signoff/lean-trace.toml

@@ -147,6 +147,43 @@ def wires(args) -> int:
     return 0
 
 
+def domino(args) -> int:
+    from leantrace.domino import design, study
+
+    try:
+        spice.pdk_root()
+        spice.provenance()
+        sample = study.SAMPLES[args.sample] if args.sample else None
+        fan_ins = sample["fan_ins"] if sample else tuple(args.fan_in or design.FAN_INS)
+        pulldowns = sample["pulldowns"] if sample else tuple(args.pulldown or design.PULLDOWNS)
+        chosen = sample["pairs"] if sample else study.pairs()
+        for fan_in in fan_ins:
+            if fan_in < 1:
+                raise ValueError(f"fan-in {fan_in} must be at least 1")
+        for device in pulldowns:
+            if device not in design.PULLDOWNS:
+                raise ValueError(f"pulldown {device!r} must be one of {', '.join(design.PULLDOWNS)}")
+    except (spice.SpiceError, ValueError) as error:
+        _progress(f"lean-trace: {error}")
+        return 2
+
+    start = time.monotonic()
+    command = "lean-trace " + " ".join(shlex.quote(a) for a in args.argv)
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    report = Path(args.out) / "domino.md" if args.out else Path("reports/domino.md")
+    try:
+        results = study.run(fan_ins, pulldowns, chosen, args.jobs, _progress)
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(study.markdown(results, command, date))
+    except (spice.SpiceError, ValueError, RuntimeError) as error:
+        _progress(f"lean-trace domino failed: {error}")
+        return 1
+    _progress(f"wrote {report}")
+    _progress(f"lean-trace domino: {len(results)} {'gate' if len(results) == 1 else 'gates'} in "
+              f"{time.monotonic() - start:.0f} s")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="lean-trace", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -172,6 +209,12 @@ def main(argv: list[str] | None = None) -> int:
     wires_command.add_argument("--sample", choices=("ci",), help="a fixed sample: one length of each tree")
     wires_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel sta runs")
     wires_command.add_argument("--out", help="folder for the SPEF files and the report")
+    domino_command = commands.add_parser("domino", help="the domino delay claim of Section 3.7.3")
+    domino_command.add_argument("--fan-in", action="append", type=int, help="fan-in: 4, 8, 16 or 32 (repeatable)")
+    domino_command.add_argument("--pulldown", action="append", help="nfet_01v8_lvt or nfet_01v8 (repeatable)")
+    domino_command.add_argument("--sample", choices=("ci",), help="a fixed sample: one gate")
+    domino_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel gates")
+    domino_command.add_argument("--out", help="folder for the report")
     argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(argv)
     args.argv = argv
@@ -191,6 +234,12 @@ def main(argv: list[str] | None = None) -> int:
         if args.sample and (args.tree or args.length):
             parser.error("--sample fixes the trees and lengths")
         return wires(args)
+    if args.command == "domino":
+        if args.jobs < 1:
+            parser.error("--jobs must be at least 1")
+        if args.sample and (args.fan_in or args.pulldown):
+            parser.error("--sample fixes the gate")
+        return domino(args)
     return 2
 
 

@@ -11,6 +11,8 @@ from leantrace import pending
 
 REPORT = Path("reports/device_table.md")
 WIRES = Path("reports/wires.md")
+DOMINO = Path("reports/domino.md")
+DOMINO_TABLE = "| Fan-in | Pulldown | Condition |"
 
 # wire report tables: the start of each header line, and the columns that name a row
 WIRE_TABLES = {
@@ -104,6 +106,18 @@ def check_wires(sample: Path, committed: Path = WIRES) -> int:
     return compared
 
 
+def check_domino(sample: Path, committed: Path = DOMINO) -> int:
+    """Each gate of the sample's domino table equals the committed report's row. Returns rows compared."""
+    fresh = keyed_rows(sample, DOMINO_TABLE, (0, 1, 2))
+    kept = keyed_rows(committed, DOMINO_TABLE, (0, 1, 2))
+    for name, line in fresh.items():
+        if name not in kept:
+            raise ConsistencyError(f"{committed} has no row for {'/'.join(name)}")
+        if kept[name] != line:
+            raise ConsistencyError(f"row {'/'.join(name)} differs:\n  {committed}: {kept[name]}\n  {sample}: {line}")
+    return len(fresh)
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -117,6 +131,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"consistency: {rows} sample rows equal reports/device_table.md", file=sys.stderr)
         rows = check_wires(out / "wires.md")
         print(f"consistency: {rows} sample rows equal reports/wires.md", file=sys.stderr)
+        rows = check_domino(out / "domino.md")
+        print(f"consistency: {rows} sample rows equal reports/domino.md", file=sys.stderr)
     except (ConsistencyError, pending.PendingError) as error:
         print(f"consistency: FAIL: {error}", file=sys.stderr)
         return 1

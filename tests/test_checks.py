@@ -303,3 +303,29 @@ def test_wires_bench_needs_its_length(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_LENGTH_UM", "long")
     assert bench.main(["wires"]) == 1
     assert "is not a number" in capsys.readouterr().err
+
+
+DOMINO = """# Domino delay claim
+
+| Fan-in | Pulldown | Condition | Keeper sized at | Model (ps) |
+|---:|---|---|---|---:|
+| 4 | nfet_01v8_lvt | ss, 110 C | ff, 110 C | 37.3 |
+| 8 | nfet_01v8_lvt | ss, 110 C | ff, 110 C | 41.4 |
+"""
+
+
+def test_consistency_domino_rows(tmp_path):
+    committed = tmp_path / "committed.md"
+    committed.write_text(DOMINO)
+    sample = tmp_path / "sample.md"
+    sample.write_text(DOMINO.replace("| 8 | nfet_01v8_lvt | ss, 110 C | ff, 110 C | 41.4 |\n", ""))
+    assert consistency.check_domino(sample, committed) == 1
+    sample.write_text(DOMINO.replace("37.3", "37.4"))
+    with pytest.raises(consistency.ConsistencyError, match="differs"):
+        consistency.check_domino(sample, committed)
+    sample.write_text(DOMINO.replace("ss, 110 C | ff", "ss, 150 C | ff"))
+    with pytest.raises(consistency.ConsistencyError, match="no row"):
+        consistency.check_domino(sample, committed)
+    sample.write_text("# Domino delay claim\n")
+    with pytest.raises(consistency.ConsistencyError, match="no table rows"):
+        consistency.check_domino(sample, committed)

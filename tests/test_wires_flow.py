@@ -3,7 +3,7 @@
 import pytest
 
 from leantrace import pending
-from leantrace.wires import driven, flow, sta
+from leantrace.wires import driven, flow, sta, study
 
 INV_2 = sta.driver("inv_2")
 CLKBUF_4 = sta.driver("clkbuf_4")
@@ -43,7 +43,7 @@ def test_ratio_just_past_and_inside(model, ngspice, expected):
 
 
 def test_ratio_refuses_a_missing_time():
-    with pytest.raises(driven.DrivenError, match="not a finite time"):
+    with pytest.raises(study.StudyError, match="not a finite time"):
         driven.ratio(float("nan"), 1e-10)
 
 
@@ -52,7 +52,7 @@ def test_worst_in_both_orders(order):
     pair = [case(model=103e-12), case(model=108e-12, tree="branch3")]
     found = driven.worst([pair[k] for k in order])
     assert found.tree == "branch3"
-    with pytest.raises(driven.DrivenError, match="no cases"):
+    with pytest.raises(study.StudyError, match="no cases"):
         driven.worst([])
 
 

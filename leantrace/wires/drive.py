@@ -227,7 +227,7 @@ def _settle_time(wave: Waveform, target: float, band: float) -> float | None:
 
 
 def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, span: float,
-               samples: int, every: bool = False, coarse: bool = False):
+               samples: int, coarse: bool = False) -> tuple[Waveform, Waveform]:
     vdd = model.vdd
     source = response.ramp(vdd, full, rising_input, 0.0, span, samples)
     edge = "rising" if rising_input else "falling"
@@ -282,8 +282,6 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
         inside = (source.time >= begin) & (source.time <= end)
         volts[:, inside] = solution.sol(source.time[inside])
         initial = solution.y[:, -1]
-    if every:
-        return source, {node: Waveform(source.time, volts[k]) for k, node in enumerate(model.nodes)}
     return source, Waveform(source.time, volts[output])
 
 

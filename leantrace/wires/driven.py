@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 
 from leantrace.ring.stage import StageError
@@ -11,7 +10,7 @@ from leantrace.wires.drive import DriveError, DriverModel, Load
 from leantrace.wires.ladder import SLEWS_S
 from leantrace.wires.reference import EDGES, DriverReference
 from leantrace.wires.response import Thresholds
-from leantrace.wires.study import FLOOR_S, SHARE
+from leantrace.wires.study import ratio, worst
 from leantrace.wires.trees import RCTree
 
 SETTLE_ELMORES = 10.0
@@ -61,24 +60,6 @@ class Figures:
     d2m: dict[str, float]
     elmore: dict[str, float]
     slew: dict[str, float]
-
-
-def ratio(model: float, ngspice: float) -> float:
-    """abs(model - ngspice) over 5% of ngspice or 2 ps, whichever is larger."""
-    if not (math.isfinite(model) and math.isfinite(ngspice)):
-        raise DrivenError(f"model {model!r} s or ngspice {ngspice!r} s is not a finite time")
-    return abs(model - ngspice) / max(SHARE * abs(ngspice), FLOOR_S)
-
-
-def worst(cases: list[Case]) -> Case:
-    """The case with the largest ratio; the first of equals."""
-    if not cases:
-        raise DrivenError("no cases to pick the worst from")
-    found = cases[0]
-    for case in cases[1:]:
-        if case.ratio > found.ratio:
-            found = case
-    return found
 
 
 def figures(model: DriverModel, tree: RCTree, rising_input: bool, full: float, thresholds: Thresholds,

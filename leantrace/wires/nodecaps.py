@@ -17,7 +17,6 @@ START_S = 0.5e-9
 GAP_S = 1e-9
 STOP_S = START_S + GAP_S + RISE_S + 0.2e-9
 STEP_S = 1e-12
-RESIDUE_F = 1e-18
 SUPPLIES = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
 
 

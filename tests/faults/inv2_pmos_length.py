@@ -10,10 +10,8 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from leantrace import cells  # noqa: E402
-from leantrace.wires import cellnet  # noqa: E402
+from leantrace import cells
+from leantrace.wires import cellnet
 
 CELL = "sky130_fd_sc_hd__inv_2"
 

@@ -1,0 +1,1 @@
+"""Wide fan-in domino gates"""

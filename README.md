@@ -27,15 +27,15 @@ set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make run` | creates `.venv`, installs the package, writes the full device table, runs the full ring grid and writes the wires report |
+| `make run` | creates `.venv`, installs the package, writes the full device table, runs the full ring grid, and writes the wires and domino reports |
 | `make test` | creates `.venv` if needed and runs the CI steps: pytest, the CLI on the CI sample, the consistency check and `signoff run signoff/lean-trace.toml` |
 
 `.ci/run` runs `make test` after installing any missing Debian packages, and prints the
 pending list and its own duration. On a clean clone with an empty HOME and an empty cache, held
-to two cores of this machine with `taskset -c 0,1` (so `nproc` gives 2), commit 4fa2b58 (the
-inv_2 and clkbuf_4 drivers) passed in 36 min 26 s, ending in SIGNOFF PASS: pytest took 3 min 24 s,
-`signoff run` 24 minutes (its spec rows 893 s and its three faults 524 s). That time was measured,
-not estimated. That run judged the inv_2 and clkbuf_4 drivers only.
+to two cores of this machine with `taskset -c 0,1` (so `nproc` gives 2), commit 008304b (the
+five drivers of the wires bench) passed in 43 min 29 s, ending in SIGNOFF PASS: pytest took
+4 min 55 s, and `signoff run` 30 minutes, its spec rows 901 s and its four faults 903 s. Those
+times were measured, not estimated.
 
 ### Sign-off
 
@@ -233,6 +233,22 @@ any warning or error; `make test` runs it on every SPEF of the CI sample. With `
 driver figures run at 300 um only, at tt and 25 C, at tt and 27 C, and the driver-only figure at
 tt and 25 C.
 
+## Domino
+
+```
+lean-trace domino [--fan-in N ...] [--pulldown D ...] [--sample ci] [--jobs N] [--out DIR]
+```
+
+The command recomputes the delay model of conventional wide fan-in domino OR gates of
+Section 3.7.3 of the reference thesis on sky130, with 4, 8, 16 and 32 inputs and pulldowns of
+nfet_01v8_lvt and of nfet_01v8. The keeper width comes from (3.9) and (3.10) at ff and 110 C and
+at ff and 150 C, and the delay of (3.14), in the three stages of its Appendices A and B, is set
+against ngspice of the same gate at ss and the same temperature. It writes `reports/domino.md`
+(or `DIR/domino.md`) with the keeper width, the dynamic node capacitance, both delays and the
+error of every gate, and the worst error beside the thesis's 6%. That figure is reported, never a
+pass mark. The sizes and equations are in [doc/domino.md](doc/domino.md). With `--sample ci` it
+runs the 4-input nfet_01v8_lvt gate at 110 C alone.
+
 ## Results
 
 The committed `reports/device_table.md` was made by `lean-trace devices --jobs 6` on
@@ -292,3 +308,12 @@ at light loads, up to 2.32 (tt, 150 C, 100 um), and is reported only. Into lumpe
 driver models stay within 0.70 at every corner and temperature. On the report's condition, tt and
 25 C, the nand3_2 pull-down stack draws 224.2 uA with every gate at 1.8 V and the output at
 0.9 V, against 225.3 uA in ngspice (`tests/test_stacks.py`).
+
+The committed `reports/domino.md` was made by `lean-trace domino --jobs 6` on 2026-12-23, with
+the device cards and the gate decks cached. (3.10) sizes every keeper well below the kit's
+0.42 um (0.0001 to 0.011 um), so every gate is built with a 0.42 um keeper. Against ngspice's
+output the model misses by 51 to 63%, beside the thesis's 6%, because (3.17) ends when the
+dynamic node reaches VDD/2 and leaves out the output inverter. Against ngspice's own time to the
+dynamic node at VDD/2 the worst error is 8.9%. The dynamic node capacitance of (3.13) is within 2%
+of the whole node measured at once.
+
