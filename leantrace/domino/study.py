@@ -139,8 +139,9 @@ def markdown(results: list[Result], command: str, date: str) -> str:
         f"The gate sizes are in doc/domino.md. One pulldown switches, with a {RISE_S * 1e12:g} ps input ramp. "
         "The model's delay runs from the input's 50% crossing to the dynamic node at VDD/2, as (3.17) "
         "gives it, and ngspice's from the input's 50% crossing to the output's 50% crossing; the error is "
-        "taken between these two, as Section 3.9 takes it. ngspice's time to the dynamic node at VDD/2 is "
-        "given beside, so that the part of the error that lies in the output inverter shows. The keeper "
+        "taken between these two, as Section 3.7.3 defines the delay. ngspice's time to the dynamic node "
+        "at VDD/2 is given beside, so that the part of the error that lies in the output inverter shows. "
+        "The keeper "
         "width of (3.10) is built at the kit's narrowest pfet_01v8_hvt, 0.42 um, where it comes out "
         "narrower. Capacitances are in fF, times in ps.",
         "",

@@ -1,6 +1,6 @@
 # Domino delay claim
 
-This report was made by `lean-trace domino --jobs 6` on 2026-12-23 05:10 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). It recomputes on sky130 the comparison of Section 3.9 of the reference thesis (Low-energy deep-submicron CMOS design), whose delay model of conventional wide fan-in domino gates (Section 3.7.3, with the keeper of Section 3.7.1 and the dynamic node capacitance of Section 3.7.2) met its simulations within 6%. The figure is reported and is never a pass mark.
+This report was made by `lean-trace domino --jobs 4` on 2026-12-23 05:28 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). It recomputes on sky130 the comparison of Section 3.9 of the reference thesis (Low-energy deep-submicron CMOS design), whose delay model of conventional wide fan-in domino gates (Section 3.7.3, with the keeper of Section 3.7.1 and the dynamic node capacitance of Section 3.7.2) met its simulations within 6%. The figure is reported and is never a pass mark.
 
 | | Thesis | lean-trace |
 |---|---|---|
@@ -10,7 +10,7 @@ This report was made by `lean-trace domino --jobs 6` on 2026-12-23 05:10 UTC (ng
 | Delay judged at | slow split, 110 C | ss at 110 C and at 150 C |
 | Input noise for the keeper | 10% of VDD on every input | the same |
 
-The gate sizes are in doc/domino.md. One pulldown switches, with a 100 ps input ramp. The model's delay runs from the input's 50% crossing to the dynamic node at VDD/2, as (3.17) gives it, and ngspice's from the input's 50% crossing to the output's 50% crossing; the error is taken between these two, as Section 3.9 takes it. ngspice's time to the dynamic node at VDD/2 is given beside, so that the part of the error that lies in the output inverter shows. The keeper width of (3.10) is built at the kit's narrowest pfet_01v8_hvt, 0.42 um, where it comes out narrower. Capacitances are in fF, times in ps.
+The gate sizes are in doc/domino.md. One pulldown switches, with a 100 ps input ramp. The model's delay runs from the input's 50% crossing to the dynamic node at VDD/2, as (3.17) gives it, and ngspice's from the input's 50% crossing to the output's 50% crossing; the error is taken between these two, as Section 3.7.3 defines the delay. ngspice's time to the dynamic node at VDD/2 is given beside, so that the part of the error that lies in the output inverter shows. The keeper width of (3.10) is built at the kit's narrowest pfet_01v8_hvt, 0.42 um, where it comes out narrower. Capacitances are in fF, times in ps.
 
 | Fan-in | Pulldown | Condition | Keeper sized at | Keeper (3.10) (um) | Keeper built (um) | C_D (3.13) | C_D measured | Model (ps) | ngspice (ps) | Error (%) | ngspice, node at VDD/2 (ps) |
 |---:|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
