@@ -10,7 +10,7 @@ from leantrace.wires.drive import DriveError, DriverModel, Load
 from leantrace.wires.ladder import SLEWS_S
 from leantrace.wires.reference import EDGES, DriverReference
 from leantrace.wires.response import Thresholds
-from leantrace.wires.study import ratio, worst
+from leantrace.wires.study import Models, carry, ratio, worst
 from leantrace.wires.trees import RCTree
 
 SETTLE_ELMORES = 10.0
@@ -51,47 +51,19 @@ class Case:
         return f"{self.driver} {self.edge} {self.slew * 1e12:g} ps {self.tree} {self.sink}"
 
 
-@dataclass(frozen=True)
-class Figures:
-    """Model figures of one circuit: the pin delay, and per sink pin the three sink delays and
-    the pi-path slew."""
-    pin: float
-    pi: dict[str, float]
-    d2m: dict[str, float]
-    elmore: dict[str, float]
-    slew: dict[str, float]
-
-
 def figures(model: DriverModel, tree: RCTree, rising_input: bool, full: float, thresholds: Thresholds,
-            coarse: bool = False) -> Figures:
+            coarse: bool = False) -> Models:
     """Pin and sink figures of one circuit, tree loaded with its sink pins."""
-    vdd = model.vdd
-    rising_output = model.output_rising(rising_input)
     transfer = moments.transfer_moments(tree, 3)
     slowest = max(float(transfer[0, sink.node]) for sink in tree.sinks)
     label = f"the pi-model of {tree.net} at {tree.length_um:g} um"
     source, pin = model.pin(rising_input, full, Load.pi(moments.pi_model(tree), label),
                             extra=SETTLE_ELMORES * slowest, coarse=coarse)
-    pin_delay = response.delay(source, pin, vdd, rising_input, rising_output, thresholds)
-
-    found = Figures(pin_delay, {}, {}, {}, {})
-    for sink in tree.sinks:
-        m1, m2, m3 = (float(value) for value in transfer[:, sink.node])
-
-        # carry the pin waveform through the two-pole sink transfer
-        wave = response.through(pin, moments.two_pole(m1, m2, m3))
-        found.pi[sink.name] = response.delay(source, wave, vdd, rising_input, rising_output, thresholds)
-        found.slew[sink.name] = response.slew(wave, vdd, rising_output, thresholds)
-
-        # convolve the pin waveform with the D2M lognormal
-        wave, _ = response.lognormal(pin, m1, m2)
-        found.d2m[sink.name] = response.delay(source, wave, vdd, rising_input, rising_output, thresholds)
-        found.elmore[sink.name] = pin_delay + m1
-    return found
+    return carry(source, pin, tree, transfer, thresholds, model.vdd, rising_input, model.output_rising(rising_input))
 
 
 def sink_figures(model: DriverModel, tree: RCTree, built: RCTree, caps: dict[str, pins.PinCap],
-                 rising_input: bool, full: float, thresholds: Thresholds) -> Figures:
+                 rising_input: bool, full: float, thresholds: Thresholds) -> Models:
     """Figures of one circuit on the tree as the SPEF reader gave it. Each sink pin carries its
     charge up to the delay threshold under the ramp that reaches it: a coarse first pass takes the
     pin deck's own ramp, the second the ramp that the first pass's pi-model sink slew gives."""

@@ -69,13 +69,15 @@ def models(process: str, temp: float, header: str | None = None, build: Path | N
 
 
 def run(process: str, temp: float, length_um: float, header: str | None = None, build: Path | None = None,
-        drivers: tuple[str, ...] = BUILT, say: Say = _say) -> Condition:
-    """Models and ngspice references of every driver at one process, temperature and length."""
+        drivers: tuple[str, ...] = BUILT, say: Say = _say,
+        built: dict[str, drive.DriverModel] | None = None) -> Condition:
+    """Models and ngspice references of every driver at one process, temperature and length. built
+    holds models already made at this process and temperature."""
     thresholds = liberty.thresholds(liberty.default_path())
     layer = technology.read()
     folder = (Path(build).resolve() if build else spice.build_dir()) / "wires" / "spef" / f"{length_um:g}um"
     read = spef_trees(length_um, layer, folder)
-    built = models(process, temp, header, build, drivers)
+    built = built or models(process, temp, header, build, drivers)
     caps = pins.measure(process, temp, VDD, header, build, thresholds)
 
     condition = Condition(process, temp, length_um)

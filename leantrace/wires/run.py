@@ -59,34 +59,39 @@ def timing_table(chosen: list[tuple[str, float]], folder: Path, jobs: int, say: 
         return [row for rows in pool.map(one, work) for row in rows]
 
 
-def _grid_point(process: str, temp: float, length: float) -> report.GridPoint:
-    condition = flow.run(process, temp, length)
-    return report.GridPoint(process, temp, length, tuple(case for run_ in condition.runs for case in run_.cases))
-
-
-def _driver_only(process: str, temp: float) -> list:
+def _condition(process: str, temp: float, lengths: tuple[float, ...], driver_only: bool
+               ) -> tuple[list[report.GridPoint], list | None]:
+    """Every length at one process and temperature, and the driver-only figure if asked, with the
+    driver models built once."""
+    built = flow.models(process, temp)
+    points = []
+    for length in lengths:
+        condition = flow.run(process, temp, length, built=built)
+        points.append(report.GridPoint(process, temp, length,
+                                       tuple(case for run_ in condition.runs for case in run_.cases)))
+    if not driver_only:
+        return points, None
     thresholds = liberty.thresholds(liberty.default_path())
-    cases = []
-    for model in flow.models(process, temp).values():
-        cases += lumped.compare(model, thresholds)
-    return cases
+    return points, [case for model in built.values() for case in lumped.compare(model, thresholds)]
 
 
 def driver_figures(lengths: tuple[float, ...], grid: tuple[tuple[str, float], ...],
                    driver_only: tuple[tuple[str, float], ...], jobs: int, say: Say = _say):
     """Driver figures at the report's condition and at each corner and temperature of the grid, and
-    the driver-only figure, one worker a condition."""
-    report_points = [(REPORT[0], REPORT[1], length) for length in lengths]
-    grid_points = [(process, temp, length) for process, temp in grid for length in lengths]
+    the driver-only figure, one worker a process and temperature."""
+    conditions = list(dict.fromkeys([REPORT] + list(grid) + list(driver_only)))
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {point: pool.submit(_grid_point, *point) for point in report_points + grid_points}
-        lumps = {point: pool.submit(_driver_only, *point) for point in driver_only}
+        futures = {condition: pool.submit(_condition, *condition, lengths if condition in (REPORT,) + tuple(grid)
+                                          else (), condition in driver_only)
+                   for condition in conditions}
         done = {}
-        for number, (point, future) in enumerate(futures.items(), start=1):
-            done[point] = future.result()
-            say(f"wires: [{number}/{len(futures)}] drivers at {point[0]} {point[1]:g} C {point[2]:g} um")
-        only = {point: future.result() for point, future in lumps.items()}
-    return [done[point] for point in report_points], [done[point] for point in grid_points], only
+        for number, (condition, future) in enumerate(futures.items(), start=1):
+            done[condition] = future.result()
+            say(f"wires: [{number}/{len(futures)}] drivers at {condition[0]} {condition[1]:g} C")
+    at_report = done[REPORT][0]
+    at_grid = [point for condition in grid for point in done[condition][0]]
+    only = {condition: done[condition][1] for condition in driver_only}
+    return at_report, at_grid, only
 
 
 def execute(chosen: list[tuple[str, float]], out: Path | None, jobs: int, command: str, date: str,

@@ -9,7 +9,7 @@ from pathlib import Path
 
 
 from leantrace import spice
-from leantrace.ring.stage import StageError
+from leantrace.ring.stage import StageError, Waveform
 from leantrace.wires import ladder, liberty, moments, pins, response, spef, technology, trees
 from leantrace.wires.ladder import DRIVE_OHM, Reference, Stimulus
 from leantrace.wires.response import Thresholds
@@ -135,32 +135,37 @@ def spef_tree(tree: RCTree, folder: Path) -> RCTree:
     return read
 
 
-def models(loaded: RCTree, stimulus: Stimulus, thresholds: Thresholds, vdd: float, span: float) -> Models:
-    """Pin and sink figures of one stimulus behind the drive resistance on a loaded tree."""
-    transfer = moments.transfer_moments(loaded, 3)
-    pi = moments.pi_model(loaded)
-    source = response.ramp(vdd, stimulus.full, True, 0.0, span)
-    pin = response.pi_pin(source, DRIVE_OHM, pi)
-    pin_delay = response.delay(source, pin, vdd, True, True, thresholds)
-
+def carry(source: Waveform, pin: Waveform, loaded: RCTree, transfer, thresholds: Thresholds, vdd: float,
+          rising_in: bool = True, rising_out: bool = True) -> Models:
+    """Sink figures of a pin waveform on a loaded tree with its transfer moments: through the
+    two-pole transfer, convolved with the D2M lognormal, and the pin delay plus m1."""
+    pin_delay = response.delay(source, pin, vdd, rising_in, rising_out, thresholds)
     figures = Models(pin_delay, {}, {}, {}, {}, {}, {})
     for sink in loaded.sinks:
         m1, m2, m3 = (float(value) for value in transfer[:, sink.node])
 
-        # carry the pi-model pin waveform through the two-pole sink transfer
+        # carry the pin waveform through the two-pole sink transfer
         poles = moments.two_pole(m1, m2, m3)
         wave = response.through(pin, poles)
-        figures.pi[sink.name] = response.delay(source, wave, vdd, True, True, thresholds)
-        figures.slew[sink.name] = response.slew(wave, vdd, True, thresholds)
+        figures.pi[sink.name] = response.delay(source, wave, vdd, rising_in, rising_out, thresholds)
+        figures.slew[sink.name] = response.slew(wave, vdd, rising_out, thresholds)
         figures.one_pole[sink.name] = poles.one_pole
 
         # convolve the pin waveform with the D2M lognormal
         wave, pure = response.lognormal(pin, m1, m2)
-        figures.d2m[sink.name] = response.delay(source, wave, vdd, True, True, thresholds)
+        figures.d2m[sink.name] = response.delay(source, wave, vdd, rising_in, rising_out, thresholds)
         figures.pure_delay[sink.name] = pure
 
         figures.elmore[sink.name] = pin_delay + m1
     return figures
+
+
+def models(loaded: RCTree, stimulus: Stimulus, thresholds: Thresholds, vdd: float, span: float) -> Models:
+    """Pin and sink figures of one stimulus behind the drive resistance on a loaded tree."""
+    transfer = moments.transfer_moments(loaded, 3)
+    source = response.ramp(vdd, stimulus.full, True, 0.0, span)
+    pin = response.pi_pin(source, DRIVE_OHM, moments.pi_model(loaded))
+    return carry(source, pin, loaded, transfer, thresholds, vdd)
 
 
 def compare(reference: Reference, model_tree: RCTree, loads: dict[str, float], setup: Setup) -> list[Row]:
