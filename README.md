@@ -294,7 +294,7 @@ extracted from the cards' own curves, miss the ring's mean stage delay by 50% at
 against the thesis's 4 to 5%, and (4.9) is at or past its pole at 17 of the 336 points. That
 comparison gates nothing.
 
-The committed `reports/wires.md` was made by `lean-trace wires --jobs 8` on 2026-12-23 in
+The committed `reports/wires.md` was made by `lean-trace wires --jobs 4` on 2026-12-23 in
 141 s, with the device cards cached. On the wire-only figure the pi-model path stays within
 0.07 of the limit and D2M within 0.38 on every tree and length; Elmore passes 1.0 only at
 2000 um (1.86 on line20 and 1.93 on line_buf8, both on the step), which is reported and not
@@ -309,7 +309,7 @@ driver models stay within 0.70 at every corner and temperature. On the report's 
 25 C, the nand3_2 pull-down stack draws 224.2 uA with every gate at 1.8 V and the output at
 0.9 V, against 225.3 uA in ngspice (`tests/test_stacks.py`).
 
-The committed `reports/domino.md` was made by `lean-trace domino --jobs 6` on 2026-12-23, with
+The committed `reports/domino.md` was made by `lean-trace domino --jobs 4` on 2026-12-23, with
 the device cards and the gate decks cached. (3.10) sizes every keeper well below the kit's
 0.42 um (0.0001 to 0.011 um), so every gate is built with a 0.42 um keeper. Against ngspice's
 output the model misses by 51 to 63%, beside the thesis's 6%, because (3.17) ends when the
