@@ -3,7 +3,8 @@ Design review
 
 The tables below hold the faults found in the plan before design work began (round 1), the
 cases filed against it later (round 2), the review of the revised wire plan and the device repair
-(round 3) and the findings of the review of the landed device table.
+(round 3), the findings of the review of the landed device table, and the review of the keeper,
+Liberty, paths and CI budget plans (round 4).
 Each row gives the failing case, its severity, the fix and the test or run that covers it in this
 repository. A part that is not built yet says
 so plainly, and its rule stands in the description of its ``not-built:`` row in
@@ -242,3 +243,49 @@ Review of the landed device table
        cards, names the seed and gates nothing. CI keeps seed 1481.
      - ``tests/test_cli.py::test_another_seed_writes_apart_and_names_itself``; full runs with
        seeds 7 and 20261222 (every part meets both limits, see the README's results).
+
+Round 4
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 34
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O
+     - high
+     - Keepers from 0.42 to 4 um modelled with the card fitted at 0.42 um come out 27 to 30%
+       narrow, because the current per micron of pfet_01v8_hvt falls from 146.9 uA at 0.42 um to
+       87.8 uA at 4.0 um (ff, 150 C, VGS 1.8 V, VDS 0.9 V).
+     - pfet_01v8_hvt cards at the kit bin widths that keepers cross, and (3.10) solved by
+       iteration on width with the card of the trial width's bin.
+     - Not built yet. Keeper sizing stands in ``signoff/pending`` as ``not-built:keeper``, and the
+       locked row ``keeper_width_error`` in ``signoff/keeper.limits.toml`` is not included until
+       the keeper bench exists. doc/domino.md states that the delay study scales the keeper from
+       the 1.0 um card.
+   * - P
+     - high
+     - The domino gate with its keeper is a latch. Without ``.nodeset`` the DC sweep of OR32 with
+       nfet_01v8_lvt at ff, 150 C starts discharged and the crossing measure fails.
+     - ``.nodeset`` on the dynamic node, the output and the keeper gate in every sweep, a
+       precharge check on the first point, and each bisection step a DC sweep.
+     - Not built yet (``not-built:keeper``).
+   * - Q
+     - medium
+     - The keeper and Liberty lines, costed with one deck a gate, would take CI from the measured
+       50 minutes on two cores to 65 to 70 minutes.
+     - The existing CI is brought to at most 35 minutes on two cores first: the driver models'
+       integration works on plain floats and reads each device spline through the bicubic
+       polynomial of its knot cell, the coarse first pass of each wire case leaves D2M out, and
+       the ring stops after 1.2 periods, measured at n25 after 0.05 periods. Fault copies read
+       the reference decks from the copied cache where the patch leaves the deck text unchanged.
+     - The README's 2-core time and its breakdown, measured with ``.ci/run`` on a clean clone.
+       ``tests/test_ring_measure.py::test_measured_node_first_rises_after_the_settle_time`` and
+       ``tests/test_drive.py`` (the cell polynomials against the splines they come from). The
+       keeper, Liberty and paths lines are not built yet, so their share of the budget is not
+       measured.
+

@@ -45,6 +45,7 @@ def _judged(args) -> list[sweeps.Condition]:
 
 def devices(args) -> int:
     from leantrace.devices import run as device_run
+    from leantrace.ring import flow as ring_flow
 
     try:
         judged = _judged(args)
@@ -65,8 +66,8 @@ def devices(args) -> int:
     run = device_run.execute(device_run.Run(judged, args.held_out_seed), args.jobs, _progress)
     command = "lean-trace " + " ".join(shlex.quote(a) for a in args.argv)
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    device_run.write(run, Path(args.out) if args.out else None, command, date, _progress)
-    device_run.name_misses(run, _progress)
+    device_run.write(run, Path(args.out) if args.out else None, command, date, _progress, ring_flow.points_on)
+    device_run.name_misses(run, _progress, ring_flow.points_on)
     _progress(f"lean-trace devices: {len(run.swept)} of {run.decks} decks and {len(run.found)} of "
               f"{run.card_jobs} cards in {time.monotonic() - start:.0f} s")
     for failure in run.failures:
@@ -184,13 +185,13 @@ def domino(args) -> int:
     return 0
 
 
-def main(argv: list[str] | None = None) -> int:
+def build_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="lean-trace", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     devices_command = commands.add_parser("devices", help="sweep, fit and tabulate the devices")
-    devices_command.add_argument("--device", action="append", help="device name, e.g. nfet_01v8 (repeatable)")
-    devices_command.add_argument("--process", action="append", help="process corner: tt, ss or ff (repeatable)")
-    devices_command.add_argument("--temp", action="append", type=float, help="temperature in C (repeatable)")
+    devices_command.add_argument("--device", action="extend", nargs="+", help="device name, e.g. nfet_01v8 (one or more)")
+    devices_command.add_argument("--process", action="extend", nargs="+", help="process corner: tt, ss or ff (one or more)")
+    devices_command.add_argument("--temp", action="extend", nargs="+", type=float, help="temperature in C (one or more)")
     devices_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice workers")
     devices_command.add_argument("--sample", choices=sorted(SAMPLES), help="a fixed sample of conditions")
     devices_command.add_argument("--out", help="folder for CSVs, histograms and the report")
@@ -198,24 +199,29 @@ def main(argv: list[str] | None = None) -> int:
                                  help=f"seed of the held-out quarter (default {fit.SEED}); another seed gates "
                                       "nothing and writes to results/seed-N unless --out is given")
     ring_command = commands.add_parser("ring", help="measure and predict the process-identifier ring")
-    ring_command.add_argument("--process", action="append", help="process corner: tt, ss or ff (repeatable)")
-    ring_command.add_argument("--vdd", action="append", type=float, help="supply in V (repeatable)")
-    ring_command.add_argument("--temp", action="append", type=float, help="temperature in C (repeatable)")
+    ring_command.add_argument("--process", action="extend", nargs="+", help="process corner: tt, ss or ff (one or more)")
+    ring_command.add_argument("--vdd", action="extend", nargs="+", type=float, help="supply in V (one or more)")
+    ring_command.add_argument("--temp", action="extend", nargs="+", type=float, help="temperature in C (one or more)")
     ring_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice workers")
     ring_command.add_argument("--out", help="folder for the CSV, plots and report")
     wires_command = commands.add_parser("wires", help="RC trees, SPEF, reductions and the OpenSTA table")
-    wires_command.add_argument("--tree", action="append", help="tree: line20, branch3 or line_buf8 (repeatable)")
-    wires_command.add_argument("--length", action="append", type=float, help="wire length in um (repeatable)")
+    wires_command.add_argument("--tree", action="extend", nargs="+", help="tree: line20, branch3 or line_buf8 (one or more)")
+    wires_command.add_argument("--length", action="extend", nargs="+", type=float, help="wire length in um (one or more)")
     wires_command.add_argument("--sample", choices=("ci",), help="a fixed sample: one length of each tree")
     wires_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel sta runs")
     wires_command.add_argument("--out", help="folder for the SPEF files and the report")
     domino_command = commands.add_parser("domino", help="the domino delay claim of Section 3.7.3")
-    domino_command.add_argument("--fan-in", action="append", type=int, help="fan-in: 4, 8, 16 or 32 (repeatable)")
-    domino_command.add_argument("--pulldown", action="append", help="nfet_01v8_lvt or nfet_01v8 (repeatable)")
+    domino_command.add_argument("--fan-in", action="extend", nargs="+", type=int, help="fan-in: 4, 8, 16 or 32 (one or more)")
+    domino_command.add_argument("--pulldown", action="extend", nargs="+", help="nfet_01v8_lvt or nfet_01v8 (one or more)")
     domino_command.add_argument("--sample", choices=("ci",), help="a fixed sample: one gate")
     domino_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel gates")
     domino_command.add_argument("--out", help="folder for the report")
+    return parser
+
+
+def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    parser = build_parser()
     args = parser.parse_args(argv)
     args.argv = argv
     if args.command == "devices":

@@ -12,7 +12,8 @@ from leantrace import pending
 REPORT = Path("reports/device_table.md")
 WIRES = Path("reports/wires.md")
 DOMINO = Path("reports/domino.md")
-DOMINO_TABLE = "| Fan-in | Pulldown | Condition |"
+DOMINO_TABLES = ("| Fan-in | Pulldown | Condition | Keeper sized at |",
+                 "| Fan-in | Pulldown | Condition | Model, normalised |")
 
 # wire report tables: the start of each header line, and the columns that name a row
 WIRE_TABLES = {
@@ -107,15 +108,18 @@ def check_wires(sample: Path, committed: Path = WIRES) -> int:
 
 
 def check_domino(sample: Path, committed: Path = DOMINO) -> int:
-    """Each gate of the sample's domino table equals the committed report's row. Returns rows compared."""
-    fresh = keyed_rows(sample, DOMINO_TABLE, (0, 1, 2))
-    kept = keyed_rows(committed, DOMINO_TABLE, (0, 1, 2))
-    for name, line in fresh.items():
-        if name not in kept:
-            raise ConsistencyError(f"{committed} has no row for {'/'.join(name)}")
-        if kept[name] != line:
-            raise ConsistencyError(f"row {'/'.join(name)} differs:\n  {committed}: {kept[name]}\n  {sample}: {line}")
-    return len(fresh)
+    """Each gate of the sample's domino tables equals the committed report's row. Returns rows compared."""
+    compared = 0
+    for header in DOMINO_TABLES:
+        fresh = keyed_rows(sample, header, (0, 1, 2))
+        kept = keyed_rows(committed, header, (0, 1, 2))
+        for name, line in fresh.items():
+            if name not in kept:
+                raise ConsistencyError(f"{committed} has no row for {'/'.join(name)}")
+            if kept[name] != line:
+                raise ConsistencyError(f"row {'/'.join(name)} differs:\n  {committed}: {kept[name]}\n  {sample}: {line}")
+            compared += 1
+    return compared
 
 
 def main(argv: list[str] | None = None) -> int:

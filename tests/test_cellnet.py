@@ -3,7 +3,7 @@
 import pytest
 
 from leantrace import cells
-from leantrace.wires import cellnet, network, sta
+from leantrace.wires import cellnet, drivers, network
 
 GARBLED = {
     "no subckt": ("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n", "no .subckt"),
@@ -31,14 +31,14 @@ def test_inv_2_as_the_kit_has_it():
     assert sorted((item.device, item.width, item.length) for item in cell.transistors) == [
         ("nfet_01v8", 0.65, 0.15), ("nfet_01v8", 0.65, 0.15),
         ("pfet_01v8_hvt", 1.0, 0.15), ("pfet_01v8_hvt", 1.0, 0.15)]
-    net = network.build(sta.driver("inv_2"))
+    net = network.build(drivers.driver("inv_2"))
     assert net.states == ("Y",)
     assert sorted((g.device, g.width, g.ends, g.fingers) for g in net.groups) == [
         ("nfet_01v8", 0.65, ("VGND", "Y"), 2), ("pfet_01v8_hvt", 1.0, ("VPWR", "Y"), 2)]
 
 
 def test_clkbuf_4_has_two_stages():
-    net = network.build(sta.driver("clkbuf_4"))
+    net = network.build(drivers.driver("clkbuf_4"))
     print("clkbuf_4 moves", net.states, "at depths", net.depth)
     assert net.states == ("a_27_47#", "X") and net.depth == {"a_27_47#": 1, "X": 2}
     assert sorted((g.device, g.width, g.gate, g.fingers) for g in net.groups) == [

@@ -311,6 +311,13 @@ DOMINO = """# Domino delay claim
 |---:|---|---|---|---:|
 | 4 | nfet_01v8_lvt | ss, 110 C | ff, 110 C | 37.3 |
 | 8 | nfet_01v8_lvt | ss, 110 C | ff, 110 C | 41.4 |
+
+## Normalised as Figure 3.20
+
+| Fan-in | Pulldown | Condition | Model, normalised | Error (%) |
+|---:|---|---|---:|---:|
+| 4 | nfet_01v8_lvt | ss, 110 C | 0.846 | 3.1 |
+| 8 | nfet_01v8_lvt | ss, 110 C | 0.939 | 2.2 |
 """
 
 
@@ -318,10 +325,17 @@ def test_consistency_domino_rows(tmp_path):
     committed = tmp_path / "committed.md"
     committed.write_text(DOMINO)
     sample = tmp_path / "sample.md"
-    sample.write_text(DOMINO.replace("| 8 | nfet_01v8_lvt | ss, 110 C | ff, 110 C | 41.4 |\n", ""))
-    assert consistency.check_domino(sample, committed) == 1
+    sample.write_text(DOMINO.replace("| 8 | nfet_01v8_lvt | ss, 110 C | ff, 110 C | 41.4 |\n", "")
+                      .replace("| 8 | nfet_01v8_lvt | ss, 110 C | 0.939 | 2.2 |\n", ""))
+    assert consistency.check_domino(sample, committed) == 2
     sample.write_text(DOMINO.replace("37.3", "37.4"))
     with pytest.raises(consistency.ConsistencyError, match="differs"):
+        consistency.check_domino(sample, committed)
+    sample.write_text(DOMINO.replace("0.939 | 2.2", "0.939 | 2.3"))
+    with pytest.raises(consistency.ConsistencyError, match="differs"):
+        consistency.check_domino(sample, committed)
+    sample.write_text(DOMINO.split("## Normalised")[0])
+    with pytest.raises(consistency.ConsistencyError, match="no table rows"):
         consistency.check_domino(sample, committed)
     sample.write_text(DOMINO.replace("ss, 110 C | ff", "ss, 150 C | ff"))
     with pytest.raises(consistency.ConsistencyError, match="no row"):

@@ -103,3 +103,37 @@ def test_devices_without_a_kit_exits_with_one_line(build, tmp_path, monkeypatch,
     message = capsys.readouterr().err.strip()
     print(message)
     assert message.startswith("lean-trace: ") and "Traceback" not in message
+
+
+# every list option of every subcommand, with the value each must give
+LIST_OPTIONS = [
+    ("devices", "--device", ["nfet_01v8", "pfet_01v8_hvt"], "device"),
+    ("devices", "--process", ["tt", "ff"], "process"),
+    ("devices", "--temp", ["27", "150"], "temp"),
+    ("ring", "--process", ["ss", "ff"], "process"),
+    ("ring", "--vdd", ["1.2", "1.95"], "vdd"),
+    ("ring", "--temp", ["-40", "125"], "temp"),
+    ("wires", "--tree", ["line20", "branch3"], "tree"),
+    ("wires", "--length", ["650", "1500"], "length"),
+    ("domino", "--fan-in", ["4", "32"], "fan_in"),
+    ("domino", "--pulldown", ["nfet_01v8", "nfet_01v8_lvt"], "pulldown"),
+]
+
+
+@pytest.mark.parametrize("command, flag, values, attribute", LIST_OPTIONS)
+def test_list_option_takes_several_values(command, flag, values, attribute):
+    parser = cli.build_parser()
+    kind = type(getattr(parser.parse_args([command, flag, values[0]]), attribute)[0])
+
+    # several values after one flag, and the flag given again
+    together = getattr(parser.parse_args([command, flag, *values]), attribute)
+    repeated = getattr(parser.parse_args([command, flag, values[0], flag, values[1]]), attribute)
+    print(f"{command} {flag} {' '.join(values)} gives {together}")
+    assert together == repeated == [kind(value) for value in values]
+
+
+def test_list_option_needs_a_value():
+    with pytest.raises(SystemExit):
+        cli.build_parser().parse_args(["wires", "--length"])
+    with pytest.raises(SystemExit):
+        cli.build_parser().parse_args(["wires", "--length", "650", "abc"])

@@ -7,9 +7,9 @@ import pytest
 
 from leantrace.wires import drive, network, response
 from leantrace.wires.drive import DriverModel, GroupModel, Load
+from leantrace.wires.drivers import Driver
 from leantrace.wires.moments import PiModel
 from leantrace.wires.nodecaps import BINS, NodeCaps
-from leantrace.wires.sta import Driver
 
 VDD = 1.8
 OHM = 10e3
@@ -136,3 +136,62 @@ def test_caps_for_other_nodes_are_refused():
     caps = {True: edge, False: edge}
     with pytest.raises(drive.DriveError, match="capacitances are for nodes"):
         drive.build(Driver("sky130_fd_sc_hd__inv_2", "A", "Y"), None, caps, "tt", 27.0, VDD)
+
+
+class Surface:
+    """A card whose current is a smooth surface with unequal corners in every axis."""
+
+    def current(self, vgs, vds, vsb, temp):
+        return 1e-4 * (1.3 + np.sin(1.7 * vgs + 0.4)) * (0.8 + np.tanh(2.1 * vds)) * np.exp(-0.35 * vsb) + 1e-6 * vgs * vds
+
+
+def test_cell_polynomials_match_their_splines():
+    table = drive.DeviceTable(Surface(), 27.0, VDD)
+    gates, drains, bodies = table.gates, table.drains, table.bodies
+
+    def spline_value(vgs, vds, vsb):
+        place = vsb / drive.BODY_STEP
+        k = int(place)
+        share = place - k
+        low = float(table.splines[k].ev(vgs, vds))
+        return low if share == 0 else low + share * (float(table.splines[k + 1].ev(vgs, vds)) - low)
+
+    # off the grid in both axes, in the first and last knot cells, and between body biases
+    points = [
+        (gates[0] + 0.007, drains[0] + 0.003, 0.0),
+        (gates[-1] - 0.004, drains[-1] - 0.006, bodies[-1] - 0.03),
+        (gates[-2] + 0.011, drains[-2] + 0.013, 0.25),
+        (0.733, 1.217, 0.37),
+        (1.405, 0.061, 1.05),
+    ]
+    corners = [float(Surface().current(g, d, 0.0, 27.0)) for g in (gates[0], gates[-1]) for d in (drains[1], drains[-1])]
+    assert len(set(np.round(corners, 15))) == 4
+    for vgs, vds, vsb in points:
+        expected = spline_value(vgs, vds, vsb)
+        found = table(vgs, vds, vsb)
+        print(f"VGS {vgs:.3f} VDS {vds:.3f} VSB {vsb:.3f}: cell {found:.9e} A, spline {expected:.9e} A")
+        assert found == pytest.approx(expected, rel=1e-12, abs=1e-20)
+
+    # beyond the table the value is that of its edge
+    assert table(5.0, 5.0, 5.0) == pytest.approx(spline_value(gates[-1], drains[-1], bodies[-1] - 1e-12), rel=1e-12)
+    assert table(-5.0, -1.0, -1.0) == pytest.approx(spline_value(gates[0], 0.0, 0.0), rel=1e-12, abs=1e-20)
+
+
+@pytest.mark.parametrize("size", [1, 2, 3, 5])
+def test_node_solve_against_numpy(size):
+    rng = np.random.default_rng(size)
+    matrix = rng.uniform(0.5, 2.0, (size, size)) * 1e-15 + np.eye(size) * 3e-15
+    # a zero on the leading diagonal forces a row swap
+    if size > 1:
+        matrix[0, 0] = 0.0
+    right = rng.uniform(-1e-4, 1e-4, size)
+    found = drive._solve(matrix.tolist(), right.tolist())
+    print(f"{size} nodes: {found}")
+    assert found == pytest.approx(list(np.linalg.solve(matrix, right)), rel=1e-10)
+
+
+def test_singular_node_matrix_fails():
+    with pytest.raises(drive.DriveError, match="singular"):
+        drive._solve([[1e-15, 2e-15], [2e-15, 4e-15]], [1e-4, 2e-4])
+    with pytest.raises(drive.DriveError, match="singular"):
+        drive._solve([[0.0]], [1e-4])

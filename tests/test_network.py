@@ -2,7 +2,7 @@
 
 import pytest
 
-from leantrace.wires import cellnet, network, sta
+from leantrace.wires import cellnet, drivers, network
 
 
 def groups(net):
@@ -10,7 +10,7 @@ def groups(net):
 
 
 def test_nand3_2_stack_is_read_from_the_netlist():
-    net = network.build(sta.driver("nand3_2"))
+    net = network.build(drivers.driver("nand3_2"))
     print("nand3_2 moves", net.states)
     assert net.states == ("Y", "a_277_47#", "a_27_47#")
     assert {k: v for k, v in net.fixed.items() if k in ("B", "C")} == {"B": True, "C": True}
@@ -24,7 +24,7 @@ def test_nand3_2_stack_is_read_from_the_netlist():
 
 
 def test_a21oi_1_pull_up_is_two_pfets_in_series():
-    net = network.build(sta.driver("a21oi_1"))
+    net = network.build(drivers.driver("a21oi_1"))
     assert set(net.states) == {"Y", "a_113_297#", "a_199_47#"}
     assert groups(net) == [
         ("nfet_01v8", 0.65, "A1", ("Y", "a_199_47#"), 1),
@@ -35,7 +35,7 @@ def test_a21oi_1_pull_up_is_two_pfets_in_series():
 
 
 def test_mux2_1_keeps_its_select_inverter_and_both_paths():
-    net = network.build(sta.driver("mux2_1"))
+    net = network.build(drivers.driver("mux2_1"))
     print("mux2_1 moves", net.states, "holds", net.fixed)
     assert net.fixed["a_505_21#"] is True and net.fixed["S"] is False
     assert net.depth == {"a_76_199#": 1, "a_218_374#": 1, "a_439_47#": 1, "a_535_374#": 1, "X": 2}
@@ -46,17 +46,17 @@ def test_mux2_1_keeps_its_select_inverter_and_both_paths():
 
 @pytest.mark.parametrize("high, expected", [(False, True), (True, False)])
 def test_levels_follow_the_input(high, expected):
-    net = network.build(sta.driver("nand3_2"))
+    net = network.build(drivers.driver("nand3_2"))
     assert net.levels(high)["Y"] is expected
 
 
 def test_a_tie_that_blocks_the_arc_is_refused():
     with pytest.raises(cellnet.CellNetError, match="does not"):
-        network.build(sta.Driver("sky130_fd_sc_hd__nand3_2", "A", "Y", (("B", 0), ("C", 1))))
+        network.build(drivers.Driver("sky130_fd_sc_hd__nand3_2", "A", "Y", (("B", 0), ("C", 1))))
 
 
 def test_unknown_ports_are_refused():
     with pytest.raises(cellnet.CellNetError, match="no port"):
-        network.build(sta.Driver("sky130_fd_sc_hd__inv_2", "A", "X"))
+        network.build(drivers.Driver("sky130_fd_sc_hd__inv_2", "A", "X"))
     with pytest.raises(cellnet.CellNetError, match="no port Q to tie"):
-        network.build(sta.Driver("sky130_fd_sc_hd__nand3_2", "A", "Y", (("Q", 1), ("C", 1))))
+        network.build(drivers.Driver("sky130_fd_sc_hd__nand3_2", "A", "Y", (("Q", 1), ("C", 1))))

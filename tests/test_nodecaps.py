@@ -3,10 +3,10 @@
 import numpy as np
 import pytest
 
-from leantrace.wires import network, nodecaps, sta
+from leantrace.wires import drivers, network, nodecaps
 
-INV_2 = sta.driver("inv_2")
-CLKBUF_4 = sta.driver("clkbuf_4")
+INV_2 = drivers.driver("inv_2")
+CLKBUF_4 = drivers.driver("clkbuf_4")
 VDD = 1.8
 
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from leantrace import spice
-from leantrace.ring.stage import Waveform
+from leantrace.waveform import Waveform
 from leantrace.wires import moments, response, technology, trees
 from leantrace.wires.moments import PiModel
 

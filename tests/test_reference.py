@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from leantrace import spice
-from leantrace.wires import liberty, reference, sta, technology, trees
+from leantrace.wires import drivers, liberty, reference, technology, trees
 from leantrace.wires.response import Thresholds
 
 CASE = Path(__file__).parent / "cases" / "wires" / "thresholds_30_70.lib"
@@ -130,8 +130,8 @@ def test_reader_names_the_deck(build):
     ({"length": 0.0}, "length 0.0 um must be positive"),
     ({"length": -100.0}, "must be positive"),
     ({"vdd": 0.0}, "supply 0.0 V must be positive"),
-    ({"driver": sta.Driver("sky130_fd_sc_hd__nand3_2", "A", "Y", (("B", 1),))}, "does not connect"),
-    ({"driver": sta.Driver("sky130_fd_sc_hd__inv_2", "A", "Y", (("B", 1),))}, "no port B"),
+    ({"driver": drivers.Driver("sky130_fd_sc_hd__nand3_2", "A", "Y", (("B", 1),))}, "does not connect"),
+    ({"driver": drivers.Driver("sky130_fd_sc_hd__inv_2", "A", "Y", (("B", 1),))}, "no port B"),
 ])
 def test_bad_input_fails(build, change, words):
     options = dict(driver="inv_2", length=300.0)
@@ -213,3 +213,15 @@ def test_sink_slew_and_delay_against_the_waveform(build):
           f"slew {measured.slew * 1e12:.3f} ps against {slew * 1e12:.3f} ps")
     assert measured.delay == pytest.approx(delay, abs=0.2e-12)
     assert measured.slew == pytest.approx(slew, abs=0.2e-12)
+
+
+def test_deck_text_does_not_follow_the_project_folder(tmp_path, monkeypatch):
+    # A fault copy of the project reads the reference decks from its copied cache only while the
+    # deck text names no folder of the project.
+    texts = []
+    for place in ("first", "second"):
+        monkeypatch.setenv("LEANTRACE_BUILD", str(tmp_path / place / "build"))
+        texts.append(bench("mux2_1").deck.text)
+    print(f"{len(texts[0].splitlines())} lines, equal in both folders: {texts[0] == texts[1]}")
+    assert texts[0] == texts[1]
+    assert str(tmp_path) not in texts[0]

@@ -38,8 +38,8 @@ def test_period_lines_on_known_sine(build):
 
 def test_too_few_crossings_fail(build):
     with pytest.raises(spice.MeasureFailed) as caught:
-        spice.run(check_deck(1.2), build)
-    print(f"1.2 periods of sine: {caught.value}")
+        spice.run(check_deck(1.05), build)
+    print(f"1.05 periods of sine: {caught.value}")
 
 
 def test_retry_gives_up_after_two_reruns(monkeypatch):
@@ -58,7 +58,7 @@ def test_retry_gives_up_after_two_reruns(monkeypatch):
     assert "tt 1.8 V 27 C" in message and "run.log" in message
     stops = [float(re.search(r"^\.tran \S+ (\S+)", deck.text, re.M).group(1)) for deck in decks]
     period = measure.deck_period(21.3e-9)
-    assert stops == pytest.approx([1.6 * period, 2.6 * period, 3.6 * period], rel=1e-5)
+    assert stops == pytest.approx([1.2 * period, 2.2 * period, 3.2 * period], rel=1e-5)
 
 
 def test_retry_succeeds_on_rerun(monkeypatch):
@@ -75,7 +75,7 @@ def test_retry_succeeds_on_rerun(monkeypatch):
     run = measure.measure_period("tt", 1.8, 27, 21.3e-9)
     print(f"period {run.period_s:g} s after {run.retries} rerun, stop {run.stop_s:g} s")
     assert run.retries == 1 and len(calls) == 2
-    assert run.stop_s == pytest.approx(2.6 * measure.deck_period(21.3e-9))
+    assert run.stop_s == pytest.approx(2.2 * measure.deck_period(21.3e-9))
 
 
 def test_other_errors_propagate(monkeypatch):
@@ -149,3 +149,16 @@ def test_signoff_header_replaces_models():
     assert ".lib " not in text
     assert text.count(".param vdd") == 1
     assert "vpwr vpwr 0 dc 1.8" in text
+
+
+def test_measured_node_first_rises_after_the_settle_time():
+    # the edge starts at n0, so node k first switches about k / (2 STAGES) of a period in
+    text = measure.deck("tt", 1.8, 27, 21.3e-9).text
+    levels = dict(re.findall(r"^\.ic v\((n\d+)\)=(\S+)", text, re.M))
+    index = int(measure.NODE.removeprefix("n"))
+    first_switch = index / (2 * measure.STAGES)
+    print(f"{measure.NODE} starts at {levels[measure.NODE]} V and first switches near {first_switch:.3f} periods, "
+          f"after the settle time of {measure.SETTLE_PERIODS} periods")
+    assert float(levels[measure.NODE]) == 0.0
+    assert first_switch > 1.5 * measure.SETTLE_PERIODS
+    assert first_switch + 1 < measure.STOP_PERIODS - 0.05

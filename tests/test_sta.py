@@ -5,14 +5,15 @@ from pathlib import Path
 import pytest
 
 from leantrace import spice
-from leantrace.wires import sta, technology, trees
-from leantrace.wires.sta import Driver, StaError
+from leantrace.wires import drivers, sta, technology, trees
+from leantrace.wires.drivers import Driver
+from leantrace.wires.sta import StaError
 
 CASES = Path(__file__).parent / "cases" / "sta"
 
 # made with: python -m leantrace.wires.sta point inv_2 branch3 300 --log tests/cases/sta/inv_2_branch3_300um.txt
 CAPTURE = CASES / "inv_2_branch3_300um.txt"
-INV_2 = sta.driver("inv_2")
+INV_2 = drivers.driver("inv_2")
 
 
 def captured_lines():
@@ -52,13 +53,13 @@ def test_netlists_use_the_kit_pins(build):
     layer = technology.read()
     for tree in trees.SHAPES:
         net = trees.build(tree, 100.0, layer.ohm_per_um, layer.farad_per_um)
-        for drv in sta.DRIVERS:
+        for drv in drivers.DRIVERS:
             text = sta.netlist(net, drv)
             assert f"{drv.cell} drv (.{drv.input}(in)" in text
             assert f".{drv.output}({tree}));" in text
             for sink in net.sinks:
                 assert f"{sink.instance} (.A({tree})" in text
-    print(sta.netlist(trees.build("branch3", 100.0, layer.ohm_per_um, layer.farad_per_um), sta.driver("mux2_1")))
+    print(sta.netlist(trees.build("branch3", 100.0, layer.ohm_per_um, layer.farad_per_um), drivers.driver("mux2_1")))
     assert sta.cell_pins("sky130_fd_sc_hd__a21oi_1") == {"A1": "input", "A2": "input", "B1": "input", "Y": "output"}
     assert sta.cell_pins("sky130_fd_sc_hd__buf_8") == {"A": "input", "X": "output"}
 
@@ -168,7 +169,7 @@ def test_capture_matches_sta_now(build):
 # runs and tables
 
 def test_table_reports_progress_and_renders(build, capsys):
-    rows = sta.table(["line20"], [100.0], [sta.driver("a21oi_1")], slews_ps=(150.0,))
+    rows = sta.table(["line20"], [100.0], [drivers.driver("a21oi_1")], slews_ps=(150.0,))
     progress = capsys.readouterr().err
     print(progress)
     assert "sta 1/1: a21oi_1 line20 100 um" in progress
@@ -188,7 +189,7 @@ def test_table_reports_progress_and_renders(build, capsys):
 def test_run_point_into_a_relative_folder(build, tmp_path, monkeypatch):
     # lean-trace wires passes a folder under --out, which make test gives as a relative path
     monkeypatch.chdir(tmp_path)
-    rows = sta.run_point(sta.driver("inv_2"), "line20", 100.0, (150.0,), folder=Path("out") / "inv_2")
+    rows = sta.run_point(drivers.driver("inv_2"), "line20", 100.0, (150.0,), folder=Path("out") / "inv_2")
     print(f"{len(rows)} rows; files {sorted(path.name for path in (tmp_path / 'out' / 'inv_2').iterdir())}")
     assert [row.edge for row in rows] == ["rise", "fall"]
     assert (tmp_path / "out" / "inv_2" / "line20.spef").is_file()
@@ -284,7 +285,7 @@ def test_inv_2_arc_against_the_liberty_table(build):
 def written_designs():
     layer = technology.read()
     paths = []
-    for drv, tree in ((INV_2, "line20"), (sta.driver("a21oi_1"), "branch3"), (sta.driver("clkbuf_4"), "line_buf8")):
+    for drv, tree in ((INV_2, "line20"), (drivers.driver("a21oi_1"), "branch3"), (drivers.driver("clkbuf_4"), "line_buf8")):
         net = trees.build(tree, 300.0, layer.ohm_per_um, layer.farad_per_um)
         paths.append(sta.write_design(net, drv, spice.build_dir() / "designs" / drv.name)[1])
     return paths

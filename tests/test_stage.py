@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from leantrace.ring import closedform, stage
-from leantrace.ring.stage import CurrentTable, Stage, Waveform
+from leantrace.ring.stage import CurrentTable, Stage
+from leantrace.waveform import Waveform, WaveformError
 
 VDD = 1.8
 R = 10e3
@@ -49,7 +50,7 @@ def test_miller_step_adds_charge_sharing_jump():
 def test_crossing_and_missing_crossing():
     wave = Waveform(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 2.0]))
     assert wave.crossing(0.5) == pytest.approx(0.5)
-    with pytest.raises(stage.StageError, match="never crosses"):
+    with pytest.raises(WaveformError, match="never crosses"):
         wave.crossing(3.0)
 
 

@@ -3,10 +3,10 @@
 import pytest
 
 from leantrace import pending
-from leantrace.wires import driven, flow, sta, study
+from leantrace.wires import driven, drivers, flow, study
 
-INV_2 = sta.driver("inv_2")
-CLKBUF_4 = sta.driver("clkbuf_4")
+INV_2 = drivers.driver("inv_2")
+CLKBUF_4 = drivers.driver("clkbuf_4")
 
 
 def case(figure="pi", driver="inv_2", edge="rise", tree="line20", model=105e-12, ngspice=100e-12, length=300.0):

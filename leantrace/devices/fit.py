@@ -4,7 +4,6 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-import lmfit
 import numpy as np
 from scipy.optimize import least_squares
 
@@ -212,6 +211,9 @@ def _start_values(data: Training) -> np.ndarray:
 
 def fit_one_temperature(data: Training, max_evaluations: int = START_EVALUATIONS) -> tuple[np.ndarray, list[Stage]]:
     """A card at one temperature, the start of the joint fit, with lmfit's named parameters."""
+    # lmfit takes a second to import, and a bench that reads its cards from the cache never fits
+    import lmfit
+
     values = _start_values(data)
     lower, upper = _bounds(values[model.POSITION["log_beta"]])
     parameters = lmfit.Parameters()

@@ -113,7 +113,7 @@ def judge_parts(run: Run, say: Say) -> None:
                 f"{part.result.ioff_error_decades:.3f} decade{'' if part.meets(limit) else ', MISSES'}")
 
 
-def write(run: Run, out: Path | None, command: str, date: str, say: Say) -> None:
+def write(run: Run, out: Path | None, command: str, date: str, say: Say, ring_points: table.RingPoints) -> None:
     """CSVs, histograms and the report of what ran; another seed writes beside the committed results."""
     if not run.parts:
         return
@@ -132,11 +132,11 @@ def write(run: Run, out: Path | None, command: str, date: str, say: Say) -> None
         say(f"wrote {path}")
     table.write_report(run.parts, bounds, law_bounds, set(pending.left_out_devices(rows)),
                        set(pending.left_out_law(rows)), run.found, report, command, date,
-                       spice.provenance(), run.seed)
+                       spice.provenance(), run.seed, ring_points)
     say(f"wrote {report}")
 
 
-def name_misses(run: Run, say: Say) -> None:
+def name_misses(run: Run, say: Say, ring_points: table.RingPoints) -> None:
     """Each part past a limit, whether it is listed, and the row to add if not."""
     rows = pending.read()
     bounds = characterise.Bounds.from_spec()
@@ -152,6 +152,6 @@ def name_misses(run: Run, say: Say) -> None:
             f"IOFF error {part.result.ioff_error_decades:.3f} decade ({listed})")
         if part.key not in listed_parts and run.seed == fit.SEED:
             say(f"  add to signoff/pending: {part.pending_row(limit)}")
-        touched = table.ring_points_of(part)
+        touched = ring_points(part)
         if touched:
             say(f"  ring points on this part: {', '.join(touched)}")

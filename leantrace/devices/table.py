@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from pathlib import Path
+from typing import Callable
 
 import matplotlib
 import numpy as np
@@ -11,6 +12,9 @@ import pandas as pd
 from leantrace.devices import fit, model, temperature
 from leantrace.devices.catalog import FIT_TEMPERATURES, KIT_RANGE_C, LAW_TEMPERATURES
 from leantrace.devices.characterise import Bounds, Part
+
+# the ring points, as PROCESS/*/TEMP, whose card rests on a part
+RingPoints = Callable[[Part], list[str]]
 
 def _table_parts(parts: list[Part]) -> list[Part]:
     return [part for part in parts if not part.is_law]
@@ -236,17 +240,9 @@ def law_part_lines(parts: list[Part], bounds: Bounds, left_out: set) -> list[str
     return lines
 
 
-def ring_points_of(part: Part) -> list[str]:
-    """Ring points whose card rests on this part, as PROCESS/*/TEMP."""
-    from leantrace.ring import flow
-
-    if not any(part.condition.device.name == name and abs(part.width - size) < 1e-9 for name, size in flow.RING_CARDS):
-        return []
-    return [f"{part.condition.process}/*/{t:g}" for t in flow.temperatures_on(float(part.condition.temp), part.is_law)]
-
-
 def write_report(parts: list[Part], bounds: Bounds, law_bounds: Bounds, left_out: set, law_left_out: set,
-                 found, path: Path, command: str, date: str, provenance: str, seed: int) -> Path:
+                 found, path: Path, command: str, date: str, provenance: str, seed: int,
+                 ring_points: RingPoints) -> Path:
     table_parts = [p for p in _table_parts(parts) if p.is_table_row]
     temps = sorted({p.condition.temp for p in table_parts})
     beyond = [t for t in temps if t > KIT_RANGE_C[1] or t < KIT_RANGE_C[0]]
@@ -332,7 +328,7 @@ def write_report(parts: list[Part], bounds: Bounds, law_bounds: Bounds, left_out
             "A part that misses is listed as left-out:law/DEVICE/PROCESS/TEMP[/wW].",
             "",
         ] + law_part_lines(law_rows, law_bounds, law_left_out)
-        touched = sorted({point for part in misses for point in ring_points_of(part)})
+        touched = sorted({point for part in misses for point in ring_points(part)})
         lines += ["", ("Ring points whose card rests on a missed law part: " + ", ".join(touched) + ".")
                   if touched else "No law miss touches the ring's cards (nfet_01v8 at 0.65 um, pfet_01v8_hvt at 1.0 um)."]
     lines.append("")

@@ -89,6 +89,13 @@ def temperatures_on(temp: float, law: bool) -> list[float]:
     return [float(t) for t in TEMPS if below < t < above]
 
 
+def points_on(part: characterise.Part) -> list[str]:
+    """Ring points whose card rests on a device part, as PROCESS/*/TEMP."""
+    if not any(part.condition.device.name == name and abs(part.width - size) < 1e-9 for name, size in RING_CARDS):
+        return []
+    return [f"{part.condition.process}/*/{t:g}" for t in temperatures_on(float(part.condition.temp), part.is_law)]
+
+
 @dataclass(frozen=True)
 class ListedCard:
     """A part of a ring card that signoff/pending leaves out."""

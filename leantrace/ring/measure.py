@@ -12,11 +12,15 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
 ENABLE = "sky130_fd_sc_hd__nor2_1"
 STAGES = 123
 LOADS = 3
-NODE = "n0"
-
 SERIES_STEPS = 48
-STOP_PERIODS = 1.6
-SETTLE_PERIODS = 0.3
+
+# The .ic levels start the edge at n0, and the ring has settled well before n25 first rises, about
+# a tenth of a period in. Measured from n25 after 0.05 periods, the period agreed within 0.002%
+# with n0 after 0.3 periods and with n0 after 2.3 periods (ss 1.2 V -40 C, ff 1.95 V -40 C,
+# tt 1.5 V 125 C), so a run stops after 1.2 periods in place of 1.6.
+NODE = "n25"
+STOP_PERIODS = 1.2
+SETTLE_PERIODS = 0.05
 # The maximum step sets every step of the run, so a deck costs the same 3200 steps at any
 # period. P/2000 reads 0.1% long against P/8000, and P/1000 reads 0.4% long.
 MAX_STEP_PERIODS = 1 / 2000

@@ -9,7 +9,8 @@ import numpy as np
 from leantrace.devices import model
 from leantrace.devices.cards import CardSet
 from leantrace.ring.capacitance import StageCaps
-from leantrace.ring.stage import Stage, StageError, CurrentTable, Waveform
+from leantrace.ring.stage import CurrentTable, Stage, StageError
+from leantrace.waveform import Waveform
 
 INVERTERS = 122
 FANOUT = 4

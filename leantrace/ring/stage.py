@@ -8,32 +8,15 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.interpolate import RectBivariateSpline
 
+from leantrace.waveform import Waveform, WaveformError
+
 GRID_POINTS = 121
 MAX_EVALUATIONS = 200_000
 MAX_EXTENSIONS = 4
 
 
-class StageError(RuntimeError):
+class StageError(WaveformError):
     """An integration that did not finish within its bounds."""
-
-
-@dataclass
-class Waveform:
-    time: np.ndarray
-    volts: np.ndarray
-
-    def crossing(self, level: float) -> float:
-        """First crossing of a level, by linear interpolation between samples."""
-        above = self.volts >= level
-        changes = np.flatnonzero(above[1:] != above[:-1])
-        if changes.size == 0:
-            raise StageError(f"waveform never crosses {level:.3f} V")
-        k = changes[0]
-        t0, t1, v0, v1 = self.time[k], self.time[k + 1], self.volts[k], self.volts[k + 1]
-        return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-
-    def shifted(self, offset: float) -> "Waveform":
-        return Waveform(self.time - offset, self.volts)
 
 
 class CurrentTable:

@@ -2,19 +2,21 @@
 
 from __future__ import annotations
 
+from bisect import bisect_right
 from dataclasses import dataclass, field
+from functools import cached_property, lru_cache
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.interpolate import RectBivariateSpline
+from scipy.interpolate import BSpline, PPoly, RectBivariateSpline
 
 from leantrace.devices import model as card_model
 from leantrace.devices.cards import CardSet
-from leantrace.ring.stage import Waveform
+from leantrace.waveform import Waveform
 from leantrace.wires import network, response
+from leantrace.wires.drivers import Driver
 from leantrace.wires.moments import PiModel
-from leantrace.wires.nodecaps import NodeCaps
-from leantrace.wires.sta import Driver
+from leantrace.wires.nodecaps import BINS, NodeCaps
 
 MAX_EVALUATIONS = 400_000
 MAX_SPANS = 5
@@ -59,10 +61,26 @@ class Load:
         return self.near + self.far
 
 
+@lru_cache(maxsize=8)
+def _basis(knots: tuple[float, ...]) -> np.ndarray:
+    """The cubic B-spline basis on knots as polynomials in the offset from each knot interval's
+    start: [basis, interval, power], highest power first."""
+    count = len(knots) - 4
+    found = np.zeros((count, len(knots) - 1, 4))
+    for j in range(count):
+        unit = np.zeros(count)
+        unit[j] = 1.0
+        found[j] = PPoly.from_spline(BSpline(np.array(knots), unit, 3)).c.T
+    return found
+
+
 class DeviceTable:
     """A card's drain current at one temperature on a grid of VGS, VDS and VSB, as magnitudes: a
     cubic spline in VGS and VDS at each body bias, straight between body biases. The spline keeps
-    the currents smooth, which the stiff integrator needs to take long steps."""
+    the currents smooth, which the stiff integrator needs to take long steps.
+
+    A call is made once a device per step of the integrator, so each spline is read through the
+    bicubic polynomial of its knot cell, formed when the cell is first reached."""
 
     def __init__(self, card: card_model.Card, temp: float, vdd: float):
         self.gates = np.arange(-TABLE_MARGIN, vdd + TABLE_MARGIN + 1e-9, TABLE_STEP)
@@ -78,16 +96,48 @@ class DeviceTable:
                 raise DriveError(f"device card gives a current that is not finite at VSB = {vsb:g} V")
             self.splines.append(RectBivariateSpline(self.gates, self.drains, values, kx=3, ky=3))
 
+        # knot cells of the splines, all on the same knots
+        gate_knots, drain_knots = self.splines[0].get_knots()
+        self._gate_knots, self._drain_knots = gate_knots.tolist(), drain_knots.tolist()
+        self._limits = (float(self.gates[0]), float(self.gates[-1]), float(self.drains[-1]),
+                        float(self.bodies[-1]) - 1e-12)
+        self._cells: dict[tuple[int, int, int], tuple[tuple[float, ...], ...]] = {}
+
+    def _cell(self, k: int, i: int, j: int) -> tuple[tuple[float, ...], ...]:
+        """Bicubic coefficients of spline k on knot cell (i, j), [gate power][drain power]."""
+        gate_basis = _basis(tuple(self._gate_knots))[i - 3:i + 1, i]
+        drain_basis = _basis(tuple(self._drain_knots))[j - 3:j + 1, j]
+        columns = len(self._drain_knots) - 4
+        coefficients = self.splines[k].get_coeffs().reshape(-1, columns)[i - 3:i + 1, j - 3:j + 1]
+        found = gate_basis.T @ coefficients @ drain_basis
+        return tuple(tuple(row) for row in found)
+
+    def _read(self, k: int, vgs: float, vds: float) -> float:
+        gate_knots, drain_knots = self._gate_knots, self._drain_knots
+        i = min(max(bisect_right(gate_knots, vgs) - 1, 3), len(gate_knots) - 5)
+        j = min(max(bisect_right(drain_knots, vds) - 1, 3), len(drain_knots) - 5)
+        cell = self._cells.get((k, i, j))
+        if cell is None:
+            cell = self._cells[(k, i, j)] = self._cell(k, i, j)
+        u = vgs - gate_knots[i]
+        w = vds - drain_knots[j]
+        first, second, third, fourth = cell
+        return (((((first[0] * w + first[1]) * w + first[2]) * w + first[3]) * u
+                 + ((second[0] * w + second[1]) * w + second[2]) * w + second[3]) * u
+                + ((third[0] * w + third[1]) * w + third[2]) * w + third[3]) * u \
+            + ((fourth[0] * w + fourth[1]) * w + fourth[2]) * w + fourth[3]
+
     def __call__(self, vgs: float, vds: float, vsb: float) -> float:
-        vgs = min(max(vgs, self.gates[0]), self.gates[-1])
-        vds = min(max(vds, 0.0), self.drains[-1])
-        place = min(max(vsb, 0.0), self.bodies[-1] - 1e-12) / BODY_STEP
+        low_gate, high_gate, high_drain, high_body = self._limits
+        vgs = min(max(vgs, low_gate), high_gate)
+        vds = min(max(vds, 0.0), high_drain)
+        place = min(max(vsb, 0.0), high_body) / BODY_STEP
         k = int(place)
         share = place - k
-        low = float(self.splines[k].ev(vgs, vds))
+        low = self._read(k, vgs, vds)
         if share == 0.0:
             return low
-        return low + share * (float(self.splines[k + 1].ev(vgs, vds)) - low)
+        return low + share * (self._read(k + 1, vgs, vds) - low)
 
 
 @dataclass
@@ -119,11 +169,20 @@ class DriverModel:
         fixed = [self.vdd if level else 0.0 for level in self.net.fixed.values()]
         return np.concatenate([np.asarray(states, dtype=float), [vin], fixed])
 
+    @cached_property
+    def _fixed_volts(self) -> list[float]:
+        return [self.vdd if level else 0.0 for level in self.net.fixed.values()]
+
     def currents(self, states, vin: float) -> np.ndarray:
-        """Channel current into each state node. Every device's current flows from its higher to
-        its lower end, the lower end being an nfet's source and the higher a pfet's."""
-        volts = self.voltages(states, vin)
-        into = np.zeros(len(volts))
+        """Channel current into each state node."""
+        return np.array(self.node_currents(np.asarray(states, dtype=float).tolist(), vin))
+
+    def node_currents(self, states: list[float], vin: float) -> list[float]:
+        """Channel current into each state node, on plain floats for the integrator. Every device's
+        current flows from its higher to its lower end, the lower end being an nfet's source and
+        the higher a pfet's."""
+        volts = states + [vin] + self._fixed_volts
+        into = [0.0] * len(volts)
         for item in self.groups:
             a, b = item.ends
             high, low = (a, b) if volts[a] >= volts[b] else (b, a)
@@ -136,7 +195,7 @@ class DriverModel:
             current = item.group.fingers * item.table(vgs, volts[high] - volts[low], vsb)
             into[high] -= current
             into[low] += current
-        return into[:len(self.net.states)]
+        return into[:len(states)]
 
     def settled(self, vin: float) -> np.ndarray:
         """DC state voltages for a held input. From the switch-level levels each node relaxes
@@ -238,10 +297,11 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
 
     # near capacitance of the load on the pin
     output = model.nodes.index(model.net.output)
-    extra = {model.net.output: load.near if has_far else load.total}
-    caps = model.caps[rising_input]
+    near = load.near if has_far else load.total
+    own, from_input = model.caps[rising_input].rows()
     size = len(model.nodes)
     slope = (vdd if rising_input else -vdd) / full if full > 0 else 0.0
+    top = BINS - 1 - 1e-12
 
     def vin(t: float) -> float:
         share = min(max(t / full, 0.0), 1.0) if full > 0 else 1.0
@@ -255,16 +315,34 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
         if evaluations > MAX_EVALUATIONS:
             raise DriveError(f"{where}: integration passed {MAX_EVALUATIONS} evaluations")
         gate = vin(t)
-        ramping = slope if 0 <= t < full else 0.0
-        nodes = y[:size]
-        currents = model.currents(nodes, gate) - caps.from_input(gate) * ramping
-        out = np.empty(len(y))
+        values = y.tolist()
+        nodes = values[:size]
+        currents = model.node_currents(nodes, gate)
+
+        # charge the input ramp couples into each node
+        if 0 <= t < full:
+            place = min(max(gate * BINS / vdd - 0.5, 0.0), top)
+            index = int(place)
+            share = place - index
+            for k in range(size):
+                row = from_input[k]
+                currents[k] -= (row[index] * (1 - share) + row[index + 1] * share) * slope
+
+        # dQ/dV, each column read at its own node's voltage
+        weights = []
+        for volts in nodes:
+            place = min(max(volts * BINS / vdd - 0.5, 0.0), top)
+            index = int(place)
+            weights.append((index, place - index))
+        matrix = [[parts[index] * (1 - share) + parts[index + 1] * share
+                   for parts, (index, share) in zip(row, weights)] for row in own]
+        matrix[output][output] += near
+
         if has_far:
-            flow = (y[output] - y[size]) / load.resistance
+            flow = (values[output] - values[size]) / load.resistance
             currents[output] -= flow
-            out[size] = flow / load.far
-        out[:size] = np.linalg.solve(caps.matrix(nodes, extra), currents)
-        return out
+            return _solve(matrix, currents) + [flow / load.far]
+        return _solve(matrix, currents)
 
     start = model.settled(vin(0.0))
     initial = list(start) + ([start[output]] if has_far else [])
@@ -283,6 +361,37 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
         volts[:, inside] = solution.sol(source.time[inside])
         initial = solution.y[:, -1]
     return source, Waveform(source.time, volts[output])
+
+
+def _solve(matrix: list[list[float]], right: list[float]) -> list[float]:
+    """Gaussian elimination with partial pivoting, on the few nodes of one cell."""
+    size = len(right)
+    if size == 1:
+        if matrix[0][0] == 0.0:
+            raise DriveError("node capacitance matrix is singular")
+        return [right[0] / matrix[0][0]]
+    rows = [row + [value] for row, value in zip(matrix, right)]
+    for column in range(size):
+        pivot = column
+        for k in range(column + 1, size):
+            if abs(rows[k][column]) > abs(rows[pivot][column]):
+                pivot = k
+        if rows[pivot][column] == 0.0:
+            raise DriveError("node capacitance matrix is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        lead = rows[column]
+        for k in range(column + 1, size):
+            factor = rows[k][column] / lead[column]
+            if factor:
+                row = rows[k]
+                for j in range(column, size + 1):
+                    row[j] -= factor * lead[j]
+    found = [0.0] * size
+    for k in range(size - 1, -1, -1):
+        row = rows[k]
+        total = row[size] - sum(row[j] * found[j] for j in range(k + 1, size))
+        found[k] = total / row[k]
+    return found
 
 
 def needs(driver: Driver) -> set[tuple[str, float]]:

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from leantrace.ring.stage import StageError
+from leantrace.waveform import WaveformError
 from leantrace.wires import moments, pins, response
 from leantrace.wires.drive import DriveError, DriverModel, Load
 from leantrace.wires.ladder import SLEWS_S
@@ -53,13 +53,15 @@ class Case:
 
 def figures(model: DriverModel, tree: RCTree, rising_input: bool, full: float, thresholds: Thresholds,
             coarse: bool = False) -> Models:
-    """Pin and sink figures of one circuit, tree loaded with its sink pins."""
+    """Pin and sink figures of one circuit, tree loaded with its sink pins. A coarse pass serves
+    only its slews, so it leaves D2M out."""
     transfer = moments.transfer_moments(tree, 3)
     slowest = max(float(transfer[0, sink.node]) for sink in tree.sinks)
     label = f"the pi-model of {tree.net} at {tree.length_um:g} um"
     source, pin = model.pin(rising_input, full, Load.pi(moments.pi_model(tree), label),
                             extra=SETTLE_ELMORES * slowest, coarse=coarse)
-    return carry(source, pin, tree, transfer, thresholds, model.vdd, rising_input, model.output_rising(rising_input))
+    return carry(source, pin, tree, transfer, thresholds, model.vdd, rising_input, model.output_rising(rising_input),
+                 d2m=not coarse)
 
 
 def sink_figures(model: DriverModel, tree: RCTree, built: RCTree, caps: dict[str, pins.PinCap],
@@ -94,7 +96,7 @@ def compare(model: DriverModel, reference: DriverReference, read_trees: dict[str
                                       f"{'rising' if rising_output else 'falling'} one")
                 try:
                     found = sink_figures(model, tree, timing.circuit.tree, caps, rising_input, full, plan.thresholds)
-                except (DriveError, moments.ReductionError, response.ResponseError, StageError) as error:
+                except (DriveError, moments.ReductionError, response.ResponseError, WaveformError) as error:
                     raise DrivenError(f"{model.driver.name} {edge} {slew * 1e12:g} ps {name}: {error}") from error
                 common = (model.driver.name, edge, slew, name, plan.length_um)
                 cases.append(Case("pin", *common, "pin", found.pin, timing.pin.delay))

@@ -9,7 +9,7 @@ from typing import Callable
 
 from leantrace import pending, spice
 from leantrace.devices import catalog
-from leantrace.wires import drive, driven, liberty, nodecaps, pins, reference, sta, study, technology, trees
+from leantrace.wires import drive, driven, drivers, liberty, nodecaps, pins, reference, study, technology, trees
 
 # drivers whose models are built
 BUILT = ("inv_2", "clkbuf_4", "nand3_2", "a21oi_1", "mux2_1")
@@ -29,7 +29,7 @@ def _say(message: str) -> None:
 
 @dataclass
 class DriverRun:
-    driver: sta.Driver
+    driver: drivers.Driver
     model: drive.DriverModel
     reference: reference.DriverReference
     cases: list[driven.Case]
@@ -57,10 +57,10 @@ def spef_trees(length_um: float, layer: technology.Layer, folder: Path) -> dict[
 
 
 def models(process: str, temp: float, header: str | None = None, build: Path | None = None,
-           drivers: tuple[str, ...] = BUILT) -> dict[str, drive.DriverModel]:
+           names: tuple[str, ...] = BUILT) -> dict[str, drive.DriverModel]:
     """Driver models from the cards of every device the drivers rest on and their node capacitances."""
     spice.check_process(process)
-    chosen = [sta.driver(name) for name in drivers]
+    chosen = [drivers.driver(name) for name in names]
     wanted = set().union(*(drive.needs(driver) for driver in chosen))
     found = drive.fit_cards(process, wanted, build)
     return {driver.name: drive.build(driver, found, nodecaps.measure(driver, process, temp, VDD, header, build),
@@ -69,7 +69,7 @@ def models(process: str, temp: float, header: str | None = None, build: Path | N
 
 
 def run(process: str, temp: float, length_um: float, header: str | None = None, build: Path | None = None,
-        drivers: tuple[str, ...] = BUILT, say: Say = _say,
+        names: tuple[str, ...] = BUILT, say: Say = _say,
         built: dict[str, drive.DriverModel] | None = None) -> Condition:
     """Models and ngspice references of every driver at one process, temperature and length. built
     holds models already made at this process and temperature."""
@@ -77,7 +77,7 @@ def run(process: str, temp: float, length_um: float, header: str | None = None, 
     layer = technology.read()
     folder = (Path(build).resolve() if build else spice.build_dir()) / "wires" / "spef" / f"{length_um:g}um"
     read = spef_trees(length_um, layer, folder)
-    built = built or models(process, temp, header, build, drivers)
+    built = built or models(process, temp, header, build, names)
     caps = pins.measure(process, temp, VDD, header, build, thresholds)
 
     condition = Condition(process, temp, length_um)
@@ -129,15 +129,15 @@ def left_out(rows: list[pending.Row]) -> list[Listed]:
         if edge is not None and edge not in reference.EDGES:
             raise pending.PendingError(f"line {row.line}: edge {edge} in {row.key} must be rise or fall")
         try:
-            found.append(Listed(row, sta.driver(name).name, process, float(temp), float(length), tree, edge))
+            found.append(Listed(row, drivers.driver(name).name, process, float(temp), float(length), tree, edge))
+        except drivers.DriverError as error:
+            raise pending.PendingError(f"line {row.line}: {error}") from None
         except ValueError:
             raise pending.PendingError(f"line {row.line}: temperature or length in {row.key} is not a number") from None
-        except sta.StaError as error:
-            raise pending.PendingError(f"line {row.line}: {error}") from None
     return found
 
 
-def resting_on(driver: sta.Driver, process: str, temp: float, rows: list[pending.Row]
+def resting_on(driver: drivers.Driver, process: str, temp: float, rows: list[pending.Row]
                ) -> list[tuple[pending.Row, tuple[str, str, float, float]]]:
     """Left-out device rows whose fit the driver rests on at this condition: a fit temperature's
     own row, or a law row whose interval holds the temperature."""

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from leantrace import cells, spice
-from leantrace.wires import driven, response, sta
+from leantrace.wires import driven, drivers, response
 from leantrace.wires.drive import DriverModel, Load
 from leantrace.wires.ladder import SLEWS_S
 from leantrace.wires.reference import EDGES, OPPOSITE, DriverDeckError, _instance, driver_nodes, ports
@@ -35,7 +35,7 @@ def points() -> list[Point]:
     return [Point(edge, slew, load) for edge in EDGES for slew in SLEWS_S for load in LOADS_F]
 
 
-def deck(driver: sta.Driver, process: str, temp: float, thresholds: Thresholds, vdd: float,
+def deck(driver: drivers.Driver, process: str, temp: float, thresholds: Thresholds, vdd: float,
          header: str | None = None) -> tuple[spice.Deck, list[Point]]:
     """One circuit a point: the driver from its own ramp into a grounded capacitor."""
     netlist = cells.netlist(driver.cell)

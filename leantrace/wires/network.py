@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from leantrace.wires import cellnet
 from leantrace.wires.cellnet import Cell, CellNetError, Transistor
-from leantrace.wires.sta import Driver
+from leantrace.wires.drivers import Driver
 
 SUPPLY_LEVELS = {"VPWR": True, "VPB": True, "VGND": False, "VNB": False}
 

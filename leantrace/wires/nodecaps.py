@@ -3,13 +3,14 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
 
 from leantrace import cells, spice
 from leantrace.wires import cellnet, network
-from leantrace.wires.sta import Driver
+from leantrace.wires.drivers import Driver
 
 RISE_S = 120e-12
 BINS = 6
@@ -49,14 +50,20 @@ class NodeCaps:
         index, share = self._weights(volts)
         return float(values[..., index] * (1 - share) + values[..., index + 1] * share)
 
-    def matrix(self, volts, extra: dict[str, float] | None = None) -> np.ndarray:
-        """dQ/dV of the nodes at their voltages, with extra capacitance to ground by node. Column j
-        is read at node j's voltage."""
+    @cached_property
+    def _full(self) -> np.ndarray:
+        """cross with own on its diagonal."""
         size = len(self.nodes)
         full = self.cross.copy()
         full[np.arange(size), np.arange(size)] = self.own
+        return full
+
+    def matrix(self, volts, extra: dict[str, float] | None = None) -> np.ndarray:
+        """dQ/dV of the nodes at their voltages, with extra capacitance to ground by node. Column j
+        is read at node j's voltage."""
+        full = self._full
         index, share = self._weights(volts)
-        columns = np.arange(size)
+        columns = np.arange(len(self.nodes))
         matrix = full[:, columns, index] * (1 - share) + full[:, columns, index + 1] * share
         if extra:
             for k, node in enumerate(self.nodes):
@@ -65,8 +72,15 @@ class NodeCaps:
 
     def from_input(self, vin: float) -> np.ndarray:
         """Charge each node takes per volt of the input pin's swing, at the input's voltage."""
-        index, share = self._weights(vin)
+        place = min(max(vin * BINS / self.vdd - 0.5, 0.0), BINS - 1 - 1e-12)
+        index = int(place)
+        share = place - index
         return self.input[:, index] * (1 - share) + self.input[:, index + 1] * share
+
+    def rows(self) -> tuple[list, list]:
+        """The charge tables as plain lists for the integrator: own and cross by [node][column][part],
+        input by [node][part]."""
+        return self._full.tolist(), self.input.tolist()
 
     def swing(self) -> dict[str, float]:
         """Each node's own capacitance over the whole swing, the mean of its parts."""

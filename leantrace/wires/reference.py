@@ -8,7 +8,7 @@ from pathlib import Path
 from typing import Sequence
 
 from leantrace import cells, spice
-from leantrace.wires import moments, pins, sta, technology, trees
+from leantrace.wires import drivers, moments, pins, technology, trees
 from leantrace.wires.ladder import SLEWS_S, Timing, _label
 from leantrace.wires.response import Thresholds
 from leantrace.wires.trees import RCTree
@@ -56,7 +56,7 @@ class Circuit:
 @dataclass(frozen=True)
 class DriverDeck:
     deck: spice.Deck
-    driver: sta.Driver
+    driver: drivers.Driver
     process: str
     temp: float
     length_um: float
@@ -90,12 +90,12 @@ class DriverReference:
         return self.circuits[name]
 
 
-def resolve(driver: sta.Driver | str) -> sta.Driver:
-    if isinstance(driver, sta.Driver):
+def resolve(driver: drivers.Driver | str) -> drivers.Driver:
+    if isinstance(driver, drivers.Driver):
         return driver
     try:
-        return sta.driver(driver)
-    except sta.StaError as error:
+        return drivers.driver(driver)
+    except drivers.DriverError as error:
         raise DriverDeckError(str(error)) from None
 
 
@@ -117,7 +117,7 @@ def _instance(name: str, cell: str, order: list[str], nodes: dict[str, str]) -> 
     return f"{name} {' '.join(nodes[port] for port in order)} {cells.full_name(cell)}"
 
 
-def driver_nodes(driver: sta.Driver, node_in: str, node_out: str) -> dict[str, str]:
+def driver_nodes(driver: drivers.Driver, node_in: str, node_out: str) -> dict[str, str]:
     """Driver ports: input and output, side inputs on a supply, supplies."""
     nodes = dict(pins.SUPPLIES)
     for pin, node in [(driver.input, node_in), (driver.output, node_out)] + [
@@ -130,7 +130,7 @@ def driver_nodes(driver: sta.Driver, node_in: str, node_out: str) -> dict[str, s
     return nodes
 
 
-def make_circuits(thresholds: Thresholds, driver: sta.Driver, shapes: Sequence[str], length_um: float,
+def make_circuits(thresholds: Thresholds, driver: drivers.Driver, shapes: Sequence[str], length_um: float,
                   layer: technology.Layer) -> tuple[Circuit, ...]:
     """Circuits by input edge, then input slew, then tree."""
     built = [trees.build(shape, length_um, layer.ohm_per_um, layer.farad_per_um) for shape in shapes]
@@ -154,7 +154,7 @@ def _node(label: str, node: int) -> str:
     return f"{label}_n{node}"
 
 
-def circuit_text(driver: sta.Driver, circuit: Circuit, label: str, order: dict[str, list[str]],
+def circuit_text(driver: drivers.Driver, circuit: Circuit, label: str, order: dict[str, list[str]],
                  vdd: float) -> str:
     tree = circuit.tree
     start, end = (0.0, vdd) if circuit.edge == "rise" else (vdd, 0.0)
@@ -208,7 +208,7 @@ def measure_lines(circuit: Circuit, label: str, thresholds: Thresholds, vdd: flo
     return lines, found
 
 
-def deck(driver: sta.Driver | str, process: str, temp: float, length_um: float, thresholds: Thresholds,
+def deck(driver: drivers.Driver | str, process: str, temp: float, length_um: float, thresholds: Thresholds,
          layer: technology.Layer, vdd: float = VDD, header: str | None = None, stop: float | None = None,
          shapes: Sequence[str] = TREES, step_share: float = MAX_STEP_SHARE) -> DriverDeck:
     """One deck holding a circuit for every input edge, input slew and tree: the driver cell from
@@ -296,7 +296,7 @@ def read(plan: DriverDeck, measures: dict[str, float], cached: bool = False) -> 
     return DriverReference(plan, found, cached)
 
 
-def run(driver: sta.Driver | str, process: str, temp: float, length_um: float, thresholds: Thresholds,
+def run(driver: drivers.Driver | str, process: str, temp: float, length_um: float, thresholds: Thresholds,
         layer: technology.Layer, vdd: float = VDD, header: str | None = None, build: Path | None = None,
         shapes: Sequence[str] = TREES, step_share: float = MAX_STEP_SHARE) -> DriverReference:
     """Run the deck, doubling the stop time after a measurement that never crossed."""

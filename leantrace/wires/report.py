@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from leantrace import pending
 from leantrace.wires import driven, flow, lumped
-from leantrace.wires.sta import driver as find_driver
+from leantrace.wires.drivers import driver as find_driver
 
 NAMES = {"pi": "pi-model", "d2m": "D2M", "elmore": "Elmore", "pin": "pin", "slew": "slew"}
 

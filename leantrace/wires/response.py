@@ -8,7 +8,7 @@ import numpy as np
 from scipy.signal import fftconvolve, lfilter, lfiltic
 from scipy.special import ndtr
 
-from leantrace.ring.stage import Waveform
+from leantrace.waveform import Waveform
 from leantrace.wires import moments
 from leantrace.wires.moments import PiModel, Poles
 

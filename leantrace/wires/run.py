@@ -9,7 +9,7 @@ from pathlib import Path
 from typing import Callable
 
 from leantrace import pending, spice
-from leantrace.wires import flow, liberty, lumped, report, sta, study, technology, trees
+from leantrace.wires import drivers, flow, liberty, lumped, report, sta, study, technology, trees
 
 Say = Callable[[str], None]
 
@@ -44,7 +44,7 @@ def points(tree_names: list[str] | None, lengths: list[float] | None, sample: st
 def timing_table(chosen: list[tuple[str, float]], folder: Path, jobs: int, say: Say = _say) -> list[sta.Row]:
     """One sta run a driver, tree and length; each leaves its netlist and SPEF in folder, so the
     files that CI checks are the ones that were timed."""
-    work = [(drv, name, length) for drv in sta.DRIVERS for name, length in chosen]
+    work = [(drv, name, length) for drv in drivers.DRIVERS for name, length in chosen]
     sta.sta_version()
     layer = technology.read()
 

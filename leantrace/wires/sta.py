@@ -17,6 +17,7 @@ from typing import Iterable, Sequence
 
 from leantrace import spice
 from leantrace.wires import spef, technology, trees
+from leantrace.wires.drivers import DRIVERS, Driver, DriverError, driver
 from leantrace.wires.trees import RCTree
 
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -42,36 +43,6 @@ ROUNDING_NS = AGREE_NS / 2
 
 class StaError(RuntimeError):
     """An OpenSTA run that failed, warned, or printed what the parser does not know."""
-
-
-@dataclass(frozen=True)
-class Driver:
-    cell: str
-    input: str
-    output: str
-    ties: tuple[tuple[str, int], ...] = ()
-    inverting: bool = True
-
-    @property
-    def name(self) -> str:
-        return self.cell.removeprefix("sky130_fd_sc_hd__")
-
-
-# the side inputs hold the arc from input to output sensitised
-DRIVERS = (
-    Driver("sky130_fd_sc_hd__inv_2", "A", "Y"),
-    Driver("sky130_fd_sc_hd__clkbuf_4", "A", "X", inverting=False),
-    Driver("sky130_fd_sc_hd__nand3_2", "A", "Y", (("B", 1), ("C", 1))),
-    Driver("sky130_fd_sc_hd__a21oi_1", "A1", "Y", (("A2", 1), ("B1", 0))),
-    Driver("sky130_fd_sc_hd__mux2_1", "A0", "X", (("S", 0), ("A1", 0)), inverting=False),
-)
-
-
-def driver(name: str) -> Driver:
-    for candidate in DRIVERS:
-        if name in (candidate.name, candidate.cell):
-            return candidate
-    raise StaError(f"unknown driver {name!r}; the study holds {', '.join(d.name for d in DRIVERS)}")
 
 
 @dataclass(frozen=True)
@@ -799,7 +770,7 @@ def main(argv: list[str] | None = None) -> int:
             section = markdown(rows)
         else:
             section = markdown(table(jobs=args.jobs))
-    except (StaError, spice.SpiceError, technology.TechnologyError, trees.TreeError) as error:
+    except (StaError, DriverError, spice.SpiceError, technology.TechnologyError, trees.TreeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if getattr(args, "out", None):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 
 from leantrace import spice
-from leantrace.ring.stage import StageError, Waveform
+from leantrace.waveform import Waveform, WaveformError
 from leantrace.wires import ladder, liberty, moments, pins, response, spef, technology, trees
 from leantrace.wires.ladder import DRIVE_OHM, Reference, Stimulus
 from leantrace.wires.response import Thresholds
@@ -136,9 +136,10 @@ def spef_tree(tree: RCTree, folder: Path) -> RCTree:
 
 
 def carry(source: Waveform, pin: Waveform, loaded: RCTree, transfer, thresholds: Thresholds, vdd: float,
-          rising_in: bool = True, rising_out: bool = True) -> Models:
+          rising_in: bool = True, rising_out: bool = True, d2m: bool = True) -> Models:
     """Sink figures of a pin waveform on a loaded tree with its transfer moments: through the
-    two-pole transfer, convolved with the D2M lognormal, and the pin delay plus m1."""
+    two-pole transfer, convolved with the D2M lognormal, and the pin delay plus m1. With d2m
+    False the lognormal is left out and its figures stay empty."""
     pin_delay = response.delay(source, pin, vdd, rising_in, rising_out, thresholds)
     figures = Models(pin_delay, {}, {}, {}, {}, {}, {})
     for sink in loaded.sinks:
@@ -152,9 +153,10 @@ def carry(source: Waveform, pin: Waveform, loaded: RCTree, transfer, thresholds:
         figures.one_pole[sink.name] = poles.one_pole
 
         # convolve the pin waveform with the D2M lognormal
-        wave, pure = response.lognormal(pin, m1, m2)
-        figures.d2m[sink.name] = response.delay(source, wave, vdd, rising_in, rising_out, thresholds)
-        figures.pure_delay[sink.name] = pure
+        if d2m:
+            wave, pure = response.lognormal(pin, m1, m2)
+            figures.d2m[sink.name] = response.delay(source, wave, vdd, rising_in, rising_out, thresholds)
+            figures.pure_delay[sink.name] = pure
 
         figures.elmore[sink.name] = pin_delay + m1
     return figures
@@ -179,7 +181,7 @@ def compare(reference: Reference, model_tree: RCTree, loads: dict[str, float], s
     for stimulus in reference.ladder.stimuli:
         try:
             found = models(loaded, stimulus, setup.thresholds, setup.vdd, reference.ladder.stop)
-        except (moments.ReductionError, response.ResponseError, StageError) as error:
+        except (moments.ReductionError, response.ResponseError, WaveformError) as error:
             raise StudyError(f"{name} {length:g} um {stimulus.name}: {error}") from error
 
         # compare the pin, then every sink

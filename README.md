@@ -115,10 +115,22 @@ lean-trace ring [--process P ...] [--vdd V ...] [--temp T ...] [--jobs N] [--out
 The ring holds 122 sky130_fd_sc_hd__inv_1 stages and one sky130_fd_sc_hd__nor2_1 whose second
 input is the enable, held low. Every stage drives the next one and three more inv_1 inputs, so
 each is a fan-out of four, and every instance is written out in the deck. The deck starts the
-ring with alternating `.ic` levels and measures the period between two rising VDD/2 crossings
-of the nor2_1 output after 0.3 of a period. Its stop time is 1.6 periods of the prediction,
-rounded up to a 5% step so that a small change of the prediction keeps the cached run. A
-failed measurement reruns with one more period, at most twice.
+ring with alternating `.ic` levels, which place one edge at the nor2_1 output (n0), and
+measures the period between two rising VDD/2 crossings of stage 25's output after 0.05 of a
+period. That node first rises about a tenth of a period in, so the stop time is 1.2 periods of
+the prediction, rounded up to a 5% step so that a small change of the prediction keeps the cached
+run. A failed measurement reruns with one more period, at most twice.
+
+The earlier deck measured n0 after 0.3 of a period and stopped at 1.6 periods. At ss 1.2 V -40 C,
+ff 1.95 V -40 C and tt 1.5 V 125 C the present deck's period agreed within 0.002% with that deck's
+and with a run of 3.6 periods measured after 2.3 periods (probe runs on 2026-12-23 with a script
+outside the project):
+
+| Point | n0 after 0.3, 1.6 periods | n25 after 0.05, 1.2 periods | n0 after 2.3, 3.6 periods |
+|---|---|---|---|
+| ss 1.2 V -40 C | 184.363 ns | 184.363 ns | 184.364 ns |
+| ff 1.95 V -40 C | 16.2575 ns | 16.2573 ns | 16.2576 ns |
+| tt 1.5 V 125 C | 27.9632 ns | 27.9631 ns | 27.9635 ns |
 
 The prediction integrates one loaded stage in time. Its transistors are the cards of
 nfet_01v8 at 0.65 um and pfet_01v8_hvt at 1.0 um at the ring's temperature, its input and output capacitances are measured in ngspice on the kit's inv_1

@@ -36,6 +36,25 @@ and VDSAT (the VD0 of the device table) from the pfet_01v8_hvt card at 1.0 um, p
 A = 1.9. Where (3.10) gives a keeper narrower than the kit's 0.42 um, the gate is built at 0.42 um,
 and the report gives both. Judging the keeper width itself against ngspice is not done here.
 
+### Readings the thesis does not print
+
+Three steps of the keeper model rest on readings of Section 3.7.1 that the thesis does not spell
+out:
+
+- In (3.9), ID0 is taken as ID0 / (1 + lambda VDD). The table's ID0 is the current at
+  VGS = VDS = VDD, so it already holds the channel-length factor at VDD, and (3.9) multiplies by
+  its own factor 1 + lambda (VDD - VDIN).
+- The keeper's current is that of the 1.0 um pfet_01v8_hvt card, per micron, times the keeper
+  width. The current per micron of sky130's pfet_01v8_hvt depends on the width's model bin (finding
+  O of the design review gives 147 uA at 0.42 um, 110 uA at 1.0 um and 88 uA at 4.0 um at ff,
+  150 C and |VDS| = 0.9 V), so this reading carries an error that grows with the keeper's distance
+  from 1.0 um.
+- Section 3.7.1 takes the keeper as linear, because its saturation voltage exceeds VDD - VDIN. On
+  sky130 it does not: `lean-trace domino` (reports/domino.md) gives VDD - VDIN of 0.783 V at ff and
+  110 C and 0.739 V at ff and 150 C, above the 1.0 um card's VDSAT of 0.690 and 0.677 V. (3.9) is
+  still evaluated as printed, so at both keeper conditions it is used outside its own assumption,
+  and the report flags it.
+
 ## Delay
 
 The delay is judged at ss at 110 C (the thesis's slow split) and at 150 C, with the keeper sized
@@ -57,5 +76,15 @@ ends at VDD, where (3.16) ends at VDD/2). The pulldown's current is (3.1) with t
 parameters of its card at 1.0 um. Where a stage's keeper current meets the pulldown's, the report
 says so and gives no delay.
 
-ngspice runs the same gate from the precharge into evaluation and measures the delay from the
-input's 50% crossing to the output's 50% crossing, with the thresholds of the kit's Liberty header.
+ngspice runs the same gate from the precharge into evaluation and measures two delays from the
+input's 50% crossing, with the thresholds of the kit's Liberty header: to the dynamic node at
+VDD/2 and to the output's 50% crossing. Section 3.7.3 defines the delay both ways. Its text takes
+the time from the input at 50% of VDD until the output reaches 50% of VDD, and (3.17) gives the
+time for the dynamic node to fall from VDD to VDD/2. The model computes the second, so the report's
+headline error sets it against ngspice's time to the dynamic node, and gives the error against the
+output beside it. The two ngspice delays differ by the output inverter's delay, which (3.17) leaves
+out.
+
+Figure 3.20 plots the delays divided by that of the high-threshold 4-input gate. The report does
+the same in a table of its own: the model's delays are divided by the model's OR4 nfet_01v8 gate,
+and each set of ngspice delays by ngspice's, at the same keeper and delay conditions.
