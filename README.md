@@ -256,10 +256,15 @@ Section 3.7.3 of the reference thesis on sky130, with 4, 8, 16 and 32 inputs and
 nfet_01v8_lvt and of nfet_01v8. The keeper width comes from (3.9) and (3.10) at ff and 110 C and
 at ff and 150 C, and the delay of (3.14), in the three stages of its Appendices A and B, is set
 against ngspice of the same gate at ss and the same temperature. It writes `reports/domino.md`
-(or `DIR/domino.md`) with the keeper width, the dynamic node capacitance, both delays and the
-error of every gate, and the worst error beside the thesis's 6%. That figure is reported, never a
-pass mark. The sizes and equations are in [doc/domino.md](doc/domino.md). With `--sample ci` it
-runs the 4-input nfet_01v8_lvt gate at 110 C alone.
+(or `DIR/domino.md`) with the keeper width, the dynamic node capacitance and, for every gate, the
+model's delay beside ngspice's time to the dynamic node at VDD/2 and to the output's 50%
+crossing, with the error against each. The headline is the worst error against the dynamic node,
+which is the delay (3.17) computes, beside the thesis's 6%. The same delays divided by each
+set's own 4-input nfet_01v8 gate, as Figure 3.20 plots them, follow in a table of their own, and
+a third table gives VDD - VDIN against the keeper's VDSAT at each keeper condition. Every figure
+is reported, never a pass mark. The sizes and equations are in [doc/domino.md](doc/domino.md).
+With `--sample ci` it runs the 4-input gates of both pulldowns at 110 C, so the sample's
+normalised row has its reference gate.
 
 ## Results
 
@@ -306,8 +311,8 @@ extracted from the cards' own curves, miss the ring's mean stage delay by 50% at
 against the thesis's 4 to 5%, and (4.9) is at or past its pole at 17 of the 336 points. That
 comparison gates nothing.
 
-The committed `reports/wires.md` was made by `lean-trace wires --jobs 4` on 2026-12-23 in
-141 s, with the device cards cached. On the wire-only figure the pi-model path stays within
+The committed `reports/wires.md` was made by `lean-trace wires --jobs 6` on 2026-12-23 in
+687 s, with every deck run afresh. On the wire-only figure the pi-model path stays within
 0.07 of the limit and D2M within 0.38 on every tree and length; Elmore passes 1.0 only at
 2000 um (1.86 on line20 and 1.93 on line_buf8, both on the step), which is reported and not
 gated.
@@ -321,11 +326,15 @@ driver models stay within 0.70 at every corner and temperature. On the report's 
 25 C, the nand3_2 pull-down stack draws 224.2 uA with every gate at 1.8 V and the output at
 0.9 V, against 225.3 uA in ngspice (`tests/test_stacks.py`).
 
-The committed `reports/domino.md` was made by `lean-trace domino --jobs 4` on 2026-12-23, with
-the device cards and the gate decks cached. (3.10) sizes every keeper well below the kit's
-0.42 um (0.0001 to 0.011 um), so every gate is built with a 0.42 um keeper. Against ngspice's
-output the model misses by 51 to 63%, beside the thesis's 6%, because (3.17) ends when the
-dynamic node reaches VDD/2 and leaves out the output inverter. Against ngspice's own time to the
-dynamic node at VDD/2 the worst error is 8.9%. The dynamic node capacitance of (3.13) is within 2%
-of the whole node measured at once.
+The committed `reports/domino.md` was made by `lean-trace domino --jobs 6` on 2026-12-23, with
+the gate decks cached. (3.10) sizes every keeper well below the kit's 0.42 um (0.0001 to
+0.011 um), so every gate is built with a 0.42 um keeper. Section 3.7.3 defines the delay both to
+the output's 50% crossing and, for (3.17), to the dynamic node at VDD/2. Set against ngspice's
+time to the dynamic node, which is what (3.17) computes, the model's worst error is 8.9%, beside
+the thesis's 6%. Against ngspice's output it misses by 51 to 63%, most of it the output
+inverter's delay, which (3.17) leaves out. Divided by each set's own OR4 nfet_01v8 gate, as
+Figure 3.20 plots them, the worst errors are 3.3% against the dynamic node and 17.1% against the
+output. At both keeper conditions VDD - VDIN lies above the 1.0 um keeper card's VDSAT, so (3.9)
+is used outside the linear-keeper assumption of Section 3.7.1 (doc/domino.md). The dynamic node
+capacitance of (3.13) is within 2% of the whole node measured at once.
 

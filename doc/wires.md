@@ -42,6 +42,16 @@ apart, and straight between body biases. The current flows from the device's hig
 lower end, the lower end being an nfet's source and the higher a pfet's. A width with no card is
 an error that names the width.
 
+The integrator reads each device once a step, so the spline is not evaluated through scipy at
+run time. Each knot cell that a run reaches is turned once into its bicubic polynomial, and the
+right-hand side works on plain floats with a small Gaussian elimination for the node charges.
+The polynomials give the spline's values to 1e-12
+(`tests/test_drive.py::test_cell_polynomials_match_their_splines`). Against the earlier evaluation
+through scipy and numpy, the bench's printed ratios at the 24 wires points moved by at most
+0.0008, about 0.02 ps on a 522 ps delay and within the integrator's tolerance. That comparison
+ran the wires bench at every point on the reference decks cached by the CI run of commit 1e0e6fc,
+with a script outside the project, on 2026-12-23.
+
 ## Node charges
 
 For the moving nodes and the input A, the node equations are
@@ -84,7 +94,8 @@ D2M and whose mean is m1. Each sink pin carries the charge per volt that the sin
 its input delay threshold (`leantrace/wires/pins.py`, with the cell's output free), measured under
 input ramps of 50, 100, 250, 500 and 1000 ps and read straight in the logarithm of the ramp. A
 slower ramp lets more of the sink's Miller charge in before the threshold. The first pass takes
-the 100 ps value, and the second the ramp that the first pass's pi-model sink slew gives.
+the 100 ps value, and the second the ramp that the first pass's pi-model sink slew gives. The
+first pass serves only its slews, so it leaves D2M out.
 
 The drive currents that the nand3-rise-fall fault swaps are the current into the output held at
 the rail it leaves, with the input at the level that drives the edge and the other nodes relaxed.

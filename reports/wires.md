@@ -1,6 +1,6 @@
 # Wires
 
-This report was made by `lean-trace wires --jobs 4` on 2026-12-23 04:30 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). It holds the wire-only figure, which drives each tree from an ideal source through 1.5 kohm, the OpenSTA table of the five drivers on the same trees, and the driver figures of the same five drivers, whose models rest on the device cards.
+This report was made by `lean-trace wires --jobs 6` on 2026-12-23 09:45 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). It holds the wire-only figure, which drives each tree from an ideal source through 1.5 kohm, the OpenSTA table of the five drivers on the same trees, and the driver figures of the same five drivers, whose models rest on the device cards.
 
 ## Wire-only figure
 
@@ -981,7 +981,7 @@ Each driver model is integrated against the pi-model of the tree that the SPEF r
 | mux2_1 | branch3 | 300 | fall | 50 | sink2 | 310.8 | 306.6 | 313.0 | 308.8 | 308.8 | 308.8 | 170.1 | 160.6 |
 | mux2_1 | branch3 | 300 | fall | 50 | sink3 | 310.8 | 306.6 | 313.4 | 309.1 | 309.1 | 309.1 | 170.1 | 160.6 |
 | mux2_1 | line_buf8 | 300 | fall | 50 | sink1 | 309.6 | 305.5 | 314.5 | 310.2 | 310.2 | 310.2 | 164.9 | 161.1 |
-| mux2_1 | line20 | 300 | fall | 150 | sink1 | 337.8 | 333.6 | 341.7 | 337.4 | 337.4 | 337.5 | 151.9 | 148.2 |
+| mux2_1 | line20 | 300 | fall | 150 | sink1 | 337.8 | 333.6 | 341.7 | 337.5 | 337.4 | 337.5 | 151.9 | 148.2 |
 | mux2_1 | branch3 | 300 | fall | 150 | sink1 | 350.7 | 346.5 | 352.7 | 348.4 | 348.4 | 348.4 | 170.1 | 160.6 |
 | mux2_1 | branch3 | 300 | fall | 150 | sink2 | 350.7 | 346.5 | 352.9 | 348.6 | 348.6 | 348.6 | 170.1 | 160.6 |
 | mux2_1 | branch3 | 300 | fall | 150 | sink3 | 350.7 | 346.5 | 353.2 | 349.0 | 349.0 | 349.0 | 170.2 | 160.6 |
@@ -1195,7 +1195,7 @@ Each driver model is integrated against the pi-model of the tree that the SPEF r
 | clkbuf_4 | branch3 | 2000 | fall | 150 | sink1 | 333.6 | 335.3 | 406.9 | 408.2 | 406.3 | 406.4 | 343.7 | 339.6 |
 | clkbuf_4 | branch3 | 2000 | fall | 150 | sink2 | 333.6 | 335.3 | 414.5 | 415.7 | 414.0 | 413.9 | 344.0 | 342.4 |
 | clkbuf_4 | branch3 | 2000 | fall | 150 | sink3 | 333.6 | 335.3 | 426.8 | 428.0 | 426.5 | 426.1 | 344.8 | 340.6 |
-| clkbuf_4 | line_buf8 | 2000 | fall | 150 | sink1 | 299.0 | 299.6 | 464.4 | 464.6 | 461.2 | 459.7 | 382.8 | 377.9 |
+| clkbuf_4 | line_buf8 | 2000 | fall | 150 | sink1 | 299.0 | 299.5 | 464.4 | 464.6 | 461.2 | 459.7 | 382.8 | 377.9 |
 | clkbuf_4 | line20 | 2000 | fall | 400 | sink1 | 404.7 | 405.1 | 563.3 | 563.6 | 560.4 | 559.4 | 371.6 | 369.2 |
 | clkbuf_4 | branch3 | 2000 | fall | 400 | sink1 | 439.5 | 441.1 | 512.8 | 513.9 | 512.1 | 512.2 | 343.9 | 339.8 |
 | clkbuf_4 | branch3 | 2000 | fall | 400 | sink2 | 439.5 | 441.1 | 520.3 | 521.5 | 519.8 | 519.7 | 344.1 | 342.6 |
@@ -1246,10 +1246,10 @@ Each driver model is integrated against the pi-model of the tree that the SPEF r
 | a21oi_1 | branch3 | 2000 | rise | 400 | sink2 | 1034.3 | 1042.4 | 1113.9 | 1121.4 | 1121.3 | 1121.0 | 1311.3 | 1305.4 |
 | a21oi_1 | branch3 | 2000 | rise | 400 | sink3 | 1034.3 | 1042.4 | 1126.2 | 1133.6 | 1133.6 | 1133.2 | 1311.5 | 1305.2 |
 | a21oi_1 | line_buf8 | 2000 | rise | 400 | sink1 | 998.7 | 1007.1 | 1161.4 | 1168.3 | 1168.0 | 1167.2 | 1339.9 | 1328.9 |
-| a21oi_1 | line20 | 2000 | fall | 50 | sink1 | 2575.2 | 2569.0 | 2733.1 | 2725.1 | 2725.2 | 2724.4 | 3647.2 | 3643.4 |
+| a21oi_1 | line20 | 2000 | fall | 50 | sink1 | 2575.2 | 2569.0 | 2733.1 | 2725.1 | 2725.2 | 2724.4 | 3647.2 | 3643.1 |
 | a21oi_1 | branch3 | 2000 | fall | 50 | sink1 | 2682.1 | 2668.6 | 2754.7 | 2741.0 | 2741.0 | 2740.8 | 3718.8 | 3718.1 |
-| a21oi_1 | branch3 | 2000 | fall | 50 | sink2 | 2682.1 | 2668.6 | 2762.3 | 2748.6 | 2748.6 | 2748.4 | 3718.7 | 3718.3 |
-| a21oi_1 | branch3 | 2000 | fall | 50 | sink3 | 2682.1 | 2668.6 | 2774.6 | 2761.0 | 2761.0 | 2760.7 | 3718.7 | 3718.2 |
+| a21oi_1 | branch3 | 2000 | fall | 50 | sink2 | 2682.1 | 2668.6 | 2762.3 | 2748.7 | 2748.7 | 2748.4 | 3718.7 | 3718.2 |
+| a21oi_1 | branch3 | 2000 | fall | 50 | sink3 | 2682.1 | 2668.6 | 2774.6 | 2761.0 | 2761.0 | 2760.7 | 3718.7 | 3718.1 |
 | a21oi_1 | line_buf8 | 2000 | fall | 50 | sink1 | 2630.9 | 2622.1 | 2803.2 | 2785.0 | 2785.1 | 2784.3 | 3742.2 | 3724.3 |
 | a21oi_1 | line20 | 2000 | fall | 150 | sink1 | 2615.0 | 2609.2 | 2773.0 | 2765.3 | 2765.3 | 2764.6 | 3647.2 | 3643.0 |
 | a21oi_1 | branch3 | 2000 | fall | 150 | sink1 | 2722.1 | 2709.0 | 2794.7 | 2781.4 | 2781.4 | 2781.2 | 3718.8 | 3718.4 |
@@ -1263,14 +1263,14 @@ Each driver model is integrated against the pi-model of the tree that the SPEF r
 | a21oi_1 | line_buf8 | 2000 | fall | 400 | sink1 | 2766.8 | 2758.6 | 2939.1 | 2921.6 | 2921.6 | 2920.8 | 3742.2 | 3724.4 |
 | mux2_1 | line20 | 2000 | rise | 50 | sink1 | 1260.2 | 1268.6 | 1421.2 | 1425.9 | 1425.9 | 1424.1 | 1876.5 | 1882.8 |
 | mux2_1 | branch3 | 2000 | rise | 50 | sink1 | 1324.8 | 1330.6 | 1401.0 | 1403.4 | 1403.4 | 1402.8 | 1898.9 | 1907.5 |
-| mux2_1 | branch3 | 2000 | rise | 50 | sink2 | 1324.8 | 1330.6 | 1408.7 | 1411.1 | 1411.1 | 1410.4 | 1898.9 | 1907.8 |
-| mux2_1 | branch3 | 2000 | rise | 50 | sink3 | 1324.8 | 1330.6 | 1421.3 | 1423.4 | 1423.5 | 1422.8 | 1898.9 | 1907.7 |
+| mux2_1 | branch3 | 2000 | rise | 50 | sink2 | 1324.8 | 1330.6 | 1408.7 | 1411.1 | 1411.1 | 1410.4 | 1898.9 | 1907.7 |
+| mux2_1 | branch3 | 2000 | rise | 50 | sink3 | 1324.8 | 1330.6 | 1421.3 | 1423.4 | 1423.5 | 1422.8 | 1898.9 | 1907.6 |
 | mux2_1 | line_buf8 | 2000 | rise | 50 | sink1 | 1285.2 | 1292.8 | 1455.2 | 1457.0 | 1457.0 | 1455.0 | 1926.6 | 1925.7 |
 | mux2_1 | line20 | 2000 | rise | 150 | sink1 | 1291.2 | 1300.1 | 1452.2 | 1457.4 | 1457.4 | 1455.5 | 1876.5 | 1882.8 |
 | mux2_1 | branch3 | 2000 | rise | 150 | sink1 | 1355.9 | 1362.2 | 1432.1 | 1435.0 | 1435.0 | 1434.4 | 1898.9 | 1907.4 |
 | mux2_1 | branch3 | 2000 | rise | 150 | sink2 | 1355.9 | 1362.2 | 1439.8 | 1442.7 | 1442.6 | 1442.0 | 1898.9 | 1907.7 |
 | mux2_1 | branch3 | 2000 | rise | 150 | sink3 | 1355.9 | 1362.2 | 1452.4 | 1455.0 | 1455.0 | 1454.3 | 1898.9 | 1907.6 |
-| mux2_1 | line_buf8 | 2000 | rise | 150 | sink1 | 1316.2 | 1324.3 | 1486.2 | 1488.5 | 1488.5 | 1486.5 | 1926.6 | 1925.7 |
+| mux2_1 | line_buf8 | 2000 | rise | 150 | sink1 | 1316.2 | 1324.3 | 1486.2 | 1488.5 | 1488.5 | 1486.5 | 1926.6 | 1925.8 |
 | mux2_1 | line20 | 2000 | rise | 400 | sink1 | 1331.9 | 1342.4 | 1492.9 | 1499.7 | 1499.7 | 1497.8 | 1876.5 | 1882.9 |
 | mux2_1 | branch3 | 2000 | rise | 400 | sink1 | 1396.6 | 1404.5 | 1472.8 | 1477.3 | 1477.3 | 1476.7 | 1898.9 | 1907.5 |
 | mux2_1 | branch3 | 2000 | rise | 400 | sink2 | 1396.6 | 1404.5 | 1480.5 | 1485.0 | 1485.0 | 1484.3 | 1898.9 | 1907.8 |
@@ -1282,8 +1282,8 @@ Each driver model is integrated against the pi-model of the tree that the SPEF r
 | mux2_1 | branch3 | 2000 | fall | 50 | sink3 | 725.0 | 722.1 | 817.2 | 813.7 | 813.5 | 813.0 | 786.5 | 778.2 |
 | mux2_1 | line_buf8 | 2000 | fall | 50 | sink1 | 689.7 | 687.0 | 853.2 | 849.2 | 847.9 | 847.1 | 816.1 | 801.7 |
 | mux2_1 | line20 | 2000 | fall | 150 | sink1 | 723.0 | 719.9 | 879.8 | 876.2 | 875.0 | 874.2 | 788.4 | 785.6 |
-| mux2_1 | branch3 | 2000 | fall | 150 | sink1 | 764.9 | 762.1 | 837.3 | 833.9 | 833.5 | 833.2 | 785.9 | 777.8 |
-| mux2_1 | branch3 | 2000 | fall | 150 | sink2 | 764.9 | 762.1 | 844.8 | 841.4 | 841.1 | 840.7 | 786.1 | 778.8 |
+| mux2_1 | branch3 | 2000 | fall | 150 | sink1 | 764.9 | 762.1 | 837.3 | 833.9 | 833.6 | 833.2 | 785.9 | 777.8 |
+| mux2_1 | branch3 | 2000 | fall | 150 | sink2 | 764.9 | 762.1 | 844.8 | 841.5 | 841.1 | 840.7 | 786.1 | 778.8 |
 | mux2_1 | branch3 | 2000 | fall | 150 | sink3 | 764.9 | 762.1 | 857.1 | 853.6 | 853.4 | 852.9 | 786.5 | 778.2 |
 | mux2_1 | line_buf8 | 2000 | fall | 150 | sink1 | 729.6 | 726.9 | 893.1 | 889.2 | 887.8 | 887.1 | 816.1 | 801.7 |
 | mux2_1 | line20 | 2000 | fall | 400 | sink1 | 829.5 | 826.2 | 986.3 | 982.5 | 981.3 | 980.5 | 788.5 | 785.7 |
@@ -1317,7 +1317,7 @@ These are the figures of the wires bench: the worst of abs(model - ngspice) / ma
 | ff | 27 | 100 | 0.52 | 0.52 | 0.52 | 0.51 | 2.25 | a21oi_1 fall 50 ps branch3 sink3:A (252.2 against 259.0 ps) |
 | ff | 27 | 300 | 0.38 | 0.38 | 0.38 | 0.38 | 1.12 | mux2_1 fall 50 ps line20 sink1:A (240.5 against 245.2 ps) |
 | ff | 27 | 1000 | 0.19 | 0.20 | 0.21 | 0.22 | 0.46 | mux2_1 fall 50 ps line_buf8 sink1:A (436.8 against 441.1 ps) |
-| ff | 27 | 2000 | 0.14 | 0.27 | 0.45 | 0.25 | 0.37 | mux2_1 rise 400 ps line20 sink1:A (1396.8 against 1387.2 ps) |
+| ff | 27 | 2000 | 0.14 | 0.26 | 0.45 | 0.25 | 0.37 | mux2_1 rise 400 ps line20 sink1:A (1396.8 against 1387.2 ps) |
 | ff | 150 | 100 | 0.71 | 0.71 | 0.71 | 0.71 | 2.09 | mux2_1 fall 50 ps line20 sink1:A (177.2 against 183.7 ps) |
 | ff | 150 | 300 | 0.49 | 0.49 | 0.49 | 0.49 | 1.14 | mux2_1 fall 50 ps line20 sink1:A (247.4 against 253.6 ps) |
 | ff | 150 | 1000 | 0.21 | 0.22 | 0.22 | 0.21 | 0.49 | mux2_1 fall 50 ps line20 sink1:A (460.0 against 465.0 ps) |
@@ -1331,7 +1331,7 @@ Each driver model drives a lumped capacitor of 10, 30, 90 and 180 fF against ngs
 |---|---:|---|---:|---:|---|---:|---:|
 | tt | 25 | inv_2 | 24 | 0.06 | fall 50 ps, 180 fF | 699.9 | 697.6 |
 | tt | 25 | clkbuf_4 | 24 | 0.10 | fall 50 ps, 180 fF | 356.6 | 354.9 |
-| tt | 25 | nand3_2 | 24 | 0.12 | rise 50 ps, 180 fF | 719.9 | 715.6 |
+| tt | 25 | nand3_2 | 24 | 0.12 | rise 50 ps, 180 fF | 719.8 | 715.6 |
 | tt | 25 | a21oi_1 | 24 | 0.42 | rise 50 ps, 10 fF | 92.1 | 90.2 |
 | tt | 25 | mux2_1 | 24 | 0.35 | rise 400 ps, 10 fF | 227.3 | 223.4 |
 | tt | 27 | inv_2 | 24 | 0.07 | fall 50 ps, 180 fF | 698.1 | 695.8 |
