@@ -16,7 +16,7 @@ from leantrace.waveform import Waveform
 from leantrace.wires import network, response
 from leantrace.wires.drivers import Driver
 from leantrace.wires.moments import PiModel
-from leantrace.wires.nodecaps import BINS, NodeCaps
+from leantrace.wires.nodecaps import NodeCaps
 
 MAX_EVALUATIONS = 400_000
 MAX_SPANS = 5
@@ -164,11 +164,6 @@ class DriverModel:
     def nodes(self) -> tuple[str, ...]:
         return self.net.states
 
-    def voltages(self, states, vin: float) -> np.ndarray:
-        """Every node voltage: the states, the input, then the fixed nodes."""
-        fixed = [self.vdd if level else 0.0 for level in self.net.fixed.values()]
-        return np.concatenate([np.asarray(states, dtype=float), [vin], fixed])
-
     @cached_property
     def _fixed_volts(self) -> list[float]:
         return [self.vdd if level else 0.0 for level in self.net.fixed.values()]
@@ -297,11 +292,10 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
 
     # near capacitance of the load on the pin
     output = model.nodes.index(model.net.output)
-    near = load.near if has_far else load.total
-    own, from_input = model.caps[rising_input].rows()
+    extra = {model.net.output: load.near if has_far else load.total}
+    caps = model.caps[rising_input]
     size = len(model.nodes)
     slope = (vdd if rising_input else -vdd) / full if full > 0 else 0.0
-    top = BINS - 1 - 1e-12
 
     def vin(t: float) -> float:
         share = min(max(t / full, 0.0), 1.0) if full > 0 else 1.0
@@ -321,23 +315,10 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
 
         # charge the input ramp couples into each node
         if 0 <= t < full:
-            place = min(max(gate * BINS / vdd - 0.5, 0.0), top)
-            index = int(place)
-            share = place - index
-            for k in range(size):
-                row = from_input[k]
-                currents[k] -= (row[index] * (1 - share) + row[index + 1] * share) * slope
+            for k, per_volt in enumerate(caps.input_values(gate)):
+                currents[k] -= per_volt * slope
 
-        # dQ/dV, each column read at its own node's voltage
-        weights = []
-        for volts in nodes:
-            place = min(max(volts * BINS / vdd - 0.5, 0.0), top)
-            index = int(place)
-            weights.append((index, place - index))
-        matrix = [[parts[index] * (1 - share) + parts[index + 1] * share
-                   for parts, (index, share) in zip(row, weights)] for row in own]
-        matrix[output][output] += near
-
+        matrix = caps.matrix_values(nodes, extra)
         if has_far:
             flow = (values[output] - values[size]) / load.resistance
             currents[output] -= flow

@@ -39,48 +39,43 @@ class NodeCaps:
     cross: np.ndarray
     input: np.ndarray
 
-    def _weights(self, volts) -> tuple[np.ndarray, np.ndarray]:
-        """Lower part index and the share of the next part for each voltage, flat beyond the
-        centres of the end parts."""
-        place = np.clip(np.asarray(volts, dtype=float) * BINS / self.vdd - 0.5, 0.0, BINS - 1 - 1e-12)
-        index = place.astype(int)
-        return index, place - index
-
-    def _at(self, values: np.ndarray, volts: float) -> float:
-        index, share = self._weights(volts)
-        return float(values[..., index] * (1 - share) + values[..., index + 1] * share)
-
     @cached_property
-    def _full(self) -> np.ndarray:
-        """cross with own on its diagonal."""
+    def _rows(self) -> tuple[list, list]:
+        """The charge tables as plain lists: own and cross by [node][column][part], input by
+        [node][part]."""
         size = len(self.nodes)
         full = self.cross.copy()
         full[np.arange(size), np.arange(size)] = self.own
-        return full
+        return full.tolist(), self.input.tolist()
 
-    def matrix(self, volts, extra: dict[str, float] | None = None) -> np.ndarray:
-        """dQ/dV of the nodes at their voltages, with extra capacitance to ground by node. Column j
-        is read at node j's voltage."""
-        full = self._full
-        index, share = self._weights(volts)
-        columns = np.arange(len(self.nodes))
-        matrix = full[:, columns, index] * (1 - share) + full[:, columns, index + 1] * share
+    def _place(self, volts: float) -> tuple[int, float]:
+        """Lower part index and the share of the next part, flat beyond the centres of the end
+        parts."""
+        place = min(max(volts * BINS / self.vdd - 0.5, 0.0), BINS - 1 - 1e-12)
+        index = int(place)
+        return index, place - index
+
+    def matrix_values(self, volts: list[float], extra: dict[str, float] | None = None) -> list[list[float]]:
+        """dQ/dV of the nodes at their voltages, with extra capacitance to ground by node, on
+        plain floats for the integrator. Column j is read at node j's voltage."""
+        weights = [self._place(value) for value in volts]
+        matrix = [[parts[index] * (1 - share) + parts[index + 1] * share
+                   for parts, (index, share) in zip(row, weights)] for row in self._rows[0]]
         if extra:
             for k, node in enumerate(self.nodes):
-                matrix[k, k] += extra.get(node, 0.0)
+                matrix[k][k] += extra.get(node, 0.0)
         return matrix
 
-    def from_input(self, vin: float) -> np.ndarray:
+    def input_values(self, vin: float) -> list[float]:
         """Charge each node takes per volt of the input pin's swing, at the input's voltage."""
-        place = min(max(vin * BINS / self.vdd - 0.5, 0.0), BINS - 1 - 1e-12)
-        index = int(place)
-        share = place - index
-        return self.input[:, index] * (1 - share) + self.input[:, index + 1] * share
+        index, share = self._place(vin)
+        return [row[index] * (1 - share) + row[index + 1] * share for row in self._rows[1]]
 
-    def rows(self) -> tuple[list, list]:
-        """The charge tables as plain lists for the integrator: own and cross by [node][column][part],
-        input by [node][part]."""
-        return self._full.tolist(), self.input.tolist()
+    def matrix(self, volts, extra: dict[str, float] | None = None) -> np.ndarray:
+        return np.array(self.matrix_values(np.asarray(volts, dtype=float).tolist(), extra))
+
+    def from_input(self, vin: float) -> np.ndarray:
+        return np.array(self.input_values(float(vin)))
 
     def swing(self) -> dict[str, float]:
         """Each node's own capacitance over the whole swing, the mean of its parts."""
