@@ -12,8 +12,10 @@ from leantrace import pending
 REPORT = Path("reports/device_table.md")
 WIRES = Path("reports/wires.md")
 DOMINO = Path("reports/domino.md")
-DOMINO_TABLES = ("| Fan-in | Pulldown | Condition | Keeper sized at |",
-                 "| Fan-in | Pulldown | Condition | Model, normalised |")
+DOMINO_TABLES = {
+    "| Fan-in | Pulldown | Condition | Keeper sized at |": (0, 1, 2),
+    "| Fan-in | Pulldown | Condition | Model, normalised |": (0, 1, 2),
+}
 
 # wire report tables: the start of each header line, and the columns that name a row
 WIRE_TABLES = {
@@ -92,10 +94,11 @@ def keyed_rows(path: Path, header: str, key: tuple[int, ...]) -> dict[tuple[str,
     return rows
 
 
-def check_wires(sample: Path, committed: Path = WIRES) -> int:
-    """Each row of the sample's wire tables equals the committed report's row. Returns rows compared."""
+def compare_tables(sample: Path, committed: Path, tables: dict[str, tuple[int, ...]]) -> int:
+    """Each row of the sample's tables equals the committed report's row, the tables given by the
+    start of their header line and the columns that name a row. Returns rows compared."""
     compared = 0
-    for header, key in WIRE_TABLES.items():
+    for header, key in tables.items():
         fresh = keyed_rows(sample, header, key)
         kept = keyed_rows(committed, header, key)
         for name, line in fresh.items():
@@ -107,19 +110,14 @@ def check_wires(sample: Path, committed: Path = WIRES) -> int:
     return compared
 
 
+def check_wires(sample: Path, committed: Path = WIRES) -> int:
+    """Each row of the sample's wire tables equals the committed report's row. Returns rows compared."""
+    return compare_tables(sample, committed, WIRE_TABLES)
+
+
 def check_domino(sample: Path, committed: Path = DOMINO) -> int:
     """Each gate of the sample's domino tables equals the committed report's row. Returns rows compared."""
-    compared = 0
-    for header in DOMINO_TABLES:
-        fresh = keyed_rows(sample, header, (0, 1, 2))
-        kept = keyed_rows(committed, header, (0, 1, 2))
-        for name, line in fresh.items():
-            if name not in kept:
-                raise ConsistencyError(f"{committed} has no row for {'/'.join(name)}")
-            if kept[name] != line:
-                raise ConsistencyError(f"row {'/'.join(name)} differs:\n  {committed}: {kept[name]}\n  {sample}: {line}")
-            compared += 1
-    return compared
+    return compare_tables(sample, committed, DOMINO_TABLES)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -32,8 +32,26 @@ def pairs() -> tuple:
     return tuple(zip(design.KEEPER_CONDITIONS, design.DELAY_CONDITIONS))
 
 
+class Delays:
+    """The model's delay beside ngspice's to the dynamic node at VDD/2 and to the output's 50%
+    crossing, and the error against each."""
+    model: float | None
+    ngspice: float | None
+    ngspice_node: float | None
+
+    @property
+    def node_error_pct(self) -> float | None:
+        """(3.17) against ngspice's time to the dynamic node at VDD/2."""
+        return _error_pct(self.model, self.ngspice_node)
+
+    @property
+    def output_error_pct(self) -> float | None:
+        """(3.17) against ngspice's time to the output's 50% crossing."""
+        return _error_pct(self.model, self.ngspice)
+
+
 @dataclass(frozen=True)
-class Result:
+class Result(Delays):
     fan_in: int
     pulldown: str
     keeper_condition: tuple[str, float]
@@ -51,16 +69,6 @@ class Result:
     ngspice_node: float | None
     ngspice_note: str
 
-    @property
-    def node_error_pct(self) -> float | None:
-        """(3.17) against ngspice's time to the dynamic node at VDD/2."""
-        return _error_pct(self.model, self.ngspice_node)
-
-    @property
-    def output_error_pct(self) -> float | None:
-        """(3.17) against ngspice's time to the output's 50% crossing."""
-        return _error_pct(self.model, self.ngspice)
-
 
 def _error_pct(model_value: float | None, ngspice_value: float | None) -> float | None:
     if model_value is None or ngspice_value is None:
@@ -75,20 +83,12 @@ def _ratio(value: float | None, reference: float | None) -> float | None:
 
 
 @dataclass(frozen=True)
-class Normalised:
+class Normalised(Delays):
     """A gate's delays each divided by its own reference gate's at the same conditions."""
     result: Result
     model: float | None
     ngspice_node: float | None
     ngspice: float | None
-
-    @property
-    def node_error_pct(self) -> float | None:
-        return _error_pct(self.model, self.ngspice_node)
-
-    @property
-    def output_error_pct(self) -> float | None:
-        return _error_pct(self.model, self.ngspice)
 
 
 def normalised(results: list[Result]) -> list[Normalised]:
