@@ -3,7 +3,7 @@ BOOT_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 PYTHON := .venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: setup run test clean
+.PHONY: setup run test unit-tests sample-devices clean
 
 setup: .venv/installed
 
@@ -20,16 +20,21 @@ run: setup
 	$(PYTHON) -m leantrace.cli wires --jobs $(JOBS)
 	$(PYTHON) -m leantrace.cli domino --jobs $(JOBS)
 
-# the CI steps, in order
+# the CI steps; pytest runs on one core, so the device sample runs beside it
 test: setup
-	$(PYTHON) -m pytest -q
-	rm -rf build/ci
-	$(PYTHON) -m leantrace.cli devices --sample ci --jobs $(JOBS) --out build/ci
+	$(MAKE) --no-print-directory -j2 --output-sync=line unit-tests sample-devices
 	$(PYTHON) -m leantrace.cli wires --sample ci --jobs $(JOBS) --out build/ci
 	$(PYTHON) -m leantrace.cli domino --sample ci --jobs $(JOBS) --out build/ci
 	$(PYTHON) -m leantrace.wires.sta check build/ci/wires/spef/*/*/*.spef
 	$(PYTHON) -m leantrace.consistency build/ci
 	signoff run signoff/lean-trace.toml
+
+unit-tests: setup
+	$(PYTHON) -m pytest -q
+
+sample-devices: setup
+	rm -rf build/ci
+	$(PYTHON) -m leantrace.cli devices --sample ci --jobs $(JOBS) --out build/ci
 
 clean:
 	rm -rf build results

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from functools import cached_property, lru_cache
 
 import numpy as np
-from scipy.integrate import solve_ivp
+from scipy.integrate import odeint, solve_ivp
 from scipy.interpolate import BSpline, PPoly, RectBivariateSpline
 
 from leantrace.devices import model as card_model
@@ -328,19 +328,21 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
     start = model.settled(vin(0.0))
     initial = list(start) + ([start[output]] if has_far else [])
 
-    # resolve the ramp finely, then let the steps grow over the settling tail
+    # Resolve the ramp finely, then let the steps grow over the settling tail. odeint runs LSODA
+    # over a whole piece in one call, where solve_ivp returns to Python after every step.
     tail = COARSE_TAIL_STEPS if coarse else TAIL_STEPS
     rtol = COARSE_RTOL if coarse else RTOL
     pieces = [(0.0, full, full / RAMP_STEPS), (full, span, span / tail)] if full > 0 else [(0.0, span, span / tail)]
     volts = np.empty((len(initial), len(source.time)))
     for begin, end, step in pieces:
-        solution = solve_ivp(rhs, (begin, end), initial, method="LSODA", rtol=rtol, atol=rtol * vdd,
-                             max_step=step, dense_output=True)
-        if not solution.success:
-            raise DriveError(f"{where}: integration failed: {solution.message}")
         inside = (source.time >= begin) & (source.time <= end)
-        volts[:, inside] = solution.sol(source.time[inside])
-        initial = solution.y[:, -1]
+        times = np.concatenate([[begin], source.time[inside], [end]])
+        found, info = odeint(rhs, initial, times, tfirst=True, rtol=rtol, atol=rtol * vdd, hmax=step,
+                             tcrit=[end], full_output=True, mxstep=MAX_EVALUATIONS)
+        if info["message"] != "Integration successful.":
+            raise DriveError(f"{where}: integration failed: {info['message']}")
+        volts[:, inside] = found[1:-1].T
+        initial = found[-1]
     return source, Waveform(source.time, volts[output])
 
 

@@ -50,7 +50,12 @@ The polynomials give the spline's values to 1e-12
 through scipy and numpy, the bench's printed ratios at the 24 wires points moved by at most
 0.0008, about 0.02 ps on a 522 ps delay and within the integrator's tolerance. That comparison
 ran the wires bench at every point on the reference decks cached by the CI run of commit 1e0e6fc,
-with a script outside the project, on 2026-12-23.
+with a script outside the project, on 2026-12-23. The same LSODA earlier ran through
+`scipy.integrate.solve_ivp`, which returns to Python after every step and builds an interpolant
+for each. odeint takes its first step from its first output time rather than from the end of
+the piece, so the steps differ a little. On the 690 figures of the five drivers at tt, 27 C and
+1000 um the delays moved by at most 0.043 ps and the slews by at most 0.22 ps (a21oi_1, falling
+input, line_buf8, a 1917 ps slew), and the model's time fell from 8.5 to 5.1 s.
 
 ## Node charges
 
@@ -79,7 +84,7 @@ enters the equation of the node that supplies it.
 
 ## Integration and figures
 
-The equations are integrated with `scipy.integrate.solve_ivp` (LSODA, relative tolerance 1e-5),
+The equations are integrated with LSODA through `scipy.integrate.odeint` (relative tolerance 1e-5),
 with a step of at most a twentieth of the input ramp during the ramp and a hundredth of the
 span after it. Against a tolerance of 1e-8 with a two-thousandth, the pin delay of nand3_2 into
 30 fF moves by less than 0.01 ps (`tests/test_stacks.py::test_tolerance_moves_no_delay`). A run that passes 400,000 evaluations fails with the cell, edge
