@@ -312,7 +312,8 @@ against the thesis's 4 to 5%, and (4.9) is at or past its pole at 17 of the 336 
 comparison gates nothing.
 
 The committed `reports/wires.md` was made by `lean-trace wires --jobs 6` on 2026-12-23 in
-687 s, with every deck run afresh. On the wire-only figure the pi-model path stays within
+49 s, with every deck read from the cache of a run 30 minutes earlier that simulated them all in
+687 s. On the wire-only figure the pi-model path stays within
 0.07 of the limit and D2M within 0.38 on every tree and length; Elmore passes 1.0 only at
 2000 um (1.86 on line20 and 1.93 on line_buf8, both on the step), which is reported and not
 gated.
