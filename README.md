@@ -28,14 +28,40 @@ set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make run` | creates `.venv`, installs the package, writes the full device table, runs the full ring grid, and writes the wires and domino reports |
-| `make test` | creates `.venv` if needed and runs the CI steps: pytest, the CLI on the CI sample, the consistency check and `signoff run signoff/lean-trace.toml` |
+| `make test` | creates `.venv` if needed and runs the CI steps: pytest beside the device sample, the rest of the CLI on the CI sample, the consistency check and `signoff run signoff/lean-trace.toml` |
 
 `.ci/run` runs `make test` after installing any missing Debian packages, and prints the
-pending list and its own duration. On a clean clone with an empty HOME and an empty cache, held
-to two cores of this machine with `taskset -c 0,1` (so `nproc` gives 2), commit 008304b (the
-five drivers of the wires bench) passed in 43 min 29 s, ending in SIGNOFF PASS: pytest took
-4 min 55 s, and `signoff run` 30 minutes, its spec rows 901 s and its four faults 903 s. Those
-times were measured, not estimated.
+pending list and its own duration. pytest runs on one core, so `make test` runs it beside the
+device sample (`make -j2 unit-tests sample-devices`), and both must pass before the other steps
+start.
+
+On a clean clone of commit a75ff74 with an empty HOME and an empty cache, held to two cores of
+this machine with `taskset -c 0,1` (so `nproc` gives 2), `.ci/run` passed in 28 min 4 s on
+2026-12-23, ending in SIGNOFF PASS, with the other cores idle. The times were measured, not
+estimated:
+
+| Step | Time |
+|---|---|
+| install (`.venv` and the package) | 22 s |
+| pytest (526 tests) beside `lean-trace devices --sample ci` (60 decks, 24 cards) | 6 min 0 s and 7 min 35 s, together 7 min 37 s |
+| `lean-trace wires --sample ci`, `domino --sample ci`, sta and the consistency check | 2 min 3 s |
+| `signoff run`, spec rows | 645 s: devices bench 47 s, ring bench 594 s and wires bench 605 s of one core each |
+| `signoff run`, faults | 437 s: lvt-for-hvt 26 s, ff-as-pf 3 min 40 s, inv2-pmos-length 4 min 25 s, nand3-rise-fall 3 min 29 s |
+
+`signoff` runs two benches or two faults at a time. Every fault copy of the project reads the
+reference decks from the copied cache wherever its patch leaves the deck text unchanged. Only
+inv2-pmos-length, whose build damages the inv_2 netlist that the decks inline, simulates afresh:
+the inv_2 reference and node-charge decks at each of its 24 points.
+
+Commit 1e0e6fc, before this work, took 43 min 1 s on a clean clone held to the same two cores,
+while other work ran on cores 2 to 7: install 23 s, pytest 4 min 25 s, then the CLI sample
+7 min 35 s, spec rows 958 s (devices 59 s, ring 938 s, wires 859 s) and faults 875 s
+(lvt-for-hvt 56 s, ff-as-pf 7 min 24 s, inv2-pmos-length 8 min 13 s, nand3-rise-fall
+7 min 3 s). The time was saved in the method: the driver models integrate on
+plain floats through odeint and read the device splines as polynomials (the model side of a
+wires point fell from about 13 s to 5 s), the coarse pass of each wire case leaves D2M out, and
+the ring stops after 1.2 periods in place of 1.6. No row, corner, temperature, length, driver or
+fault was dropped.
 
 ### Sign-off
 
