@@ -320,11 +320,13 @@ The alpha-power form (3.1) with the table's five parameters alone misses the sam
 points by 130 to 690% near threshold and by 24 to 49% above 1.5 VTH0 (ss, 110 C); the report
 gives it for every row.
 
-`lean-trace ring --jobs 8` ran the 336 rings of the full grid on 2026-12-22 and 23 in 37 minutes
-on 8 workers, and no point needed a rerun. The committed `reports/ring.md` was written by
-`lean-trace ring --jobs 6` with the final cards, which read 335 of those rings from the cache and
-ran one again, in 54 s. Every point meets the 10% limit. The worst period error is 3.40% (ff,
-1.95 V, -40 C), and the prediction lies below ngspice at every point, by at most 3.4%.
+The committed `reports/ring.md` was written by `lean-trace ring --jobs 6` on 2026-12-23, which
+ran the 336 rings of the full grid with the deck that stops after 1.2 periods, and no point
+needed a rerun. The run was paused for 90 minutes while CI was timed, so its 11238 s are not a
+measure of the grid. Every point meets the 10% limit. The worst period error is 3.39% (ff,
+1.95 V, -40 C), and the prediction lies below ngspice at every point, by at most 3.4%. Against the
+grid of the earlier deck, five of the report's printed worst errors moved by 0.01% and nothing
+else it prints moved.
 
 | Process | Flattest supply, ngspice | Flattest supply, prediction |
 |---|---|---|
