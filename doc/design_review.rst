@@ -278,12 +278,15 @@ Round 4
      - medium
      - The keeper and Liberty lines, costed with one deck a gate, would take CI from the measured
        50 minutes on two cores to 65 to 70 minutes.
-     - The existing CI is brought to at most 35 minutes on two cores first: the driver models'
-       integration works on plain floats and reads each device spline through the bicubic
-       polynomial of its knot cell, the coarse first pass of each wire case leaves D2M out, and
-       the ring stops after 1.2 periods, measured at n25 after 0.05 periods. Fault copies read
-       the reference decks from the copied cache where the patch leaves the deck text unchanged.
-     - The README's 2-core time and its breakdown, measured with ``.ci/run`` on a clean clone.
+     - The existing CI is brought to at most 35 minutes on two cores first: the driver models
+       are integrated by odeint on plain floats and read each device spline through the bicubic
+       polynomial of its knot cell, the coarse first pass of each wire case leaves D2M out, the
+       ring stops after 1.2 periods, measured at n25 after 0.05 periods, and pytest runs beside
+       the device sample. Fault copies read the reference decks from the copied cache where the
+       patch leaves the deck text unchanged, which held before this change too.
+     - The README's 2-core time and its breakdown, measured with ``.ci/run`` on a clean clone
+       (28 min 4 s on commit a75ff74, against 43 min 1 s on 1e0e6fc).
+       ``tests/test_reference.py::test_deck_text_does_not_follow_the_project_folder``,
        ``tests/test_ring_measure.py::test_measured_node_first_rises_after_the_settle_time`` and
        ``tests/test_drive.py`` (the cell polynomials against the splines they come from). The
        keeper, Liberty and paths lines are not built yet, so their share of the budget is not
