@@ -43,7 +43,7 @@ estimated:
 | Step | Time |
 |---|---|
 | install (`.venv` and the package) | 22 s |
-| pytest (526 tests) beside `lean-trace devices --sample ci` (60 decks, 24 cards) | 6 min 0 s and 7 min 35 s, together 7 min 37 s |
+| pytest (526 tests) beside `lean-trace devices --sample ci` (60 decks, 24 cards) | 5 min 58 s and 7 min 35 s, together 7 min 37 s |
 | `lean-trace wires --sample ci`, `domino --sample ci`, sta and the consistency check | 2 min 3 s |
 | `signoff run`, spec rows | 645 s: devices bench 47 s, ring bench 594 s and wires bench 605 s of one core each |
 | `signoff run`, faults | 437 s: lvt-for-hvt 26 s, ff-as-pf 3 min 40 s, inv2-pmos-length 4 min 25 s, nand3-rise-fall 3 min 29 s |
@@ -51,7 +51,8 @@ estimated:
 `signoff` runs two benches or two faults at a time. Every fault copy of the project reads the
 reference decks from the copied cache wherever its patch leaves the deck text unchanged. Only
 inv2-pmos-length, whose build damages the inv_2 netlist that the decks inline, simulates afresh:
-the inv_2 reference and node-charge decks at each of its 24 points.
+the inv_2 reference deck at each of its 24 points, and the inv_2 node-charge deck at each of its
+six corners and temperatures.
 
 Commit 1e0e6fc, before this work, took 43 min 1 s on a clean clone held to the same two cores,
 while other work ran on cores 2 to 7: install 23 s, pytest 4 min 25 s, then the CLI sample

@@ -52,8 +52,8 @@ through scipy and numpy, the bench's printed ratios at the 24 wires points moved
 ran the wires bench at every point on the reference decks cached by the CI run of commit 1e0e6fc,
 with a script outside the project, on 2026-12-23. The same LSODA earlier ran through
 `scipy.integrate.solve_ivp`, which returns to Python after every step and builds an interpolant
-for each. The two calls do not take exactly the same steps. On the 690 figures of the five drivers at tt, 27 C and
-1000 um the delays moved by at most 0.043 ps and the slews by at most 0.22 ps (a21oi_1, falling
+for each. The two calls do not take exactly the same steps. On the 690 figures of the five
+drivers at tt, 27 C and 1000 um the delays moved by at most 0.043 ps and the slews by at most 0.22 ps (a21oi_1, falling
 input, line_buf8, a 1917 ps slew), and the model's time fell from 8.5 to 5.1 s. Between the
 CI runs of commits 1e0e6fc and a75ff74, which hold both changes, every ratio that the wires bench
 printed at the 24 points moved by at most 0.0025, and the worst pi-model and D2M ratio went from
