@@ -48,6 +48,10 @@ estimated:
 | `signoff run`, spec rows | 645 s: devices bench 47 s, ring bench 594 s and wires bench 605 s of one core each |
 | `signoff run`, faults | 437 s: lvt-for-hvt 26 s, ff-as-pf 3 min 40 s, inv2-pmos-length 4 min 25 s, nand3-rise-fall 3 min 29 s |
 
+The same check on later commits, which change only reports and documents, took 29 min 7 s
+(2f24404) and 32 min 12 s (bfc7888) on the same two cores with the other cores idle, so a run
+on this machine varies by about 4 minutes.
+
 `signoff` runs two benches or two faults at a time. Every fault copy of the project reads the
 reference decks from the copied cache wherever its patch leaves the deck text unchanged. Only
 inv2-pmos-length, whose build damages the inv_2 netlist that the decks inline, simulates afresh:
