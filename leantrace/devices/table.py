@@ -282,7 +282,7 @@ def write_report(parts: list[Part], bounds: Bounds, law_bounds: Bounds, left_out
     cell_lines = cell_width_lines(parts, bounds, left_out)
     if len(cell_lines) > 2:
         lines += ["", "## Fits at the cells' widths", "",
-                  "These fits feed the ring and driver models and are not table rows.", ""] + cell_lines
+                  "These fits feed the ring and driver models, and the pfet_01v8_hvt widths past 0.42 um the domino keepers; they are not table rows.", ""] + cell_lines
 
     fitted_law = law_lines(found, parts)
     if len(fitted_law) > 2:

@@ -87,7 +87,9 @@ from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` and sweeps Id-Vgs, 
 the body bias to 1.95 V, reading the current at the source terminal with gmin at 1e-18 S. Beside
 the training curves it holds held-out curves at gate, drain and body biases between them, which
 the fit never reads. The decks of nfet_01v8 and pfet_01v8_hvt also hold instances at the widths
-the use-case cells contain (0.42 and 0.65 um nfet, 0.42 um pfet), which are fitted alike and
+the use-case cells contain (0.42 and 0.65 um nfet, 0.42 um pfet), and the pfet_01v8_hvt deck
+instances at 0.55, 0.75, 2, 3 and 4 um for the domino keepers (every kit bin edge from 0.42 to
+4 um, and a width inside each wide bin), which are fitted alike and
 written apart from the table. The command prints a line a deck and a card on standard error as
 it goes.
 
