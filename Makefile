@@ -13,18 +13,20 @@ setup: .venv/installed
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-# full device table, ring grid, wire study and domino claim
+# full device table, ring grid, wire study, domino claim and keeper sizing
 run: setup
 	$(PYTHON) -m leantrace.cli devices --jobs $(JOBS)
 	$(PYTHON) -m leantrace.cli ring --jobs $(JOBS)
 	$(PYTHON) -m leantrace.cli wires --jobs $(JOBS)
 	$(PYTHON) -m leantrace.cli domino --jobs $(JOBS)
+	$(PYTHON) -m leantrace.cli keeper --jobs $(JOBS)
 
 # the CI steps; pytest runs on one core, so the device sample runs beside it
 test: setup
 	$(MAKE) --no-print-directory -j2 --output-sync=line unit-tests sample-devices
 	$(PYTHON) -m leantrace.cli wires --sample ci --jobs $(JOBS) --out build/ci
 	$(PYTHON) -m leantrace.cli domino --sample ci --jobs $(JOBS) --out build/ci
+	$(PYTHON) -m leantrace.cli keeper --sample ci --jobs $(JOBS) --out build/ci
 	$(PYTHON) -m leantrace.wires.sta check build/ci/wires/spef/*/*/*.spef
 	$(PYTHON) -m leantrace.consistency build/ci
 	signoff run signoff/lean-trace.toml

@@ -159,7 +159,41 @@ def wires() -> int:
     return 0
 
 
-BENCHES = {"devices": devices, "ring": ring, "wires": wires}
+def keeper() -> int:
+    from leantrace.domino import sizing
+
+    process, temp, header = _environment()
+
+    # gates sized at the keeper conditions, judged here by their noise
+    _say(f"keeper bench: sizing the gates at {', '.join(f'{p} {t:g} C' for p, t in sizing.WIDTH_CONDITIONS)}")
+    built = sizing.size_gates(say=_say)
+    noise = sizing.noise_condition(built, process, temp, header)
+    for result in noise:
+        _say(f"  OR{result.built.sizing.fan_in} {result.built.sizing.pulldown} keeper {result.built.width:g} um "
+             f"(sized at {result.built.condition[0]} {result.built.condition[1]:g} C): UGDN model "
+             f"{result.model.ugdn:.4f} V, ngspice {result.ngspice:.4f} V, error {result.error_pct:.2f}%")
+    worst = sizing.worst(noise)
+    print(f"noise_error_pct = {worst.error_pct:.4f}")
+
+    # the width only where its row is judged
+    if not sizing.judged(sizing.WIDTH_ROW, process, temp):
+        _say(f"keeper bench: {sizing.WIDTH_ROW} is not judged at {process} {temp:g} C")
+        return 0
+    widths = sizing.width_condition(process, temp, header)
+    for result in widths:
+        case = result.ngspice.case
+        shown = (f"ngspice {result.ngspice.width:.4f} um, error {result.error_pct:.2f}%" if result.error_pct is not None
+                 else f"out of range, not judged: {result.ngspice.range_note}")
+        _say(f"  {case.label}: model {result.model.width:.4f} um, {shown}")
+    inside = [result for result in widths if result.error_pct is not None]
+    if not inside:
+        raise BenchError(f"no gate and noise has a bisected width between the kit's narrowest keeper and "
+                         f"the range's end at {process} {temp:g} C, so the width cannot be judged")
+    print(f"width_error_pct = {sizing.worst(inside).error_pct:.4f}")
+    return 0
+
+
+BENCHES = {"devices": devices, "ring": ring, "wires": wires, "keeper": keeper}
 
 
 def main(argv: list[str] | None = None) -> int:

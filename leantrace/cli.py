@@ -25,6 +25,12 @@ def _progress(message: str) -> None:
     print(message, file=sys.stderr, flush=True)
 
 
+def _stamp(args) -> tuple[str, str]:
+    """The command line as typed and the time, for a report's first lines."""
+    command = "lean-trace " + " ".join(shlex.quote(a) for a in args.argv)
+    return command, datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
 def _judged(args) -> list[sweeps.Condition]:
     """The conditions whose parts are judged: the sample's, or every device, process and
     temperature asked for (the fit and law temperatures by default)."""
@@ -169,8 +175,7 @@ def domino(args) -> int:
         return 2
 
     start = time.monotonic()
-    command = "lean-trace " + " ".join(shlex.quote(a) for a in args.argv)
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    command, date = _stamp(args)
     report = Path(args.out) / "domino.md" if args.out else Path("reports/domino.md")
     try:
         results = study.run(fan_ins, pulldowns, chosen, args.jobs, _progress)
@@ -181,6 +186,34 @@ def domino(args) -> int:
         return 1
     _progress(f"wrote {report}")
     _progress(f"lean-trace domino: {len(results)} {'gate' if len(results) == 1 else 'gates'} in "
+              f"{time.monotonic() - start:.0f} s")
+    return 0
+
+
+def keeper(args) -> int:
+    from leantrace.domino import sizing
+
+    try:
+        spice.pdk_root()
+        spice.provenance()
+        sample = sizing.SAMPLES[args.sample] if args.sample else {}
+    except (spice.SpiceError, ValueError) as error:
+        _progress(f"lean-trace: {error}")
+        return 2
+
+    start = time.monotonic()
+    command, date = _stamp(args)
+    report = Path(args.out) / "keeper.md" if args.out else Path("reports/keeper.md")
+    try:
+        study = sizing.run(sample.get("noise", sizing.NOISE_CONDITIONS), sample.get("width", sizing.WIDTH_CONDITIONS),
+                           sample.get("cases"), args.jobs, _progress)
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(sizing.markdown(study, command, date))
+    except (spice.SpiceError, ValueError, RuntimeError) as error:
+        _progress(f"lean-trace keeper failed: {error}")
+        return 1
+    _progress(f"wrote {report}")
+    _progress(f"lean-trace keeper: {len(study.noise)} noise and {len(study.widths)} width cases in "
               f"{time.monotonic() - start:.0f} s")
     return 0
 
@@ -216,6 +249,10 @@ def build_parser() -> argparse.ArgumentParser:
     domino_command.add_argument("--sample", choices=("ci",), help="a fixed sample: one gate")
     domino_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel gates")
     domino_command.add_argument("--out", help="folder for the report")
+    keeper_command = commands.add_parser("keeper", help="keeper sizing by the noise criterion of Section 3.7.1")
+    keeper_command.add_argument("--sample", choices=("ci",), help="a fixed sample: one corner and one gate's widths")
+    keeper_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel conditions")
+    keeper_command.add_argument("--out", help="folder for the report")
     return parser
 
 
@@ -246,6 +283,10 @@ def main(argv: list[str] | None = None) -> int:
         if args.sample and (args.fan_in or args.pulldown):
             parser.error("--sample fixes the gate")
         return domino(args)
+    if args.command == "keeper":
+        if args.jobs < 1:
+            parser.error("--jobs must be at least 1")
+        return keeper(args)
     return 2
 
 

@@ -12,6 +12,13 @@ from leantrace import pending
 REPORT = Path("reports/device_table.md")
 WIRES = Path("reports/wires.md")
 DOMINO = Path("reports/domino.md")
+KEEPER = Path("reports/keeper.md")
+KEEPER_TABLES = {
+    "| Sized at | Fan-in | Pulldown | VDIN |": (0, 1, 2),
+    "| Condition | Sized at | Fan-in | Pulldown | Keeper |": (0, 1, 2, 3),
+    "| Condition | Fan-in | Pulldown | Noise | VDIN |": (0, 1, 2, 3),
+    "| Rank | Corner | VDIN |": (1,),
+}
 DOMINO_TABLES = {
     "| Fan-in | Pulldown | Condition | Keeper sized at |": (0, 1, 2),
     "| Fan-in | Pulldown | Condition | Model, normalised |": (0, 1, 2),
@@ -120,6 +127,11 @@ def check_domino(sample: Path, committed: Path = DOMINO) -> int:
     return compare_tables(sample, committed, DOMINO_TABLES)
 
 
+def check_keeper(sample: Path, committed: Path = KEEPER) -> int:
+    """Each gate and case of the sample's keeper tables equals the committed report's row. Returns rows compared."""
+    return compare_tables(sample, committed, KEEPER_TABLES)
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -135,6 +147,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"consistency: {rows} sample rows equal reports/wires.md", file=sys.stderr)
         rows = check_domino(out / "domino.md")
         print(f"consistency: {rows} sample rows equal reports/domino.md", file=sys.stderr)
+        rows = check_keeper(out / "keeper.md")
+        print(f"consistency: {rows} sample rows equal reports/keeper.md", file=sys.stderr)
     except (ConsistencyError, pending.PendingError) as error:
         print(f"consistency: FAIL: {error}", file=sys.stderr)
         return 1

@@ -38,6 +38,8 @@ class Deck:
     text: str
     tables: tuple[str, ...] = ()
     measures: tuple[str, ...] = ()
+    # measures whose failure the caller reads as an absent value and judges itself
+    may_fail: tuple[str, ...] = ()
 
     @property
     def key(self) -> str:
@@ -129,7 +131,21 @@ def render(template: str, **values) -> str:
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:|.*\berror on line\b|.*\bfatal\b|.*\btimestep too small\b|.*\bno convergence\b)", re.I)
 MEASURE_ERROR = re.compile(r"^\s*error:\s*measure\b", re.I)
 FAILED_MEASURE = re.compile(r"^\s*(\S+)\s*=?\s*failed\b|measure.*\bfailed\b", re.I)
+# the measure a failure line names: "Error: measure NAME ...", ".measure tran NAME ... failed!" or
+# "NAME failed"
+FAILURE_NAMES = (re.compile(r"^\s*error:\s*measure\s+([A-Za-z_]\w*)", re.I),
+                 re.compile(r"^\s*\.measure\s+\S+\s+([A-Za-z_]\w*)\b.*\bfailed\b", re.I),
+                 re.compile(r"^\s*([A-Za-z_]\w*)\s*=?\s*failed\b", re.I))
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+def failed_measure(line: str) -> str | None:
+    """The name of the measure a failure line of the log names, in lower case."""
+    for pattern in FAILURE_NAMES:
+        match = pattern.match(line)
+        if match:
+            return match.group(1).lower()
+    return None
 
 
 def check_log(deck: Deck, log: Path, returncode: int) -> dict[str, float]:
@@ -137,7 +153,10 @@ def check_log(deck: Deck, log: Path, returncode: int) -> dict[str, float]:
         raise SpiceError(f"deck {deck.name}: ngspice left no log at {log}")
     lines = log.read_text(errors="replace").splitlines()
     exited = f"ngspice exited with code {returncode}, " if returncode != 0 else ""
+    allowed = {name.lower() for name in deck.may_fail}
     for line in lines:
+        if allowed and failed_measure(line) in allowed:
+            continue
         if MEASURE_ERROR.match(line):
             raise MeasureFailed(f"deck {deck.name}: {exited}a measurement failed ('{line.strip()}'); log {log}")
         if ERROR_LINE.match(line):

@@ -343,3 +343,42 @@ def test_consistency_domino_rows(tmp_path):
     sample.write_text("# Domino delay claim\n")
     with pytest.raises(consistency.ConsistencyError, match="no table rows"):
         consistency.check_domino(sample, committed)
+
+
+KEEPER = """# Keeper sizing
+
+| Sized at | Fan-in | Pulldown | VDIN | Built |
+|---|---:|---|---:|---:|
+| ff, 150 C | 4 | nfet_01v8_lvt | 1.0609 | 0.420 |
+
+| Condition | Sized at | Fan-in | Pulldown | Keeper | UGDN model |
+|---|---|---:|---|---:|---:|
+| ff, 150 C | ff, 150 C | 4 | nfet_01v8_lvt | 0.420 | 0.5882 |
+| tt, 27 C | ff, 150 C | 4 | nfet_01v8_lvt | 0.420 | 0.6011 |
+
+| Condition | Fan-in | Pulldown | Noise | VDIN | Model |
+|---|---:|---|---:|---:|---:|
+| ff, 150 C | 32 | nfet_01v8_lvt | 0.45 | 0.9961 | 0.5558 |
+
+| Rank | Corner | VDIN | Keeper (uA/um) |
+|---:|---|---:|---:|
+| 1 | sf | 0.9090 | 97.25 |
+"""
+
+
+def test_consistency_keeper_rows(tmp_path):
+    committed = tmp_path / "committed.md"
+    committed.write_text(KEEPER)
+    sample = tmp_path / "sample.md"
+    sample.write_text(KEEPER.replace("| tt, 27 C | ff, 150 C | 4 | nfet_01v8_lvt | 0.420 | 0.6011 |\n", ""))
+    assert consistency.check_keeper(sample, committed) == 4
+    for old, new in (("0.5882", "0.5883"), ("0.5558", "0.5559"), ("97.25", "97.26")):
+        sample.write_text(KEEPER.replace(old, new))
+        with pytest.raises(consistency.ConsistencyError, match="differs"):
+            consistency.check_keeper(sample, committed)
+    sample.write_text(KEEPER.replace("| 0.45 |", "| 0.5 |"))
+    with pytest.raises(consistency.ConsistencyError, match="no row"):
+        consistency.check_keeper(sample, committed)
+    sample.write_text(KEEPER.split("| Rank")[0])
+    with pytest.raises(consistency.ConsistencyError, match="no table rows"):
+        consistency.check_keeper(sample, committed)

@@ -137,3 +137,14 @@ def test_list_option_needs_a_value():
         cli.build_parser().parse_args(["wires", "--length"])
     with pytest.raises(SystemExit):
         cli.build_parser().parse_args(["wires", "--length", "650", "abc"])
+
+
+def test_keeper_refuses_bad_options_and_a_missing_kit(build, tmp_path, monkeypatch, capsys):
+    for argv in (["keeper", "--jobs", "0"], ["keeper", "--sample", "all"]):
+        with pytest.raises(SystemExit):
+            cli.main(argv)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert cli.main(["keeper", "--sample", "ci", "--out", str(tmp_path)]) == 2
+    message = capsys.readouterr().err.strip().splitlines()[-1]
+    print(message)
+    assert message.startswith("lean-trace: ") and not (tmp_path / "keeper.md").exists()

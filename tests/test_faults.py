@@ -74,3 +74,20 @@ def test_inv2_pmos_length_fails_on_a_netlist_without_pfets(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "tests/faults/inv2_pmos_length.py")], cwd=tmp_path,
                           capture_output=True, text=True)
     assert done.returncode == 1 and "no pfet line" in done.stderr
+
+
+def test_keeper_leak_at_vdd_widens_the_stress_keeper(tmp_path):
+    copy = copy_of_project(tmp_path)
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/keeper_leak_at_vdd.patch")], cwd=copy, check=True,
+                   capture_output=True)
+    probe = ("import sys; sys.path.insert(0, 'tests'); import test_keeper as k; "
+             "from leantrace.domino import keeper, measure; "
+             "where = k.stored_condition(measure.transfer('ff', 150.0), (0.55, 0.75, 0.999, 1.0, 2.0)); "
+             "print(keeper.size(where, 32, 'nfet_01v8_lvt', 0.45).width)")
+    widths = []
+    for where in (copy, ROOT):
+        done = subprocess.run([sys.executable, "-c", probe], cwd=where, capture_output=True, text=True,
+                              env=dict(os.environ, PYTHONPATH=str(where)), check=True)
+        widths.append(float(done.stdout))
+    print(f"OR32 nfet_01v8_lvt at 0.45 V, ff 150 C: planted {widths[0]:.4f} um, clean {widths[1]:.4f} um")
+    assert widths[0] > 1.5 * widths[1]

@@ -39,10 +39,12 @@ class Device:
 
 DEVICES = {
     "nfet_01v8": Device("nfet_01v8", "n", 0.15, (1.0, 0.42, 0.65)),
-    # The hvt widths past 0.42 um serve the domino keepers up to 4 um: every kit bin edge in that
-    # range, the range's end and a width inside each wide bin, because current per micron moves
-    # by up to a third inside one bin.
-    "pfet_01v8_hvt": Device("pfet_01v8_hvt", "p", 0.15, (1.0, 0.42, 0.55, 0.75, 2.0, 3.0, 4.0)),
+    # The hvt widths past 0.42 um serve the domino keepers up to 4 um. Each kit bin from 0.42 to
+    # 4 um is fitted at both of its ends (the lower edge and just under the upper) and inside
+    # wide bins, because the kit's bins do not meet (current per micron steps by 2.4% at 1 um)
+    # and bend inside one bin.
+    "pfet_01v8_hvt": Device("pfet_01v8_hvt", "p", 0.15,
+                            (1.0, 0.42, 0.549, 0.55, 0.75, 0.999, 2.0, 2.999, 3.0, 3.5, 4.0)),
     "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", 0.15, (1.0,)),
     "pfet_01v8": Device("pfet_01v8", "p", 0.15, (1.0,)),
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", 0.35, (1.0,)),

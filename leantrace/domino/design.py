@@ -14,8 +14,9 @@ KEEPER_CONDITIONS = (("ff", 110.0), ("ff", 150.0))
 DELAY_CONDITIONS = (("ss", 110.0), ("ss", 150.0))
 NOISE_SHARE = 0.10
 
-# the kit's narrowest pfet_01v8_hvt
+# the kit's narrowest pfet_01v8_hvt, and the widest keeper the width figure judges
 KEEPER_MIN_UM = 0.42
+KEEPER_MAX_UM = 4.0
 
 
 @dataclass(frozen=True)

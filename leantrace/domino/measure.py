@@ -6,6 +6,8 @@ import math
 from dataclasses import dataclass, fields
 from pathlib import Path
 
+import numpy as np
+
 from leantrace import spice
 from leantrace.domino import design
 from leantrace.domino.design import Device, Gate
@@ -16,6 +18,10 @@ VDD = design.VDD
 
 # sweep the droop in 1 mV steps
 DROOP_STEP_V = 1e-3
+TRANSFER_TABLE = "transfer.txt"
+# A rise of the inverter's falling output below this is the solver's, not the circuit's. At ss and
+# -40 C the output wanders by 11 uV near the supply rail, well inside ngspice's relative tolerance.
+TRANSFER_SLACK_V = 1e-4
 
 # time the charge ramps
 CHARGE_START_S = 0.2e-9
@@ -114,10 +120,13 @@ def check_temp(temp: float) -> float:
     return temp
 
 
-def instances(name: str, device: Device, drain: str, gate: str, source: str, body: str) -> list[str]:
-    """One instance a finger, since the kit's devices are never multiplied with m."""
+def instances(name: str, device: Device, drain: str, gate: str, source: str, body: str,
+              width: str | None = None) -> list[str]:
+    """One instance a finger, since the kit's devices are never multiplied with m. width, where
+    given, is the text of W in place of the device's own, such as a parameter in braces."""
+    shown = width if width is not None else f"{device.width:.6g}"
     return [f"x{name}_{finger} {drain} {gate} {source} {body} {PREFIX}{device.device} "
-            f"w={device.width:.6g} l={design.LENGTH_UM:g}"
+            f"w={shown} l={design.LENGTH_UM:g}"
             for finger in range(1, device.fingers + 1)]
 
 
@@ -134,13 +143,20 @@ def inputs(gate: Gate) -> list[str]:
     return [f"in{k}" for k in range(1, gate.fan_in + 1)]
 
 
-def subcircuit(gate: Gate) -> str:
-    """The gate with ports clk, in1 to inN, d, fb, out and vpwr. The ground is node 0."""
-    lines = [f".subckt {subcircuit_name(gate)} clk {' '.join(inputs(gate))} d fb out vpwr"]
+def subcircuit(gate: Gate, name: str | None = None, keeper_parameter: str | None = None) -> str:
+    """The gate with ports clk, in1 to inN, d, fb, out and vpwr. The ground is node 0. With
+    keeper_parameter, the keeper's W is that parameter of the subcircuit, defaulting to the gate's
+    own width, so that alterparam can change it."""
+    head = f".subckt {name or subcircuit_name(gate)} clk {' '.join(inputs(gate))} d fb out vpwr"
+    width = None
+    if keeper_parameter is not None:
+        head += f" {keeper_parameter}={gate.keeper_um:.6g}"
+        width = "{" + keeper_parameter + "}"
+    lines = [head]
 
     # place the precharge and the keeper
     lines += instances("pre", gate.precharge, "d", "clk", "vpwr", "vpwr")
-    lines += instances("keep", keeper(gate), "d", "fb", "vpwr", "vpwr")
+    lines += instances("keep", keeper(gate), "d", "fb", "vpwr", "vpwr", width)
 
     # place one pulldown an input
     for k, node in enumerate(inputs(gate), start=1):
@@ -174,6 +190,9 @@ def droop_deck(process: str, temp: float, header: str | None = None) -> spice.De
     lower, upper = _default("output_n"), _default("output_p")
     check_device("output_n", lower)
     check_device("output_p", upper)
+    feedback_n, feedback_p = _default("feedback_n"), _default("feedback_p")
+    check_device("feedback_n", feedback_n)
+    check_device("feedback_p", feedback_p)
     level = design.NOISE_SHARE * VDD
     text = spice.render(
         "domino_droop.sp",
@@ -181,14 +200,69 @@ def droop_deck(process: str, temp: float, header: str | None = None) -> spice.De
         models=spice.model_lines(process, temp, header),
         vdd=f"{VDD:g}",
         inverter="\n".join(inverter("out", lower, upper, "in", "out")),
+        feedback="\n".join(inverter("fb", feedback_n, feedback_p, "in", "fb")),
         step=f"{DROOP_STEP_V:g}",
-        measures=f".measure dc droop when v(out)={level:.6g} rise=1")
-    return spice.Deck(f"domino droop {process}/{temp:g}C", text, measures=("droop",))
+        measures=f".measure dc droop when v(out)={level:.6g} rise=1",
+        table=TRANSFER_TABLE)
+    return spice.Deck(f"domino droop {process}/{temp:g}C", text, tables=(TRANSFER_TABLE,), measures=("droop",))
 
 
-def droop(process: str, temp: float, header: str | None = None, build: Path | None = None) -> float:
-    """Volts the output inverter's input may fall below the supply before its output rises to
-    NOISE_SHARE of the supply."""
+@dataclass(frozen=True)
+class Transfer:
+    """The DC transfer of the output inverter and of the feedback inverter on the same input (the
+    dynamic node) rising, volts, with the droop at NOISE_SHARE of the supply measured in the same
+    run."""
+    node: np.ndarray
+    out: np.ndarray
+    droop: float
+    feedback: np.ndarray | None = None
+    name: str = "transfer"
+
+    def __post_init__(self):
+        node, out = np.asarray(self.node, dtype=float), np.asarray(self.out, dtype=float)
+        feedback = out if self.feedback is None else np.asarray(self.feedback, dtype=float)
+        if node.ndim != 1 or node.shape != out.shape or node.shape != feedback.shape or node.size < 2:
+            raise DominoError(f"{self.name}: the transfer needs equal columns of at least two points")
+        if not (np.all(np.isfinite(node)) and np.all(np.isfinite(out)) and np.all(np.isfinite(feedback))):
+            raise DominoError(f"{self.name}: the transfer holds a value that is not a finite number")
+        if not np.all(np.diff(node) > 0):
+            raise DominoError(f"{self.name}: the inverter's input does not rise at every point")
+        rising = np.flatnonzero(np.diff(out) > TRANSFER_SLACK_V)
+        if rising.size:
+            at = rising[0]
+            raise DominoError(f"{self.name}: the output rises from {out[at]:.6g} V to {out[at + 1]:.6g} V "
+                              f"as the input rises to {node[at + 1]:.6g} V, so VDIN is not single")
+        object.__setattr__(self, "node", node)
+        object.__setattr__(self, "out", out)
+        if self.feedback is not None:
+            object.__setattr__(self, "feedback", feedback)
+
+    def feedback_at(self, node_volts: float) -> float:
+        """The feedback inverter's output, the keeper's gate, with the dynamic node at node_volts,
+        linear between points."""
+        if self.feedback is None:
+            raise DominoError(f"{self.name}: the transfer holds no feedback inverter")
+        if not (math.isfinite(node_volts) and self.node[0] <= node_volts <= self.node[-1]):
+            raise DominoError(f"{self.name}: node {node_volts!r} V lies outside the curve's "
+                              f"{self.node[0]:.6g} to {self.node[-1]:.6g} V")
+        return float(np.interp(node_volts, self.node, self.feedback))
+
+    def node_at(self, out_volts: float) -> float:
+        """VDIN: the dynamic node at which the output stands at out_volts, linear between the
+        two points of the curve that hold it."""
+        if not (math.isfinite(out_volts) and self.out[-1] <= out_volts <= self.out[0]):
+            raise DominoError(f"{self.name}: output {out_volts!r} V lies outside the curve's "
+                              f"{self.out[-1]:.6g} to {self.out[0]:.6g} V")
+        after = int(np.argmax(self.out <= out_volts))
+        if after == 0:
+            return float(self.node[0])
+        before = after - 1
+        share = (self.out[before] - out_volts) / (self.out[before] - self.out[after])
+        return float(self.node[before] + share * (self.node[after] - self.node[before]))
+
+
+def transfer(process: str, temp: float, header: str | None = None, build: Path | None = None) -> Transfer:
+    """The output inverter's whole transfer curve and its droop, from one DC sweep."""
     deck = droop_deck(process, temp, header)
     try:
         result = spice.run(deck, build)
@@ -199,7 +273,21 @@ def droop(process: str, temp: float, header: str | None = None, build: Path | No
     if not 0 < value < VDD:
         raise DominoError(f"deck {deck.name}: droop {value:g} V lies outside the swing; "
                           f"log {result.folder / 'run.log'}")
-    return value
+    table = result.tables[TRANSFER_TABLE]
+    missing = [column for column in ("v(in)", "v(out)", "v(fb)") if column not in table]
+    if missing:
+        raise DominoError(f"deck {deck.name}: table {TRANSFER_TABLE} lacks {', '.join(missing)}; "
+                          f"log {result.folder / 'run.log'}")
+
+    # the sweep lowers the input, so turn it round to a rising input
+    return Transfer(np.asarray(table["v(in)"])[::-1], np.asarray(table["v(out)"])[::-1], value,
+                    np.asarray(table["v(fb)"])[::-1], deck.name)
+
+
+def droop(process: str, temp: float, header: str | None = None, build: Path | None = None) -> float:
+    """Volts the output inverter's input may fall below the supply before its output rises to
+    NOISE_SHARE of the supply."""
+    return transfer(process, temp, header, build).droop
 
 
 def _ramps() -> str:
