@@ -261,19 +261,28 @@ Round 4
      - Keepers from 0.42 to 4 um modelled with the card fitted at 0.42 um come out 27 to 30%
        narrow, because the current per micron of pfet_01v8_hvt falls from 146.9 uA at 0.42 um to
        87.8 uA at 4.0 um (ff, 150 C, VGS 1.8 V, VDS 0.9 V).
-     - pfet_01v8_hvt cards at the kit bin widths that keepers cross, and (3.10) solved by
-       iteration on width with the card of the trial width's bin.
-     - Not built yet. Keeper sizing stands in ``signoff/pending`` as ``not-built:keeper``, and the
-       locked row ``keeper_width_error`` in ``signoff/keeper.limits.toml`` is not included until
-       the keeper bench exists. doc/domino.md states that the delay study scales the keeper from
-       the 1.0 um card.
+     - pfet_01v8_hvt cards at 0.42, 0.549, 0.55, 0.75, 0.999, 1.0, 2.0, 2.999, 3.0, 3.5 and 4 um,
+       every kit bin from 0.42 to 4 um at both of its ends, fitted alike and judged by the devices
+       bench. The keeper current per micron is linear in width between the fitted widths of the
+       trial width's bin, and (3.10) is solved on width one interval at a time from the narrowest.
+     - The keeper_width_error row at ff 110 and 150 C in every ``signoff run`` (worst 1.89%, 34
+       cases in range, reports/keeper.md);
+       ``tests/test_keeper.py::test_keeper_current_per_micron_at_one_and_a_half_microns`` (104.60
+       against ngspice's 104.09 uA/um), ``::test_width_and_current_by_hand_from_one_device_runs``
+       (0.5558 um against 0.5579 um from one-device ngspice currents) and
+       ``::test_hvt_widths_hold_each_kit_bin_at_both_ends``; the fault keeper-leak-at-vdd.
    * - P
      - high
      - The domino gate with its keeper is a latch. Without ``.nodeset`` the DC sweep of OR32 with
        nfet_01v8_lvt at ff, 150 C starts discharged and the crossing measure fails.
-     - ``.nodeset`` on the dynamic node, the output and the keeper gate in every sweep, a
-       precharge check on the first point, and each bisection step a DC sweep.
-     - Not built yet (``not-built:keeper``).
+     - ``.nodeset`` on the dynamic node, the output and the keeper gate of every circuit, a
+       precharge check on the first point of every sweep that names the gate, and each
+       bisection step a sweep from 0 V to the noise. The sweeps are slow transient ramps (finding
+       K1 below).
+     - ``tests/test_keeper.py::test_dropped_nodeset_fails_the_precharge_check`` (the dynamic node
+       starts at 0.685 V and the output at 1.763 V) and
+       ``::test_precharge_check_just_past_each_limit``; the keeper_noise_error row at every corner
+       and at -40, 110 and 150 C (worst 0.23%, reports/keeper.md).
    * - Q
      - medium
      - The keeper and Liberty lines, costed with one deck a gate, would take CI from the measured
@@ -292,3 +301,57 @@ Round 4
        keeper, Liberty and paths lines are not built yet, so their share of the budget is not
        measured.
 
+
+Found while building keeper sizing
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 34
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - high
+     - One ``.dc`` sweep holding all eight gates reads UGDN up to 0.7% low (probe decks run while
+       this was built, against each gate swept alone). At each gate's fold ngspice falls back on
+       gmin stepping, 79 times in the sweep at ff, -40 C, and that knocks
+       other gates near their own fold into the discharged state (OR4 with nfet_01v8 at
+       0.79541 V against 0.79818 V alone). Tighter tolerances, more iterations and gear
+       integration leave the fallbacks in place.
+     - Every sweep is a transient ramp of the input over 1 ms, 1 mV a time step for the UGDN, so
+       each point starts from the one before. The eight gates of a condition take about 8 s in
+       one deck.
+     - ``tests/test_keeper.py::test_ramped_noise_matches_a_dc_sweep_of_one_gate`` (0.58749 V
+       ramped against 0.58748 V from a ``.dc`` sweep of the gate alone, OR4 with nfet_01v8_lvt at
+       ff, 150 C).
+   * - K2
+     - high
+     - The kit's pfet_01v8_hvt bins do not meet. At ff, 150 C and |VDS| 0.99 V the current per
+       micron steps from 106.4 uA at 0.999 um to 109.0 uA at 1.0 um, and bends inside a bin (137.2
+       uA at 0.55 um, 125.3 at 0.75, 106.4 at 0.999). Interpolating from 0.75 to 1.0 um across the
+       edge put the width of OR4 with nfet_01v8_lvt at 0.65 V 6% narrow, and a fixed-point
+       iteration on width cycled at 1.0 um (a probe of the model on the first set of widths).
+     - Cards at both ends of every bin, and the bracketed search of finding O.
+     - ``tests/test_keeper.py::test_width_inside_an_upward_step_lies_at_the_edge`` and
+       ``::test_width_takes_the_narrowest_of_two_solutions``; the keeper_width_error row.
+   * - K3
+     - medium
+     - The linear closed form (3.9) misses the bisected widths by 13.7 to 33.9% where the keeper
+       is 0.75 um or wider, because its VDSAT (0.67 to 0.79 V) lies below the 0.80 to 0.86 V
+       across it. With the card's current and the keeper's gate at 0 the worst error is 4.92%,
+       because the feedback node stands at 19 to 26 mV.
+     - The judged width takes the card's current with the keeper's gate at the feedback
+       inverter's output, from its DC transfer in the same deck as the output inverter's. (3.9)
+       and the gate-at-0 width are reported beside it, and keepers past VDSAT are flagged.
+     - reports/keeper.md (worst 1.89%; gate at 0 4.92%; (3.9) 33.9%).
+   * - K4
+     - low
+     - The round 4 figures of 109.5 uA per micron at 1.0 um and a bisected 0.5606 um came from
+       ngspice without the project's start-up file. With ``ngbehavior=hsa`` the same runs give
+       112.3 uA per micron (a one-device probe deck) and 0.5585 um (reports/keeper.md).
+     - The project's figures are all taken with its own start-up file.
+     - ``tests/test_keeper.py::test_keeper_current_per_micron_at_one_and_a_half_microns``.

@@ -17,7 +17,8 @@ over supply and temperature, and finds the supply where its frequency is flattes
 RC trees written as SPEF to Elmore, D2M and pi-model delays, drives them with models of kit
 cells built from the same cards (sky130_fd_sc_hd__inv_2, __clkbuf_4, __nand3_2, __a21oi_1 and
 __mux2_1), and holds the sink delays against ngspice runs of the transistor driver and the full
-ladder.
+ladder. It sizes the keepers of wide fan-in domino OR gates by the noise criterion of the same
+thesis (Section 3.7.1) and holds the widths and the unity-gain noise against ngspice.
 
 ## Set-up and use
 
@@ -27,7 +28,7 @@ set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make run` | creates `.venv`, installs the package, writes the full device table, runs the full ring grid, and writes the wires and domino reports |
+| `make run` | creates `.venv`, installs the package, writes the full device table, runs the full ring grid, and writes the wires, domino and keeper reports |
 | `make test` | creates `.venv` if needed and runs the CI steps: pytest beside the device sample, the rest of the CLI on the CI sample, the consistency check and `signoff run signoff/lean-trace.toml` |
 
 `.ci/run` runs `make test` after installing any missing Debian packages, and prints the
@@ -299,6 +300,31 @@ is reported, never a pass mark. The sizes and equations are in [doc/domino.md](d
 With `--sample ci` it runs the 4-input gates of both pulldowns at 110 C, so the sample's
 normalised row has its reference gate.
 
+## Keeper sizing
+
+```
+lean-trace keeper [--sample ci] [--jobs N] [--out DIR]
+```
+
+The command sizes the keeper of each domino OR gate of `lean-trace domino` by the noise criterion
+of Section 3.7.1, at ff and 110 C and at ff and 150 C with 10% of VDD on every input, and builds
+each gate at the larger of that width and 0.42 um. It sets the model's unity-gain DC noise (UGDN)
+of every built gate against ngspice at tt, ss and ff and at -40, 110 and 150 C, and the model's
+keeper width against an ngspice bisection at every input noise from 0.40 to 0.70 V at ff and 110
+and 150 C. It ranks ff, sf and fs at 150 C by the keeper each needs. It writes
+`reports/keeper.md` (or `DIR/keeper.md`) with every gate's (3.10) width and built width, both
+UGDNs, the stress widths with the closed form (3.9) beside them, the ranking and the linear-keeper
+flags, and prints a line a condition. With `--sample ci` it runs ff at 150 C, with the widths of
+OR32 with nfet_01v8_lvt alone. The method and its ngspice decks are in
+[doc/domino.md](doc/domino.md).
+
+The keeper bench (`python -m leantrace.bench keeper`) gives `signoff` the two figures of
+`signoff/keeper.limits.toml` at each corner and temperature it sets: `noise_error_pct`, the worst
+UGDN error over the 16 gates (the eight gates sized at each keeper condition), and, only where
+the width row is judged, `width_error_pct`, the worst width error over the gates and noises whose
+bisected width lies between 0.42 and 4 um. A condition with no such case fails. The fault
+keeper-leak-at-vdd takes the pulldown leakage with the drain at VDD in place of VDIN.
+
 ## Results
 
 The committed `reports/device_table.md` was made by `lean-trace devices --jobs 6` on
@@ -373,4 +399,14 @@ Figure 3.20 plots them, the worst errors are 3.3% against the dynamic node and 1
 output. At both keeper conditions VDD - VDIN lies above the 1.0 um keeper card's VDSAT, so (3.9)
 is used outside the linear-keeper assumption of Section 3.7.1 (doc/domino.md). The dynamic node
 capacitance of (3.13) is within 2% of the whole node measured at once.
+
+The committed `reports/keeper.md` was made by `lean-trace keeper --jobs 8` on 2026-12-23, with the
+cards and decks cached. (3.10) again puts every keeper far below 0.42 um at 10% of VDD, so every
+gate is built at 0.42 um. The model's UGDN of the built gates is within 0.23% of ngspice at every
+corner and temperature (limit 5%). At the stress noises, 34 of the 112 cases of the two ff
+conditions have a bisected width between 0.42 and 4 um, and the model's width is within 1.89% of
+ngspice's (limit 5%). With the keeper's gate taken at 0, as Section 3.7.1 does, the worst width
+error would be 4.92%, and with the linear closed form (3.9) 33.9%, because keepers of 0.75 um and
+wider run past their VDSAT at the stress noises. At 150 C the sf corner needs the widest keeper,
+13% wider than ff for OR32 with nfet_01v8_lvt pulldowns.
 

@@ -44,16 +44,76 @@ out:
 - In (3.9), ID0 is taken as ID0 / (1 + lambda VDD). The table's ID0 is the current at
   VGS = VDS = VDD, so it already holds the channel-length factor at VDD, and (3.9) multiplies by
   its own factor 1 + lambda (VDD - VDIN).
-- The keeper's current is that of the 1.0 um pfet_01v8_hvt card, per micron, times the keeper
-  width. The current per micron of sky130's pfet_01v8_hvt depends on the width's model bin (finding
-  O of the design review gives 147 uA at 0.42 um, 110 uA at 1.0 um and 88 uA at 4.0 um at ff,
-  150 C and |VDS| = 0.9 V), so this reading carries an error that grows with the keeper's distance
-  from 1.0 um.
+- The delay study takes the keeper's current from the 1.0 um pfet_01v8_hvt card, per micron,
+  times the keeper width. The current per micron of sky130's pfet_01v8_hvt depends on the width's
+  model bin (finding O of the design review gives 147 uA at 0.42 um, 110 uA at 1.0 um and 88 uA
+  at 4.0 um at ff, 150 C and |VDS| = 0.9 V), so this reading carries an error that grows with the
+  keeper's distance from 1.0 um. Keeper sizing, below, uses the card of the keeper's own bin.
 - Section 3.7.1 takes the keeper as linear, because its saturation voltage exceeds VDD - VDIN. On
   sky130 it does not: `lean-trace domino` (reports/domino.md) gives VDD - VDIN of 0.783 V at ff and
   110 C and 0.739 V at ff and 150 C, above the 1.0 um card's VDSAT of 0.690 and 0.677 V. (3.9) is
   still evaluated as printed, so at both keeper conditions it is used outside its own assumption,
   and the report flags it.
+
+## Keeper sizing
+
+`lean-trace keeper` sizes the keeper of every gate by the noise criterion of Section 3.7.1 and
+judges the model against ngspice. It writes reports/keeper.md. The keeper is sized at ff at 110 C
+and at 150 C with 10% of VDD on every input, and each gate is built at the larger of the (3.10)
+width and 0.42 um.
+
+The model reads four things:
+
+| Quantity | Source |
+|---|---|
+| VDIN, the dynamic node at which the output noise equals the input noise | the output inverter's DC transfer in ngspice, at each corner and temperature |
+| Pulldown leakage | the 1.0 um card of the pulldown, its gate at the noise and its drain at VDIN |
+| Keeper current per micron | the pfet_01v8_hvt cards of the keeper's own kit bin, linear in width between the fitted widths of that bin |
+| Keeper gate | the feedback inverter's output at VDIN, from its DC transfer in the same deck as the output inverter's |
+
+The pfet_01v8_hvt device deck holds instances at 0.42, 0.549, 0.55, 0.75, 0.999, 1.0, 2.0,
+2.999, 3.0, 3.5 and 4.0 um. Each kit bin from 0.42 to 4 um is fitted at its lower edge and just
+under its upper edge, because the bins do not meet. At ff and 150 C the current per micron at
+|VDS| = 0.99 V steps from 106.4 uA at 0.999 um to 109.0 uA at 1.0 um, and it bends inside a bin
+(137.2 uA at 0.55 um, 125.3 at 0.75 and 106.4 at 0.999 um). (3.10) is solved on width, one
+interval between fitted widths at a time from the narrowest, so the narrowest width that holds
+the noise is taken where the kit's step gives two.
+
+Section 3.7.1 takes the keeper's VGS at VDD and the keeper as linear. Neither is used for the
+judged figures. In the judged cases of reports/keeper.md the feedback node stands at 19 to 26 mV,
+and taking it at 0 would put the worst width error at 4.92% instead of 1.89%. Keepers of 0.75 um
+and wider have a VDSAT of 0.67 to 0.79 V, below the 0.80 to 0.86 V across them, so the linear
+closed form (3.9) is 13.7 to 33.9% off there, against 1.6 to 8.3% where the keeper is linear. The
+report gives both widths beside the judged one and flags every keeper whose VDD - VDIN exceeds
+its VDSAT.
+
+### The ngspice reference
+
+Each condition is one deck with a circuit for every gate. The gate with its keeper is a latch, so
+each circuit starts from `.nodeset` on the dynamic node at VDD and on the output and keeper gate
+at 0, and a circuit whose first point has the dynamic node at or below 90% of VDD, or the output
+at or above 10%, fails the run with the gate named.
+
+Each sweep is a transient ramp of the input over 1 ms, slow enough to stand for a DC sweep. A
+single `.dc` sweep of many gates is disturbed, because each gate's fold sends ngspice into gmin
+stepping, and that knocks other gates near their own fold into the discharged state. Over a ramp
+each time point starts from the one before.
+
+| Figure | Sweep | Reading |
+|---|---|---|
+| UGDN | every input of every gate on one ramp from 0 to 0.9 V, 1 mV a time step | the last crossing of output and input; a gate with none fails the run |
+| Keeper width | each gate at each noise from 0.40 to 0.70 V in 0.05 V steps, its own input ramped from 0 to the noise in 20 time steps | both ends of the range first (0.42 and 4 um), then a 10-step bisection in the log of the width, with `alterparam` and `reset`, of the cases that hold at 4 um and fail at 0.42 um |
+
+A width passes when the output stays at or below the input noise over the whole ramp. A case that
+holds at 0.42 um or fails at 4 um is reported as out of range and is not judged, and a condition
+with no case in range fails. The bisection ends within 0.22% of the width, and its middle is taken.
+
+### Which corner needs the widest keeper
+
+The report ranks ff, sf and fs at 150 C by N Isub / Ik on ngspice operating points, at each
+corner's own VDIN, with the keeper at 0.42 um. The ranking is printed and not judged. In
+reports/keeper.md sf needs a keeper 13% wider than ff for OR32 with nfet_01v8_lvt pulldowns,
+because its slow pfet gives less keeper current.
 
 ## Delay
 
