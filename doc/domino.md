@@ -51,7 +51,7 @@ out:
   keeper's distance from 1.0 um. Keeper sizing, below, uses the card of the keeper's own bin.
 - Section 3.7.1 takes the keeper as linear, because its saturation voltage exceeds VDD - VDIN. On
   sky130 it does not: `lean-trace domino` (reports/domino.md) gives VDD - VDIN of 0.783 V at ff and
-  110 C and 0.739 V at ff and 150 C, above the 1.0 um card's VDSAT of 0.690 and 0.677 V. (3.9) is
+  110 C and 0.739 V at ff and 150 C, above the 1.0 um card's VDSAT of 0.690 and 0.676 V. (3.9) is
   still evaluated as printed, so at both keeper conditions it is used outside its own assumption,
   and the report flags it.
 

@@ -1,6 +1,6 @@
 # Domino delay claim
 
-This report was made by `lean-trace domino --jobs 6` on 2026-12-23 09:58 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). It recomputes on sky130 the comparison of Section 3.9 of the reference thesis (Low-energy deep-submicron CMOS design), whose delay model of conventional wide fan-in domino gates (Section 3.7.3, with the keeper of Section 3.7.1 and the dynamic node capacitance of Section 3.7.2) met its simulations within 6%. The figure is reported and is never a pass mark.
+This report was made by `lean-trace domino --jobs 6` on 2026-12-23 23:14 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). It recomputes on sky130 the comparison of Section 3.9 of the reference thesis (Low-energy deep-submicron CMOS design), whose delay model of conventional wide fan-in domino gates (Section 3.7.3, with the keeper of Section 3.7.1 and the dynamic node capacitance of Section 3.7.2) met its simulations within 6%. The figure is reported and is never a pass mark.
 
 | | Thesis | lean-trace |
 |---|---|---|
@@ -42,7 +42,7 @@ Section 3.7.1 takes the keeper as linear, which holds while VDD - VDIN stays bel
 | Keeper sized at | VDIN (V) | VDD - VDIN (V) | VDSAT, 1.0 um card (V) | Keeper linear |
 |---|---:|---:|---:|---|
 | ff, 110 C | 1.017 | 0.783 | 0.690 | no |
-| ff, 150 C | 1.061 | 0.739 | 0.677 | no |
+| ff, 150 C | 1.061 | 0.739 | 0.676 | no |
 
 ## Normalised as Figure 3.20
 
