@@ -218,6 +218,48 @@ def keeper(args) -> int:
     return 0
 
 
+def liberty(args) -> int:
+    from leantrace.liberty import cells, flow
+
+    try:
+        spice.pdk_root()
+        spice.provenance()
+        known = flow.corners()
+        names = {corner.name: corner for corner in known}
+        unknown = [name for name in (args.corner or []) if name not in names]
+        if unknown:
+            raise ValueError(f"unknown corner {', '.join(unknown)}; signoff/liberty.limits.toml holds "
+                             f"{', '.join(names)}")
+        chosen = [names[name] for name in args.corner] if args.corner else known
+        wanted = [name.removeprefix("sky130_fd_sc_hd__") for name in (args.cell or cells.CELLS)]
+        for name in wanted:
+            cells.cell(name)
+    except (spice.SpiceError, ValueError, RuntimeError) as error:
+        _progress(f"lean-trace: {error}")
+        return 2
+
+    start = time.monotonic()
+    command, date = _stamp(args)
+    report = Path(args.out) / "liberty.md" if args.out else Path("reports/liberty.md")
+    try:
+        written, results = flow.run(chosen, wanted, Path(args.out) if args.out else flow.LIB, command, args.jobs,
+                                    _progress)
+        routes = [] if args.no_route else flow.routes(chosen, results, args.jobs, _progress)
+        signoff_report = Path(args.signoff_report)
+        judged = flow.read_report(signoff_report) if signoff_report.is_file() else None
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(flow.markdown(results, written, routes, judged, signoff_report, command, date))
+    except (spice.SpiceError, ValueError, RuntimeError) as error:
+        _progress(f"lean-trace liberty failed: {error}")
+        return 1
+    for item in written:
+        if item.omitted:
+            _progress(f"lean-trace liberty: {item.corner.name} leaves out {', '.join(item.omitted)} (signoff/pending)")
+    _progress(f"wrote {report}")
+    _progress(f"lean-trace liberty: {len(written)} corners in {time.monotonic() - start:.0f} s")
+    return 0
+
+
 def build_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="lean-trace", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -253,6 +295,14 @@ def build_parser() -> argparse.ArgumentParser:
     keeper_command.add_argument("--sample", choices=("ci",), help="a fixed sample: one corner and one gate's widths")
     keeper_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel conditions")
     keeper_command.add_argument("--out", help="folder for the report")
+    liberty_command = commands.add_parser("liberty", help="NLDM Liberty of the use-case cells at the locked corners")
+    liberty_command.add_argument("--corner", action="extend", nargs="+", help="corner name, e.g. tt_150C_1v80 (one or more)")
+    liberty_command.add_argument("--cell", action="extend", nargs="+", help="cell, e.g. inv_1 (one or more)")
+    liberty_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel decks")
+    liberty_command.add_argument("--out", help="folder for the CORNER/ folders and the report (default lib and reports)")
+    liberty_command.add_argument("--no-route", action="store_true", help="leave out the driver models' second route")
+    liberty_command.add_argument("--signoff-report", default="build/signoff/liberty/report.json",
+                                 help="signoff's report.json whose figures the report gives, where it exists")
     return parser
 
 
@@ -287,6 +337,10 @@ def main(argv: list[str] | None = None) -> int:
         if args.jobs < 1:
             parser.error("--jobs must be at least 1")
         return keeper(args)
+    if args.command == "liberty":
+        if args.jobs < 1:
+            parser.error("--jobs must be at least 1")
+        return liberty(args)
     return 2
 
 

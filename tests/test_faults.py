@@ -12,7 +12,8 @@ import pytest
 from leantrace.wires import cellnet
 
 ROOT = Path(__file__).resolve().parents[1]
-FAULTS = tomllib.loads((ROOT / "signoff/lean-trace.toml").read_text())["fault"]
+FAULTS = [fault for name in ("lean-trace", "liberty")
+          for fault in tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())["fault"]]
 
 
 def copy_of_project(tmp_path):
@@ -91,3 +92,20 @@ def test_keeper_leak_at_vdd_widens_the_stress_keeper(tmp_path):
         widths.append(float(done.stdout))
     print(f"OR32 nfet_01v8_lvt at 0.45 V, ff 150 C: planted {widths[0]:.4f} um, clean {widths[1]:.4f} um")
     assert widths[0] > 1.5 * widths[1]
+
+
+def test_liberty_rise_fall_swap_writes_each_delay_under_the_other_edge(tmp_path):
+    copy = copy_of_project(tmp_path)
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/liberty_rise_fall_swap.patch")], cwd=copy,
+                   check=True, capture_output=True)
+    probe = ("import sys, re; sys.path.insert(0, 'tests'); import test_liberty_cells as t; "
+             "from leantrace.liberty import writer; "
+             "text = writer.library(t.HOT, [t.small_case()], 'probe'); "
+             "print(re.search(r'cell_rise .*?values\\( \\\\\\n\\s*\"([^\"]+)\"', text, re.S).group(1))")
+    rows = []
+    for where in (copy, ROOT):
+        done = subprocess.run([sys.executable, "-c", probe], cwd=where, capture_output=True, text=True,
+                              env=dict(os.environ, PYTHONPATH=str(where)), check=True)
+        rows.append(done.stdout.strip())
+    print(f"first cell_rise row: planted {rows[0]}, clean {rows[1]}")
+    assert rows[0] != rows[1] and rows[0].startswith("0.012")

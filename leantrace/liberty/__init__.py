@@ -1,0 +1,1 @@
+"""Liberty at hot corners"""

@@ -1,0 +1,318 @@
+"""Cell characterisation in ngspice"""
+
+from __future__ import annotations
+
+import itertools
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from leantrace import cells as kit_cells, spice
+from leantrace.liberty.cells import Arc, Cell
+
+# the kit header's thresholds, as shares of the supply
+INPUT_SHARE = 0.5
+OUTPUT_SHARE = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+# time each edge: the input rises at the start of the first window and falls at the second's
+EDGE_START_S = 0.1e-9
+SETTLE_S = 10e-9
+SETTLE_LOAD_F = 0.2e-12
+STEP_S = 1e-12
+MAX_STEP_S = 20e-12
+# Fast outputs need time points a few ps apart, so a tick source puts a breakpoint every TICK_S over
+# the first TICK_SPAN_S of each edge. Elsewhere MAX_STEP_S is close enough: with it over the whole
+# run, fast transitions read up to 50% long.
+TICK_S = 2e-12
+TICK_SPAN_S = 1e-9
+STOP_MARGIN_S = 1e-9
+# leakage is read at a gmin that does not swamp it
+LEAKAGE_GMIN = 1e-15
+# the grid point of each pin that gives its capacitance: index of the input transition, smallest load
+CAPACITANCE_SLEW_INDEX = 3
+SETTLED_SHARE = 0.1
+
+
+class CharacteriseError(spice.SpiceError):
+    """A cell whose decks give no true table."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Grid:
+    """Input transitions (s) and output loads (F)."""
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+
+
+def refined(axis: tuple[float, ...], extra: int = 2) -> tuple[float, ...]:
+    """The kit's axis with the geometric middle of each of its last intervals added, where the
+    bound between points needs them."""
+    values = list(axis)
+    for low, high in zip(axis[-extra - 1:-1], axis[-extra:]):
+        values.append(math.sqrt(low * high))
+    return tuple(sorted(values))
+
+
+def grid(kit_slews_ns: tuple[float, ...], kit_loads_pf: tuple[float, ...]) -> Grid:
+    return Grid(tuple(v * 1e-9 for v in refined(kit_slews_ns)), tuple(v * 1e-12 for v in refined(kit_loads_pf)))
+
+
+@dataclass(frozen=True)
+class Point:
+    """One circuit of a cell's deck."""
+    number: int
+    arc: Arc
+    state: tuple[tuple[str, int], ...]
+    slew: float
+    load: float
+
+
+def ramp(slew: float) -> float:
+    """The straight ramp whose SLEW_LOW to SLEW_HIGH time is the input transition."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def window(cell: Cell, grid: Grid) -> float:
+    """Time from an input edge to the next: the slowest ramp and time to settle, which grows with
+    the heaviest load over the cell's drive strength."""
+    drive = int(cell.name.rsplit("_", 1)[-1])
+    return ramp(max(grid.slews)) + SETTLE_S * max(1.0, max(grid.loads) / (SETTLE_LOAD_F * drive))
+
+
+def points(cell: Cell, grid: Grid) -> list[Point]:
+    found = []
+    for arc in cell.arcs:
+        for state in arc.states:
+            for slew, load in itertools.product(grid.slews, grid.loads):
+                found.append(Point(len(found) + 1, arc, state, slew, load))
+    return found
+
+
+def _ports(cell: Cell, k: int, driven: str | None, state: dict[str, int]) -> str:
+    nets = []
+    for port in cell.ports:
+        if port == driven:
+            nets.append(f"in{k}")
+        elif port in state:
+            nets.append(f"vdd{k}" if state[port] else "0")
+        elif port in ("VPWR", "VPB"):
+            nets.append(f"vdd{k}")
+        elif port in ("VGND", "VNB"):
+            nets.append("0")
+        elif port == cell.output:
+            nets.append(f"out{k}")
+        else:
+            raise CharacteriseError(f"{cell.name}: port {port} has no net")
+    return " ".join(nets)
+
+
+def _edges(cell: Cell, grid: Grid) -> tuple[float, float, float]:
+    """Start of the rising input, start of the falling input, and the stop time."""
+    span = window(cell, grid)
+    first = EDGE_START_S
+    second = first + span
+    return first, second, second + span
+
+
+def _stop(cell: Cell, grid: Grid) -> float:
+    """Run past the last reading, since ngspice can stall on its final step."""
+    return _edges(cell, grid)[2] + STOP_MARGIN_S
+
+
+def timing_deck(cell: Cell, corner: Corner, grid: Grid) -> tuple[spice.Deck, list[Point]]:
+    found = points(cell, grid)
+    vdd = corner.vdd
+    first, second, stop = _edges(cell, grid)
+    lines, measures = [], []
+    capacitance_points = {}
+    for point in found:
+        k = point.number
+        state = dict(point.state)
+        up = ramp(point.slew)
+        lines += [f"vdd{k} vdd{k} 0 dc {vdd:g}",
+                  f"vin{k} in{k} 0 pwl(0 0 {first:.6g} 0 {first + up:.6g} {vdd:g} {second:.6g} {vdd:g} "
+                  f"{second + up:.6g} 0)",
+                  f"x{k} {_ports(cell, k, point.arc.pin, state)} {cell.full_name}",
+                  f"c{k} out{k} 0 {point.load:.6g}"]
+        positive = point.arc.sense == "positive_unate"
+        first_out, second_out = ("rise", "fall") if positive else ("fall", "rise")
+        half, low, high = OUTPUT_SHARE * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+        for edge, (into, out) in enumerate((("rise", first_out), ("fall", second_out)), start=1):
+            measures.append(f".measure tran d{edge}_{k} trig v(in{k}) val={INPUT_SHARE * vdd:.6g} {into}=1 "
+                            f"targ v(out{k}) val={half:.6g} {out}=1")
+            start, end = (low, high) if out == "rise" else (high, low)
+            measures.append(f".measure tran t{edge}_{k} trig v(out{k}) val={start:.6g} {out}=1 "
+                            f"targ v(out{k}) val={end:.6g} {out}=1")
+        ends = (second - EDGE_START_S / 2, stop - EDGE_START_S / 2)
+        measures += [f".measure tran e1_{k} integ i(vdd{k}) from={first - EDGE_START_S / 2:.6g} to={ends[0]:.6g}",
+                     f".measure tran e2_{k} integ i(vdd{k}) from={ends[0]:.6g} to={ends[1]:.6g}",
+                     f".measure tran l1_{k} find i(vdd{k}) at={ends[0]:.6g}",
+                     f".measure tran l2_{k} find i(vdd{k}) at={ends[1]:.6g}",
+                     f".measure tran s1_{k} find v(out{k}) at={ends[0]:.6g}",
+                     f".measure tran s2_{k} find v(out{k}) at={ends[1]:.6g}"]
+
+        # one circuit a pin gives its capacitance
+        chosen = (point.arc.pin not in capacitance_points and point.load == grid.loads[0]
+                  and point.slew == grid.slews[min(CAPACITANCE_SLEW_INDEX, len(grid.slews) - 1)])
+        if chosen:
+            capacitance_points[point.arc.pin] = k
+            measures += [f".measure tran q1_{k} integ i(vin{k}) from={first - EDGE_START_S / 2:.6g} to={ends[0]:.6g}",
+                         f".measure tran q2_{k} integ i(vin{k}) from={ends[0]:.6g} to={ends[1]:.6g}"]
+    # breakpoints over the start of each edge
+    ticks = [0.0]
+    for start in (first, second):
+        ticks += [start + n * TICK_S for n in range(round(TICK_SPAN_S / TICK_S) + 1)]
+    lines += ["* breakpoints for the fast edges", "rtick tick 0 1k",
+              "vtick tick 0 pwl(" + " ".join(f"{t:.6g} 0" for t in ticks) + ")"]
+
+    # keep only what the measures read, since every inner node of hundreds of circuits would not fit
+    saved = [f"v(in{p.number}) v(out{p.number}) i(vdd{p.number})" for p in found]
+    saved += [f"i(vin{k})" for k in capacitance_points.values()]
+    text = spice.render(
+        "liberty_timing.sp",
+        cell=cell.full_name, corner=corner.name,
+        models=spice.model_lines(corner.process, corner.temp),
+        subcircuit=kit_cells.netlist(cell.name),
+        circuits="\n".join(lines),
+        save=".save " + " ".join(saved),
+        step=f"{STEP_S:g}", stop=f"{_stop(cell, grid):.9g}", max_step=f"{MAX_STEP_S:g}",
+        measures="\n".join(measures))
+    return spice.Deck(f"liberty timing {cell.name} {corner.name} ({len(found)} points)", text), found
+
+
+def leakage_deck(cell: Cell, corner: Corner) -> tuple[spice.Deck, list[dict[str, int]]]:
+    states = [dict(zip(cell.inputs, values)) for values in itertools.product((0, 1), repeat=len(cell.inputs))]
+    lines, names = [], []
+    for k, state in enumerate(states, start=1):
+        lines += [f"vdd{k} vdd{k} 0 dc {corner.vdd:g}", f"x{k} {_ports(cell, k, None, state)} {cell.full_name}"]
+        names.append(f"leak{k}")
+    text = spice.render(
+        "liberty_leakage.sp",
+        cell=cell.full_name, corner=corner.name,
+        models=spice.model_lines(corner.process, corner.temp),
+        gmin=f"{LEAKAGE_GMIN:g}",
+        subcircuit=kit_cells.netlist(cell.name),
+        circuits="\n".join(lines),
+        measures="\n".join([f"let leak{k} = -i(vdd{k})" for k in range(1, len(states) + 1)]
+                           + [f"print leak{k}" for k in range(1, len(states) + 1)]))
+    return spice.Deck(f"liberty leakage {cell.name} {corner.name}", text, measures=tuple(names)), states
+
+
+@dataclass
+class Tables:
+    """Values on the grid, index [slew][load], in seconds, joules and farads."""
+    cell_rise: np.ndarray
+    cell_fall: np.ndarray
+    rise_transition: np.ndarray
+    fall_transition: np.ndarray
+    rise_energy: np.ndarray
+    fall_energy: np.ndarray
+    slowest: dict
+
+
+@dataclass
+class Characterised:
+    cell: Cell
+    corner: Corner
+    grid: Grid
+    arcs: dict[Arc, Tables]
+    capacitance: dict[str, tuple[float, float]]
+    leakage: list[tuple[dict[str, int], float]]
+
+
+def _get(measures: dict[str, float], name: str, deck: str) -> float:
+    if name not in measures or not math.isfinite(measures[name]):
+        raise CharacteriseError(f"deck {deck}: measurement {name} missing")
+    return measures[name]
+
+
+def tables_from(cell: Cell, corner: Corner, grid: Grid, found: list[Point], measures: dict[str, float],
+                deck: str) -> tuple[dict[Arc, Tables], dict[str, tuple[float, float]]]:
+    vdd = corner.vdd
+    shape = (len(grid.slews), len(grid.loads))
+    result = {}
+    for arc in cell.arcs:
+        positive = arc.sense == "positive_unate"
+        best: dict[str, np.ndarray] = {}
+        chosen = {edge: np.full(shape, -1, dtype=int) for edge in (1, 2)}
+        values = {name: np.full(shape, -math.inf) for name in ("d1", "d2", "t1", "t2", "e1", "e2")}
+        for point in (p for p in found if p.arc == arc):
+            k = point.number
+            i, j = grid.slews.index(point.slew), grid.loads.index(point.load)
+            settled = [_get(measures, f"s{edge}_{k}", deck) for edge in (1, 2)]
+            rising_first = positive
+            for edge, level in ((1, settled[0]), (2, settled[1])):
+                high = rising_first if edge == 1 else not rising_first
+                if (high and level < (1 - SETTLED_SHARE) * vdd) or (not high and level > SETTLED_SHARE * vdd):
+                    raise CharacteriseError(f"deck {deck}: {arc.label} at {point.slew * 1e12:.4g} ps and "
+                                            f"{point.load * 1e15:.4g} fF does not settle (output {level:.4g} V)")
+            for edge in (1, 2):
+                # a slow input into a light load can give a negative delay, as NLDM allows
+                delay = _get(measures, f"d{edge}_{k}", deck)
+                if delay > values[f"d{edge}"][i, j]:
+                    values[f"d{edge}"][i, j] = delay
+                    values[f"t{edge}"][i, j] = _get(measures, f"t{edge}_{k}", deck)
+                    window = _window(cell, grid, edge)
+                    supplied = -vdd * _get(measures, f"e{edge}_{k}", deck)
+                    leak = -vdd * _get(measures, f"l{edge}_{k}", deck) * window
+                    charged = point.load * vdd * vdd if (edge == 1) == positive else 0.0
+                    values[f"e{edge}"][i, j] = supplied - leak - charged
+                    chosen[edge][i, j] = arc.states.index(point.state)
+        if np.isinf(values["d1"]).any():
+            raise CharacteriseError(f"deck {deck}: {arc.label} lacks grid points")
+        rise, fall = (1, 2) if positive else (2, 1)
+        best = Tables(values[f"d{rise}"], values[f"d{fall}"], values[f"t{rise}"], values[f"t{fall}"],
+                      values[f"e{rise}"], values[f"e{fall}"],
+                      {"rise": _most(chosen[rise], arc), "fall": _most(chosen[fall], arc)})
+        result[arc] = best
+
+    # charge over swing at each pin's chosen point
+    capacitance = {}
+    for pin in cell.inputs:
+        k = next((p.number for p in found if p.arc.pin == pin and f"q1_{p.number}" in measures), None)
+        if k is None:
+            raise CharacteriseError(f"deck {deck}: no capacitance measurement for pin {pin}")
+        rise = -_get(measures, f"q1_{k}", deck) / vdd
+        fall = _get(measures, f"q2_{k}", deck) / vdd
+        if not (rise > 0 and fall > 0):
+            raise CharacteriseError(f"deck {deck}: pin {pin} charge per volt {rise:g}, {fall:g} F must be positive")
+        capacitance[pin] = (rise, fall)
+    return result, capacitance
+
+
+def _window(cell: Cell, grid: Grid, edge: int) -> float:
+    first, second, stop = _edges(cell, grid)
+    return second - first if edge == 1 else stop - second
+
+
+def _most(indices: np.ndarray, arc: Arc) -> tuple[tuple[str, int], ...]:
+    """The side state slowest at the most grid points."""
+    counts = np.bincount(indices.ravel(), minlength=len(arc.states))
+    return arc.states[int(np.argmax(counts))]
+
+
+def characterise(cell: Cell, corner: Corner, grid: Grid, build: Path | None = None) -> Characterised:
+    deck, found = timing_deck(cell, corner, grid)
+    result = spice.run(deck, build)
+    arcs, capacitance = tables_from(cell, corner, grid, found, result.measures, deck.name)
+    deck, states = leakage_deck(cell, corner)
+    measures = spice.run(deck, build).measures
+    leakage = []
+    for k, state in enumerate(states, start=1):
+        power = corner.vdd * measures[f"leak{k}"]
+        if not power > 0:
+            raise CharacteriseError(f"deck {deck.name}: leakage {power:g} W at {state} must be positive")
+        leakage.append((state, power))
+    return Characterised(cell, corner, grid, arcs, capacitance, leakage)

@@ -1,0 +1,228 @@
+"""Liberty of the use-case cells"""
+
+import json
+import subprocess
+
+import numpy as np
+import pytest
+
+from leantrace import spice
+from leantrace.liberty import cells, characterise, flow, writer
+from leantrace.liberty.characterise import Characterised, Corner, Grid, Tables
+
+HOT = Corner("tt_150C_1v80", "tt", 1.8, 150.0)
+
+
+# logic and arcs
+
+def test_mux_select_has_both_senses_and_data_pins_two_side_states():
+    found = {arc.label: arc for arc in cells.arcs(("A0", "A1", "S"), "(A0&!S) | (A1&S)")}
+    assert set(found) == {"A0 positive_unate", "A1 positive_unate", "S positive_unate", "S negative_unate"}
+    assert found["S positive_unate"].states == ((("A0", 0), ("A1", 1)),)
+    assert found["S negative_unate"].states == ((("A0", 1), ("A1", 0)),)
+    assert len(found["A0 positive_unate"].states) == 2
+
+
+def test_a21oi_b1_has_three_side_states():
+    found = {arc.label: arc for arc in cells.arcs(("A1", "A2", "B1"), "(!A1&!B1) | (!A2&!B1)")}
+    assert len(found["B1 negative_unate"].states) == 3
+    assert found["A1 negative_unate"].states == ((("A2", 1), ("B1", 0)),)
+
+
+@pytest.mark.parametrize("function, state, value", [("(!A) | (!B) | (!C)", {"A": 1, "B": 1, "C": 1}, 0),
+                                                    ("(!A) | (!B) | (!C)", {"A": 1, "B": 0, "C": 1}, 1),
+                                                    ("(A)", {"A": 1}, 1)])
+def test_function_by_hand(function, state, value):
+    assert cells.evaluate(function, state) == value
+
+
+@pytest.mark.parametrize("function, state, reason", [("(A^B)", {"A": 1, "B": 0}, "operator"),
+                                                     ("(A&B)", {"A": 1}, "needs B")])
+def test_garbled_function_fails(function, state, reason):
+    with pytest.raises(cells.CellError, match=reason):
+        cells.evaluate(function, state)
+
+
+def test_input_that_never_changes_the_output_fails():
+    with pytest.raises(cells.CellError, match="never changes"):
+        cells.arcs(("A", "B"), "(A)")
+
+
+def test_cell_facts_from_the_kit():
+    mux = cells.cell("mux2_1")
+    assert mux.inputs == ("A0", "A1", "S") and mux.output == "X"
+    assert mux.area == pytest.approx(11.2608)
+    with pytest.raises(cells.CellError, match="not in the library"):
+        cells.cell("nokit_cell")
+
+
+def test_kit_axes_are_read_and_a_missing_kit_corner_fails():
+    slews, loads = cells.kit_axes("tt_025C_1v80", "inv_1")
+    assert len(slews) == 7 and slews[0] == pytest.approx(0.01) and slews[-1] == pytest.approx(1.5)
+    assert len(loads) == 7 and loads[0] == pytest.approx(0.0005)
+    with pytest.raises(cells.CellError, match="ships no Liberty"):
+        cells.kit_library("tt_150C_1v80")
+
+
+def test_grid_gains_middles_in_the_last_intervals():
+    axis = (0.01, 0.1, 0.65, 1.5)
+    found = characterise.refined(axis)
+    assert found == pytest.approx((0.01, 0.1, np.sqrt(0.065), 0.65, np.sqrt(0.975), 1.5))
+
+
+def test_hot_corners_take_the_axes_of_the_kit_corner_of_their_process():
+    assert flow.axes_corner(HOT) == "tt_100C_1v80"
+    assert flow.axes_corner(Corner("ss_n40C_1v60", "ss", 1.6, -40.0)) == "ss_n40C_1v60"
+
+
+def test_garbled_or_missing_corner_list_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="no corner list"):
+        flow.corners(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('[[corner]]\nname = "x"\nprocess = "tt"\n')
+    with pytest.raises(flow.FlowError, match="lacks"):
+        flow.corners(garbled)
+    garbled.write_text("[[corner]\n")
+    with pytest.raises(flow.FlowError):
+        flow.corners(garbled)
+
+
+def test_garbled_or_missing_signoff_report_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="no signoff report"):
+        flow.read_report(tmp_path / "report.json")
+    (tmp_path / "report.json").write_text("{")
+    with pytest.raises(flow.FlowError):
+        flow.read_report(tmp_path / "report.json")
+
+
+def test_left_out_rows_are_read():
+    rows = [type("Row", (), {"key": key}) for key in ("liberty:liberty:mux2_1/ss_100C_1v60/present",
+                                                       "liberty:liberty:ff_150C_1v95/present",
+                                                       "liberty:liberty:*", "left-out:*")]
+    assert flow.left_out(rows) == {("mux2_1", "ss_100C_1v60"), (None, "ff_150C_1v95")}
+
+
+# tables
+
+GRID = Grid((1e-11, 1e-10, 1e-9), (1e-15, 1e-14, 1e-13))
+TABLE = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [6.0, 9.0, 15.0]])
+
+
+def test_interpolation_off_the_grid_in_both_axes_and_in_the_last_interval():
+    assert writer.interpolate(GRID, TABLE, 1e-10, 1e-14) == pytest.approx(5.0)
+    assert writer.interpolate(GRID, TABLE, 5.5e-11, 1e-15) == pytest.approx(2.0)
+    assert writer.interpolate(GRID, TABLE, 1e-11, 5.5e-15) == pytest.approx(1.5)
+    # last interval in both axes, middle: the mean of 5, 8, 9 and 15
+    assert writer.interpolate(GRID, TABLE, 5.5e-10, 5.5e-14) == pytest.approx(9.25)
+    assert writer.interpolate(GRID, TABLE, 1e-9, 1e-13) == pytest.approx(15.0)
+    with pytest.raises(ValueError, match="outside"):
+        writer.interpolate(GRID, TABLE, 2e-9, 1e-14)
+
+
+def small_case() -> Characterised:
+    cell = cells.Cell("nand2_x", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B"), "Y", "(!A) | (!B)",
+                      3.75, cells.arcs(("A", "B"), "(!A) | (!B)"))
+    tables = {arc: Tables(TABLE * 1e-11, TABLE * 1.2e-11, TABLE * 2e-11, TABLE * 1.5e-11, TABLE * 1e-15,
+                          TABLE * -1e-16, {"rise": arc.states[0], "fall": arc.states[0]}) for arc in cell.arcs}
+    leakage = [({"A": a, "B": b}, (1 + a + 2 * b) * 1e-10) for a in (0, 1) for b in (0, 1)]
+    return Characterised(cell, HOT, GRID, tables, {"A": (2e-15, 2.1e-15), "B": (2.2e-15, 2.3e-15)}, leakage)
+
+
+def test_written_library_is_read_by_opensta_and_yosys(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text(writer.library(HOT, [small_case()], "test library\nsecond line"))
+    text = path.read_text()
+    assert text.startswith("/*\n * test library")
+    assert 'cell_rise ("delay_3x3_' in text and 'timing_sense : "negative_unate";' in text
+    assert "nom_temperature : 150;" in text and 'when : "A&!B";' in text
+
+    # both tools read it with no warning
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell sky130_fd_sc_hd__nand2_x\nexit\n")
+    sta = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    print(sta.stdout[-800:], sta.stderr[-800:])
+    assert sta.returncode == 0 and "Warning" not in sta.stdout + sta.stderr and "Error" not in sta.stdout + sta.stderr
+    yosys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=60)
+    print(yosys.stdout[-800:], yosys.stderr[-800:])
+    assert yosys.returncode == 0 and "Warning" not in yosys.stdout + yosys.stderr
+
+
+def test_garbled_liberty_is_refused_by_opensta(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text(writer.library(HOT, [small_case()], "test").replace("cell_fall (", "cell_fall ((", 1))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit\n")
+    sta = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    assert "Error" in sta.stdout + sta.stderr or sta.returncode != 0
+    with pytest.raises(ValueError, match="no cell"):
+        writer.library(HOT, [], "test")
+
+
+def test_one_delay_against_a_second_ngspice_run(build):
+    cell = cells.cell("inv_1")
+    grid = flow.grid_of(cell, HOT)
+    found = characterise.characterise(cell, HOT, grid, build)
+    i, j = 2, 3
+    slew, load = grid.slews[i], grid.loads[j]
+
+    # the same edge in a deck of its own: one inverter, its input falling, the output rising
+    ramp = characterise.ramp(slew)
+    text = "\n".join([
+        "* lean-trace test one inverter edge", spice.model_lines(HOT.process, HOT.temp),
+        spice.DeckTemplate("@netlist").substitute(netlist=__import__("leantrace.cells", fromlist=["netlist"]).netlist("inv_1")),
+        "vpwr vpwr 0 dc 1.8", f"vin a 0 pwl(0 1.8 0.5n 1.8 {0.5e-9 + ramp:.6g} 0)",
+        "x1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1", f"c1 y 0 {load:.6g}",
+        f".tran 1p {0.5e-9 + ramp + 20e-9:.6g} 0 5p",
+        ".measure tran rise trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1", ".end"])
+    second = spice.run(spice.Deck("liberty test one edge", text, measures=("rise",)), build).measures["rise"]
+    table = found.arcs[cell.arcs[0]].cell_rise[i, j]
+    print(f"inv_1 at {HOT.name}, {slew * 1e12:.4g} ps and {load * 1e15:.4g} fF: table {table * 1e12:.3f} ps, "
+          f"second run {second * 1e12:.3f} ps")
+    assert table == pytest.approx(second, rel=0.01, abs=0.2e-12)
+
+
+def test_report_gives_signoff_items_the_slowest_states_and_the_second_route(tmp_path):
+    found = small_case()
+    written = [flow.Written(HOT, tmp_path / "x.lib", ["nand2_x"], ["mux2_1"])]
+    routes = [flow.Route(HOT.name, "inv_2", "rise", 5e-11, 1e-14, 1.1e-11, 1.0e-11),
+              flow.Route(HOT.name, "inv_2", "fall", 5e-11, 1e-14, 0.97e-11, 1.0e-11)]
+    report = {"verdict": "SIGNOFF PASS", "figures": {"kit_median_error_tt_025C_1v80_pct": 9.1},
+              "checks": {"arcs": {"items": [{"name": f"nand2_x/{HOT.name}", "status": "pass"},
+                                            {"name": "nand2_x/tt_025C_1v80", "status": "fail", "text": "7%"}]}}}
+    text = flow.markdown({("nand2_x", HOT.name): found}, written, routes, report, tmp_path / "report.json",
+                         "lean-trace liberty", "2026-12-23")
+    print(text)
+    assert f"| {HOT.name} | nand2_x | mux2_1 |" in text
+    assert f"| {HOT.name} | arcs | 1 of 1 passed |" in text
+    assert "worst is 10.0% (inv_2" in text
+    assert "kit_median_error_tt_025C_1v80_pct | 9.1" in text
+    unjudged = flow.markdown({}, written, [], None, tmp_path / "none.json", "lean-trace liberty", "2026-12-23")
+    assert "signoff has not judged these files" in unjudged
+
+
+def test_timing_deck_holds_a_circuit_a_grid_point_with_its_own_ramp():
+    cell = cells.cell("nor2_1")
+    grid = Grid((1e-11, 6e-11), (1e-15, 1e-14))
+    deck, found = characterise.timing_deck(cell, HOT, grid)
+    assert len(found) == 2 * 4
+    instances = [line for line in deck.text.splitlines() if line.startswith("x")]
+    assert len(instances) == 8 and not any("m=" in line for line in instances)
+    assert characterise.ramp(6e-11) == pytest.approx(1e-10)
+
+    # B held low for the A arc, the ramp's 20 to 80% time the input transition
+    assert "x1 in1 0 0 0 vdd1 vdd1 out1 sky130_fd_sc_hd__nor2_1" in deck.text
+    assert f"vin3 in3 0 pwl(0 0 1e-10 0 {1e-10 + 1e-10:.6g} 1.8" in deck.text
+    assert ".save v(in1) v(out1) i(vdd1)" in deck.text
+
+
+def test_unsettled_output_fails(tmp_path):
+    cell = cells.cell("inv_1")
+    grid = Grid((1e-11,), (1e-15,))
+    _, found = characterise.timing_deck(cell, HOT, grid)
+    values = {"d1_1": 1e-11, "d2_1": 1e-11, "t1_1": 1e-11, "t2_1": 1e-11, "e1_1": -1e-15, "e2_1": -1e-15,
+              "l1_1": -1e-10, "l2_1": -1e-10, "s1_1": 0.01, "s2_1": 1.79, "q1_1": -4e-15, "q2_1": 4e-15}
+    characterise.tables_from(cell, HOT, grid, found, values, "test")
+    with pytest.raises(characterise.CharacteriseError, match="does not settle"):
+        characterise.tables_from(cell, HOT, grid, found, {**values, "s1_1": 0.19}, "test")
+    with pytest.raises(characterise.CharacteriseError, match="missing"):
+        characterise.tables_from(cell, HOT, grid, found, {k: v for k, v in values.items() if k != "t2_1"}, "test")
