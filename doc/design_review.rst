@@ -298,8 +298,10 @@ Round 4
        ``tests/test_reference.py::test_deck_text_does_not_follow_the_project_folder``,
        ``tests/test_ring_measure.py::test_measured_node_first_rises_after_the_settle_time`` and
        ``tests/test_drive.py`` (the cell polynomials against the splines they come from). The
-       keeper, Liberty and paths lines are not built yet, so their share of the budget is not
-       measured.
+       keeper line is measured in the README: ``.ci/run`` on a clean clone of a76599e took 46 min
+       8 s on two cores, the keeper bench about 3.5 core-minutes and its fault 38 s, and the device
+       sample 6.5 minutes more than before for the 27 keeper-width cards. The plan's 46 minutes are
+       spent before the Liberty and paths lines, which are not built (``not-built:liberty``).
 
 
 Found while building keeper sizing
@@ -355,3 +357,40 @@ Found while building keeper sizing
        112.3 uA per micron (a one-device probe deck) and 0.5585 um (reports/keeper.md).
      - The project's figures are all taken with its own start-up file.
      - ``tests/test_keeper.py::test_keeper_current_per_micron_at_one_and_a_half_microns``.
+
+Found while building the Liberty
+--------------------------------
+
+The Liberty is not signed off yet (``not-built:liberty``). These were found on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 34
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - With a 20 ps maximum time step, fast output transitions read up to 50% long: inv_1 at
+       tt_025C_1v80, 53 ps input and 0.5 fF, gave 17.64 ps against signoff's 11.58 ps, and 266
+       of 2884 arcs items failed.
+     - A tick source puts a breakpoint every 2 ps over the first nanosecond of each edge; the
+       20 ps step stays elsewhere. The same point then reads 11.53 ps, against 11.61 ps with a
+       2 ps step over the whole run.
+     - ``tests/test_liberty_cells.py::test_one_delay_against_a_second_ngspice_run``; the files
+       written with the tick source are not judged yet.
+   * - L2
+     - medium
+     - A timing deck of hundreds of circuits is large in ngspice: mux2_1's 486 take 3.9 GB, and
+       eight decks at once on a 23 GB machine had one killed for memory.
+     - Only the measured vectors are saved, and at most five decks run at once here. The
+       instances themselves hold the memory, so saving fewer vectors does not lower it.
+     - The full runs of ``lean-trace liberty --jobs 5``.
+   * - L3
+     - low
+     - buf_8's run stopped with "timestep too small" on its very last step.
+     - Each run goes on 1 ns past its last reading.
+     - The full runs of ``lean-trace liberty``.

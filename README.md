@@ -36,22 +36,23 @@ pending list and its own duration. pytest runs on one core, so `make test` runs 
 device sample (`make -j2 unit-tests sample-devices`), and both must pass before the other steps
 start.
 
-On a clean clone of commit a75ff74 with an empty HOME and an empty cache, held to two cores of
-this machine with `taskset -c 0,1` (so `nproc` gives 2), `.ci/run` passed in 28 min 4 s on
-2026-12-23, ending in SIGNOFF PASS, with the other cores idle. The times were measured, not
-estimated:
+On a clean clone of commit a76599e (keeper sizing) with an empty HOME and an empty cache, held
+to two cores of this machine with `taskset -c 0,1` (so `nproc` gives 2), `.ci/run` passed in
+46 min 8 s on 2026-12-24, ending in SIGNOFF PASS, while other work ran on cores 2 to 7. The times
+were measured, not estimated:
 
 | Step | Time |
 |---|---|
-| install (`.venv` and the package) | 22 s |
-| pytest (526 tests) beside `lean-trace devices --sample ci` (60 decks, 24 cards) | 5 min 58 s and 7 min 35 s, together 7 min 37 s |
-| `lean-trace wires --sample ci`, `domino --sample ci`, sta and the consistency check | 2 min 3 s |
-| `signoff run`, spec rows | 645 s: devices bench 47 s, ring bench 594 s and wires bench 605 s of one core each |
-| `signoff run`, faults | 437 s: lvt-for-hvt 26 s, ff-as-pf 3 min 40 s, inv2-pmos-length 4 min 25 s, nand3-rise-fall 3 min 29 s |
+| install (`.venv` and the package) | about 25 s |
+| pytest (598 tests) beside `lean-trace devices --sample ci` (60 decks, 51 cards) | 7 min 24 s and 14 min 5 s, together 14 min 5 s |
+| `lean-trace wires --sample ci`, `domino --sample ci`, `keeper --sample ci`, sta and the consistency check | about 3 min 10 s (keeper 37 s) |
+| `signoff run`, spec rows | 1094 s, the keeper bench's nine runs taking 14 s each without the width and 49 and 56 s with it |
+| `signoff run`, faults | 614 s: lvt-for-hvt 36 s, ff-as-pf 5 min 5 s, keeper-leak-at-vdd 38 s, nand3-rise-fall 5 min 3 s, and inv2-pmos-length beside them |
 
-The same check on later commits, which change only reports and documents, took 29 min 7 s
-(2f24404) and 32 min 12 s (bfc7888) on the same two cores with the other cores idle, so a run
-on this machine varies by about 4 minutes.
+Against commit a75ff74 (28 min 4 s on 2026-12-23, with the other cores idle) the device sample
+grew by 27 cards, the pfet_01v8_hvt keeper widths at three corners, which took it from 7 min 35 s
+to 14 min 5 s, and the spec rows grew from 645 to 1094 s. The plan's 2-core budget of 46 minutes,
+which also holds the Liberty and the whole paths, is spent by this run alone.
 
 `signoff` runs two benches or two faults at a time. Every fault copy of the project reads the
 reference decks from the copied cache wherever its patch leaves the deck text unchanged. Only
@@ -325,6 +326,25 @@ the width row is judged, `width_error_pct`, the worst width error over the gates
 bisected width lies between 0.42 and 4 um. A condition with no such case fails. The fault
 keeper-leak-at-vdd takes the pulldown leakage with the drain at VDD in place of VDIN.
 
+## Liberty
+
+```
+lean-trace liberty [--corner C ...] [--cell C ...] [--jobs N] [--out DIR] [--no-route]
+signoff run signoff/liberty.toml
+```
+
+The command writes NLDM Liberty for sky130_fd_sc_hd__inv_1, __inv_2, __nor2_1, __clkbuf_4,
+__nand3_2, __a21oi_1, __mux2_1 and __buf_8 at the twelve corners of
+`signoff/liberty.limits.toml`, one file a corner under `lib/CORNER/` (or `DIR/CORNER/`), from
+ngspice runs of the kit's cell netlists, and writes `reports/liberty.md`. Each file names the
+command and commit that made it in its first lines. `signoff run signoff/liberty.toml` judges the
+files as kind `models`, and the report gives its items from `build/signoff/liberty/report.json`
+when that exists, so run the command again (its decks are cached) after `signoff` to fill them
+in. The method is in [doc/liberty.md](doc/liberty.md).
+
+The Liberty is not signed off yet, and no corner is committed. It stands in `signoff/pending` as
+`not-built:liberty`, and `make test` does not run it. doc/liberty.md gives the first run's figures.
+
 ## Results
 
 The committed `reports/device_table.md` was made by `lean-trace devices --jobs 6` on
@@ -373,23 +393,23 @@ against the thesis's 4 to 5%, and (4.9) is at or past its pole at 17 of the 336 
 comparison gates nothing.
 
 The committed `reports/wires.md` was made by `lean-trace wires --jobs 6` on 2026-12-23 in
-49 s, with every deck read from the cache of a run 30 minutes earlier that simulated them all in
-687 s. On the wire-only figure the pi-model path stays within
+779 s, after the pfet_01v8_hvt deck gained the keeper widths, which moved its fitted cards in the
+fourth digit. On the wire-only figure the pi-model path stays within
 0.07 of the limit and D2M within 0.38 on every tree and length; Elmore passes 1.0 only at
 2000 um (1.86 on line20 and 1.93 on line_buf8, both on the step), which is reported and not
 gated.
 
 With the five driver models driving the trees, the worst ratio over the 24 corners,
-temperatures and lengths of the wires bench is 0.71 for the pi-model, for D2M, for Elmore and for
-the pin delay (mux2_1, falling input of 50 ps, line20 at 100 um, ff, 150 C). The same case into a
-lumped 10 fF gives 0.70, so that miss lies in the driver model. The pi-model sink slew passes 1.0
+temperatures and lengths of the wires bench is 0.70 for the pi-model, for D2M and for Elmore and
+0.69 for the pin delay (mux2_1, falling input of 50 ps, line20 at 100 um, ff, 150 C). The same
+case into a lumped 10 fF gives 0.69, so that miss lies in the driver model. The pi-model sink slew passes 1.0
 at light loads, up to 2.32 (tt, 150 C, 100 um), and is reported only. Into lumped capacitors the
-driver models stay within 0.70 at every corner and temperature. On the report's condition, tt and
+driver models stay within 0.69 at every corner and temperature. On the report's condition, tt and
 25 C, the nand3_2 pull-down stack draws 224.2 uA with every gate at 1.8 V and the output at
 0.9 V, against 225.3 uA in ngspice (`tests/test_stacks.py`).
 
 The committed `reports/domino.md` was made by `lean-trace domino --jobs 6` on 2026-12-23, with
-the gate decks cached. (3.10) sizes every keeper well below the kit's 0.42 um (0.0001 to
+the gate decks cached and the cards refitted after the pfet_01v8_hvt deck gained the keeper widths. (3.10) sizes every keeper well below the kit's 0.42 um (0.0001 to
 0.011 um), so every gate is built with a 0.42 um keeper. Section 3.7.3 defines the delay both to
 the output's 50% crossing and, for (3.17), to the dynamic node at VDD/2. Set against ngspice's
 time to the dynamic node, which is what (3.17) computes, the model's worst error is 8.9%, beside
