@@ -301,7 +301,7 @@ Round 4
        keeper line is measured in the README: ``.ci/run`` on a clean clone of a76599e took 46 min
        8 s on two cores, the keeper bench about 3.5 core-minutes and its fault 38 s, and the device
        sample 6.5 minutes more than before for the 27 keeper-width cards. The plan's 46 minutes are
-       spent before the Liberty and paths lines, which are not built (``not-built:liberty``).
+       spent before the Liberty and paths lines, which are not built or not signed off (doc/liberty.md).
 
 
 Found while building keeper sizing
@@ -361,7 +361,7 @@ Found while building keeper sizing
 Found while building the Liberty
 --------------------------------
 
-The Liberty is not signed off yet (``not-built:liberty``). These were found on the way.
+The Liberty is not signed off yet (doc/liberty.md). These were found on the way.
 
 .. list-table::
    :header-rows: 1

@@ -342,8 +342,9 @@ files as kind `models`, and the report gives its items from `build/signoff/liber
 when that exists, so run the command again (its decks are cached) after `signoff` to fill them
 in. The method is in [doc/liberty.md](doc/liberty.md).
 
-The Liberty is not signed off yet, and no corner is committed. It stands in `signoff/pending` as
-`not-built:liberty`, and `make test` does not run it. doc/liberty.md gives the first run's figures.
+The Liberty is not signed off yet, and no corner is committed. `make test` does not run it, and
+the locked pending list, to which only 'tool:' rows may be added, has no row for it, so the gap
+is written here. doc/liberty.md gives the first run's figures.
 
 ## Results
 

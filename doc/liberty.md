@@ -1,8 +1,9 @@
 # Liberty at hot corners
 
 Not signed off yet. The characteriser, the writer and the configuration are built, and no corner
-is committed under lib/. `signoff/pending` holds the row `not-built:liberty` until `signoff run
-signoff/liberty.toml` passes on all twelve corners and CI rebuilds one of them within its budget.
+is committed under lib/. The locked pending list has no row for Liberty that is not built, so
+the gap is written here and in the README until `signoff run signoff/liberty.toml` passes on all
+twelve corners and CI rebuilds one of them within its budget.
 
 `lean-trace liberty` writes NLDM Liberty for the use-case cells at the twelve corners of
 `signoff/liberty.limits.toml`, one file a corner under `lib/CORNER/`. The kit ships
