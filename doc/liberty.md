@@ -87,7 +87,18 @@ The first full run wrote all twelve corners with a 20 ps maximum time step and n
 It failed 266 of 2884 arcs items, most of them transitions at the smallest load and fast inputs
 (inv_1 at tt_025C_1v80, 53 ps and 0.5 fF: 17.64 ps in the table against 11.58 ps in signoff's
 ngspice run). A 2 ps step over the whole run gives 11.61 ps there, and the tick source gives 11.53
-ps at a fifth of the cost. The files written with the tick source have not been judged.
+ps at a fifth of the cost.
+
+A second full run with the tick source (`lean-trace liberty --jobs 5 --no-route`, 2026-12-24,
+97 core-minutes of decks) was judged by `signoff run signoff/liberty.toml` on the files as
+written, which are not committed. The logic, the Liberty reading, the rebuilt tt_150C_1v80 and the
+fault liberty-rise-fall-swap passed. The kit medians were 10.8% (tt_025C_1v80), 10.9%
+(tt_100C_1v80), 16.0% (ss_n40C_1v60), 20.0% (ss_100C_1v60), 11.7% (ff_n40C_1v95) and 11.6%
+(ff_100C_1v95), against 25%. Six of 2176 arcs items failed, each between grid points in the top
+interval of the input transition or a heavy load: inv_1 at ss_125C_1v60 (-8.5%), inv_2 at
+ss_150C_1v60 (-5.2%), a21oi_1 B1 at ss_125C_1v60 (-5.7%), mux2_1 S at tt_150C_1v80 (slew +5.4%),
+buf_8 at ss_n40C_1v60 (slew +6.1%) and at ff_100C_1v95 (-7.8%). The index needs more points there.
+signoff also asked for the row `liberty:liberty:*` to go, since nothing was left out under it.
 
 Each timing deck holds hundreds of circuits, and mux2_1's 486 take 3.9 GB in ngspice, so no more
 than five decks run at once on a 23 GB machine. With the tick source the mux2_1 and buf_8 decks
