@@ -64,10 +64,10 @@ def test_kit_axes_are_read_and_a_missing_kit_corner_fails():
         cells.kit_library("tt_150C_1v80")
 
 
-def test_grid_gains_middles_in_the_last_intervals():
+def test_grid_gains_a_middle_in_each_interval():
     axis = (0.01, 0.1, 0.65, 1.5)
     found = characterise.refined(axis)
-    assert found == pytest.approx((0.01, 0.1, np.sqrt(0.065), 0.65, np.sqrt(0.975), 1.5))
+    assert found == pytest.approx((0.01, np.sqrt(0.001), 0.1, np.sqrt(0.065), 0.65, np.sqrt(0.975), 1.5))
 
 
 def test_hot_corners_take_the_axes_of_the_kit_corner_of_their_process():
@@ -200,10 +200,11 @@ def test_report_gives_signoff_items_the_slowest_states_and_the_second_route(tmp_
     assert "signoff has not judged these files" in unjudged
 
 
-def test_timing_deck_holds_a_circuit_a_grid_point_with_its_own_ramp():
+def test_timing_deck_holds_a_circuit_a_grid_point_with_its_own_ramp(monkeypatch):
     cell = cells.cell("nor2_1")
     grid = Grid((1e-11, 6e-11), (1e-15, 1e-14))
-    deck, found = characterise.timing_deck(cell, HOT, grid)
+    assert characterise.deck_slews(cell, grid) == [(1e-11, 6e-11)]
+    deck, found = characterise.timing_deck(cell, HOT, grid, (1e-11, 6e-11))
     assert len(found) == 2 * 4
     instances = [line for line in deck.text.splitlines() if line.startswith("x")]
     assert len(instances) == 8 and not any("m=" in line for line in instances)
@@ -213,12 +214,22 @@ def test_timing_deck_holds_a_circuit_a_grid_point_with_its_own_ramp():
     assert "x1 in1 0 0 0 vdd1 vdd1 out1 sky130_fd_sc_hd__nor2_1" in deck.text
     assert f"vin3 in3 0 pwl(0 0 1e-10 0 {1e-10 + 1e-10:.6g} 1.8" in deck.text
     assert ".save v(in1) v(out1) i(vdd1)" in deck.text
+    assert ".option klu method=gear" in deck.text
+
+    # a deck a transition once two would pass the transistor bound, numbered over the whole grid
+    monkeypatch.setattr(characterise, "DECK_TRANSISTORS", 2 * 2 * 4)
+    assert characterise.deck_slews(cell, grid) == [(1e-11,), (6e-11,)]
+    second, found = characterise.timing_deck(cell, HOT, grid, (6e-11,))
+    assert [point.number for point in found] == [3, 4, 7, 8]
+    assert "x3 in3 0 0 0 vdd3 vdd3 out3 sky130_fd_sc_hd__nor2_1" in second.text and "x1 " not in second.text
+    with pytest.raises(characterise.CharacteriseError, match="not one deck's group"):
+        characterise.timing_deck(cell, HOT, grid, (1e-11, 6e-11))
 
 
 def test_unsettled_output_fails(tmp_path):
     cell = cells.cell("inv_1")
     grid = Grid((1e-11,), (1e-15,))
-    _, found = characterise.timing_deck(cell, HOT, grid)
+    _, found = characterise.timing_deck(cell, HOT, grid, (1e-11,))
     values = {"d1_1": 1e-11, "d2_1": 1e-11, "t1_1": 1e-11, "t2_1": 1e-11, "e1_1": -1e-15, "e2_1": -1e-15,
               "l1_1": -1e-10, "l2_1": -1e-10, "s1_1": 0.01, "s2_1": 1.79, "q1_1": -4e-15, "q2_1": 4e-15}
     characterise.tables_from(cell, HOT, grid, found, values, "test")
@@ -226,3 +237,20 @@ def test_unsettled_output_fails(tmp_path):
         characterise.tables_from(cell, HOT, grid, found, {**values, "s1_1": 0.19}, "test")
     with pytest.raises(characterise.CharacteriseError, match="missing"):
         characterise.tables_from(cell, HOT, grid, found, {k: v for k, v in values.items() if k != "t2_1"}, "test")
+
+
+def test_side_states_are_written_and_read_back(tmp_path):
+    path = tmp_path / flow.SIDE_STATES
+    path.write_text(flow.side_states([small_case()], "test library"))
+    found = flow.read_side_states(path)
+    assert found["sky130_fd_sc_hd__nand2_x"]["A"]["negative_unate"] == {"rise": {"B": 1}, "fall": {"B": 1}}
+
+    # missing, garbled and a level that is no rail
+    with pytest.raises(flow.FlowError, match="no side states"):
+        flow.read_side_states(tmp_path / "none.json")
+    path.write_text("{")
+    with pytest.raises(flow.FlowError, match="side_states.json"):
+        flow.read_side_states(path)
+    path.write_text('{"c": {"A": {"negative_unate": {"rise": {"B": 2}, "fall": {"B": 1}}}}}')
+    with pytest.raises(flow.FlowError, match="rise and fall states"):
+        flow.read_side_states(path)

@@ -23,13 +23,17 @@ EDGE_START_S = 0.1e-9
 SETTLE_S = 10e-9
 SETTLE_LOAD_F = 0.2e-12
 STEP_S = 1e-12
+# The step is set by ngspice's truncation error under gear integration at trtol 0.15 (the deck's
+# .option line). The largest step bounds the quiet stretches, where the energy and charge
+# integrals read the saved points: at 200 ps they missed by a third of inv_2's energy at its
+# smallest load. Against a run with 1 ps steps the delays and slews agree within 0.6% and the
+# energies within 1.3% (doc/liberty.md); fixed 20 ps steps under the default integration read fast
+# transitions after a slow input up to 21% long.
 MAX_STEP_S = 20e-12
-# Fast outputs need time points a few ps apart, so a tick source puts a breakpoint every TICK_S over
-# the first TICK_SPAN_S of each edge. Elsewhere MAX_STEP_S is close enough: with it over the whole
-# run, fast transitions read up to 50% long.
-TICK_S = 2e-12
-TICK_SPAN_S = 1e-9
 STOP_MARGIN_S = 1e-9
+# The most transistors a timing deck holds. ngspice's time a step grows faster than the circuit
+# past a few thousand: mux2_1's 486 circuits in one deck took 735 s, against 317 s as nine decks.
+DECK_TRANSISTORS = 800
 # leakage is read at a gmin that does not swamp it
 LEAKAGE_GMIN = 1e-15
 # the grid point of each pin that gives its capacitance: index of the input transition, smallest load
@@ -56,11 +60,11 @@ class Grid:
     loads: tuple[float, ...]
 
 
-def refined(axis: tuple[float, ...], extra: int = 2) -> tuple[float, ...]:
-    """The kit's axis with the geometric middle of each of its last intervals added, where the
-    bound between points needs them."""
+def refined(axis: tuple[float, ...]) -> tuple[float, ...]:
+    """The kit's axis with the geometric middle of each interval added, since the kit's own
+    intervals are too wide for 5% between points."""
     values = list(axis)
-    for low, high in zip(axis[-extra - 1:-1], axis[-extra:]):
+    for low, high in zip(axis[:-1], axis[1:]):
         values.append(math.sqrt(low * high))
     return tuple(sorted(values))
 
@@ -84,11 +88,31 @@ def ramp(slew: float) -> float:
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-def window(cell: Cell, grid: Grid) -> float:
-    """Time from an input edge to the next: the slowest ramp and time to settle, which grows with
-    the heaviest load over the cell's drive strength."""
+def window(cell: Cell, grid: Grid, slews: tuple[float, ...]) -> float:
+    """Time from an input edge to the next in a deck of these input transitions: the slowest ramp
+    and time to settle, which grows with the heaviest load over the cell's drive strength."""
     drive = int(cell.name.rsplit("_", 1)[-1])
-    return ramp(max(grid.slews)) + SETTLE_S * max(1.0, max(grid.loads) / (SETTLE_LOAD_F * drive))
+    return ramp(max(slews)) + SETTLE_S * max(1.0, max(grid.loads) / (SETTLE_LOAD_F * drive))
+
+
+def transistors(cell: Cell) -> int:
+    return sum(1 for line in kit_cells.netlist(cell.name).splitlines() if line[:1] in ("X", "x", "M", "m"))
+
+
+def deck_slews(cell: Cell, grid: Grid) -> list[tuple[float, ...]]:
+    """The input transitions of each timing deck: neighbours on the axis, in as few decks of about
+    equal size as keep each within DECK_TRANSISTORS, and one transition a deck at least."""
+    per_slew = sum(len(arc.states) for arc in cell.arcs) * len(grid.loads) * transistors(cell)
+    size = max(1, DECK_TRANSISTORS // per_slew)
+    count = math.ceil(len(grid.slews) / size)
+    return [tuple(float(v) for v in part) for part in np.array_split(np.array(grid.slews), count)]
+
+
+def _group(cell: Cell, grid: Grid, slew: float) -> tuple[float, ...]:
+    for group in deck_slews(cell, grid):
+        if slew in group:
+            return group
+    raise CharacteriseError(f"{cell.name}: input transition {slew:g} s is not on the grid")
 
 
 def points(cell: Cell, grid: Grid) -> list[Point]:
@@ -118,24 +142,32 @@ def _ports(cell: Cell, k: int, driven: str | None, state: dict[str, int]) -> str
     return " ".join(nets)
 
 
-def _edges(cell: Cell, grid: Grid) -> tuple[float, float, float]:
+def _edges(cell: Cell, grid: Grid, slews: tuple[float, ...]) -> tuple[float, float, float]:
     """Start of the rising input, start of the falling input, and the stop time."""
-    span = window(cell, grid)
+    span = window(cell, grid, slews)
     first = EDGE_START_S
     second = first + span
     return first, second, second + span
 
 
-def _stop(cell: Cell, grid: Grid) -> float:
+def _stop(cell: Cell, grid: Grid, slews: tuple[float, ...]) -> float:
     """Run past the last reading, since ngspice can stall on its final step."""
-    return _edges(cell, grid)[2] + STOP_MARGIN_S
+    return _edges(cell, grid, slews)[2] + STOP_MARGIN_S
 
 
-def timing_deck(cell: Cell, corner: Corner, grid: Grid) -> tuple[spice.Deck, list[Point]]:
-    found = points(cell, grid)
+def timing_deck(cell: Cell, corner: Corner, grid: Grid, slews: tuple[float, ...]
+                ) -> tuple[spice.Deck, list[Point]]:
+    """One deck a group of input transitions of deck_slews: every load, arc and side state at each
+    as a circuit of its own. Points are numbered over the whole grid, so a cell's decks share no
+    name."""
+    if tuple(slews) not in deck_slews(cell, grid):
+        raise CharacteriseError(f"{cell.name}: input transitions {', '.join(f'{v:g}' for v in slews)} s "
+                                "are not one deck's group on the grid")
+    found = [point for point in points(cell, grid) if point.slew in slews]
     vdd = corner.vdd
-    first, second, stop = _edges(cell, grid)
+    first, second, stop = _edges(cell, grid, slews)
     lines, measures = [], []
+    capacitance_slew = grid.slews[min(CAPACITANCE_SLEW_INDEX, len(grid.slews) - 1)]
     capacitance_points = {}
     for point in found:
         k = point.number
@@ -165,31 +197,31 @@ def timing_deck(cell: Cell, corner: Corner, grid: Grid) -> tuple[spice.Deck, lis
 
         # one circuit a pin gives its capacitance
         chosen = (point.arc.pin not in capacitance_points and point.load == grid.loads[0]
-                  and point.slew == grid.slews[min(CAPACITANCE_SLEW_INDEX, len(grid.slews) - 1)])
+                  and point.slew == capacitance_slew)
         if chosen:
             capacitance_points[point.arc.pin] = k
             measures += [f".measure tran q1_{k} integ i(vin{k}) from={first - EDGE_START_S / 2:.6g} to={ends[0]:.6g}",
                          f".measure tran q2_{k} integ i(vin{k}) from={ends[0]:.6g} to={ends[1]:.6g}"]
-    # breakpoints over the start of each edge
-    ticks = [0.0]
-    for start in (first, second):
-        ticks += [start + n * TICK_S for n in range(round(TICK_SPAN_S / TICK_S) + 1)]
-    lines += ["* breakpoints for the fast edges", "rtick tick 0 1k",
-              "vtick tick 0 pwl(" + " ".join(f"{t:.6g} 0" for t in ticks) + ")"]
 
-    # keep only what the measures read, since every inner node of hundreds of circuits would not fit
+    # keep only what the measures read, since every inner node of the circuits would not fit
     saved = [f"v(in{p.number}) v(out{p.number}) i(vdd{p.number})" for p in found]
     saved += [f"i(vin{k})" for k in capacitance_points.values()]
     text = spice.render(
         "liberty_timing.sp",
-        cell=cell.full_name, corner=corner.name,
+        cell=cell.full_name, corner=corner.name, slews=", ".join(f"{v * 1e12:.6g}" for v in slews),
         models=spice.model_lines(corner.process, corner.temp),
         subcircuit=kit_cells.netlist(cell.name),
         circuits="\n".join(lines),
         save=".save " + " ".join(saved),
-        step=f"{STEP_S:g}", stop=f"{_stop(cell, grid):.9g}", max_step=f"{MAX_STEP_S:g}",
+        step=f"{STEP_S:g}", stop=f"{_stop(cell, grid, slews):.9g}", max_step=f"{MAX_STEP_S:g}",
         measures="\n".join(measures))
-    return spice.Deck(f"liberty timing {cell.name} {corner.name} ({len(found)} points)", text), found
+    name = (f"liberty timing {cell.name} {corner.name} at {slews[0] * 1e12:.4g} to {slews[-1] * 1e12:.4g} ps "
+            f"({len(found)} points)")
+    return spice.Deck(name, text), found
+
+
+def timing_decks(cell: Cell, corner: Corner, grid: Grid) -> list[tuple[spice.Deck, list[Point]]]:
+    return [timing_deck(cell, corner, grid, slews) for slews in deck_slews(cell, grid)]
 
 
 def leakage_deck(cell: Cell, corner: Corner) -> tuple[spice.Deck, list[dict[str, int]]]:
@@ -264,7 +296,7 @@ def tables_from(cell: Cell, corner: Corner, grid: Grid, found: list[Point], meas
                 if delay > values[f"d{edge}"][i, j]:
                     values[f"d{edge}"][i, j] = delay
                     values[f"t{edge}"][i, j] = _get(measures, f"t{edge}_{k}", deck)
-                    window = _window(cell, grid, edge)
+                    window = _window(cell, grid, edge, point.slew)
                     supplied = -vdd * _get(measures, f"e{edge}_{k}", deck)
                     leak = -vdd * _get(measures, f"l{edge}_{k}", deck) * window
                     charged = point.load * vdd * vdd if (edge == 1) == positive else 0.0
@@ -292,8 +324,8 @@ def tables_from(cell: Cell, corner: Corner, grid: Grid, found: list[Point], meas
     return result, capacitance
 
 
-def _window(cell: Cell, grid: Grid, edge: int) -> float:
-    first, second, stop = _edges(cell, grid)
+def _window(cell: Cell, grid: Grid, edge: int, slew: float) -> float:
+    first, second, stop = _edges(cell, grid, _group(cell, grid, slew))
     return second - first if edge == 1 else stop - second
 
 
@@ -303,16 +335,34 @@ def _most(indices: np.ndarray, arc: Arc) -> tuple[tuple[str, int], ...]:
     return arc.states[int(np.argmax(counts))]
 
 
-def characterise(cell: Cell, corner: Corner, grid: Grid, build: Path | None = None) -> Characterised:
-    deck, found = timing_deck(cell, corner, grid)
-    result = spice.run(deck, build)
-    arcs, capacitance = tables_from(cell, corner, grid, found, result.measures, deck.name)
+def leakage(cell: Cell, corner: Corner, build: Path | None = None) -> list[tuple[dict[str, int], float]]:
     deck, states = leakage_deck(cell, corner)
     measures = spice.run(deck, build).measures
-    leakage = []
+    found = []
     for k, state in enumerate(states, start=1):
         power = corner.vdd * measures[f"leak{k}"]
         if not power > 0:
             raise CharacteriseError(f"deck {deck.name}: leakage {power:g} W at {state} must be positive")
-        leakage.append((state, power))
-    return Characterised(cell, corner, grid, arcs, capacitance, leakage)
+        found.append((state, power))
+    return found
+
+
+def timing_measures(cell: Cell, corner: Corner, grid: Grid, slews: tuple[float, ...], build: Path | None = None
+                    ) -> dict[str, float]:
+    deck, _ = timing_deck(cell, corner, grid, slews)
+    return spice.run(deck, build).measures
+
+
+def assemble(cell: Cell, corner: Corner, grid: Grid, measures: dict[str, float],
+             leakage_found: list[tuple[dict[str, int], float]]) -> Characterised:
+    """The tables from the measures of every timing deck of the cell at the corner."""
+    name = f"liberty timing {cell.name} {corner.name}"
+    arcs, capacitance = tables_from(cell, corner, grid, points(cell, grid), measures, name)
+    return Characterised(cell, corner, grid, arcs, capacitance, leakage_found)
+
+
+def characterise(cell: Cell, corner: Corner, grid: Grid, build: Path | None = None) -> Characterised:
+    measures: dict[str, float] = {}
+    for slews in deck_slews(cell, grid):
+        measures.update(timing_measures(cell, corner, grid, slews, build))
+    return assemble(cell, corner, grid, measures, leakage(cell, corner, build))

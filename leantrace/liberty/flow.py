@@ -20,6 +20,8 @@ LIB = Path("lib")
 # the kit corner whose index values serve a corner the kit does not ship
 AXES = {"tt": "tt_100C_1v80", "ss": "ss_100C_1v60", "ff": "ff_100C_1v95"}
 REBUILT_CORNER = "tt_150C_1v80"
+# beside each Liberty file: the side state slowest at most grid points of every arc and output edge
+SIDE_STATES = "side_states.json"
 
 Say = Callable[[str], None]
 
@@ -78,9 +80,13 @@ def left_out(rows: list[pending.Row]) -> set[tuple[str, str]]:
     return found
 
 
-def _one(name: str, corner: Corner, build: Path | None) -> characterise.Characterised:
+def _timing(name: str, corner: Corner, slews: tuple[float, ...], build: Path | None) -> dict[str, float]:
     cell = cells.cell(name)
-    return characterise.characterise(cell, corner, grid_of(cell, corner), build)
+    return characterise.timing_measures(cell, corner, grid_of(cell, corner), slews, build)
+
+
+def _leakage(name: str, corner: Corner, build: Path | None) -> list[tuple[dict[str, int], float]]:
+    return characterise.leakage(cells.cell(name), corner, build)
 
 
 @dataclass
@@ -103,11 +109,23 @@ def run(chosen_corners: list[Corner], chosen_cells: list[str], out: Path, comman
     work = [(name, corner) for corner in chosen_corners for name in chosen_cells
             if (name, corner.name) not in omitted and (None, corner.name) not in omitted]
     results: dict[tuple[str, str], characterise.Characterised] = {}
+    # one task a timing deck (a cell, corner and group of input transitions) and one a leakage deck, so that
+    # the large cells spread over the workers
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {item: pool.submit(_one, item[0], item[1], build) for item in work}
-        for number, (item, future) in enumerate(futures.items(), start=1):
-            results[(item[0], item[1].name)] = future.result()
-            say(f"liberty: [{number}/{len(work)}] {item[0]} at {item[1].name}")
+        futures = {}
+        for name, corner in work:
+            cell = cells.cell(name)
+            grid = grid_of(cell, corner)
+            timing = [pool.submit(_timing, name, corner, slews, build)
+                      for slews in characterise.deck_slews(cell, grid)]
+            futures[(name, corner)] = (grid, timing, pool.submit(_leakage, name, corner, build))
+        for number, ((name, corner), (grid, timing, leak)) in enumerate(futures.items(), start=1):
+            measures: dict[str, float] = {}
+            for future in timing:
+                measures.update(future.result())
+            results[(name, corner.name)] = characterise.assemble(cells.cell(name), corner, grid, measures,
+                                                                 leak.result())
+            say(f"liberty: [{number}/{len(work)}] {name} at {corner.name} ({len(timing)} timing decks)")
 
     # one file a corner, with the generator in its first lines
     written = []
@@ -127,9 +145,39 @@ def run(chosen_corners: list[Corner], chosen_cells: list[str], out: Path, comman
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{writer.library_name(corner)}.lib"
         path.write_text(writer.library(corner, present, provenance))
+        (folder / SIDE_STATES).write_text(side_states(present, provenance))
         written.append(Written(corner, path, [found.cell.name for found in present], left))
         say(f"liberty: wrote {path}")
     return written, results
+
+
+def side_states(present: list[characterise.Characterised], provenance: str) -> str:
+    """JSON of cell, input pin, timing_sense and output edge to the side inputs' levels."""
+    found: dict = {"about": provenance.splitlines()}
+    for result in present:
+        arcs: dict = found.setdefault(result.cell.full_name, {})
+        for arc, tables in result.arcs.items():
+            arcs.setdefault(arc.pin, {})[arc.sense] = {edge: dict(state) for edge, state in tables.slowest.items()}
+    return json.dumps(found, indent=1, sort_keys=True) + "\n"
+
+
+def read_side_states(path: Path) -> dict:
+    """The side states written beside a Liberty file, refused when missing or garbled."""
+    if not path.is_file():
+        raise FlowError(f"no side states at {path}; run lean-trace liberty for its corner")
+    try:
+        found = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path}: {error}") from None
+    found.pop("about", None)
+    for cell, pins in found.items():
+        for pin, senses in pins.items():
+            for sense, edges in senses.items():
+                if set(edges) != {"rise", "fall"} or not all(
+                        isinstance(levels, dict) and all(value in (0, 1) for value in levels.values())
+                        for levels in edges.values()):
+                    raise FlowError(f"{path}: {cell} pin {pin} {sense} needs rise and fall states of 0 and 1")
+    return found
 
 
 def read_report(path: Path) -> dict:
@@ -230,7 +278,7 @@ def markdown(results: dict[tuple[str, str], characterise.Characterised], written
              f"use-case cells ({', '.join(cells.CELLS)}) in ngspice from the kit's cell netlists with the combined "
              "device models, and writes one NLDM Liberty file a corner under lib/CORNER/. The grid starts from "
              "the kit's index values (the kit corner of the same process at 100 C where the kit ships none) "
-             "with the geometric middle of the last two intervals of each axis added. No table value is read from "
+             "with the geometric middle of each interval of each axis added. No table value is read from "
              "the kit's Liberty. Each arc takes the slowest side state at each grid point, and the table below "
              "names the state slowest at most points.", "",
              "| Corner | Cells written | Left out |", "|---|---|---|"]
