@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from leantrace import spice
+from leantrace import cells as kit_cells, spice
 from leantrace.liberty import cells, characterise, flow, writer
 from leantrace.liberty.characterise import Characterised, Corner, Grid, Tables
 
@@ -68,6 +68,9 @@ def test_grid_gains_a_middle_in_each_interval():
     axis = (0.01, 0.1, 0.65, 1.5)
     found = characterise.refined(axis)
     assert found == pytest.approx((0.01, np.sqrt(0.001), 0.1, np.sqrt(0.065), 0.65, np.sqrt(0.975), 1.5))
+    again = characterise.refined(axis, again=1)
+    assert again == pytest.approx(found[:-1] + (np.sqrt(np.sqrt(0.975) * 1.5), 1.5))
+    assert characterise.grid(axis, axis).slews == pytest.approx(tuple(v * 1e-9 for v in again))
 
 
 def test_hot_corners_take_the_axes_of_the_kit_corner_of_their_process():
@@ -158,27 +161,37 @@ def test_garbled_liberty_is_refused_by_opensta(tmp_path):
         writer.library(HOT, [], "test")
 
 
+def _one_edge(slew: float, load: float, build) -> dict[str, float]:
+    """One inverter, its input falling, in a deck of its own under the default integration with
+    1 ps steps."""
+    ramp = characterise.ramp(slew)
+    start = 0.5e-9
+    text = "\n".join([
+        "* lean-trace test one inverter edge", spice.model_lines(HOT.process, HOT.temp),
+        kit_cells.netlist("inv_1"),
+        "vpwr vpwr 0 dc 1.8", f"vin a 0 pwl(0 1.8 {start:.6g} 1.8 {start + ramp:.6g} 0)",
+        "x1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1", f"c1 y 0 {load:.6g}",
+        f".tran 1p {start + ramp + 5e-9:.6g} 0 1p",
+        ".measure tran rise trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1",
+        ".measure tran slew trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1", ".end"])
+    return spice.run(spice.Deck("liberty test one edge", text, measures=("rise", "slew")), build).measures
+
+
 def test_one_delay_against_a_second_ngspice_run(build):
     cell = cells.cell("inv_1")
     grid = flow.grid_of(cell, HOT)
     found = characterise.characterise(cell, HOT, grid, build)
-    i, j = 2, 3
-    slew, load = grid.slews[i], grid.loads[j]
+    tables = found.arcs[cell.arcs[0]]
 
-    # the same edge in a deck of its own: one inverter, its input falling, the output rising
-    ramp = characterise.ramp(slew)
-    text = "\n".join([
-        "* lean-trace test one inverter edge", spice.model_lines(HOT.process, HOT.temp),
-        spice.DeckTemplate("@netlist").substitute(netlist=__import__("leantrace.cells", fromlist=["netlist"]).netlist("inv_1")),
-        "vpwr vpwr 0 dc 1.8", f"vin a 0 pwl(0 1.8 0.5n 1.8 {0.5e-9 + ramp:.6g} 0)",
-        "x1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1", f"c1 y 0 {load:.6g}",
-        f".tran 1p {0.5e-9 + ramp + 20e-9:.6g} 0 5p",
-        ".measure tran rise trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1", ".end"])
-    second = spice.run(spice.Deck("liberty test one edge", text, measures=("rise",)), build).measures["rise"]
-    table = found.arcs[cell.arcs[0]].cell_rise[i, j]
-    print(f"inv_1 at {HOT.name}, {slew * 1e12:.4g} ps and {load * 1e15:.4g} fF: table {table * 1e12:.3f} ps, "
-          f"second run {second * 1e12:.3f} ps")
-    assert table == pytest.approx(second, rel=0.01, abs=0.2e-12)
+    # a fast input, and the slowest input into the smallest load, where a fast output follows a slow ramp
+    for i, j in ((2, 3), (len(grid.slews) - 1, 0)):
+        slew, load = grid.slews[i], grid.loads[j]
+        second = _one_edge(slew, load, build)
+        print(f"inv_1 at {HOT.name}, {slew * 1e12:.4g} ps and {load * 1e15:.4g} fF: table delay "
+              f"{tables.cell_rise[i, j] * 1e12:.3f} ps, slew {tables.rise_transition[i, j] * 1e12:.3f} ps; "
+              f"second run {second['rise'] * 1e12:.3f} and {second['slew'] * 1e12:.3f} ps")
+        assert tables.cell_rise[i, j] == pytest.approx(second["rise"], rel=0.01, abs=0.2e-12)
+        assert tables.rise_transition[i, j] == pytest.approx(second["slew"], rel=0.01, abs=0.2e-12)
 
 
 def test_report_gives_signoff_items_the_slowest_states_and_the_second_route(tmp_path):

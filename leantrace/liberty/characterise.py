@@ -60,17 +60,24 @@ class Grid:
     loads: tuple[float, ...]
 
 
-def refined(axis: tuple[float, ...]) -> tuple[float, ...]:
+def refined(axis: tuple[float, ...], again: int = 0) -> tuple[float, ...]:
     """The kit's axis with the geometric middle of each interval added, since the kit's own
-    intervals are too wide for 5% between points."""
+    intervals are too wide for 5% between points, and the last `again` intervals of the result
+    halved once more."""
     values = list(axis)
     for low, high in zip(axis[:-1], axis[1:]):
+        values.append(math.sqrt(low * high))
+    values.sort()
+    for low, high in zip(values[-again - 1:-1] if again else [], values[-again:] if again else []):
         values.append(math.sqrt(low * high))
     return tuple(sorted(values))
 
 
 def grid(kit_slews_ns: tuple[float, ...], kit_loads_pf: tuple[float, ...]) -> Grid:
-    return Grid(tuple(v * 1e-9 for v in refined(kit_slews_ns)), tuple(v * 1e-12 for v in refined(kit_loads_pf)))
+    # The slowest inputs need one more point: strong cells' delays bend through zero there
+    # (buf_8 at ff_100C_1v95 missed by 4.5 ps between 2979 and 5000 ps).
+    return Grid(tuple(v * 1e-9 for v in refined(kit_slews_ns, again=1)),
+                tuple(v * 1e-12 for v in refined(kit_loads_pf)))
 
 
 @dataclass(frozen=True)
