@@ -361,8 +361,6 @@ Found while building keeper sizing
 Found while building the Liberty
 --------------------------------
 
-The Liberty is not signed off yet (doc/liberty.md). These were found on the way.
-
 .. list-table::
    :header-rows: 1
    :widths: 4 8 30 30 34
@@ -377,20 +375,44 @@ The Liberty is not signed off yet (doc/liberty.md). These were found on the way.
      - With a 20 ps maximum time step, fast output transitions read up to 50% long: inv_1 at
        tt_025C_1v80, 53 ps input and 0.5 fF, gave 17.64 ps against signoff's 11.58 ps, and 266
        of 2884 arcs items failed.
-     - A tick source puts a breakpoint every 2 ps over the first nanosecond of each edge; the
-       20 ps step stays elsewhere. The same point then reads 11.53 ps, against 11.61 ps with a
-       2 ps step over the whole run.
-     - ``tests/test_liberty_cells.py::test_one_delay_against_a_second_ngspice_run``; the files
-       written with the tick source are not judged yet.
+     - Gear integration with a truncation bound of 0.15 sets the step through every edge
+       (L4).
+     - ``tests/test_liberty_cells.py::test_one_delay_against_a_second_ngspice_run``; the arcs
+       check of ``signoff run signoff/liberty.toml``.
    * - L2
      - medium
      - A timing deck of hundreds of circuits is large in ngspice: mux2_1's 486 take 3.9 GB, and
-       eight decks at once on a 23 GB machine had one killed for memory.
-     - Only the measured vectors are saved, and at most five decks run at once here. The
-       instances themselves hold the memory, so saving fewer vectors does not lower it.
-     - The full runs of ``lean-trace liberty --jobs 5``.
+       eight decks at once on a 23 GB machine had one killed for memory. The time a step takes
+       grows faster than the deck (735 s in one deck against 317 s in nine).
+     - A cell's input transitions are split into decks of at most 800 transistors, and only the
+       measured vectors are saved. Eight decks now run at once.
+     - ``tests/test_liberty_cells.py::test_timing_deck_holds_a_circuit_a_grid_point_with_its_own_ramp``;
+       the full runs of ``lean-trace liberty --jobs 8``.
    * - L3
      - low
      - buf_8's run stopped with "timestep too small" on its very last step.
      - Each run goes on 1 ns past its last reading.
      - The full runs of ``lean-trace liberty``.
+   * - L4
+     - high
+     - A tick source with a breakpoint every 2 ps over the first nanosecond of each edge, the
+       first fix of L1, left the fault in place after slow inputs, whose outputs move later:
+       mux2_1 at tt_150C_1v80 and 1500 ps read transitions up to 21% long against a run with
+       1 ps steps. signoff missed only 6 of 2176 arcs items, because it checks one grid point a
+       table. With gear and a 200 ps largest step, inv_2's internal energy at 10 ps and 0.5 fF
+       came out a third high, because the energy integral reads the saved points.
+     - ``.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` and a largest step of
+       20 ps. Delays and slews then agree with 1 ps runs within 0.6% and energies within 1.3%
+       (doc/liberty.md).
+     - ``tests/test_liberty_cells.py::test_one_delay_against_a_second_ngspice_run`` at 1500 ps
+       into 0.5 fF; the energy items of the arcs check.
+   * - L5
+     - medium
+     - On the kit's grid with middles only in its last two intervals, bilinear lookup missed by
+       up to 8.5% between points, in intervals at both ends of each axis. With every interval
+       halved, buf_8's delay between 2979 and 5000 ps still missed by 4.5 ps at ff_100C_1v95,
+       where a strong cell's delay bends through zero after a slow input.
+     - Every kit interval is halved, and the last interval of the input transition is halved
+       once more: 14 by 13 points.
+     - ``tests/test_liberty_cells.py::test_grid_gains_a_middle_in_each_interval``; the between
+       items of the arcs check.

@@ -278,7 +278,8 @@ def markdown(results: dict[tuple[str, str], characterise.Characterised], written
              f"use-case cells ({', '.join(cells.CELLS)}) in ngspice from the kit's cell netlists with the combined "
              "device models, and writes one NLDM Liberty file a corner under lib/CORNER/. The grid starts from "
              "the kit's index values (the kit corner of the same process at 100 C where the kit ships none) "
-             "with the geometric middle of each interval of each axis added. No table value is read from "
+             "with the geometric middle of each interval of each axis added, and the last interval of the input "
+             "transition halved once more. No table value is read from "
              "the kit's Liberty. Each arc takes the slowest side state at each grid point, and the table below "
              "names the state slowest at most points.", "",
              "| Corner | Cells written | Left out |", "|---|---|---|"]
@@ -310,7 +311,7 @@ def markdown(results: dict[tuple[str, str], characterise.Characterised], written
         figures = {name: value for name, value in report.get("figures", {}).items() if "median" in name}
         if figures:
             lines += ["", "| Figure | Value |", "|---|---:|"]
-            lines += [f"| {name} | {value} |" for name, value in sorted(figures.items())]
+            lines += [f"| {name} | {value:.1f} |" for name, value in sorted(figures.items())]
 
     # the second route
     if routes:

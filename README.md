@@ -28,13 +28,13 @@ set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make run` | creates `.venv`, installs the package, writes the full device table, runs the full ring grid, and writes the wires, domino and keeper reports |
-| `make test` | creates `.venv` if needed and runs the CI steps: pytest beside the device sample, the rest of the CLI on the CI sample, the consistency check and `signoff run signoff/lean-trace.toml` |
+| `make run` | creates `.venv`, installs the package, writes the full device table, runs the full ring grid, writes the wires, domino and keeper reports, and writes the Liberty of every corner |
+| `make test` | creates `.venv` if needed and runs the CI steps: pytest beside the device sample and the tt_150C_1v80 Liberty, the rest of the CLI on the CI sample, the consistency check, `signoff run signoff/lean-trace.toml` and `signoff run signoff/liberty.toml` |
 
 `.ci/run` runs `make test` after installing any missing Debian packages, and prints the
 pending list and its own duration. pytest runs on one core, so `make test` runs it beside the
-device sample (`make -j2 unit-tests sample-devices`), and both must pass before the other steps
-start.
+device sample and the Liberty corner (`make -j2 unit-tests sample-devices sample-liberty`), and
+all three must pass before the other steps start.
 
 On a clean clone of commit a76599e (keeper sizing) with an empty HOME and an empty cache, held
 to two cores of this machine with `taskset -c 0,1` (so `nproc` gives 2), `.ci/run` passed in
@@ -342,9 +342,12 @@ files as kind `models`, and the report gives its items from `build/signoff/liber
 when that exists, so run the command again (its decks are cached) after `signoff` to fill them
 in. The method is in [doc/liberty.md](doc/liberty.md).
 
-The Liberty is not signed off yet, and no corner is committed. `make test` does not run it, and
-the locked pending list, to which only 'tool:' rows may be added, has no row for it, so the gap
-is written here. doc/liberty.md gives the first run's figures.
+The twelve corners are committed under `lib/`, written by `lean-trace liberty --jobs 8` at
+commit 91193f6 on 2026-12-24, and `signoff run signoff/liberty.toml` on them ends in SIGNOFF PASS
+(2128 of 2128 arcs items; kit medians from 11.2% at ff_100C_1v95 to 21.4% at ss_100C_1v60,
+against 25%). No cell or corner is left out. `make test` rebuilds tt_150C_1v80 into build/ci/lib
+and runs `signoff run signoff/liberty.toml` after the first configuration. doc/liberty.md gives
+the method and the figures.
 
 ## Results
 

@@ -1,12 +1,8 @@
 # Liberty at hot corners
 
-Not signed off yet. The characteriser, the writer and the configuration are built, and no corner
-is committed under lib/. The locked pending list has no row for Liberty that is not built, so
-the gap is written here and in the README until `signoff run signoff/liberty.toml` passes on all
-twelve corners and CI rebuilds one of them within its budget.
-
 `lean-trace liberty` writes NLDM Liberty for the use-case cells at the twelve corners of
-`signoff/liberty.limits.toml`, one file a corner under `lib/CORNER/`. The kit ships
+`signoff/liberty.limits.toml`, one file a corner under `lib/CORNER/`, with `side_states.json` beside it (the side state slowest
+at most grid points of every arc and output edge). The kit ships
 sky130_fd_sc_hd Liberty up to 100 C. The six kit corners (tt_025C_1v80, tt_100C_1v80,
 ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95) let `signoff` hold the written tables
 against the kit's, and the six hot ones (tt, ss and ff at 125 and 150 C, at 1.80, 1.60 and
@@ -40,8 +36,8 @@ reports/liberty.md names the state slowest at most points.
 
 ## Tables
 
-One deck a cell and corner holds every grid point of every arc and side state as a circuit of
-its own, with its own supply, input ramp and load. Each circuit sees a rising input edge and a
+The decks of a cell and corner hold every grid point of every arc and side state as a circuit
+of its own, with its own supply, input ramp and load. Each circuit sees a rising input edge and a
 falling one. The input is a straight ramp whose 20 to 80% time is the input transition, as the
 kit header's thresholds give it (delay at 50%, transition from 20 to 80%, derate 1).
 
@@ -54,9 +50,41 @@ kit header's thresholds give it (delay at 50%, transition from 20 to 80%, derate
 | leakage_power | the supply current at every input state, with gmin at 1e-15 S so that gmin does not swamp it |
 
 The grid is the kit's index values of the cell (the kit corner of the same process at 100 C
-where the kit ships none) with the geometric middle of the last two intervals of each axis added,
-9 by 9 in all. Each circuit must settle within 10% of its rail before the next edge, or the deck
-fails. A slow input into a light load gives a negative delay, which NLDM allows.
+where the kit ships none) with the geometric middle of every interval added, and the last
+interval of the input transition halved once more, 14 by 13 in all. On the kit's 7 by 7 grid with
+middles only in the last two intervals, bilinear lookup missed fresh ngspice runs by up to 8.5%
+between points (inv_1 at ss_125C_1v60, 2377 ps and 1.0 fF), in intervals at both ends of each
+axis. With every interval halved, buf_8's delay still missed by 4.5 ps between 2979 and 5000 ps
+at ff_100C_1v95, where a strong cell's delay bends through zero after a slow input, so the last
+interval gains one more point. Each circuit must settle within 10% of its rail before the
+next edge, or the deck fails. A slow input into a light load gives a negative delay, which NLDM
+allows.
+
+### Decks and integration
+
+A cell's input transitions are split into as few decks of neighbouring values as keep each deck
+within 800 transistors (inv_1 takes one deck a corner, mux2_1 and nand3_2 fourteen). The time a
+step takes in ngspice grows faster than the circuit: mux2_1's 486 circuits in one deck took
+735 s, against 317 s as nine decks of 54 (both under the tick source of the table below).
+
+Every timing deck integrates with `.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`
+and a largest step of 20 ps. The truncation bound sets the step through each edge, and the 20 ps
+bound keeps the energy and charge integrals true over the quiet stretches, which they read from
+the saved points. The two choices that came before each missed:
+
+| Integration | Miss |
+|---|---|
+| default (trapezoidal), largest step 20 ps | fast output transitions up to 50% long (inv_1 at tt_025C_1v80, 53 ps and 0.5 fF: 17.64 ps against 11.58 ps in signoff's run) |
+| the same with a breakpoint every 2 ps over the first nanosecond of each edge | the same fault after a slow input, whose output moves after that nanosecond (mux2_1 at tt_150C_1v80, 1500 ps: transitions up to 21% long against a run with 1 ps steps) |
+| gear at trtol 0.15, largest step 200 ps | inv_2's internal energy at 10 ps and 0.5 fF a third high, which signoff's energy check caught (10.13 against 5.73 fJ) |
+
+Against runs with 1 ps steps under the default integration, the present decks agree within 0.3%
+in delay and slew for mux2_1 at tt_150C_1v80 (10 and 1500 ps, every load), within 0.6% in delay
+and slew and 1.3% in energy for inv_2 at the same corner (the deck of every input transition).
+These probes were run by hand while the method was chosen, and the test
+`tests/test_liberty_cells.py::test_one_delay_against_a_second_ngspice_run` holds two inv_1
+points (23 ps into 2.2 fF, and 1500 ps into 0.5 fF) to a deck of their own with 1 ps steps, within
+1% in delay and slew. One corner of eight cells takes about 15 core-minutes (tt_150C_1v80: 906 s of decks, eight at once).
 
 ## Sign-off
 
@@ -66,11 +94,11 @@ transistors, every delay and slew table agrees with fresh ngspice runs within 5%
 between grid points, pin capacitance, leakage and energy agree within a factor of 1.35, and at the
 kit corners the median error against the kit's tables is at most 25%. A cell or corner whose
 tables miss is left out of the written library and listed in `signoff/pending` as
-`liberty:liberty:CELL/CORNER/present` with its measured error.
+`liberty:liberty:CELL/CORNER/present` with its measured error. No cell or corner is left out.
 
-CI characterises tt_150C_1v80 afresh into build/ci/lib, and the `[[rebuilt]]` entry holds it to
-the committed file. The fault liberty-rise-fall-swap writes each delay table under the other
-edge's name and must fail the arcs check.
+`make test` characterises tt_150C_1v80 afresh into build/ci/lib beside pytest, and the
+`[[rebuilt]]` entry holds it to the committed file (1% or 0.5 ps). The fault liberty-rise-fall-swap
+writes each delay table under the other edge's name and must fail the arcs check.
 
 ## The second route
 
@@ -79,27 +107,35 @@ device cards) drive lumped loads of 10, 30, 90 and 180 fF from 50 and 400 ps ram
 driver's own side state, and their delays are set against the written tables by bilinear lookup.
 The figure is reported in reports/liberty.md and gates nothing.
 
-## First sign-off run
+## Results
 
-The first full run wrote all twelve corners with a 20 ps maximum time step and no tick source.
-`signoff run signoff/liberty.toml` on those files passed the logic (96 items), the Liberty reading
-(336 items) and the kit reference at the six kit corners, and the rebuilt tt_150C_1v80 matched.
-It failed 266 of 2884 arcs items, most of them transitions at the smallest load and fast inputs
-(inv_1 at tt_025C_1v80, 53 ps and 0.5 fF: 17.64 ps in the table against 11.58 ps in signoff's
-ngspice run). A 2 ps step over the whole run gives 11.61 ps there, and the tick source gives 11.53
-ps at a fifth of the cost.
+The committed files were written by `lean-trace liberty --jobs 8` at commit 91193f6 on
+2026-12-24 (26 min on this machine's 8 cores, 167 core-minutes, beside other work), and
+`signoff run signoff/liberty.toml` on them ended in SIGNOFF PASS:
 
-A second full run with the tick source (`lean-trace liberty --jobs 5 --no-route`, 2026-12-24,
-97 core-minutes of decks) was judged by `signoff run signoff/liberty.toml` on the files as
-written, which are not committed. The logic, the Liberty reading, the rebuilt tt_150C_1v80 and the
-fault liberty-rise-fall-swap passed. The kit medians were 10.8% (tt_025C_1v80), 10.9%
-(tt_100C_1v80), 16.0% (ss_n40C_1v60), 20.0% (ss_100C_1v60), 11.7% (ff_n40C_1v95) and 11.6%
-(ff_100C_1v95), against 25%. Six of 2176 arcs items failed, each between grid points in the top
-interval of the input transition or a heavy load: inv_1 at ss_125C_1v60 (-8.5%), inv_2 at
-ss_150C_1v60 (-5.2%), a21oi_1 B1 at ss_125C_1v60 (-5.7%), mux2_1 S at tt_150C_1v80 (slew +5.4%),
-buf_8 at ss_n40C_1v60 (slew +6.1%) and at ff_100C_1v95 (-7.8%). The index needs more points there.
-signoff also asked for the row `liberty:liberty:*` to go, since nothing was left out under it.
+| Check | Items |
+|---|---|
+| logic | 96 of 96 |
+| liberty | 336 of 336 |
+| arcs | 2128 of 2128 |
+| reference | 6 of 6 |
+| rebuilt (tt_150C_1v80) | 1 of 1 |
+| faults (liberty-rise-fall-swap caught) | 1 of 1 |
 
-Each timing deck holds hundreds of circuits, and mux2_1's 486 take 3.9 GB in ngspice, so no more
-than five decks run at once on a 23 GB machine. With the tick source the mux2_1 and buf_8 decks
-take about 4 to 6 minutes of one core each at one corner.
+| Kit corner | Median error against the kit's tables |
+|---|---:|
+| tt_025C_1v80 | 11.9% |
+| tt_100C_1v80 | 12.2% |
+| ss_n40C_1v60 | 17.7% |
+| ss_100C_1v60 | 21.4% |
+| ff_n40C_1v95 | 11.6% |
+| ff_100C_1v95 | 11.2% |
+
+The bound is 25%. ss_100C_1v60 sits closest to it because the kit's ss tables are slower than
+the combined ss models. reports/liberty.md gives the items corner by corner, the slowest side
+states and the second route (worst 12.4%, mux2_1 at ss_n40C_1v60, falling input of 50 ps into
+10 fF). The report was written by the same command run again after `signoff`, from the cached
+decks, which left the files unchanged.
+
+Each file is about 285 kB, larger than the 60 to 100 kB that a 7 by 7 grid gives, because the
+14 by 13 grid holds about 3.7 times the entries.
