@@ -20,6 +20,8 @@ ven en 0 dc 0
 @initial
 
 .save v(@node)
+* KLU solves the ring's matrix about a tenth faster than the default solver, with the same periods
+.option klu
 .tran @step @stop 0 @max_step
 @measures
 .end
