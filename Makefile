@@ -13,7 +13,7 @@ setup: .venv/installed
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-# full device table, ring grid, wire study, domino claim, keeper sizing and Liberty
+# full device table, ring grid, wire study, domino claim, keeper sizing, Liberty and whole paths
 run: setup
 	$(PYTHON) -m leantrace.cli devices --jobs $(JOBS)
 	$(PYTHON) -m leantrace.cli ring --jobs $(JOBS)
@@ -21,6 +21,7 @@ run: setup
 	$(PYTHON) -m leantrace.cli domino --jobs $(JOBS)
 	$(PYTHON) -m leantrace.cli keeper --jobs $(JOBS)
 	$(PYTHON) -m leantrace.cli liberty --jobs $(JOBS)
+	$(PYTHON) -m leantrace.cli paths --jobs $(JOBS)
 
 # the CI steps; pytest runs on one core, so the device sample and the Liberty corner run beside it
 test: setup

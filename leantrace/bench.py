@@ -193,7 +193,37 @@ def keeper() -> int:
     return 0
 
 
-BENCHES = {"devices": devices, "ring": ring, "wires": wires, "keeper": keeper}
+def paths() -> int:
+    from leantrace.liberty import flow as liberty_flow
+    from leantrace.paths import flow
+
+    process, temp, header = _environment()
+    name, vdd_text = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_VDD")
+    if not name or not vdd_text:
+        raise BenchError("SIGNOFF_CORNER or SIGNOFF_VDD not set; run this bench through signoff")
+    corners = {corner.name: corner for corner in liberty_flow.corners()}
+    if name not in corners:
+        raise BenchError(f"SIGNOFF_CORNER={name} is not a corner of {liberty_flow.LIMITS}")
+    corner = corners[name]
+    if (corner.process, corner.temp) != (process, temp) or abs(corner.vdd - float(vdd_text)) > 1e-6:
+        raise BenchError(f"signoff runs {process} {vdd_text} V {temp:g} C, but corner {name} is "
+                         f"{corner.process} {corner.vdd:g} V {corner.temp:g} C")
+
+    # every path and edge of both designs, this corner's decks through the header
+    liberty = flow.liberty_path(name)
+    _say(f"paths bench: {name} with {liberty}")
+    run = flow.run_corner(corner, liberty, liberty_flow.LIB / name / liberty_flow.SIDE_STATES, header, say=_say)
+    for result in run.results:
+        _say(f"  {result.design} {result.path.launch} {result.path.start} to {result.path.end}: OpenSTA "
+             f"{result.sta_ps:.1f} ps, ngspice {result.ngspice_ps:.1f} ps, error {result.error_pct:.2f}%")
+    worst = flow.worst(run.results)
+    _say(f"paths bench: worst {worst.design} {worst.path.launch} {worst.path.start} to {worst.path.end}, "
+         f"{len(run.results)} paths and edges in {run.seconds:.0f} s")
+    print(f"delay_error_pct = {worst.error_pct:.4f}")
+    return 0
+
+
+BENCHES = {"devices": devices, "ring": ring, "wires": wires, "keeper": keeper, "paths": paths}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -260,6 +260,65 @@ def liberty(args) -> int:
     return 0
 
 
+def paths(args) -> int:
+    from leantrace.liberty import cells, flow as liberty_flow
+    from leantrace.paths import flow, report
+
+    root = Path(args.lib)
+    try:
+        spice.pdk_root()
+        spice.provenance()
+        known = liberty_flow.corners()
+        names = {corner.name: corner for corner in known}
+        unknown = [name for name in (args.corner or []) if name not in names]
+        if unknown:
+            raise ValueError(f"unknown corner {', '.join(unknown)}; signoff/liberty.limits.toml holds "
+                             f"{', '.join(names)}")
+        chosen = [names[name] for name in args.corner] if args.corner else known
+        judged = flow.judged_corners()
+        limit = flow.limit_pct()
+        for corner in chosen:
+            for path in (flow.liberty_path(corner.name, root), root / corner.name / liberty_flow.SIDE_STATES):
+                if not path.is_file():
+                    raise ValueError(f"no {path}; run lean-trace liberty --corner {corner.name} first")
+    except (spice.SpiceError, ValueError, RuntimeError) as error:
+        _progress(f"lean-trace: {error}")
+        return 2
+
+    start = time.monotonic()
+    command, date = _stamp(args)
+    out = Path(args.out) / "paths.md" if args.out else Path("reports/paths.md")
+    runs = []
+    try:
+        for corner in chosen:
+            try:
+                kit = cells.kit_library(corner.name)
+            except cells.CellError:
+                kit = None
+            _progress(f"paths: {corner.name}, {'with' if kit else 'without'} the kit's Liberty beside")
+            run = flow.run_corner(corner, flow.liberty_path(corner.name, root),
+                                  root / corner.name / liberty_flow.SIDE_STATES, kit_liberty=kit, jobs=args.jobs,
+                                  say=_progress)
+            worst = flow.worst(run.results)
+            _progress(f"paths: {corner.name} worst {worst.error_pct:.2f}% ({worst.design} {worst.path.launch} "
+                      f"{worst.path.start} to {worst.path.end}) in {run.seconds:.0f} s")
+            runs.append(run)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(report.markdown(runs, judged, limit, command, date))
+    except (spice.SpiceError, ValueError, RuntimeError) as error:
+        _progress(f"lean-trace paths failed: {error}")
+        return 1
+    _progress(f"wrote {out}")
+    _progress(f"lean-trace paths: {len(runs)} corners in {time.monotonic() - start:.0f} s")
+
+    # a path past the limit at a judged corner fails the command
+    missed = [result for run in runs if run.corner.name in judged for result in flow.misses(run.results, limit)]
+    for result in missed:
+        _progress(f"miss: {result.corner} {result.design} {result.path.launch} {result.path.start} to "
+                  f"{result.path.end}: {result.error_pct:.2f}% past {limit:g}%")
+    return 1 if missed else 0
+
+
 def build_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="lean-trace", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -303,6 +362,11 @@ def build_parser() -> argparse.ArgumentParser:
     liberty_command.add_argument("--no-route", action="store_true", help="leave out the driver models' second route")
     liberty_command.add_argument("--signoff-report", default="build/signoff/liberty/report.json",
                                  help="signoff's report.json whose figures the report gives, where it exists")
+    paths_command = commands.add_parser("paths", help="whole timed paths: OpenSTA with the written Liberty against ngspice")
+    paths_command.add_argument("--corner", action="extend", nargs="+", help="corner name, e.g. tt_150C_1v80 (one or more)")
+    paths_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel decks")
+    paths_command.add_argument("--out", help="folder for the report (default reports)")
+    paths_command.add_argument("--lib", default="lib", help="folder of the CORNER/ Liberty folders (default lib)")
     return parser
 
 
@@ -341,6 +405,10 @@ def main(argv: list[str] | None = None) -> int:
         if args.jobs < 1:
             parser.error("--jobs must be at least 1")
         return liberty(args)
+    if args.command == "paths":
+        if args.jobs < 1:
+            parser.error("--jobs must be at least 1")
+        return paths(args)
     return 2
 
 

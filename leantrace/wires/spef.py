@@ -5,7 +5,7 @@ from __future__ import annotations
 import datetime
 import math
 import re
-from collections.abc import Mapping
+from collections.abc import Mapping, Sequence
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NoReturn
@@ -18,22 +18,19 @@ FEMTO = 1e-15
 
 
 def node_name(tree: RCTree, node: int, driver: str) -> str:
-    """The driver pin at the root, a sink pin at a sink node, NET:N elsewhere."""
+    """The driver pin at the root, a sink pin at a sink node, NET:N elsewhere. A sink with no pin
+    is a port and keeps the port's own name."""
     if node == 0:
         return driver
     for sink in tree.sinks:
         if sink.node == node:
-            return sink.name
+            return sink.name if sink.pin else sink.instance
     return f"{tree.net}:{node}"
 
 
-def text(tree: RCTree, driver: str, design: str = "top", program: str = "lean-trace") -> str:
-    """IEEE 1481 SPEF of one net, capacitance in fF and resistance in ohms. driver is the driver's
-    output pin as INSTANCE:PIN; the sinks keep their own names."""
-    if ":" not in driver:
-        raise ValueError(f"driver pin {driver!r} must be INSTANCE:PIN")
+def _header(design: str, program: str) -> list[str]:
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%a %b %d %H:%M:%S %Y")
-    lines = [
+    return [
         '*SPEF "IEEE 1481-1998"',
         f'*DESIGN "{design}"',
         f'*DATE "{stamp}"',
@@ -49,11 +46,14 @@ def text(tree: RCTree, driver: str, design: str = "top", program: str = "lean-tr
         "*R_UNIT 1 OHM",
         "*L_UNIT 1 HENRY",
         "",
-        f"*D_NET {tree.net} {tree.total_capacitance / FEMTO:.6g}",
-        "*CONN",
-        f"*I {driver} O",
     ]
-    lines += [f"*I {sink.name} I" for sink in tree.sinks]
+
+
+def _net(tree: RCTree, driver: str) -> list[str]:
+    """The *D_NET block of one tree. A driver with no delimiter is an input port."""
+    lines = [f"*D_NET {tree.net} {tree.total_capacitance / FEMTO:.6g}", "*CONN",
+             f"*I {driver} O" if ":" in driver else f"*P {driver} I"]
+    lines += [f"*I {sink.name} I" if sink.pin else f"*P {sink.instance} O" for sink in tree.sinks]
     lines.append("*CAP")
     number = 0
     for node in range(len(tree.names)):
@@ -65,7 +65,30 @@ def text(tree: RCTree, driver: str, design: str = "top", program: str = "lean-tr
         parent = int(tree.parent[node])
         lines.append(f"{node} {node_name(tree, parent, driver)} {node_name(tree, node, driver)} "
                      f"{tree.resistance[node]:.9g}")
-    lines += ["*END", ""]
+    lines.append("*END")
+    return lines
+
+
+def text(tree: RCTree, driver: str, design: str = "top", program: str = "lean-trace") -> str:
+    """IEEE 1481 SPEF of one net, capacitance in fF and resistance in ohms. driver is the driver's
+    output pin as INSTANCE:PIN; the sinks keep their own names."""
+    if ":" not in driver:
+        raise ValueError(f"driver pin {driver!r} must be INSTANCE:PIN")
+    return "\n".join(_header(design, program) + _net(tree, driver) + [""])
+
+
+def text_nets(nets: Sequence[tuple[RCTree, str]], design: str = "top", program: str = "lean-trace") -> str:
+    """SPEF of many nets, each given with its driver: an output pin as INSTANCE:PIN, or an input
+    port by its name. Sinks with no pin are output ports."""
+    if not nets:
+        raise ValueError("no net to write")
+    seen: set[str] = set()
+    lines = _header(design, program)
+    for tree, driver in nets:
+        if tree.net in seen:
+            raise ValueError(f"net {tree.net} is given twice")
+        seen.add(tree.net)
+        lines += _net(tree, driver) + [""]
     return "\n".join(lines)
 
 

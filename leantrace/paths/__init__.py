@@ -1,0 +1,1 @@
+"""Whole timed paths"""

@@ -28,7 +28,7 @@ set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make run` | creates `.venv`, installs the package, writes the full device table, runs the full ring grid, writes the wires, domino and keeper reports, and writes the Liberty of every corner |
+| `make run` | creates `.venv`, installs the package, writes the full device table, runs the full ring grid, writes the wires, domino and keeper reports, writes the Liberty of every corner, and times the whole paths |
 | `make test` | creates `.venv` if needed and runs the CI steps: pytest beside the device sample and the tt_150C_1v80 Liberty, the rest of the CLI on the CI sample, the consistency check, `signoff run signoff/lean-trace.toml` and `signoff run signoff/liberty.toml` |
 
 `.ci/run` runs `make test` after installing any missing Debian packages, and prints the
@@ -349,6 +349,25 @@ against 25%). No cell or corner is left out. `make test` rebuilds tt_150C_1v80 i
 and runs `signoff run signoff/liberty.toml` after the first configuration. doc/liberty.md gives
 the method and the figures.
 
+## Whole paths
+
+```
+lean-trace paths [--corner C ...] [--jobs N] [--out DIR] [--lib DIR]
+python -m leantrace.bench paths
+```
+
+Two designs in tests/cases/paths/ (adder4, a 4-bit ripple-carry adder, and mux4, a 4-to-1
+multiplexer tree) are mapped by Yosys with `abc -liberty` onto the written library of each corner,
+every net is given a met1 tree whose trunk and branch lengths are drawn from 50 to 500 um with a
+fixed seed and written in the case, and OpenSTA times the worst paths with the Liberty and the
+SPEF for both edges of the launching input (100 ps input transition, 10 fF on every output).
+ngspice runs each path and edge on the kit's transistor netlists and the full RC ladders. The
+paths bench prints `delay_error_pct`, the worst abs(OpenSTA - ngspice) / ngspice, which the row
+path_delay_error of signoff/paths.limits.toml holds within 10% at the six hot corners through
+`signoff run signoff/liberty.toml`. `lean-trace paths` writes reports/paths.md, with OpenSTA's
+delay through the kit's own Liberty beside the project's at the kit corners. The method is in
+[doc/paths.md](doc/paths.md).
+
 ## Results
 
 The committed `reports/device_table.md` was made by `lean-trace devices --jobs 6` on
@@ -434,3 +453,21 @@ error would be 4.92%, and with the linear closed form (3.9) 33.9%, because keepe
 wider run past their VDSAT at the stress noises. At 150 C the sf corner needs the widest keeper,
 13% wider than ff for OR32 with nfet_01v8_lvt pulldowns.
 
+
+The committed Liberty under `lib/` was written by `lean-trace liberty --jobs 8` at commit
+91193f6 on 2026-12-24 (167 core-minutes), and `reports/liberty.md` by the same command run again
+from the cached decks after `signoff run signoff/liberty.toml`, which ended in SIGNOFF PASS. Every
+one of the 2128 arcs items is within 5% or 2 ps of signoff's ngspice, on and between grid points,
+and pin capacitance, leakage and energy are within its factor of 1.35. Against the kit's own
+tables the median error is 11.9% at tt_025C_1v80, 12.2% at tt_100C_1v80, 17.7% at ss_n40C_1v60,
+21.4% at ss_100C_1v60, 11.6% at ff_n40C_1v95 and 11.2% at ff_100C_1v95 (limit 25%). The wire
+study's driver models land within 12.4% of the written tables at the driver-only loads (mux2_1,
+ss_n40C_1v60, falling input of 50 ps into 10 fF), which is reported only.
+
+The committed `reports/paths.md` was made by `lean-trace paths --jobs 4` on 2026-12-24 on the
+committed Liberty. Over 56 paths and edges a corner, the worst error is 4.19% at tt_125C_1v80,
+4.45% at tt_150C_1v80, 4.89% at ss_125C_1v60, 5.23% at ss_150C_1v60 and 2.86% at ff_125C_1v95 and
+ff_150C_1v95, each on the adder's path from a[0] to cout with a falling launch (limit 10%), and
+`signoff run signoff/liberty.toml` judged the same 5.23% at ss_150C_1v60. OpenSTA is faster than
+ngspice on 575 of the 672 paths and edges of the twelve corners, most on falling outputs after a
+slow rising input.

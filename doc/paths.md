@@ -1,0 +1,146 @@
+# Whole timed paths
+
+The written Liberty and the wire SPEF are held to whole paths. Two small designs are mapped by
+Yosys onto the written library of a corner, every net is given a met1 tree, OpenSTA times the
+worst paths, and ngspice runs the same paths on the kit's transistor netlists and the full RC
+ladders. The error of a path is abs(OpenSTA - ngspice) / ngspice.
+
+```
+lean-trace paths [--corner C ...] [--jobs N] [--out DIR] [--lib DIR]
+python -m leantrace.bench paths
+```
+
+`lean-trace paths` runs every corner of `signoff/liberty.limits.toml` by default and writes
+reports/paths.md (or DIR/paths.md). It reads lib/CORNER/ (or DIR/CORNER/ with `--lib`), which must
+hold the corner's Liberty file and its side_states.json. It exits with 1 when a path misses the
+limit at a judged corner, after the report is written. The bench is the one that `signoff` calls
+once a corner.
+
+## Designs and mapping
+
+| Design | Source | Function | Cells after mapping | Nets |
+|---|---|---|---|---|
+| adder4 | tests/cases/paths/adder4.v | 4-bit ripple-carry adder (a, b, cin to sum, cout) | 18 inv_1, 26 nor2_1, 2 a21oi_1 | 55 |
+| mux4 | tests/cases/paths/mux4.v | 4-to-1 multiplexer as a tree of 2-to-1 multiplexers (d, s to y) | 3 mux2_1 | 9 |
+
+The Yosys script is leantrace/paths/map.ys: `read_liberty -lib`, `synth -flatten`,
+`abc -liberty` onto the corner's written Liberty, `opt_clean -purge` and `write_verilog`. Any
+warning Yosys prints fails the mapping, except abc's "The network is combinational", which
+abc's own script prints for every design without flip-flops. The mapped netlist must use only
+cells of the library, and a cell the library does not hold fails both the netlist reader and
+OpenSTA (which warns that it makes a black box).
+
+abc maps for delay, so the netlist could change with the corner. On the lib/ files written on
+2026-12-24 at 04:12 UTC (`lean-trace liberty` at commit 91193f6), as on those written at 03:43 UTC
+before them, Yosys gave the same netlist for each design at all twelve corners. Each
+corner is therefore mapped afresh, and its netlist must match the wire case, which was drawn from
+the mapping onto tt_150C_1v80. A corner whose mapping differs fails with the nets that differ,
+and the case must then be generated again.
+
+## Wires
+
+Every net has a met1 tree from its driver: a trunk, and then a branch to each sink. The trunk and
+each branch have a length drawn uniformly from 50 to 500 um (seed 21, nets in name order, rounded
+to 0.1 um), and the lengths are written in tests/cases/paths/DESIGN_wires.toml. You can write the
+cases again with `python -m leantrace.paths.wires`, which maps onto lib/tt_150C_1v80 by default.
+
+The resistance and capacitance per micron come from the kit's technology LEF (0.893 ohm/um and
+0.0848 fF/um). Each trunk and branch is cut into equal pi segments of at most 25 um. Input ports
+drive their own nets, and output ports are sinks that carry the output load. One SPEF file a design
+holds every net (`spef.text_nets`), and OpenSTA must find no unannotated driver in it.
+
+The loads are heavy for the minimum-size cells of the adder, whose nets carry 13 to 109 fF of
+wire. At the tt corners 68 of the 382 stages timed drive more than the top load of their table
+(89.7 fF for nor2_1, 76.9 fF for a21oi_1), and 43 see an input transition past the top of 1.5 ns.
+At the ff corners 17 of 380 stages see an input transition past 1.5 ns. OpenSTA extrapolates at
+those points. The ss tables reach 5 ns and 156 fF and cover every stage.
+
+## OpenSTA
+
+| Setting | Value | Reason |
+|---|---|---|
+| input transition | 100 ps on every input | a plain on-chip edge that lies inside every table |
+| output load | 10 fF on every output | about four inv_1 inputs |
+| input delay | 0 on every input, no clock | the paths are timed unconstrained |
+| report | `report_checks -unconstrained -fields {capacitance slew input_pin} -format full -digits 6` | input_pin must be listed, or OpenSTA 3.1.0 leaves the input pins out of the path |
+
+The first run (leantrace/paths/find.tcl) finds the worst path to each output and from each input
+for each edge of the launching input. The second (time.tcl) times every distinct path of these
+for both edges, with `-through` at each of its pins, and must give back each delay the first run
+found. At the kit corners a third run times the same paths with the kit's own Liberty, which is
+reported only. A run fails on any line with Warning or Error, on a line the parser does not
+know, on units other than ns and pF, on a net without parasitics and on a missing section.
+
+| Design | Paths | Paths and edges |
+|---|---:|---:|
+| adder4 | 22 | 44 |
+| mux4 | 6 | 12 |
+
+The counts were the same at every corner of the run below, and which paths they are can differ
+between corners.
+
+## ngspice reference
+
+Each path and edge is one circuit. It holds the kit netlist of every cell on the path, and the
+side inputs of each cell are tied to the rails at the state that lib/CORNER/side_states.json gives
+for its arc and output edge (the state slowest at most grid points of that table). Every net on
+the path is its full ladder, with the same segments as the SPEF. A sink off the path is a kit cell
+of its own, its other inputs tied at its pin's side state (the positive arc for mux2_1 S) and its
+output left free. Output ports carry 10 fF. The launching input is an ideal ramp from rail to
+rail in 167 ps, whose 20 to 80% time is the 100 ps that OpenSTA was given.
+
+The delay runs from the launching input's 50% crossing to the endpoint's 50% crossing, and the
+arrival and 20 to 80% slew are measured at every pin as well. The thresholds are those of the
+Liberty header, and a Liberty with other thresholds is refused. The decks integrate with
+`.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` and a largest step of 20 ps, as
+the characterisation does, and circuits of like length are packed into decks of at most 400
+transistors. A run lasts the ramp, one and a half of OpenSTA's delays and 1 ns, and the endpoint
+must then lie within 10% of its rail. A path that ngspice finds much slower than OpenSTA fails
+its measurement and the run.
+
+## Figure and limit
+
+The bench prints `delay_error_pct`, the worst error over the paths and both edges of both
+designs, which `signoff` reads as paths.delay_error_pct. The row path_delay_error of
+signoff/paths.limits.toml, which signoff/liberty.toml includes, holds it within 10% at the six
+hot corners, and signoff/liberty.toml lists the bench. A path that misses is never left out.
+
+## Results
+
+These figures are from `lean-trace paths --jobs 4`, run on 2026-12-24 at 04:16 UTC on the lib/
+files written at 04:12 UTC. Every error is the worst of 56 paths and edges.
+
+| Corner | Worst error (%) | Path | Edge | OpenSTA (ps) | ngspice (ps) |
+|---|---:|---|---|---:|---:|
+| tt_125C_1v80 | 4.19 | adder4 a[0] to cout | fall | 7665.9 | 8001.2 |
+| tt_150C_1v80 | 4.45 | adder4 a[0] to cout | fall | 7566.5 | 7919.3 |
+| ss_125C_1v60 | 4.89 | adder4 a[0] to cout | fall | 11946.1 | 12559.8 |
+| ss_150C_1v60 | 5.23 | adder4 a[0] to cout | fall | 11595.0 | 12235.2 |
+| ff_125C_1v95 | 2.86 | adder4 a[0] to cout | fall | 6044.3 | 6222.2 |
+| ff_150C_1v95 | 2.86 | adder4 a[0] to cout | fall | 6115.4 | 6295.6 |
+
+At the kit corners, which are reported only, the worst errors were 2.89% (tt_025C_1v80),
+3.89% (tt_100C_1v80), 2.54% (ss_n40C_1v60), 4.49% (ss_100C_1v60), 1.65% (ff_n40C_1v95) and 2.80%
+(ff_100C_1v95). OpenSTA with the kit's own Liberty on the same netlists and SPEF
+lies far from ngspice of the combined models, as the kit's tables do at those corners. Against
+ngspice, its median over the adder's paths is -14.0% at tt_025C_1v80, +3.1% at ss_100C_1v60 and
+-26.3% at ff_100C_1v95, and mux4's paths reach +59% at ss_100C_1v60.
+
+OpenSTA reads most paths fast (575 of the 672 paths and edges over the twelve corners). On the
+worst path at ss_150C_1v60, where every stage lies inside its table, each falling output after a
+slow rising input (1 to 1.8 ns) is 3 to 9% later in ngspice and its slew 10 to 20% slower. The
+rising stage that follows is then 4 to 8% later, because its input is slower. The first stage,
+whose input is the ideal ramp, agrees within 2%. The worst error at every hot corner is on a long
+adder path that launches on a falling edge, with five such falling stages. The cause was not
+isolated further. The shape of a slow input
+edge, which the tables characterise as a straight ramp, is the likely part. The input port's own
+wire is read differently as well: OpenSTA gives 15 ps and a slew of 129 ps at the first pin,
+against 21 ps and 101 ps in ngspice.
+
+`signoff run signoff/liberty.toml` on the committed Liberty judged the row at 5.23% (ss_150C_1v60),
+the six corners ranging from 2.86 to 5.23%, and ended in SIGNOFF PASS (2026-12-24).
+
+The bench was run by hand with the SIGNOFF_* variables set and an empty cache. It took 106
+core-seconds at tt_150C_1v80 (104 s user and 2.5 s system, 106 s of wall time) and 100 at
+ss_150C_1v60, so six hot corners take about 10 core-minutes, or about 5 minutes on two cores when
+`signoff` runs two benches at a time. tests/test_paths.py runs in about 10 s.
