@@ -218,19 +218,25 @@ def keeper(args) -> int:
     return 0
 
 
+def _liberty_corners(args) -> list:
+    """The corners of --corner, or every corner of signoff/liberty.limits.toml, once the kit is found."""
+    from leantrace.liberty import flow
+
+    spice.pdk_root()
+    spice.provenance()
+    known = flow.corners()
+    names = {corner.name: corner for corner in known}
+    unknown = [name for name in (args.corner or []) if name not in names]
+    if unknown:
+        raise ValueError(f"unknown corner {', '.join(unknown)}; signoff/liberty.limits.toml holds {', '.join(names)}")
+    return [names[name] for name in args.corner] if args.corner else known
+
+
 def liberty(args) -> int:
     from leantrace.liberty import cells, flow
 
     try:
-        spice.pdk_root()
-        spice.provenance()
-        known = flow.corners()
-        names = {corner.name: corner for corner in known}
-        unknown = [name for name in (args.corner or []) if name not in names]
-        if unknown:
-            raise ValueError(f"unknown corner {', '.join(unknown)}; signoff/liberty.limits.toml holds "
-                             f"{', '.join(names)}")
-        chosen = [names[name] for name in args.corner] if args.corner else known
+        chosen = _liberty_corners(args)
         wanted = [name.removeprefix("sky130_fd_sc_hd__") for name in (args.cell or cells.CELLS)]
         for name in wanted:
             cells.cell(name)
@@ -266,15 +272,7 @@ def paths(args) -> int:
 
     root = Path(args.lib)
     try:
-        spice.pdk_root()
-        spice.provenance()
-        known = liberty_flow.corners()
-        names = {corner.name: corner for corner in known}
-        unknown = [name for name in (args.corner or []) if name not in names]
-        if unknown:
-            raise ValueError(f"unknown corner {', '.join(unknown)}; signoff/liberty.limits.toml holds "
-                             f"{', '.join(names)}")
-        chosen = [names[name] for name in args.corner] if args.corner else known
+        chosen = _liberty_corners(args)
         judged = flow.judged_corners()
         limit = flow.limit_pct()
         for corner in chosen:
