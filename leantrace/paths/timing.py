@@ -139,25 +139,12 @@ def time_paths(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path, 
 
 # output parser
 
-def _sections(text: str) -> tuple[list[tuple[str, list[str]]], list[str]]:
-    sections: list[tuple[str, list[str]]] = []
-    before: list[str] = []
-    for line in text.splitlines():
-        if line.startswith(MARK):
-            sections.append((line[len(MARK):].strip(), []))
-        elif sections:
-            sections[-1][1].append(line)
-        else:
-            before.append(line)
-    return sections, before
-
-
 def _check_common(text: str, netlist: Netlist) -> tuple[list[tuple[str, list[str]]], list[str]]:
     """The path sections, after the warnings, units, annotation and end are checked."""
     trouble = [line.strip() for line in text.splitlines() if wire_sta.TROUBLE.search(line)]
     if trouble:
         raise StaError("sta warned or failed:\n  " + "\n  ".join(trouble))
-    sections, before = _sections(text)
+    sections, before = wire_sta._sections(text)
     problems = [f"line {line!r} before the first section" for line in before if line.strip()]
     names = [marker for marker, _ in sections]
     for needed in (f"design {netlist.design}", "units", "annotation", "end"):
