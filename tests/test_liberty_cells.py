@@ -9,6 +9,7 @@ import pytest
 from leantrace import cells as kit_cells, spice
 from leantrace.liberty import cells, characterise, flow, writer
 from leantrace.liberty.characterise import Characterised, Corner, Grid, Tables
+from leantrace.wires import liberty as kit_liberty
 
 HOT = Corner("tt_150C_1v80", "tt", 1.8, 150.0)
 
@@ -267,3 +268,15 @@ def test_side_states_are_written_and_read_back(tmp_path):
     path.write_text('{"c": {"A": {"negative_unate": {"rise": {"B": 2}, "fall": {"B": 1}}}}}')
     with pytest.raises(flow.FlowError, match="rise and fall states"):
         flow.read_side_states(path)
+
+
+def test_decks_measure_at_the_kit_thresholds(tmp_path):
+    flow.check_thresholds()
+
+    # a kit header with another delay threshold
+    text = kit_liberty._open(None).read_text()
+    assert "input_threshold_pct_rise : 50.000000000;" in text
+    path = tmp_path / "other.lib"
+    path.write_text(text.replace("input_threshold_pct_rise : 50.000000000;", "input_threshold_pct_rise : 40.0;", 1))
+    with pytest.raises(flow.FlowError, match="thresholds"):
+        flow.check_thresholds(path)

@@ -11,12 +11,15 @@ import numpy as np
 
 from leantrace import cells as kit_cells, spice
 from leantrace.liberty.cells import Arc, Cell
+from leantrace.wires.response import Thresholds
 
 # the kit header's thresholds, as shares of the supply
 INPUT_SHARE = 0.5
 OUTPUT_SHARE = 0.5
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
+THRESHOLDS = Thresholds(INPUT_SHARE, INPUT_SHARE, OUTPUT_SHARE, OUTPUT_SHARE, SLEW_LOW, SLEW_HIGH, SLEW_LOW, SLEW_HIGH,
+                        1.0)
 
 # time each edge: the input rises at the start of the first window and falls at the second's
 EDGE_START_S = 0.1e-9
@@ -284,16 +287,14 @@ def tables_from(cell: Cell, corner: Corner, grid: Grid, found: list[Point], meas
     result = {}
     for arc in cell.arcs:
         positive = arc.sense == "positive_unate"
-        best: dict[str, np.ndarray] = {}
         chosen = {edge: np.full(shape, -1, dtype=int) for edge in (1, 2)}
         values = {name: np.full(shape, -math.inf) for name in ("d1", "d2", "t1", "t2", "e1", "e2")}
         for point in (p for p in found if p.arc == arc):
             k = point.number
             i, j = grid.slews.index(point.slew), grid.loads.index(point.load)
             settled = [_get(measures, f"s{edge}_{k}", deck) for edge in (1, 2)]
-            rising_first = positive
             for edge, level in ((1, settled[0]), (2, settled[1])):
-                high = rising_first if edge == 1 else not rising_first
+                high = positive if edge == 1 else not positive
                 if (high and level < (1 - SETTLED_SHARE) * vdd) or (not high and level > SETTLED_SHARE * vdd):
                     raise CharacteriseError(f"deck {deck}: {arc.label} at {point.slew * 1e12:.4g} ps and "
                                             f"{point.load * 1e15:.4g} fF does not settle (output {level:.4g} V)")
@@ -312,10 +313,9 @@ def tables_from(cell: Cell, corner: Corner, grid: Grid, found: list[Point], meas
         if np.isinf(values["d1"]).any():
             raise CharacteriseError(f"deck {deck}: {arc.label} lacks grid points")
         rise, fall = (1, 2) if positive else (2, 1)
-        best = Tables(values[f"d{rise}"], values[f"d{fall}"], values[f"t{rise}"], values[f"t{fall}"],
-                      values[f"e{rise}"], values[f"e{fall}"],
-                      {"rise": _most(chosen[rise], arc), "fall": _most(chosen[fall], arc)})
-        result[arc] = best
+        result[arc] = Tables(values[f"d{rise}"], values[f"d{fall}"], values[f"t{rise}"], values[f"t{fall}"],
+                             values[f"e{rise}"], values[f"e{fall}"],
+                             {"rise": _most(chosen[rise], arc), "fall": _most(chosen[fall], arc)})
 
     # charge over swing at each pin's chosen point
     capacitance = {}

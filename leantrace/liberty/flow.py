@@ -102,9 +102,20 @@ def commit() -> str:
     return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
+def check_thresholds(kit: Path | None = None) -> None:
+    """The decks measure at fixed shares of the supply, which must be the kit header's."""
+    from leantrace.wires import liberty as kit_liberty
+
+    found = kit_liberty.thresholds(kit)
+    if found != characterise.THRESHOLDS:
+        raise FlowError(f"the kit's Liberty header sets thresholds {found}, but the decks measure at "
+                        f"{characterise.THRESHOLDS}")
+
+
 def run(chosen_corners: list[Corner], chosen_cells: list[str], out: Path, command: str, jobs: int = 1,
         say: Say = _say, build: Path | None = None
         ) -> tuple[list[Written], dict[tuple[str, str], characterise.Characterised]]:
+    check_thresholds()
     omitted = left_out(pending.read())
     work = [(name, corner) for corner in chosen_corners for name in chosen_cells
             if (name, corner.name) not in omitted and (None, corner.name) not in omitted]

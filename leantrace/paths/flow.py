@@ -11,11 +11,10 @@ from typing import Callable, Sequence
 
 from leantrace import limits, spice
 from leantrace.liberty import flow as liberty_flow
-from leantrace.liberty.characterise import INPUT_SHARE, OUTPUT_SHARE, SLEW_HIGH, SLEW_LOW, Corner
+from leantrace.liberty.characterise import THRESHOLDS, Corner
 from leantrace.paths import designs, netlist, reference, timing, wires
 from leantrace.paths.timing import StaPath
 from leantrace.wires import liberty as wire_liberty, technology
-from leantrace.wires.response import Thresholds
 
 LIMITS = Path("signoff/paths.limits.toml")
 ROW = "path_delay_error"
@@ -101,7 +100,7 @@ def misses(results: Sequence[PathResult], limit: float) -> list[PathResult]:
 def check_thresholds(liberty: Path) -> None:
     """OpenSTA reads delays and slews at the Liberty's thresholds, so the decks must measure at the same."""
     found = wire_liberty.thresholds(liberty)
-    used = Thresholds(INPUT_SHARE, INPUT_SHARE, OUTPUT_SHARE, OUTPUT_SHARE, SLEW_LOW, SLEW_HIGH, SLEW_LOW, SLEW_HIGH, 1.0)
+    used = THRESHOLDS
     if found != used:
         raise PathsError(f"{liberty} sets thresholds {found}, but the path decks measure at {used}")
 
