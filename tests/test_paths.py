@@ -443,3 +443,22 @@ def test_bench_needs_the_corner(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr()
     print(out.err.strip().splitlines()[-1])
     assert "delay_error_pct" not in out.out and "corner ss_150C_1v60 is ss" in out.err
+
+
+def test_table_lookup_off_the_grid_in_both_axes_in_the_last_interval_and_beyond():
+    # corners that all differ, so a swapped axis or corner shows
+    table = library.Table(np.array([1.0, 2.0, 4.0]), np.array([10.0, 20.0, 50.0]),
+                          np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [6.0, 9.0, 15.0]]))
+
+    # inside the last interval of both axes: a quarter along the transitions, two thirds along the loads
+    found = table.lookup(2.5, 40.0)
+    low = 5.0 + (8.0 - 5.0) * 2 / 3
+    high = 9.0 + (15.0 - 9.0) * 2 / 3
+    print(f"lookup at (2.5, 40): {found:.6f}, by hand {low + (high - low) * 0.25:.6f}")
+    assert found == pytest.approx(low + (high - low) * 0.25)
+
+    # past the last load, OpenSTA's straight line through the last two points
+    beyond = table.lookup(4.0, 80.0)
+    print(f"lookup at (4, 80): {beyond:.6f}, by hand {15.0 + (15.0 - 9.0) * 30 / 30:.6f}")
+    assert beyond == pytest.approx(15.0 + (15.0 - 9.0) * 30 / 30)
+    assert table.lookup(1.0, 10.0) == pytest.approx(1.0)

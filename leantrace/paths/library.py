@@ -43,8 +43,6 @@ def _numbers(text: str, what: str, path: Path) -> list[float]:
         raise LibraryError(f"{path}: {what} holds {text.strip()[:60]!r}, which is not a list of numbers") from None
 
 
-
-
 def table(path: Path, cell: str, related_pin: str, sense: str, kind: str) -> Table:
     """One delay or transition table of a cell's timing group, in seconds and farads."""
     if kind not in KINDS:
