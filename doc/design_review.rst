@@ -300,8 +300,9 @@ Round 4
        ``tests/test_drive.py`` (the cell polynomials against the splines they come from). The
        keeper line is measured in the README: ``.ci/run`` on a clean clone of a76599e took 46 min
        8 s on two cores, the keeper bench about 3.5 core-minutes and its fault 38 s, and the device
-       sample 6.5 minutes more than before for the 27 keeper-width cards. The plan's 46 minutes are
-       spent before the Liberty and paths lines, which are not built or not signed off (doc/liberty.md).
+       sample 6.5 minutes more than before for the 27 keeper-width cards. With the Liberty and paths
+       lines, ``.ci/run`` on a clean clone of 9b5cb43 took 73 min 56 s on two cores, past the plan's
+       46 minutes and CI's 60 (the README gives the steps). This finding is not closed.
 
 
 Found while building keeper sizing

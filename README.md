@@ -36,23 +36,32 @@ pending list and its own duration. pytest runs on one core, so `make test` runs 
 device sample and the Liberty corner (`make -j2 unit-tests sample-devices sample-liberty`), and
 all three must pass before the other steps start.
 
-On a clean clone of commit a76599e (keeper sizing) with an empty HOME and an empty cache, held
-to two cores of this machine with `taskset -c 0,1` (so `nproc` gives 2), `.ci/run` passed in
-46 min 8 s on 2026-12-24, ending in SIGNOFF PASS, while other work ran on cores 2 to 7. The times
-were measured, not estimated:
+On a clean clone of commit 9b5cb43 (Liberty and whole paths) with an empty HOME and an empty
+cache, held to two cores of this machine with `taskset -c 2,3` (so `nproc` gives 2), `.ci/run`
+passed in 73 min 56 s on 2026-12-24, ending in SIGNOFF PASS for both configurations. For its
+first 22 minutes a clean clone of 8d9e909 (the same without the paths) ran its own `signoff` on
+cores 0 and 1, so the first phase shared the machine's memory with it. The times were measured,
+not estimated:
 
 | Step | Time |
 |---|---|
-| install (`.venv` and the package) | about 25 s |
-| pytest (598 tests) beside `lean-trace devices --sample ci` (60 decks, 51 cards) | 7 min 24 s and 14 min 5 s, together 14 min 5 s |
-| `lean-trace wires --sample ci`, `domino --sample ci`, `keeper --sample ci`, sta and the consistency check | about 3 min 10 s (keeper 37 s) |
-| `signoff run`, spec rows | 1094 s, the keeper bench's nine runs taking 14 s each without the width and 49 and 56 s with it |
-| `signoff run`, faults | 614 s: lvt-for-hvt 36 s, ff-as-pf 5 min 5 s, keeper-leak-at-vdd 38 s, nand3-rise-fall 5 min 3 s, and inv2-pmos-length beside them |
+| install (`.venv` and the package) | 33 s |
+| pytest (673 tests) beside `lean-trace devices --sample ci` (60 decks, 51 cards) and, once pytest ends, `lean-trace liberty --corner tt_150C_1v80` | 12 min 35 s, 26 min 24 s and 17 min 16 s, together 29 min 56 s |
+| `lean-trace wires --sample ci`, `domino --sample ci`, `keeper --sample ci`, sta and the consistency check | about 4 min 30 s |
+| `signoff run signoff/lean-trace.toml`, spec rows | 1218 s |
+| `signoff run signoff/lean-trace.toml`, faults | 654 s |
+| `signoff run signoff/liberty.toml` | 7 min 39 s: the paths bench at six corners 285 s beside logic (317 s) and arcs (372 s), then the swap fault |
 
-Against commit a75ff74 (28 min 4 s on 2026-12-23, with the other cores idle) the device sample
-grew by 27 cards, the pfet_01v8_hvt keeper widths at three corners, which took it from 7 min 35 s
-to 14 min 5 s, and the spec rows grew from 645 to 1094 s. The plan's 2-core budget of 46 minutes,
-which also holds the Liberty and the whole paths, is spent by this run alone.
+This is past both the plan's 2-core budget of 46 minutes and CI's limit of 60 minutes. The
+clone of 8d9e909 took 67 min 38 s, its first phase 27 min, and its `signoff` spec rows and faults
+took 1321 s and 732 s with the other clone beside them for their last 27 minutes. The Liberty
+corner adds about 12 core-minutes, the paths bench about 10 and signoff's Liberty checks about 5
+to the 46 min 8 s that a clean clone of a76599e (keeper sizing) took. The largest
+single cost is the device sample's card fits, about 25 core-minutes (30 to 46 s a card on two
+cores), which the benches then read from the cache. Cheaper Liberty decks were measured and
+not taken yet: an integrator for the supply charge in place of `integ` lets the largest step go
+to 200 ps, which cut a mux2_1 deck by about a quarter. The Liberty files would then have to be
+written again and judged again.
 
 `signoff` runs two benches or two faults at a time. Every fault copy of the project reads the
 reference decks from the copied cache wherever its patch leaves the deck text unchanged. Only
@@ -60,7 +69,7 @@ inv2-pmos-length, whose build damages the inv_2 netlist that the decks inline, s
 the inv_2 reference deck at each of its 24 points, and the inv_2 node-charge deck at each of its
 six corners and temperatures.
 
-Commit 1e0e6fc, before this work, took 43 min 1 s on a clean clone held to the same two cores,
+Commit 1e0e6fc, before the CI time was cut, took 43 min 1 s on a clean clone held to the same two cores,
 while other work ran on cores 2 to 7: install 23 s, pytest 4 min 25 s, then the CLI sample
 7 min 35 s, spec rows 958 s (devices 59 s, ring 938 s, wires 859 s) and faults 875 s
 (lvt-for-hvt 56 s, ff-as-pf 7 min 24 s, inv2-pmos-length 8 min 13 s, nand3-rise-fall
@@ -73,7 +82,7 @@ fault was dropped.
 ### Sign-off
 
 `signoff` is a tool this project needs. It is installed on the machine, and the project
-configures it in `signoff/lean-trace.toml`. Its last line is the verdict, and only
+configures it in `signoff/lean-trace.toml` and `signoff/liberty.toml`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, which is not a sign-off.
 
@@ -402,7 +411,9 @@ needed a rerun. The run was paused for 90 minutes while CI was timed, so its 112
 measure of the grid. Every point meets the 10% limit. The worst period error is 3.39% (ff,
 1.95 V, -40 C), and the prediction lies below ngspice at every point, by at most 3.4%. Against the
 grid of the earlier deck, five of the report's printed worst errors moved by 0.01% and nothing
-else it prints moved.
+else it prints moved. The ring deck has since gained `.option klu`. Run both ways, three decks of
+the grid (ff at 1.2 V and 150 C, ff at 1.95 V and -40 C, tt at 1.2 V and -40 C) printed the same
+periods to six digits in 8 to 18% less time, and the grid was not run again.
 
 | Process | Flattest supply, ngspice | Flattest supply, prediction |
 |---|---|---|

@@ -97,7 +97,9 @@ tables miss is left out of the written library and listed in `signoff/pending` a
 `liberty:liberty:CELL/CORNER/present` with its measured error. No cell or corner is left out.
 
 `make test` characterises tt_150C_1v80 afresh into build/ci/lib beside pytest, and the
-`[[rebuilt]]` entry holds it to the committed file (1% or 0.5 ps). The fault liberty-rise-fall-swap
+`[[rebuilt]]` entry holds it to the committed file (1% or 0.5 ps). On two cores the corner took
+17 min 16 s beside the device sample in the CI run of 9b5cb43, and `signoff run
+signoff/liberty.toml` 7 min 39 s with the paths bench. The fault liberty-rise-fall-swap
 writes each delay table under the other edge's name and must fail the arcs check.
 
 ## The second route
