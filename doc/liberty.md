@@ -81,7 +81,7 @@ the saved points. The two choices that came before each missed:
 Against runs with 1 ps steps under the default integration, the present decks agree within 0.3%
 in delay and slew for mux2_1 at tt_150C_1v80 (10 and 1500 ps, every load), within 0.6% in delay
 and slew and 1.3% in energy for inv_2 at the same corner (the deck of every input transition).
-These probes were run by hand while the method was chosen, and the test
+These probes are one-off decks outside the package, and the test
 `tests/test_liberty_cells.py::test_one_delay_against_a_second_ngspice_run` holds two inv_1
 points (23 ps into 2.2 fF, and 1500 ps into 0.5 fF) to a deck of their own with 1 ps steps, within
 1% in delay and slew. One corner of eight cells takes about 15 core-minutes (tt_150C_1v80: 906 s of decks, eight at once).

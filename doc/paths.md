@@ -140,7 +140,7 @@ against 21 ps and 101 ps in ngspice.
 `signoff run signoff/liberty.toml` on the committed Liberty judged the row at 5.23% (ss_150C_1v60),
 the six corners ranging from 2.86 to 5.23%, and ended in SIGNOFF PASS (2026-12-24).
 
-The bench was run by hand with the SIGNOFF_* variables set and an empty cache. It took 106
+The bench was run outside signoff with the SIGNOFF_* variables set and an empty cache. It took 106
 core-seconds at tt_150C_1v80 (104 s user and 2.5 s system, 106 s of wall time) and 100 at
 ss_150C_1v60, so six hot corners take about 10 core-minutes. In the CI run of 9b5cb43 on two cores the six
 benches took 285 s beside signoff's own Liberty checks. tests/test_paths.py runs in about 10 s.
