@@ -230,10 +230,6 @@ def timing_deck(cell: Cell, corner: Corner, grid: Grid, slews: tuple[float, ...]
     return spice.Deck(name, text), found
 
 
-def timing_decks(cell: Cell, corner: Corner, grid: Grid) -> list[tuple[spice.Deck, list[Point]]]:
-    return [timing_deck(cell, corner, grid, slews) for slews in deck_slews(cell, grid)]
-
-
 def leakage_deck(cell: Cell, corner: Corner) -> tuple[spice.Deck, list[dict[str, int]]]:
     states = [dict(zip(cell.inputs, values)) for values in itertools.product((0, 1), repeat=len(cell.inputs))]
     lines, names = [], []

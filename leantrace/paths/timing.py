@@ -22,25 +22,19 @@ OUTPUT_LOAD_FF = 10.0
 PS_PER_NS = 1e3
 FF_PER_PF = 1e3
 EDGES = ("rise", "fall")
-ARROWS = {"^": "rise", "v": "fall"}
+ARROWS = wire_sta.ARROWS
 MARK = wire_sta.MARK
 NUMBER = wire_sta.NUMBER
 # -digits 6 prints ns to the femtosecond, and two printings of one value may differ in that digit
 AGREE_PS = 1e-6 * PS_PER_NS * 1.01
 
+# the wire study's path lines, with each row's cell and the input port's external delay
 LINES = {
-    "start": re.compile(r"^Startpoint: (\S+) \(input port\)$"),
-    "end": re.compile(r"^Endpoint: (\S+) \(output port\)$"),
-    "group": re.compile(r"^Path Group: (\S+)$"),
-    "type": re.compile(r"^Path Type: (\S+)$"),
-    "header": re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description$"),
-    "rule": re.compile(r"^-{20,}$"),
+    **wire_sta.PATH_LINES,
     "row": re.compile(rf"^\s*((?:{NUMBER}\s+){{2,4}})([\^v]) (\S+) \((.+)\)$"),
     "external": re.compile(rf"^\s*({NUMBER})\s+({NUMBER}) ([\^v]) input external delay$"),
-    "arrival": re.compile(rf"^\s*({NUMBER})\s+data arrival time$"),
-    "unconstrained": re.compile(r"^\(Path is unconstrained\)$"),
 }
-UNIT_LINE = re.compile(r"^\s*(\w+) (\d\S*)$")
+UNIT_LINE = wire_sta.UNIT_LINE
 UNITS_NEEDED = {"time": "1ns", "capacitance": "1pF"}
 ANNOTATION = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.$")
 
@@ -197,10 +191,10 @@ def parse_path(lines: list[str], netlist: Netlist, where: str) -> StaPath:
             continue
         if text == "No paths found.":
             raise StaError(f"{where}: sta found no path")
-        kind, found = next(((kind, pattern.match(line)) for kind, pattern in LINES.items() if pattern.match(line)),
-                           (None, None))
-        if kind is None:
+        matched = wire_sta._match(LINES, line)
+        if matched is None:
             raise StaError(f"{where}: unknown line {line!r}")
+        kind, found = matched
         if kind in ("start", "end", "group", "type"):
             seen[kind] = found.group(1)
         elif kind == "external":
