@@ -16,11 +16,16 @@ OHM = 10e3
 SELF_F = 1e-15
 
 
-class Resistor:
-    """A device table that is a plain resistor whatever its gate."""
+class ResistorCard:
+    """A card that is a plain resistor whatever its gate. Its device table is a cubic spline of a
+    straight line, which the spline holds exactly."""
 
-    def __call__(self, vgs, vds, vsb):
+    def current(self, vgs, vds, vsb, temp):
         return vds / OHM
+
+
+def resistor_table():
+    return drive.DeviceTable(ResistorCard(), 27.0, VDD)
 
 
 class ResistorNetwork(network.Network):
@@ -35,7 +40,7 @@ def resistor_driver(inverting=False):
     net = ResistorNetwork(driver, None, ("Y",), {"VNB": False}, (group,), {"Y": 1})
     edge = NodeCaps(("Y",), VDD, np.full((1, BINS), SELF_F), np.zeros((1, 1, BINS)), np.zeros((1, BINS)))
     caps = {True: edge, False: edge}
-    return DriverModel(driver, "tt", 27.0, VDD, net, [GroupModel(group, Resistor(), 1, (1, 0), 2)], caps)
+    return DriverModel(driver, "tt", 27.0, VDD, net, [GroupModel(group, resistor_table(), 1, (1, 0), 2)], caps)
 
 
 def ramp_into_rc(full, tau):

@@ -4,8 +4,6 @@ from __future__ import annotations
 
 from pathlib import Path
 
-import pandas as pd
-
 from leantrace.devices import model
 
 Key = tuple[str, str, float]
@@ -45,6 +43,9 @@ class CardSet:
     @classmethod
     def from_csvs(cls, folder: Path) -> CardSet:
         """Read the cards that lean-trace devices wrote, the table's and the cells' widths."""
+        # pandas takes half a second to import, and the benches read no CSV
+        import pandas as pd
+
         cards = cls()
         paths = sorted(folder.glob("*.csv")) + sorted(folder.glob("cells/*.csv"))
         if not paths:

@@ -13,13 +13,15 @@ from scipy.interpolate import BSpline, PPoly, RectBivariateSpline
 from leantrace.devices import model as card_model
 from leantrace.devices.cards import CardSet
 from leantrace.waveform import Waveform
-from leantrace.wires import network, response
+from leantrace.wires import kernel, network, response
 from leantrace.wires.drivers import Driver
 from leantrace.wires.moments import PiModel
-from leantrace.wires.nodecaps import NodeCaps
+from leantrace.wires.nodecaps import BINS, NodeCaps
 
 MAX_EVALUATIONS = 400_000
 MAX_SPANS = 5
+# a call of the node equations reads at most two cells a device group
+MAX_CELL_CALLS = 64
 SETTLED = 0.002
 RTOL = 1e-5
 RAMP_STEPS = 20
@@ -150,6 +152,59 @@ class GroupModel:
 
 
 @dataclass
+class Compiled:
+    """A driver model's devices as arrays for the compiled node equations (kernel.py): a row a
+    group, and the bicubic cells of every table, formed on first use by DeviceTable._cell."""
+    groups: np.ndarray
+    fingers: np.ndarray
+    sources: list[DeviceTable]
+    cells: np.ndarray
+    formed: np.ndarray
+    gate_knots: np.ndarray
+    drain_knots: np.ndarray
+    limits: np.ndarray
+    need: np.ndarray = field(default_factory=lambda: np.full(4, -1, dtype=np.int64))
+
+    @classmethod
+    def of(cls, model: DriverModel) -> Compiled:
+        sources: list[DeviceTable] = []
+        rows = []
+        for item in model.groups:
+            if not any(item.table is known for known in sources):
+                sources.append(item.table)
+            table = next(k for k, known in enumerate(sources) if item.table is known)
+            rows.append((item.gate, *item.ends, item.body, 1 if item.group.polarity == "n" else 0, table))
+        first = sources[0]
+        for other in sources[1:]:
+            if (other._gate_knots != first._gate_knots or other._drain_knots != first._drain_knots
+                    or other._limits != first._limits or len(other.splines) != len(first.splines)):
+                raise DriveError(f"{model.driver.name}: device tables on different grids")
+        shape = (len(sources), len(first.splines), len(first._gate_knots) - 1, len(first._drain_knots) - 1)
+        # np.empty leaves the pages untouched until a cell is formed, so the array costs only
+        # the cells the integration reaches
+        return cls(np.array(rows, dtype=np.int64), np.array([float(item.group.fingers) for item in model.groups]),
+                   sources, np.empty(shape + (4, 4)), np.zeros(shape, dtype=np.bool_),
+                   np.array(first._gate_knots), np.array(first._drain_knots), np.array(first._limits))
+
+    @property
+    def tables(self) -> tuple:
+        return self.cells, self.formed, self.gate_knots, self.drain_knots, self.limits, BODY_STEP
+
+    def call(self, function, *arguments):
+        """Call a kernel function, forming each table cell it names until it needs none."""
+        need = self.need
+        for _ in range(MAX_CELL_CALLS):
+            need[:] = -1
+            found = function(*arguments)
+            if need[0] < 0:
+                return found
+            table, k, i, j = (int(value) for value in need)
+            self.cells[table, k, i, j] = self.sources[table]._cell(k, i, j)
+            self.formed[table, k, i, j] = True
+        raise DriveError(f"a kernel call needed more than {MAX_CELL_CALLS} table cells")
+
+
+@dataclass
 class DriverModel:
     driver: Driver
     process: str
@@ -165,32 +220,20 @@ class DriverModel:
         return self.net.states
 
     @cached_property
-    def _fixed_volts(self) -> list[float]:
-        return [self.vdd if level else 0.0 for level in self.net.fixed.values()]
+    def _fixed_volts(self) -> np.ndarray:
+        return np.array([self.vdd if level else 0.0 for level in self.net.fixed.values()], dtype=float)
+
+    @cached_property
+    def compiled(self) -> Compiled:
+        return Compiled.of(self)
 
     def currents(self, states, vin: float) -> np.ndarray:
-        """Channel current into each state node."""
-        return np.array(self.node_currents(np.asarray(states, dtype=float).tolist(), vin))
-
-    def node_currents(self, states: list[float], vin: float) -> list[float]:
-        """Channel current into each state node, on plain floats for the integrator. Every device's
-        current flows from its higher to its lower end, the lower end being an nfet's source and
-        the higher a pfet's."""
-        volts = states + [vin] + self._fixed_volts
-        into = [0.0] * len(volts)
-        for item in self.groups:
-            a, b = item.ends
-            high, low = (a, b) if volts[a] >= volts[b] else (b, a)
-            if item.group.polarity == "n":
-                vgs = volts[item.gate] - volts[low]
-                vsb = volts[low] - volts[item.body]
-            else:
-                vgs = volts[high] - volts[item.gate]
-                vsb = volts[item.body] - volts[high]
-            current = item.group.fingers * item.table(vgs, volts[high] - volts[low], vsb)
-            into[high] -= current
-            into[low] += current
-        return into[:len(states)]
+        """Channel current into each state node. Every device's current flows from its higher to
+        its lower end, the lower end being an nfet's source and the higher a pfet's."""
+        volts = np.concatenate([np.asarray(states, dtype=float), [float(vin)], self._fixed_volts])
+        found = self.compiled
+        return found.call(kernel.node_currents, volts, found.groups, found.fingers, *found.tables,
+                          len(self.nodes), found.need)
 
     def settled(self, vin: float) -> np.ndarray:
         """DC state voltages for a held input. From the switch-level levels each node relaxes
@@ -294,13 +337,19 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
     output = model.nodes.index(model.net.output)
     extra = {model.net.output: load.near if has_far else load.total}
     caps = model.caps[rising_input]
-    size = len(model.nodes)
     slope = (vdd if rising_input else -vdd) / full if full > 0 else 0.0
 
     def vin(t: float) -> float:
         share = min(max(t / full, 0.0), 1.0) if full > 0 else 1.0
         return vdd * share if rising_input else vdd * (1 - share)
 
+    # the node equations, compiled in kernel.rates
+    compiled = model.compiled
+    charge, input_charge = caps.arrays
+    loads = np.array([extra.get(node, 0.0) for node in model.nodes])
+    arguments = (model._fixed_volts, compiled.groups, compiled.fingers, *compiled.tables, charge, input_charge,
+                 BINS, caps.vdd, vdd, float(full), rising_input, slope, output, loads,
+                 float(load.resistance) if has_far else 0.0, float(load.far) if has_far else 0.0, compiled.need)
     evaluations = 0
 
     def rhs(t, y):
@@ -308,22 +357,10 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
         evaluations += 1
         if evaluations > MAX_EVALUATIONS:
             raise DriveError(f"{where}: integration passed {MAX_EVALUATIONS} evaluations")
-        gate = vin(t)
-        values = y.tolist()
-        nodes = values[:size]
-        currents = model.node_currents(nodes, gate)
-
-        # charge the input ramp couples into each node
-        if 0 <= t < full:
-            for k, per_volt in enumerate(caps.input_values(gate)):
-                currents[k] -= per_volt * slope
-
-        matrix = caps.matrix_values(nodes, extra)
-        if has_far:
-            flow = (values[output] - values[size]) / load.resistance
-            currents[output] -= flow
-            return _solve(matrix, currents) + [flow / load.far]
-        return _solve(matrix, currents)
+        rates, status = compiled.call(kernel.rates, t, y, *arguments)
+        if status == kernel.SINGULAR:
+            raise DriveError("node capacitance matrix is singular")
+        return rates
 
     start = model.settled(vin(0.0))
     initial = list(start) + ([start[output]] if has_far else [])
@@ -347,34 +384,11 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
 
 
 def _solve(matrix: list[list[float]], right: list[float]) -> list[float]:
-    """Gaussian elimination with partial pivoting, on the few nodes of one cell."""
-    size = len(right)
-    if size == 1:
-        if matrix[0][0] == 0.0:
-            raise DriveError("node capacitance matrix is singular")
-        return [right[0] / matrix[0][0]]
-    rows = [row + [value] for row, value in zip(matrix, right)]
-    for column in range(size):
-        pivot = column
-        for k in range(column + 1, size):
-            if abs(rows[k][column]) > abs(rows[pivot][column]):
-                pivot = k
-        if rows[pivot][column] == 0.0:
-            raise DriveError("node capacitance matrix is singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        lead = rows[column]
-        for k in range(column + 1, size):
-            factor = rows[k][column] / lead[column]
-            if factor:
-                row = rows[k]
-                for j in range(column, size + 1):
-                    row[j] -= factor * lead[j]
-    found = [0.0] * size
-    for k in range(size - 1, -1, -1):
-        row = rows[k]
-        total = row[size] - sum(row[j] * found[j] for j in range(k + 1, size))
-        found[k] = total / row[k]
-    return found
+    """Gaussian elimination with partial pivoting, on the few nodes of one cell (kernel.solve)."""
+    found, singular = kernel.solve(np.asarray(matrix, dtype=float), np.asarray(right, dtype=float))
+    if singular:
+        raise DriveError("node capacitance matrix is singular")
+    return found.tolist()
 
 
 def needs(driver: Driver) -> set[tuple[str, float]]:

@@ -48,6 +48,13 @@ class NodeCaps:
         full[np.arange(size), np.arange(size)] = self.own
         return full.tolist(), self.input.tolist()
 
+    @cached_property
+    def arrays(self) -> tuple[np.ndarray, np.ndarray]:
+        """The charge tables as arrays for the compiled node equations: own and cross by [node,
+        column, part], input by [node, part]."""
+        rows, inputs = self._rows
+        return np.array(rows, dtype=float), np.array(inputs, dtype=float)
+
     def _place(self, volts: float) -> tuple[int, float]:
         """Lower part index and the share of the next part, flat beyond the centres of the end
         parts."""
