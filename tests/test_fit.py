@@ -369,6 +369,22 @@ def test_part_just_past_each_limit_fails(figures, meets, temp, law):
     assert part.meets(bounds) is meets
 
 
+def test_batched_jacobian_equals_one_card_at_a_time(synthetic):
+    data = fit.training(synthetic, 27.0)
+    values = fit._start_values(data) + np.linspace(-0.02, 0.03, len(model.NAMES))
+    error = data.residual(values)
+    found = fit._card_jacobian(data, values, error)
+    for column in range(values.size):
+        step = fit.DIFFERENCE_STEP * max(1.0, abs(values[column]))
+        moved = values.copy()
+        moved[column] += step
+        expected = (data.residual(moved) - error) / step
+        assert np.array_equal(found[:, column], expected), model.NAMES[column]
+    # a matrix of cards gives each card's own row
+    rows = data.residual(np.stack([values, values * 1.01]))
+    assert np.array_equal(rows[0], error) and np.array_equal(rows[1], data.residual(values * 1.01))
+
+
 # real sweeps
 def test_real_fit_meets_limits_at_each_fit_temperature(nfet_sweeps, nfet_fit):
     bounds = characterise.Bounds.from_spec()

@@ -79,7 +79,9 @@ def _soft_min(x, top, delta):
 
 
 def log_current(values, vgs, vds, vsb, temp_c: float) -> np.ndarray:
-    """Log drain current of a card at one temperature, magnitudes in volts and amperes."""
+    """Log drain current of a card at one temperature, magnitudes in volts and amperes. values
+    holds the card's parameters in NAMES order; each may be a column of several cards, which
+    then broadcast against the bias points, a row a card."""
     (vt0, gamma, k2, eta, eta_body, eta2, n0, n_body, n_drain, voff, mstar, log_cdep, log_beta,
      abulk0, abulk_gate, abulk_body, esat_l, delta, vdsat_lambda, field0, ua, ub, uc, pclm, vclm, vclm_gate,
      pdibl, vdibl, pdibl_body, rds_beta, prwg) = values
@@ -94,7 +96,7 @@ def log_current(values, vgs, vds, vsb, temp_c: float) -> np.ndarray:
     nut = n * ut
 
     # effective overdrive, BSIM4's Vgsteff
-    mstar = min(max(mstar, 0.02), 0.98)
+    mstar = np.minimum(np.maximum(mstar, 0.02), 0.98)
     overdrive = vgs - vth
     numerator = nut * np.logaddexp(0.0, mstar * overdrive / nut)
     denominator = mstar + n * np.exp(np.minimum(log_cdep - (1 - mstar) * (overdrive - voff) / nut, 600.0))
@@ -111,7 +113,7 @@ def log_current(values, vgs, vds, vsb, temp_c: float) -> np.ndarray:
 
     # saturation voltage with source-drain resistance, BSIM4 with its lambda
     vgst2 = veff + 2 * ut
-    lam = min(max(vdsat_lambda, 0.1), 1.9)
+    lam = np.minimum(np.maximum(vdsat_lambda, 0.1), 1.9)
     rds = _floor(rds_beta, 0.0, 1e-4) / _floor(1 + prwg * veff, 0.1)
     rv = rds * esat / 2
     a = abulk ** 2 * rv + (1 / lam - 1) * abulk

@@ -44,7 +44,15 @@ an error that names the width.
 
 The integrator reads each device once a step, so the spline is not evaluated through scipy at
 run time. Each knot cell that a run reaches is turned once into its bicubic polynomial, and the
-right-hand side works on plain floats with a small Gaussian elimination for the node charges.
+right-hand side, with a small Gaussian elimination for the node charges, is compiled with numba
+(`leantrace/wires/kernel.py`). The compiled functions take the same floating-point operations in
+the same order as the Python they replaced, without fast-math, and give the same numbers to the
+last bit: `tests/test_kernel.py` holds the table reads, node currents and right-hand side of
+mux2_1 on unequal test tables against that Python, and every waveform of the wires bench at
+tt 150 C 1000 um and ss 27 C 100 um (180 integrations each, cached reference decks) hashed the
+same before and after the change, in a one-off script run on commit c2e7606's parent and on
+c2e7606. The bench's time at the first of these points fell from 14.8 s to 7.1 s of one core
+(8 to 10 s more the first time, while numba compiles into `leantrace/wires/__pycache__`).
 The polynomials give the spline's values to 1e-12
 (`tests/test_drive.py::test_cell_polynomials_match_their_splines`). Against the earlier evaluation
 through scipy and numpy, the bench's printed ratios at the 24 wires points moved by at most
