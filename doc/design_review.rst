@@ -302,7 +302,9 @@ Round 4
        8 s on two cores, the keeper bench about 3.5 core-minutes and its fault 38 s, and the device
        sample 6.5 minutes more than before for the 27 keeper-width cards. With the Liberty and paths
        lines, ``.ci/run`` on a clean clone of 9b5cb43 took 73 min 56 s on two cores, past the plan's
-       46 minutes and CI's 60 (the README gives the steps). This finding is not closed.
+       46 minutes and CI's 60 (the README gives the steps). With the compiled node equations
+       and the batched Jacobian, a clean clone of c0cb25c took 58 min 30 s on two cores: within
+       60 minutes, past 46. This finding is not closed.
 
 
 Found while building keeper sizing

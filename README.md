@@ -36,6 +36,15 @@ pending list and its own duration. pytest runs on one core, so `make test` runs 
 device sample and the Liberty corner (`make -j2 unit-tests sample-devices sample-liberty`), and
 all three must pass before the other steps start.
 
+On a clean clone of commit c0cb25c with an empty HOME and an empty cache, held to cores 2 and 3
+of this machine with `taskset -c 2,3` and the other cores idle, `.ci/run` passed in 58 min 30 s
+on 2026-12-24, SIGNOFF PASS for both configurations: pytest 699 s (684 tests), the device sample
+1337 s, the Liberty corner 909 s, the wires sample 120 s, spec rows 884 s, faults 446 s, and
+signoff's Liberty checks with the paths bench 229 s. Against 9b5cb43 below, the driver model's
+node equations are compiled with numba (`leantrace/wires/kernel.py`, the same waveforms to the
+last bit) and the fit's forward differences evaluate their moved cards together (the same cards
+in every digit). This is within CI's 60 minutes and still past the plan's 46.
+
 On a clean clone of commit 9b5cb43 (Liberty and whole paths) with an empty HOME and an empty
 cache, held to two cores of this machine with `taskset -c 2,3` (so `nproc` gives 2), `.ci/run`
 passed in 73 min 56 s on 2026-12-24, ending in SIGNOFF PASS for both configurations. For its

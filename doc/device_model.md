@@ -76,7 +76,7 @@ reads them.
 | VTH0 | peak-gm extrapolation on the training points of the VDS = 0.05 V sweep, less 0.025 V |
 | training set | every point of the training curves that is not held out, less the body-sweep points more than 0.15 V below VTH0, thinned to every second point in deck order |
 | start | a card at the fit temperature nearest 27 C, fitted with lmfit: least squares on log current, then the weighted stage below, 3000 residual evaluations each at most (lmfit counts those of the finite-difference Jacobian too) |
-| joint fit | from that card moved to 300 K with VTH0's slope, every fit temperature at once, the same two stages with a Jacobian built from each temperature's card, 120 evaluations each at most |
+| joint fit | from that card moved to 300 K with VTH0's slope, every fit temperature at once, the same two stages with a Jacobian built from each temperature's card by forward differences, 120 evaluations each at most |
 | second start | a card that misses its own training points above VTH0 by more than 2.5% is fitted again from the fit temperature next nearest 27 C, and the better of the two is kept |
 | weighted stage | log residuals above VTH0 - 0.05 V in units of 5% raised to the 8th power, and a plain residual at weight 0.3 below |
 
@@ -85,6 +85,12 @@ there also carries the reverse-biased source-bulk junction current (a flat floor
 with a sign change of the source current on the cold corners), which the channel model does not
 describe. No judged point is among them. Thinning halves the fit's time, and the held-out figures
 did not move on the dense probes that chose the model.
+
+The forward differences of the joint fit evaluate the 31 moved cards of a temperature together,
+as one array with a row a card, which gives the same numbers as moving one card at a time
+(`tests/test_fit.py::test_batched_jacobian_equals_one_card_at_a_time`). Two cards refitted with
+commit c0cb25c, nfet_01v8 tt 1 um and pfet_01v8_hvt ff 0.55 um, equal their cached cards from
+the code before it in every digit, and the second took 20.1 s of one core against 25.9 s.
 
 A card is cached in build/cards/ under the SHA-256 of the fit code, the seed and the numbers of
 every sweep table it reads, so each benchmark of one `signoff run` reads a card that was fitted
