@@ -1,5 +1,7 @@
 """Compiled node equations against their Python form, to the last bit"""
 
+from bisect import bisect_right
+
 import numpy as np
 import pytest
 
@@ -29,6 +31,33 @@ class Cards:
         return Surface(width * (1.7 if device.startswith("p") else 1.0))
 
 
+def python_table_read(table, vgs, vds, vsb):
+    """The Python read of a DeviceTable that kernel.table_current replaced."""
+    gate_knots, drain_knots = table._gate_knots, table._drain_knots
+
+    def read(k, vgs, vds):
+        i = min(max(bisect_right(gate_knots, vgs) - 1, 3), len(gate_knots) - 5)
+        j = min(max(bisect_right(drain_knots, vds) - 1, 3), len(drain_knots) - 5)
+        first, second, third, fourth = table._cell(k, i, j)
+        u = vgs - gate_knots[i]
+        w = vds - drain_knots[j]
+        return (((((first[0] * w + first[1]) * w + first[2]) * w + first[3]) * u
+                 + ((second[0] * w + second[1]) * w + second[2]) * w + second[3]) * u
+                + ((third[0] * w + third[1]) * w + third[2]) * w + third[3]) * u \
+            + ((fourth[0] * w + fourth[1]) * w + fourth[2]) * w + fourth[3]
+
+    low_gate, high_gate, high_drain, high_body = table._limits
+    vgs = min(max(vgs, low_gate), high_gate)
+    vds = min(max(vds, 0.0), high_drain)
+    place = min(max(vsb, 0.0), high_body) / drive.BODY_STEP
+    k = int(place)
+    share = place - k
+    low = read(k, vgs, vds)
+    if share == 0.0:
+        return low
+    return low + share * (read(k + 1, vgs, vds) - low)
+
+
 def python_node_currents(model, states, vin):
     """The Python node currents that kernel.node_currents replaced."""
     volts = list(states) + [vin] + list(model._fixed_volts)
@@ -42,7 +71,7 @@ def python_node_currents(model, states, vin):
         else:
             vgs = volts[high] - volts[item.gate]
             vsb = volts[item.body] - volts[high]
-        current = item.group.fingers * item.table(vgs, volts[high] - volts[low], vsb)
+        current = item.group.fingers * python_table_read(item.table, vgs, volts[high] - volts[low], vsb)
         into[high] -= current
         into[low] += current
     return into[:len(states)]
@@ -123,15 +152,18 @@ def test_table_reads_equal_the_python_table(model):
     compiled = model.compiled
     table = model.groups[0].table
     index = next(k for k, known in enumerate(compiled.sources) if known is table)
+    assert len(compiled.sources) > 1 and index >= 0
     gates, drains, bodies = table.gates, table.drains, table.bodies
     # off the grid in both axes, in the last knot cells, between body biases, and beyond the table
     points = [(0.733, 1.217, 0.37), (gates[-2] + 0.011, drains[-2] + 0.013, bodies[-1] - 0.03),
               (gates[0] + 0.007, drains[0] + 0.003, 0.0), (1.405, 0.061, 1.05), (5.0, 5.0, 5.0), (-5.0, -1.0, -1.0)]
     for vgs, vds, vsb in points:
         found = compiled.call(kernel.table_current, *compiled.tables, index, vgs, vds, vsb, compiled.need)
-        expected = table(vgs, vds, vsb)
+        expected = python_table_read(table, vgs, vds, vsb)
         print(f"VGS {vgs:.3f} VDS {vds:.3f} VSB {vsb:.3f}: kernel {found!r}, Python {expected!r}")
         assert found == expected
+        # the table read alone gives the same number
+        assert table(vgs, vds, vsb) == expected
 
 
 def test_node_currents_equal_the_python_form(model):
@@ -178,7 +210,7 @@ def test_a_cell_is_formed_once_named():
     assert compiled.need[0] == 0 and compiled.need[1] == 0
     found = compiled.call(kernel.table_current, *compiled.tables, 0, 0.9, 0.9, 0.0, compiled.need)
     assert compiled.formed.sum() == 1
-    assert found == compiled.sources[0](0.9, 0.9, 0.0)
+    assert found == python_table_read(compiled.sources[0], 0.9, 0.9, 0.0)
 
 
 def test_a_call_that_never_stops_needing_cells_fails():

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-from bisect import bisect_right
 from dataclasses import dataclass, field
 from functools import cached_property, lru_cache
 
@@ -82,7 +81,7 @@ class DeviceTable:
     the currents smooth, which the stiff integrator needs to take long steps.
 
     A call is made once a device per step of the integrator, so each spline is read through the
-    bicubic polynomial of its knot cell, formed when the cell is first reached."""
+    bicubic polynomial of its knot cell, formed when the cell is first reached (Compiled.call)."""
 
     def __init__(self, card: card_model.Card, temp: float, vdd: float):
         self.gates = np.arange(-TABLE_MARGIN, vdd + TABLE_MARGIN + 1e-9, TABLE_STEP)
@@ -103,7 +102,6 @@ class DeviceTable:
         self._gate_knots, self._drain_knots = gate_knots.tolist(), drain_knots.tolist()
         self._limits = (float(self.gates[0]), float(self.gates[-1]), float(self.drains[-1]),
                         float(self.bodies[-1]) - 1e-12)
-        self._cells: dict[tuple[int, int, int], tuple[tuple[float, ...], ...]] = {}
 
     def _cell(self, k: int, i: int, j: int) -> tuple[tuple[float, ...], ...]:
         """Bicubic coefficients of spline k on knot cell (i, j), [gate power][drain power]."""
@@ -114,32 +112,14 @@ class DeviceTable:
         found = gate_basis.T @ coefficients @ drain_basis
         return tuple(tuple(row) for row in found)
 
-    def _read(self, k: int, vgs: float, vds: float) -> float:
-        gate_knots, drain_knots = self._gate_knots, self._drain_knots
-        i = min(max(bisect_right(gate_knots, vgs) - 1, 3), len(gate_knots) - 5)
-        j = min(max(bisect_right(drain_knots, vds) - 1, 3), len(drain_knots) - 5)
-        cell = self._cells.get((k, i, j))
-        if cell is None:
-            cell = self._cells[(k, i, j)] = self._cell(k, i, j)
-        u = vgs - gate_knots[i]
-        w = vds - drain_knots[j]
-        first, second, third, fourth = cell
-        return (((((first[0] * w + first[1]) * w + first[2]) * w + first[3]) * u
-                 + ((second[0] * w + second[1]) * w + second[2]) * w + second[3]) * u
-                + ((third[0] * w + third[1]) * w + third[2]) * w + third[3]) * u \
-            + ((fourth[0] * w + fourth[1]) * w + fourth[2]) * w + fourth[3]
+    @cached_property
+    def _alone(self) -> Compiled:
+        return Compiled.of_tables([self])
 
     def __call__(self, vgs: float, vds: float, vsb: float) -> float:
-        low_gate, high_gate, high_drain, high_body = self._limits
-        vgs = min(max(vgs, low_gate), high_gate)
-        vds = min(max(vds, 0.0), high_drain)
-        place = min(max(vsb, 0.0), high_body) / BODY_STEP
-        k = int(place)
-        share = place - k
-        low = self._read(k, vgs, vds)
-        if share == 0.0:
-            return low
-        return low + share * (self._read(k + 1, vgs, vds) - low)
+        """The current at one bias, read through kernel.table_current as the integrator reads it."""
+        alone = self._alone
+        return alone.call(kernel.table_current, *alone.tables, 0, float(vgs), float(vds), float(vsb), alone.need)
 
 
 @dataclass
@@ -179,11 +159,20 @@ class Compiled:
             if (other._gate_knots != first._gate_knots or other._drain_knots != first._drain_knots
                     or other._limits != first._limits or len(other.splines) != len(first.splines)):
                 raise DriveError(f"{model.driver.name}: device tables on different grids")
+        return cls.of_tables(sources, np.array(rows, dtype=np.int64),
+                             np.array([float(item.group.fingers) for item in model.groups]))
+
+    @classmethod
+    def of_tables(cls, sources: list[DeviceTable], groups: np.ndarray | None = None,
+                  fingers: np.ndarray | None = None) -> Compiled:
+        """Arrays for tables on one grid; no device group where groups is None."""
+        first = sources[0]
         shape = (len(sources), len(first.splines), len(first._gate_knots) - 1, len(first._drain_knots) - 1)
         # np.empty leaves the pages untouched until a cell is formed, so the array costs only
         # the cells the integration reaches
-        return cls(np.array(rows, dtype=np.int64), np.array([float(item.group.fingers) for item in model.groups]),
-                   sources, np.empty(shape + (4, 4)), np.zeros(shape, dtype=np.bool_),
+        return cls(np.zeros((0, 6), dtype=np.int64) if groups is None else groups,
+                   np.zeros(0) if fingers is None else fingers,
+                   list(sources), np.empty(shape + (4, 4)), np.zeros(shape, dtype=np.bool_),
                    np.array(first._gate_knots), np.array(first._drain_knots), np.array(first._limits))
 
     @property

@@ -2,10 +2,10 @@
 
 The integrator calls the node equations of drive._integrate a few hundred times for each edge
 and load, so they are compiled here with numba. Each function takes the same floating-point
-operations in the same order as the Python it replaced (DeviceTable.__call__ and _read, the
-model's node currents, NodeCaps.matrix_values and input_values, and the elimination of
-drive._solve), and numba compiles without fast-math, so the waveforms agree to the last bit.
-tests/test_kernel.py holds each function against that Python form.
+operations in the same order as the Python it replaced (the device-table read, the model's node
+currents, NodeCaps.matrix_values and input_values, and the elimination of drive._solve), and
+numba compiles without fast-math, so the waveforms agree to the last bit. tests/test_kernel.py
+holds each function against that Python form, which it keeps as its reference.
 
 A table cell whose bicubic polynomial has not been formed yet is not formed here: the call
 stops, names the cell in `need`, and drive.Compiled.call forms it with DeviceTable._cell, the

@@ -37,7 +37,8 @@ device sample and the Liberty corner (`make -j2 unit-tests sample-devices sample
 all three must pass before the other steps start.
 
 On a clean clone of commit c0cb25c with an empty HOME and an empty cache, held to cores 2 and 3
-of this machine with `taskset -c 2,3` and the other cores idle, `.ci/run` passed in 58 min 30 s
+of this machine with `taskset -c 2,3`, with nothing heavier than file edits and one `duplicates`
+run on the other cores, `.ci/run` passed in 58 min 30 s
 on 2026-12-24, SIGNOFF PASS for both configurations: pytest 699 s (684 tests), the device sample
 1337 s, the Liberty corner 909 s, the wires sample 120 s, spec rows 884 s, faults 446 s, and
 signoff's Liberty checks with the paths bench 229 s. Against 9b5cb43 below, the driver model's

@@ -89,7 +89,7 @@ did not move on the dense probes that chose the model.
 The forward differences of the joint fit evaluate the 31 moved cards of a temperature together,
 as one array with a row a card, which gives the same numbers as moving one card at a time
 (`tests/test_fit.py::test_batched_jacobian_equals_one_card_at_a_time`). Two cards refitted with
-commit c0cb25c, nfet_01v8 tt 1 um and pfet_01v8_hvt ff 0.55 um, equal their cached cards from
+the fit code of commit c0cb25c, nfet_01v8 tt 1 um and pfet_01v8_hvt ff 0.55 um, equal their cached cards from
 the code before it in every digit, and the second took 20.1 s of one core against 25.9 s.
 
 A card is cached in build/cards/ under the SHA-256 of the fit code, the seed and the numbers of

@@ -47,11 +47,13 @@ run time. Each knot cell that a run reaches is turned once into its bicubic poly
 right-hand side, with a small Gaussian elimination for the node charges, is compiled with numba
 (`leantrace/wires/kernel.py`). The compiled functions take the same floating-point operations in
 the same order as the Python they replaced, without fast-math, and give the same numbers to the
-last bit: `tests/test_kernel.py` holds the table reads, node currents and right-hand side of
-mux2_1 on unequal test tables against that Python, and every waveform of the wires bench at
-tt 150 C 1000 um and ss 27 C 100 um (180 integrations each, cached reference decks) hashed the
-same before and after the change, in a one-off script run on commit c2e7606's parent and on
-c2e7606. The bench's time at the first of these points fell from 14.8 s to 7.1 s of one core
+last bit: `tests/test_kernel.py` keeps that Python as its reference and holds the table reads,
+node currents and right-hand side of mux2_1 on unequal test tables against it. A device table
+read on its own (`DeviceTable.__call__`) goes through the same compiled read. Every waveform of
+the wires bench at tt 150 C 1000 um and ss 27 C 100 um (180 integrations each, cached reference
+decks) hashed the same before and after the change, in a one-off script run on the code of
+commit c2e7606's parent and of c2e7606; the tt point hashed the same again after the table read
+moved into the kernel. The bench's time at the first of these points fell from 14.8 s to 7.1 s of one core
 (8 to 10 s more the first time, while numba compiles into `leantrace/wires/__pycache__`).
 The polynomials give the spline's values to 1e-12
 (`tests/test_drive.py::test_cell_polynomials_match_their_splines`). Against the earlier evaluation
