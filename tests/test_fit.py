@@ -385,6 +385,24 @@ def test_batched_jacobian_equals_one_card_at_a_time(synthetic):
     assert np.array_equal(rows[0], error) and np.array_equal(rows[1], data.residual(values * 1.01))
 
 
+def test_chain_through_temperature_equals_the_resolve_jacobian():
+    rng = np.random.default_rng(4)
+    block = rng.normal(size=(7, len(model.NAMES)))
+    for temp in (-40.0, 27.0, 150.0):
+        found = fit._through_temperature(block, temp)
+        print(f"{temp:g} C: largest difference {np.max(np.abs(found - block @ model.resolve_jacobian(temp))):.1e}")
+        assert np.allclose(found, block @ model.resolve_jacobian(temp), rtol=1e-15, atol=1e-15)
+
+
+def test_line_slope_by_hand():
+    # VTH0 falling 0.6 mV a kelvin over the four fit temperatures, in T/T0 - 1
+    x = [(temp + 273.15) / 300 - 1 for temp in (-40.0, 27.0, 110.0, 150.0)]
+    y = [0.8 - 0.18 * value for value in x]
+    print(f"slope {fit._line_slope(x, y):.12f} V per unit of T/T0")
+    assert fit._line_slope(x, y) == pytest.approx(-0.18, rel=1e-12)
+    assert fit._line_slope([0.0, 1.0, 2.0], [1.0, 0.0, 5.0]) == pytest.approx(2.0, rel=1e-15)
+
+
 # real sweeps
 def test_real_fit_meets_limits_at_each_fit_temperature(nfet_sweeps, nfet_fit):
     bounds = characterise.Bounds.from_spec()

@@ -2,12 +2,12 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import least_squares
 
-from leantrace.devices import model, sweeps
+from leantrace.devices import kernel, model, solver, sweeps
 from leantrace.devices.sweeps import Points
 
 SEED = 1481
@@ -23,16 +23,15 @@ JUNCTION_MARGIN = 0.15
 # held-out figures unchanged on the dense probes.
 THINNING = 2
 
-# Second stage scale and band. Log residuals above VTH0 - 0.05 V are raised to the 8th power
-# (in units of 5 %) to pull the worst point down, and the rest keep a light plain weight so
-# IOFF stays anchored.
-MINIMAX_POWER = 8
+# Second stage scale and band. Log errors above VTH0 - 0.05 V (in units of 5 %) enter the cost
+# at the 8th power to pull the worst point down, and the rest keep a light plain weight so IOFF
+# stays anchored.
 MINIMAX_SCALE = 0.05
 MINIMAX_BAND = 0.05
 SUBTHRESHOLD_WEIGHT = 0.3
 
-# evaluation bounds of each stage: the one-temperature start, then the joint fit
-START_EVALUATIONS = 3000
+# residual evaluations of each stage: the one-temperature start, then the joint fit
+START_EVALUATIONS = 100
 JOINT_EVALUATIONS = 120
 DIFFERENCE_STEP = 1e-6
 
@@ -146,10 +145,8 @@ class Training:
     def residual(self, values) -> np.ndarray:
         """Log error of one card's parameters, or of several cards given as a matrix with a row a
         card (an error row each)."""
-        values = np.asarray(values, dtype=float)
-        columns = values.T[..., None] if values.ndim == 2 else values
         with np.errstate(all="ignore"):
-            error = model.log_current(columns, self.vgs, self.vds, self.vsb, self.temp) - self.log_current
+            error = model.log_current(values, self.vgs, self.vds, self.vsb, self.temp) - self.log_current
         # Send non-finite trial points far away so the optimiser steps back from them.
         return np.where(np.isfinite(error), error, 1e3)
 
@@ -160,17 +157,18 @@ def training(points: Points, temp: float, seed: int = SEED) -> Training:
     vth0 = extract_vth0(points, ~held & ~points.curve)
     train = training_mask(points, held, vth0)
     return Training(float(temp), vth0, points.vgs[train], points.vds[train], points.vsb[train],
-                    np.log(points.current[train]))
+                    kernel.log(points.current[train]))
 
 
 def _weigh(error: np.ndarray, near_on: np.ndarray, minimax: bool) -> tuple[np.ndarray, np.ndarray]:
     """Residuals of a stage and their derivative in the log error."""
     if not minimax:
         return error, np.ones_like(error)
+    # The 4th power is taken by products: numpy's power kernel follows the host.
     scaled = error / MINIMAX_SCALE
-    half = MINIMAX_POWER / 2
-    value = np.where(near_on, np.sign(scaled) * np.abs(scaled) ** half, scaled * SUBTHRESHOLD_WEIGHT)
-    slope = np.where(near_on, half * np.abs(scaled) ** (half - 1), SUBTHRESHOLD_WEIGHT) / MINIMAX_SCALE
+    square = scaled * scaled
+    value = np.where(near_on, scaled * np.abs(scaled) * square, scaled * SUBTHRESHOLD_WEIGHT)
+    slope = np.where(near_on, 4 * np.abs(scaled) * square, SUBTHRESHOLD_WEIGHT) / MINIMAX_SCALE
     return value, slope
 
 
@@ -213,27 +211,45 @@ def _start_values(data: Training) -> np.ndarray:
 
 
 def fit_one_temperature(data: Training, max_evaluations: int = START_EVALUATIONS) -> tuple[np.ndarray, list[Stage]]:
-    """A card at one temperature, the start of the joint fit, with lmfit's named parameters."""
-    # lmfit takes a second to import, and a bench that reads its cards from the cache never fits
-    import lmfit
-
+    """A card at one temperature, the start of the joint fit."""
     values = _start_values(data)
     lower, upper = _bounds(values[model.POSITION["log_beta"]])
-    parameters = lmfit.Parameters()
-    for name, value, low, high in zip(model.NAMES, np.clip(values, lower, upper), lower, upper):
-        parameters.add(name, value=value, min=low, max=high)
-
-    def card_values(trial: lmfit.Parameters) -> np.ndarray:
-        return np.array([trial[name].value for name in model.NAMES])
+    values = np.clip(values, lower, upper)
 
     stages = []
     for name, minimax in (("start log", False), ("start minimax", True)):
         def residual(trial):
-            return _weigh(data.residual(card_values(trial)), data.near_on, minimax)[0]
-        result = lmfit.minimize(residual, parameters, method="least_squares", x_scale="jac", max_nfev=max_evaluations)
-        stages.append(Stage(name, int(result.nfev), result.message))
-        parameters = result.params
-    return card_values(parameters), stages
+            return _weigh(data.residual(trial), data.near_on, minimax)[0]
+
+        def jacobian(trial):
+            error = data.residual(trial)
+            return _card_jacobian(data, trial, error) * _weigh(error, data.near_on, minimax)[1][:, None]
+
+        result = solver.minimise(residual, jacobian, values, lower, upper, max_evaluations)
+        stages.append(Stage(name, result.evaluations, result.message))
+        values = result.x
+    return values, stages
+
+
+def _line_slope(x: list[float], y: list[float]) -> float:
+    """Least-squares slope of y on x, summed in order."""
+    mean_x = math.fsum(x) / len(x)
+    mean_y = math.fsum(y) / len(y)
+    return (math.fsum((a - mean_x) * (b - mean_y) for a, b in zip(x, y))
+            / math.fsum((a - mean_x) * (a - mean_x) for a in x))
+
+
+def _through_temperature(block: np.ndarray, temp_c: float) -> np.ndarray:
+    """d(error) / d(base, slopes, mobility exponent) from d(error) / d(card at temp_c), the
+    product with model.resolve_jacobian written out so that no BLAS kernel forms it."""
+    tau = (temp_c + model.KELVIN) / model.T0_K
+    size = len(model.NAMES)
+    found = np.empty((block.shape[0], 2 * size))
+    found[:, :size] = block
+    for column, name in enumerate(model.SLOPED, start=size):
+        found[:, column] = block[:, model.POSITION[name]] * (tau - 1)
+    found[:, -1] = block[:, model.POSITION["log_beta"]] * -math.log(tau)
+    return found
 
 
 @dataclass
@@ -276,7 +292,7 @@ def training_error_pct(card: model.Card, data: list[Training]) -> float:
     for item in data:
         above = item.vgs > item.vth0
         if above.any():
-            error = np.abs(np.expm1(item.residual(card.at(item.temp))[above]))
+            error = np.abs(kernel.expm1(item.residual(card.at(item.temp))[above]))
             worst_seen = max(worst_seen, float(error.max()) * 100)
     return worst_seen
 
@@ -317,12 +333,11 @@ def _joint(data: list[Training], first: Training, max_evaluations: int) -> FitRe
     vector = np.zeros(2 * size)
     vector[:size] = start
     tau = (first.temp + model.KELVIN) / model.T0_K
-    slope = float(np.polyfit([(item.temp + model.KELVIN) / model.T0_K - 1 for item in data],
-                             [item.vth0 for item in data], 1)[0])
+    slope = _line_slope([(item.temp + model.KELVIN) / model.T0_K - 1 for item in data], [item.vth0 for item in data])
     exponent = model.MOBILITY_EXPONENT[0]
     vector[model.POSITION["vt0"]] -= slope * (tau - 1)
     vector[size + model.SLOPED.index("vt0")] = slope
-    vector[model.POSITION["log_beta"]] += exponent * np.log(tau)
+    vector[model.POSITION["log_beta"]] += exponent * math.log(tau)
     vector[-1] = exponent
 
     # joint bounds: the base may leave a one-temperature bound by half its span
@@ -334,7 +349,6 @@ def _joint(data: list[Training], first: Training, max_evaluations: int) -> FitRe
     lower[position], upper[position] = lower_one[position], upper_one[position]
     vector = np.clip(vector, lower, upper)
 
-    chains = [model.resolve_jacobian(item.temp) for item in data]
     near_on = np.concatenate([item.near_on for item in data])
 
     def values_at(trial, item):
@@ -348,17 +362,16 @@ def _joint(data: list[Training], first: Training, max_evaluations: int) -> FitRe
 
         def jacobian(trial):
             blocks = []
-            for item, chain in zip(data, chains):
+            for item in data:
                 values = values_at(trial, item)
                 error = item.residual(values)
                 slope_of = _weigh(error, item.near_on, minimax)[1]
-                blocks.append((_card_jacobian(item, values, error) * slope_of[:, None]) @ chain)
+                blocks.append(_through_temperature(_card_jacobian(item, values, error) * slope_of[:, None], item.temp))
             return np.vstack(blocks)
 
-        result = least_squares(residual, vector, jac=jacobian, bounds=(lower, upper), x_scale="jac",
-                               max_nfev=max_evaluations)
-        stages.append(Stage(f"{name} from {first.temp:g} C", int(result.nfev), result.message))
-        evaluations += int(result.nfev)
+        result = solver.minimise(residual, jacobian, vector, lower, upper, max_evaluations)
+        stages.append(Stage(f"{name} from {first.temp:g} C", result.evaluations, result.message))
+        evaluations += result.evaluations
         vector = result.x
         if not np.all(np.isfinite(vector)):
             raise FitError(f"stage {name} left non-finite parameters")

@@ -2,18 +2,19 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
+
+from leantrace.devices import kernel
 
 K_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
 T0_K = 300.0
 RANGE_C = (-40.0, 150.0)
 
-# Body potential of the square-root body term, held fixed; gamma, k2 and the body terms of
-# n and Abulk take up the rest of the body dependence.
-BODY_PHI = 0.8
+BODY_PHI = kernel.BODY_PHI
 
 # name: (start, lower, upper) of a card at one temperature
 PARAMETERS = {
@@ -67,78 +68,27 @@ def thermal_voltage(temp_c: float) -> float:
     return K_OVER_Q * (temp_c + KELVIN)
 
 
-def _floor(x, low, width=0.02):
-    """Smooth max(x, low), rounded over about width."""
-    return low + width * np.logaddexp(0.0, (x - low) / width)
-
-
-def _soft_min(x, top, delta):
-    """Smooth min(x, top), BSIM4's Vdseff."""
-    a = top - x - delta
-    return top - 0.5 * (a + np.sqrt(a * a + 4 * delta * top))
-
-
 def log_current(values, vgs, vds, vsb, temp_c: float) -> np.ndarray:
     """Log drain current of a card at one temperature, magnitudes in volts and amperes. values
-    holds the card's parameters in NAMES order; each may be a column of several cards, which
-    then broadcast against the bias points, a row a card."""
-    (vt0, gamma, k2, eta, eta_body, eta2, n0, n_body, n_drain, voff, mstar, log_cdep, log_beta,
-     abulk0, abulk_gate, abulk_body, esat_l, delta, vdsat_lambda, field0, ua, ub, uc, pclm, vclm, vclm_gate,
-     pdibl, vdibl, pdibl_body, rds_beta, prwg) = values
+    holds the card's parameters in NAMES order, or several cards as a matrix with a row a card,
+    which then gives a leading axis of one row a card. The equations are compiled in
+    leantrace.devices.kernel."""
+    cards = np.asarray(values, dtype=float)
+    if cards.shape[-1:] != (len(NAMES),) or cards.ndim > 2:
+        raise ValueError(f"a card holds {len(NAMES)} parameters, got an array of shape {cards.shape}")
     vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
-    ut = thermal_voltage(temp_c)
-
-    # threshold (3.2) with a square-root body term, and the slope factor
-    root = np.sqrt(BODY_PHI + vsb)
-    root0 = np.sqrt(BODY_PHI)
-    vth = vt0 + gamma * (root - root0) + k2 * vsb - (eta + eta_body * vsb) * vds - eta2 * vds ** 2
-    n = _floor(n0 + n_body * (root0 / root - 1) + n_drain * vds, 0.5)
-    nut = n * ut
-
-    # effective overdrive, BSIM4's Vgsteff
-    mstar = np.minimum(np.maximum(mstar, 0.02), 0.98)
-    overdrive = vgs - vth
-    numerator = nut * np.logaddexp(0.0, mstar * overdrive / nut)
-    denominator = mstar + n * np.exp(np.minimum(log_cdep - (1 - mstar) * (overdrive - voff) / nut, 600.0))
-    veff = numerator / denominator
-
-    # bulk charge, mobility and saturation velocity
-    abulk = _floor(1 + (root0 / root) * (abulk0 + abulk_gate * veff) / _floor(1 + abulk_body * vsb, 0.1), 0.1)
-    # The vertical field follows BSIM4's (Vgsteff + 2 Vth), with the constant part of 2 Vth fitted
-    # on its own, because the card's vt0 can go below zero on the low-threshold devices.
-    field = veff + 2 * (vth - vt0) + field0
-    mobility = _floor(1 + (ua + uc * vsb) * field + ub * field ** 2, 0.1)
-    esat = _floor(esat_l, 0.01, 1e-3)
-    esat_eff = esat * mobility
-
-    # saturation voltage with source-drain resistance, BSIM4 with its lambda
-    vgst2 = veff + 2 * ut
-    lam = np.minimum(np.maximum(vdsat_lambda, 0.1), 1.9)
-    rds = _floor(rds_beta, 0.0, 1e-4) / _floor(1 + prwg * veff, 0.1)
-    rv = rds * esat / 2
-    a = abulk ** 2 * rv + (1 / lam - 1) * abulk
-    b = -(vgst2 * (2 / lam - 1) + abulk * esat_eff + 3 * abulk * vgst2 * rv)
-    c = vgst2 * esat_eff + 2 * vgst2 ** 2 * rv
-    vdsat = 2 * c / (-b + np.sqrt(np.maximum(b * b - 4 * a * c, 0.0)))
-    vdseff = _soft_min(vds, vdsat, _floor(delta, 1e-4, 1e-4))
-
-    # drain current below saturation, then the resistance
-    core = (veff * vdseff * _floor(1 - abulk * vdseff / (2 * vgst2), 1e-3, 1e-4)
-            / (mobility * (1 + vdseff / esat_eff)))
-    core = core / (1 + rds * core / np.maximum(vdseff, 1e-12))
-
-    # output conductance beyond saturation
-    beyond = vds - vdseff
-    clm = 1 + _floor(pclm, 0.0, 1e-4) * np.log1p(beyond / (_floor(vclm, 1e-3, 1e-4) * _floor(1 + vclm_gate * veff, 0.05, 0.005)))
-    dibl = 1 + _floor(pdibl, 0.0, 1e-4) * _floor(1 + pdibl_body * vsb, 0.0, 0.005) * beyond / (_floor(vdibl, 1e-3, 1e-4) + veff)
-    return log_beta + np.log(core) + np.log(clm * dibl)
+    shape = vgs.shape
+    found = kernel.log_currents(np.ascontiguousarray(cards.reshape(-1, len(NAMES))),
+                                *(np.ascontiguousarray(value).ravel() for value in (vgs, vds, vsb)),
+                                thermal_voltage(temp_c))
+    return found.reshape(shape) if cards.ndim == 1 else found.reshape((cards.shape[0],) + shape)
 
 
 def resolve(base, slopes, mobility_exponent: float, temp_c: float) -> np.ndarray:
     """Parameters at one temperature: the base at T0 plus each slope times (T/T0 - 1)."""
     tau = (temp_c + KELVIN) / T0_K
     values = np.array(base, dtype=float) + np.insert(np.asarray(slopes, dtype=float), POSITION["log_beta"], 0.0) * (tau - 1)
-    values[POSITION["log_beta"]] -= mobility_exponent * np.log(tau)
+    values[POSITION["log_beta"]] -= mobility_exponent * math.log(tau)
     return values
 
 
@@ -150,7 +100,7 @@ def resolve_jacobian(temp_c: float) -> np.ndarray:
     matrix[:, :size] = np.eye(size)
     for column, name in enumerate(SLOPED, start=size):
         matrix[POSITION[name], column] = tau - 1
-    matrix[POSITION["log_beta"], -1] = -np.log(tau)
+    matrix[POSITION["log_beta"], -1] = -math.log(tau)
     return matrix
 
 
@@ -177,7 +127,7 @@ class Card:
         return resolve(self.base, self.slopes, self.mobility_exponent, temp_c)
 
     def current(self, vgs, vds, vsb, temp_c: float) -> np.ndarray:
-        return np.exp(log_current(self.at(temp_c), vgs, vds, vsb, temp_c))
+        return kernel.exp(log_current(self.at(temp_c), vgs, vds, vsb, temp_c))
 
     @property
     def kappa(self) -> float:

@@ -23,7 +23,11 @@ thesis (Section 3.7.1) and holds the widths and the unity-gain noise against ngs
 ## Set-up and use
 
 You need a Debian machine with ngspice 45, OpenSTA (`sta`), Yosys, the `signoff` command and
-the sky130A kit in `$PDK_ROOT`, and Python 3.11 with access to PyPI. Two commands do all the
+the sky130A kit in `$PDK_ROOT`, and Python 3.11 with access to PyPI. The kit is built on numpy,
+scipy, pandas, matplotlib, numba and pytest. The statement of work also names lmfit, which the
+device fit no longer uses: its bounded parameters pass through numpy's arcsin and its optimisers
+through scipy's OpenBLAS solves, whose last bits follow the host, and the fit must give the same
+card on every host (see [doc/device_model.md](doc/device_model.md)). Two commands do all the
 set-up on a fresh machine:
 
 | Command | What it does |
@@ -151,6 +155,10 @@ out of its CSV and stands in `signoff/pending` as `left-out:devices/DEVICE/PROCE
 `left-out:law/DEVICE/PROCESS/TEMP` for the law, with its measured error. The devices bench
 leaves it out of the gated figure, and fails if a listed part meets both limits or if nothing is
 left to judge.
+
+The card's equations and the least-squares steps are compiled in fixed-order arithmetic, with
+every exp and log from the C library, so the kernels that numpy and OpenBLAS pick on a host move
+no digit of a card.
 
 `--held-out-seed N` draws the quarter with another seed and fits the cards again for that
 training set. Such a run names its seed in the report, writes to `results/seed-N/` unless

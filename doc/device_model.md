@@ -75,8 +75,8 @@ reads them.
 | held-out quarter | a quarter of the training curves' points, drawn with seed 1481, and always the ID0 and IOFF points |
 | VTH0 | peak-gm extrapolation on the training points of the VDS = 0.05 V sweep, less 0.025 V |
 | training set | every point of the training curves that is not held out, less the body-sweep points more than 0.15 V below VTH0, thinned to every second point in deck order |
-| start | a card at the fit temperature nearest 27 C, fitted with lmfit: least squares on log current, then the weighted stage below, 3000 residual evaluations each at most (lmfit counts those of the finite-difference Jacobian too) |
-| joint fit | from that card moved to 300 K with VTH0's slope, every fit temperature at once, the same two stages with a Jacobian built from each temperature's card by forward differences, 120 evaluations each at most |
+| start | a card at the fit temperature nearest 27 C: least squares on log current, then the weighted stage below, 100 residual evaluations each at most |
+| joint fit | from that card moved to 300 K with VTH0's slope, every fit temperature at once, the same two stages, 120 residual evaluations each at most |
 | second start | a card that misses its own training points above VTH0 by more than 2.5% is fitted again from the fit temperature next nearest 27 C, and the better of the two is kept |
 | weighted stage | log residuals above VTH0 - 0.05 V in units of 5% raised to the 8th power, and a plain residual at weight 0.3 below |
 
@@ -86,11 +86,43 @@ with a sign change of the source current on the cold corners), which the channel
 describe. No judged point is among them. Thinning halves the fit's time, and the held-out figures
 did not move on the dense probes that chose the model.
 
-The forward differences of the joint fit evaluate the 31 moved cards of a temperature together,
-as one array with a row a card, which gives the same numbers as moving one card at a time
-(`tests/test_fit.py::test_batched_jacobian_equals_one_card_at_a_time`). Two cards refitted with
-the fit code of commit c0cb25c, nfet_01v8 tt 1 um and pfet_01v8_hvt ff 0.55 um, equal their cached cards from
-the code before it in every digit, and the second took 20.1 s of one core against 25.9 s.
+Every stage is the trust-region reflective method with the variables scaled by the Jacobian's
+column norms, as scipy's `least_squares` runs it, and its Jacobian comes from forward differences
+of each temperature's card. The 31 moved cards of a temperature are evaluated together, as one
+array with a row a card, which gives the same numbers as moving one card at a time
+(`tests/test_fit.py::test_batched_jacobian_equals_one_card_at_a_time`). Most stages end on
+their evaluation bound, so the card is wherever the bounded search stops.
+
+### The same card on every host
+
+A search that stops on its bound carries every last-bit difference of its arithmetic into the
+card, and the worst-point errors move in their second decimal. Two sources of such differences
+were found on this project's machine (AMD EPYC with AVX-512), each from a one-off run of the
+nfet_01v8 ff card of the earlier fit:
+
+| Setting | Current error at -40 C, quarter / curves (%) |
+|---|---|
+| the machine's own (OPENBLAS_CORETYPE=Haswell, numpy's AVX-512 kernels) | 1.82 / 1.88 |
+| numpy held to AVX2 (`NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL"`) | 1.80 / 1.81 |
+| OpenBLAS on its SkylakeX kernels (`OPENBLAS_CORETYPE=SkylakeX`) | 1.96 / 1.78 |
+
+numpy evaluates exp, log, log1p, expm1, arcsin and power with kernels of its own where the host
+has AVX-512, and with the C library's functions elsewhere, and the two differ in the last bit.
+scipy's `least_squares` forms its steps with OpenBLAS and LAPACK, whose kernels follow the host.
+The card's equations are therefore compiled with numba (`leantrace/devices/kernel.py`, no
+fast-math), so every transcendental comes from the C library, and the least-squares method is
+written out in `leantrace/devices/solver.py` with its QR factorisation, singular value
+decomposition and products in compiled loops of fixed order. The measured currents are taken to
+logarithms the same way, and the 8th power of the weighted stage is formed by products. On the
+same machine the CI sample's 51 cards came out equal to the last bit, and every row of its device
+table equal, with the machine's settings and with numpy held to AVX2 and OpenBLAS on SkylakeX
+together (one-off runs on 2026-12-24). `tests/test_card_kernel.py` fits a card twice, once with
+numpy's AVX-512 kernels barred, and requires the same bits. The C library itself picks an FMA
+variant of exp and log on hosts that have FMA, which every x86-64 host with AVX2 has.
+
+The solver gives scipy's solutions on the test problems of `tests/test_solver.py` to 1e-6, and on
+the pfet_01v8 tt card at 27 C its costs after 50, 100 and 200 evaluations were those of scipy to
+four digits. A card takes 12 to 35 s of one core, against 30 to 50 s before.
 
 A card is cached in build/cards/ under the SHA-256 of the fit code, the seed and the numbers of
 every sweep table it reads, so each benchmark of one `signoff run` reads a card that was fitted
