@@ -3,7 +3,7 @@
 import pytest
 
 from leantrace import cells
-from leantrace.wires import cellnet, drivers, network
+from leantrace.drivers import cellnet, drivers, network
 
 GARBLED = {
     "no subckt": ("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n", "no .subckt"),

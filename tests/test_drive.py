@@ -5,11 +5,12 @@ import math
 import numpy as np
 import pytest
 
-from leantrace.wires import drive, network, response
-from leantrace.wires.drive import DriverModel, GroupModel, Load
-from leantrace.wires.drivers import Driver
+from leantrace.drivers import drive, network
+from leantrace.drivers.drive import DriverModel, GroupModel, Load
+from leantrace.drivers.drivers import Driver
+from leantrace.drivers.nodecaps import BINS, NodeCaps
+from leantrace.wires import response
 from leantrace.wires.moments import PiModel
-from leantrace.wires.nodecaps import BINS, NodeCaps
 
 VDD = 1.8
 OHM = 10e3

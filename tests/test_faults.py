@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from leantrace.wires import cellnet
+from leantrace.drivers import cellnet
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = [fault for name in ("lean-trace", "liberty")

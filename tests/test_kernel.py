@@ -5,9 +5,9 @@ from bisect import bisect_right
 import numpy as np
 import pytest
 
-from leantrace.wires import drive, kernel, network
-from leantrace.wires.drivers import Driver
-from leantrace.wires.nodecaps import BINS, NodeCaps
+from leantrace.drivers import drive, kernel, network
+from leantrace.drivers.drivers import Driver
+from leantrace.drivers.nodecaps import BINS, NodeCaps
 
 VDD = 1.8
 

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from leantrace import spice
-from leantrace.wires import ladder, moments, pins, spef, study, technology, trees
+from leantrace.drivers import pins
+from leantrace.wires import ladder, moments, spef, study, technology, trees
 from leantrace.wires.response import Thresholds
 
 CASE = Path(__file__).parent / "cases" / "wires" / "line20_2000um_step.sp"

@@ -3,7 +3,8 @@
 import pytest
 
 from leantrace import spice
-from leantrace.wires import drivers, liberty, lumped
+from leantrace.drivers import drivers
+from leantrace.wires import liberty, lumped
 from leantrace.wires.response import Thresholds
 
 

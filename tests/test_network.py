@@ -2,7 +2,7 @@
 
 import pytest
 
-from leantrace.wires import cellnet, drivers, network
+from leantrace.drivers import cellnet, drivers, network
 
 
 def groups(net):

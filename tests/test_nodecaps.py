@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from leantrace.wires import drivers, network, nodecaps
+from leantrace.drivers import drivers, network, nodecaps
 
 INV_2 = drivers.driver("inv_2")
 CLKBUF_4 = drivers.driver("clkbuf_4")

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from leantrace import spice
-from leantrace.wires import liberty, pins, trees
+from leantrace.drivers import pins
+from leantrace.wires import liberty, trees
 
 # Fake cells on the kit's ports. The diode charges 1 fF on the rising input and holds it on the
 # falling one, so rise and fall differ by a known 1 fF.

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from leantrace import spice
-from leantrace.wires import drivers, liberty, reference, technology, trees
+from leantrace.drivers import drivers
+from leantrace.wires import liberty, reference, technology, trees
 from leantrace.wires.response import Thresholds
 
 CASE = Path(__file__).parent / "cases" / "wires" / "thresholds_30_70.lib"

@@ -5,8 +5,9 @@ from pathlib import Path
 import pytest
 
 from leantrace import spice
-from leantrace.wires import drivers, sta, technology, trees
-from leantrace.wires.drivers import Driver
+from leantrace.drivers import drivers
+from leantrace.drivers.drivers import Driver
+from leantrace.wires import sta, technology, trees
 from leantrace.wires.sta import StaError
 
 CASES = Path(__file__).parent / "cases" / "sta"

@@ -10,7 +10,7 @@ import pytest
 
 from leantrace import cells, spice
 from leantrace.devices import characterise
-from leantrace.wires import drive, drivers, nodecaps
+from leantrace.drivers import drive, drivers, nodecaps
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -62,7 +62,7 @@ def test_nand3_rise_fall_fault_swaps_the_currents(nand3, tmp_path):
     shutil.copytree(ROOT / "leantrace", copy / "leantrace")
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/nand3_rise_fall.patch")], cwd=copy,
                    check=True, capture_output=True)
-    probe = ("from leantrace.wires import drive, drivers, nodecaps; d = drivers.driver('nand3_2'); "
+    probe = ("from leantrace.drivers import drive, drivers, nodecaps; d = drivers.driver('nand3_2'); "
              "m = drive.build(d, drive.fit_cards('tt', drive.needs(d)), nodecaps.measure(d, 'tt', 27.0, 1.8), "
              "'tt', 27.0, 1.8); print(*m.drive_currents())")
     done = subprocess.run([sys.executable, "-c", probe], cwd=copy, capture_output=True, text=True, check=True,

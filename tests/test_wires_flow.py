@@ -3,7 +3,8 @@
 import pytest
 
 from leantrace import pending
-from leantrace.wires import driven, drivers, flow, study
+from leantrace.drivers import drivers
+from leantrace.wires import driven, flow, study
 
 INV_2 = drivers.driver("inv_2")
 CLKBUF_4 = drivers.driver("clkbuf_4")

@@ -9,7 +9,7 @@ from typing import Callable
 
 from leantrace import limits, spice
 from leantrace.domino import design, keeper, measure, noise
-from leantrace.wires import drive
+from leantrace.drivers import drive
 
 KEEPER_LIMITS = Path("signoff/keeper.limits.toml")
 NOISE_ROW = "keeper_noise_error"

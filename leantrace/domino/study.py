@@ -10,7 +10,8 @@ from typing import Callable
 from leantrace import spice
 from leantrace.devices import thesis
 from leantrace.domino import design, measure, model
-from leantrace.wires import drive, liberty
+from leantrace.drivers import drive
+from leantrace.wires import liberty
 
 RISE_S = 100e-12
 KEEPER_WIDTH = 1.0

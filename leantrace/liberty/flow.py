@@ -238,7 +238,8 @@ def second_route(corner: Corner, found: dict[str, characterise.Characterised], b
                  ) -> list[Route]:
     """Delays of the wire study's driver models into lumped loads against the written tables, by
     bilinear lookup, at the driver's own side state."""
-    from leantrace.wires import drive, drivers as wire_drivers, liberty as kit_liberty, nodecaps, response
+    from leantrace.drivers import drive, drivers as wire_drivers, nodecaps
+    from leantrace.wires import liberty as kit_liberty, response
 
     thresholds = kit_liberty.thresholds()
     routes = []

@@ -4,9 +4,10 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from leantrace.drivers import pins
+from leantrace.drivers.drive import DriveError, DriverModel, Load
 from leantrace.waveform import WaveformError
-from leantrace.wires import moments, pins, response
-from leantrace.wires.drive import DriveError, DriverModel, Load
+from leantrace.wires import moments, response
 from leantrace.wires.ladder import SLEWS_S
 from leantrace.wires.reference import EDGES, DriverReference
 from leantrace.wires.response import Thresholds

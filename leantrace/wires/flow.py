@@ -9,7 +9,8 @@ from typing import Callable
 
 from leantrace import pending, spice
 from leantrace.devices import catalog
-from leantrace.wires import drive, driven, drivers, liberty, nodecaps, pins, reference, study, technology, trees
+from leantrace.drivers import drive, drivers, nodecaps, pins
+from leantrace.wires import driven, liberty, reference, study, technology, trees
 
 # drivers whose models are built
 BUILT = ("inv_2", "clkbuf_4", "nand3_2", "a21oi_1", "mux2_1")

@@ -7,8 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from leantrace import cells, spice
-from leantrace.wires import driven, drivers, response
-from leantrace.wires.drive import DriverModel, Load
+from leantrace.drivers import drivers
+from leantrace.drivers.drive import DriverModel, Load
+from leantrace.wires import driven, response
 from leantrace.wires.ladder import SLEWS_S
 from leantrace.wires.reference import EDGES, OPPOSITE, DriverDeckError, _instance, driver_nodes, ports
 from leantrace.wires.response import Thresholds

@@ -8,7 +8,8 @@ from pathlib import Path
 from typing import Sequence
 
 from leantrace import cells, spice
-from leantrace.wires import drivers, moments, pins, technology, trees
+from leantrace.drivers import drivers, pins
+from leantrace.wires import moments, technology, trees
 from leantrace.wires.ladder import SLEWS_S, Timing, _label
 from leantrace.wires.response import Thresholds
 from leantrace.wires.trees import RCTree

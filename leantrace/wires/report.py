@@ -5,8 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from leantrace import pending
+from leantrace.drivers.drivers import driver as find_driver
 from leantrace.wires import driven, flow, lumped
-from leantrace.wires.drivers import driver as find_driver
 
 NAMES = {"pi": "pi-model", "d2m": "D2M", "elmore": "Elmore", "pin": "pin", "slew": "slew"}
 

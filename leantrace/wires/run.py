@@ -9,7 +9,8 @@ from pathlib import Path
 from typing import Callable
 
 from leantrace import pending, spice
-from leantrace.wires import drivers, flow, liberty, lumped, report, sta, study, technology, trees
+from leantrace.drivers import drivers
+from leantrace.wires import flow, liberty, lumped, report, sta, study, technology, trees
 
 Say = Callable[[str], None]
 

@@ -16,8 +16,8 @@ from pathlib import Path
 from typing import Iterable, Sequence
 
 from leantrace import spice
+from leantrace.drivers.drivers import DRIVERS, Driver, DriverError, driver
 from leantrace.wires import spef, technology, trees
-from leantrace.wires.drivers import DRIVERS, Driver, DriverError, driver
 from leantrace.wires.trees import RCTree
 
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"

@@ -9,8 +9,9 @@ from pathlib import Path
 
 
 from leantrace import spice
+from leantrace.drivers import pins
 from leantrace.waveform import Waveform, WaveformError
-from leantrace.wires import ladder, liberty, moments, pins, response, spef, technology, trees
+from leantrace.wires import ladder, liberty, moments, response, spef, technology, trees
 from leantrace.wires.ladder import DRIVE_OHM, Reference, Stimulus
 from leantrace.wires.response import Thresholds
 from leantrace.wires.trees import RCTree

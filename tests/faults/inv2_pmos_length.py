@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from leantrace import cells
-from leantrace.wires import cellnet
+from leantrace.drivers import cellnet
 
 CELL = "sky130_fd_sc_hd__inv_2"
 

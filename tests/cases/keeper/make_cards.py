@@ -7,7 +7,7 @@ import json
 import sys
 from pathlib import Path
 
-from leantrace.wires import drive
+from leantrace.drivers import drive
 
 PROCESS = "ff"
 WANTED = {("pfet_01v8_hvt", 0.55), ("pfet_01v8_hvt", 0.75), ("pfet_01v8_hvt", 0.999), ("pfet_01v8_hvt", 1.0),

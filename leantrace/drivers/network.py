@@ -4,9 +4,9 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from leantrace.wires import cellnet
-from leantrace.wires.cellnet import Cell, CellNetError, Transistor
-from leantrace.wires.drivers import Driver
+from leantrace.drivers import cellnet
+from leantrace.drivers.cellnet import Cell, CellNetError, Transistor
+from leantrace.drivers.drivers import Driver
 
 SUPPLY_LEVELS = {"VPWR": True, "VPB": True, "VGND": False, "VNB": False}
 

@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from leantrace import cells, spice
-from leantrace.wires import cellnet, network
-from leantrace.wires.drivers import Driver
+from leantrace.drivers import cellnet, network
+from leantrace.drivers.drivers import Driver
 
 RISE_S = 120e-12
 BINS = 6

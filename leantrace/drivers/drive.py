@@ -11,11 +11,12 @@ from scipy.interpolate import BSpline, PPoly, RectBivariateSpline
 
 from leantrace.devices import model as card_model
 from leantrace.devices.cards import CardSet
+from leantrace.drivers import kernel, network
+from leantrace.drivers.drivers import Driver
+from leantrace.drivers.nodecaps import BINS, NodeCaps
 from leantrace.waveform import Waveform
-from leantrace.wires import kernel, network, response
-from leantrace.wires.drivers import Driver
+from leantrace.wires import response
 from leantrace.wires.moments import PiModel
-from leantrace.wires.nodecaps import BINS, NodeCaps
 
 MAX_EVALUATIONS = 400_000
 MAX_SPANS = 5

@@ -46,7 +46,7 @@ run on the other cores, `.ci/run` passed in 58 min 30 s
 on 2026-12-24, SIGNOFF PASS for both configurations: pytest 699 s (684 tests), the device sample
 1337 s, the Liberty corner 909 s, the wires sample 120 s, spec rows 884 s, faults 446 s, and
 signoff's Liberty checks with the paths bench 229 s. Against 9b5cb43 below, the driver model's
-node equations are compiled with numba (`leantrace/wires/kernel.py`, the same waveforms to the
+node equations are compiled with numba (`leantrace/drivers/kernel.py`, the same waveforms to the
 last bit) and the fit's forward differences evaluate their moved cards together (the same cards
 in every digit). This is within CI's 60 minutes and still past the plan's 46.
 

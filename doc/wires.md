@@ -1,7 +1,7 @@
 # Driver models
 
 A driver model is the cell's own transistors, each carried by its device card, with the charge of
-each moving node measured in ngspice. This page gives the equations that `leantrace/wires/drive.py`
+each moving node measured in ngspice. This page gives the equations that `leantrace/drivers/drive.py`
 integrates and the measurements that feed them.
 
 ## Network
@@ -45,7 +45,7 @@ an error that names the width.
 The integrator reads each device once a step, so the spline is not evaluated through scipy at
 run time. Each knot cell that a run reaches is turned once into its bicubic polynomial, and the
 right-hand side, with a small Gaussian elimination for the node charges, is compiled with numba
-(`leantrace/wires/kernel.py`). The compiled functions take the same floating-point operations in
+(`leantrace/drivers/kernel.py`). The compiled functions take the same floating-point operations in
 the same order as the Python they replaced, without fast-math, and give the same numbers to the
 last bit: `tests/test_kernel.py` keeps that Python as its reference and holds the table reads,
 node currents and right-hand side of mux2_1 on unequal test tables against it. A device table
@@ -54,7 +54,7 @@ the wires bench at tt 150 C 1000 um and ss 27 C 100 um (180 integrations each, c
 decks) hashed the same before and after the change, in a one-off script run on the code of
 commit c2e7606's parent and of c2e7606; the tt point hashed the same again after the table read
 moved into the kernel. The bench's time at the first of these points fell from 14.8 s to 7.1 s of one core
-(8 to 10 s more the first time, while numba compiles into `leantrace/wires/__pycache__`).
+(8 to 10 s more the first time, while numba compiles into `leantrace/drivers/__pycache__`).
 The polynomials give the spline's values to 1e-12
 (`tests/test_drive.py::test_cell_polynomials_match_their_splines`). Against the earlier evaluation
 through scipy and numpy, the bench's printed ratios at the 24 wires points moved by at most
@@ -108,7 +108,7 @@ held only by leakage keeps its level.
 The pin waveform is sampled on a uniform grid and carried to each sink as the wire study does:
 through the two-pole transfer for the pi-model, or convolved with the lognormal whose median is
 D2M and whose mean is m1. Each sink pin carries the charge per volt that the sink cell takes up to
-its input delay threshold (`leantrace/wires/pins.py`, with the cell's output free), measured under
+its input delay threshold (`leantrace/drivers/pins.py`, with the cell's output free), measured under
 input ramps of 50, 100, 250, 500 and 1000 ps and read straight in the logarithm of the ramp. A
 slower ramp lets more of the sink's Miller charge in before the threshold. The first pass takes
 the 100 ps value, and the second the ramp that the first pass's pi-model sink slew gives. The
