@@ -30,7 +30,7 @@ test: setup
 	$(PYTHON) -m leantrace.cli wires --sample ci --jobs $(JOBS) --out build/ci
 	$(PYTHON) -m leantrace.cli domino --sample ci --jobs $(JOBS) --out build/ci
 	$(PYTHON) -m leantrace.cli keeper --sample ci --jobs $(JOBS) --out build/ci
-	$(PYTHON) -m leantrace.wires.sta check build/ci/wires/spef/*/*/*.spef
+	$(PYTHON) -m leantrace.sta check build/ci/wires/spef/*/*/*.spef
 	$(PYTHON) -m leantrace.consistency build/ci
 	signoff run signoff/lean-trace.toml
 	signoff run signoff/liberty.toml

@@ -127,7 +127,8 @@ def ring(args) -> int:
 
 
 def wires(args) -> int:
-    from leantrace.wires import liberty, run as wire_run, sta, technology, trees
+    from leantrace.sta import liberty, runner
+    from leantrace.wires import run as wire_run, technology, trees
 
     try:
         chosen = wire_run.points(args.tree, args.length, args.sample)
@@ -135,9 +136,9 @@ def wires(args) -> int:
         spice.provenance()
         technology.read()
         liberty.thresholds()
-        sta.sta_version()
+        runner.sta_version()
     except (spice.SpiceError, trees.TreeError, technology.TechnologyError, liberty.LibertyError,
-            sta.StaError, ValueError) as error:
+            runner.StaError, ValueError) as error:
         _progress(f"lean-trace: {error}")
         return 2
 
@@ -147,7 +148,7 @@ def wires(args) -> int:
     try:
         wire_run.execute(chosen, Path(args.out) if args.out else None, args.jobs, command, date, _progress,
                          args.sample, args.length)
-    except (spice.SpiceError, sta.StaError, trees.TreeError, ValueError, RuntimeError) as error:
+    except (spice.SpiceError, runner.StaError, trees.TreeError, ValueError, RuntimeError) as error:
         _progress(f"lean-trace wires failed: {error}")
         return 1
     _progress(f"lean-trace wires: {len(chosen)} trees and lengths in {time.monotonic() - start:.0f} s")

@@ -8,8 +8,8 @@ import pytest
 from leantrace import spice
 from leantrace.domino import design, measure
 from leantrace.domino.design import Device, Gate
-from leantrace.wires import liberty
-from leantrace.wires.response import Thresholds
+from leantrace.sta import liberty
+from leantrace.sta.liberty import Thresholds
 
 VDD = design.VDD
 GATE = design.gate(4, "nfet_01v8_lvt", 0.42)

@@ -9,7 +9,7 @@ import pytest
 from leantrace import cells as kit_cells, spice
 from leantrace.liberty import cells, characterise, flow, writer
 from leantrace.liberty.characterise import Characterised, Corner, Grid, Tables
-from leantrace.wires import liberty as kit_liberty
+from leantrace.sta import liberty as kit_liberty
 
 HOT = Corner("tt_150C_1v80", "tt", 1.8, 150.0)
 

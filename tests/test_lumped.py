@@ -4,8 +4,9 @@ import pytest
 
 from leantrace import spice
 from leantrace.drivers import drivers
-from leantrace.wires import liberty, lumped
-from leantrace.wires.response import Thresholds
+from leantrace.sta import liberty
+from leantrace.sta.liberty import Thresholds
+from leantrace.wires import lumped
 
 
 @pytest.mark.parametrize("name, falling_output", [("inv_2", "rise"), ("clkbuf_4", "fall")])

@@ -12,7 +12,8 @@ from leantrace.liberty.characterise import Corner
 from leantrace.paths import designs, flow, library, netlist, reference, report, timing, wires
 from leantrace.paths.flow import PathResult
 from leantrace.paths.timing import PathPin, StaPath, StaError
-from leantrace.wires import liberty as wire_liberty, moments, spef, technology
+from leantrace.sta import liberty as liberty_reader
+from leantrace.wires import moments, spef, technology
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "paths"
@@ -72,7 +73,7 @@ def test_two_inverters_against_hand_sum(build, layer, tmp_path):
     timed = timing.time_paths(LIB, TWO, found, parasitics, tmp_path, [TWO_KEY])
 
     def library_pin(edge):
-        found_pin = wire_liberty.pin_capacitance(INV_1, "A", LIB)
+        found_pin = liberty_reader.pin_capacitance(INV_1, "A", LIB)
         return found_pin.rise if edge == "rise" else found_pin.fall
 
     def elmore(net, load):

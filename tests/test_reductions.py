@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from leantrace import spice
+from leantrace.sta.liberty import Thresholds
 from leantrace.waveform import Waveform
 from leantrace.wires import moments, response, technology, trees
 from leantrace.wires.moments import PiModel
@@ -126,7 +127,7 @@ def test_single_pole_slew(rising):
     tau = 100e-12
     source = response.ramp(1.8, 0.0, rising, 0.0, 10 * tau)
     sink = response.through(source, moments.Poles((-1 / tau,), (1 / tau,), True))
-    found = response.slew(sink, 1.8, rising, response.Thresholds())
+    found = response.slew(sink, 1.8, rising, Thresholds())
     print(f"{'rising' if rising else 'falling'} slew {found * 1e12:.4f} ps, tau ln 4 {tau * math.log(4) * 1e12:.4f} ps")
     assert found == pytest.approx(tau * math.log(4), rel=1e-6)
 
@@ -160,7 +161,7 @@ def test_uniform_line_moments(segments):
 @pytest.mark.parametrize("shape", ["line20", "branch3"])
 def test_ramp_delay_moves_every_sink(shape):
     tree = trees.build(shape, 300.0, OHM_PER_UM, FARAD_PER_UM)
-    thresholds = response.Thresholds()
+    thresholds = Thresholds()
     full = thresholds.full_ramp(150e-12, True)
     assert full == pytest.approx(250e-12, rel=1e-12)
 

@@ -8,8 +8,9 @@ import pytest
 
 from leantrace import spice
 from leantrace.drivers import drivers
-from leantrace.wires import liberty, reference, technology, trees
-from leantrace.wires.response import Thresholds
+from leantrace.sta import liberty
+from leantrace.sta.liberty import Thresholds
+from leantrace.wires import reference, technology, trees
 
 CASE = Path(__file__).parent / "cases" / "wires" / "thresholds_30_70.lib"
 

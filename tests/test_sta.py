@@ -7,8 +7,9 @@ import pytest
 from leantrace import spice
 from leantrace.drivers import drivers
 from leantrace.drivers.drivers import Driver
+from leantrace.sta import check as spef_check, liberty as kit_liberty, runner
+from leantrace.sta.runner import StaError
 from leantrace.wires import sta, technology, trees
-from leantrace.wires.sta import StaError
 
 CASES = Path(__file__).parent / "cases" / "sta"
 
@@ -43,9 +44,9 @@ def replaced(lines, old, new, occurrence=0):
 @pytest.fixture
 def fresh_version():
     # clear the cached version on both sides so a faked PATH is seen and then forgotten
-    sta.sta_version.cache_clear()
+    runner.sta_version.cache_clear()
     yield
-    sta.sta_version.cache_clear()
+    runner.sta_version.cache_clear()
 
 
 # netlists
@@ -61,19 +62,19 @@ def test_netlists_use_the_kit_pins(build):
             for sink in net.sinks:
                 assert f"{sink.instance} (.A({tree})" in text
     print(sta.netlist(trees.build("branch3", 100.0, layer.ohm_per_um, layer.farad_per_um), drivers.driver("mux2_1")))
-    assert sta.cell_pins("sky130_fd_sc_hd__a21oi_1") == {"A1": "input", "A2": "input", "B1": "input", "Y": "output"}
-    assert sta.cell_pins("sky130_fd_sc_hd__buf_8") == {"A": "input", "X": "output"}
+    assert kit_liberty.cell_pins("sky130_fd_sc_hd__a21oi_1") == {"A1": "input", "A2": "input", "B1": "input", "Y": "output"}
+    assert kit_liberty.cell_pins("sky130_fd_sc_hd__buf_8") == {"A": "input", "X": "output"}
 
 
-@pytest.mark.parametrize("drv, message", [
-    (Driver("sky130_fd_sc_hd__inv_2", "A", "X"), "outputs"),
-    (Driver("sky130_fd_sc_hd__nand3_2", "A", "Y", (("B", 1),)), "ties"),
-    (Driver("sky130_fd_sc_hd__mux2_1", "A0", "X", (("S", 0), ("A1", 2))), "must be 0 or 1"),
-    (Driver("sky130_fd_sc_hd__inv_9", "A", "Y"), "no cell"),
+@pytest.mark.parametrize("drv, error, message", [
+    (Driver("sky130_fd_sc_hd__inv_2", "A", "X"), StaError, "outputs"),
+    (Driver("sky130_fd_sc_hd__nand3_2", "A", "Y", (("B", 1),)), StaError, "ties"),
+    (Driver("sky130_fd_sc_hd__mux2_1", "A0", "X", (("S", 0), ("A1", 2))), StaError, "must be 0 or 1"),
+    (Driver("sky130_fd_sc_hd__inv_9", "A", "Y"), kit_liberty.LibertyError, "no cell"),
 ])
-def test_netlist_refuses_pins_the_kit_lacks(build, drv, message):
+def test_netlist_refuses_pins_the_kit_lacks(build, drv, error, message):
     net = trees.build("line20", 100.0, 1.0, 1e-16)
-    with pytest.raises(StaError, match=message) as failure:
+    with pytest.raises(error, match=message) as failure:
         sta.netlist(net, drv)
     print(f"{drv.cell}: {failure.value}")
 
@@ -209,16 +210,16 @@ def test_missing_sta_fails(build, fresh_version, monkeypatch, tmp_path):
 
 
 def test_missing_liberty_fails(build, monkeypatch):
-    monkeypatch.setattr(sta, "LIBERTY", "sky130A/libs.ref/sky130_fd_sc_hd/lib/missing.lib")
-    with pytest.raises(StaError, match="no Liberty at .*missing.lib") as failure:
+    monkeypatch.setattr(kit_liberty, "LIBERTY", "sky130A/libs.ref/sky130_fd_sc_hd/lib/missing.lib")
+    with pytest.raises(kit_liberty.LibertyError, match="no Liberty file at .*missing.lib") as failure:
         sta.run_point(INV_2, "line20", 100.0)
     print(failure.value)
 
 
 def test_other_sta_version_fails(fresh_version, monkeypatch):
-    monkeypatch.setattr(sta, "VERSION", "9.9.9")
+    monkeypatch.setattr(runner, "VERSION", "9.9.9")
     with pytest.raises(StaError, match="reads the output of 9.9.9"):
-        sta.sta_version()
+        runner.sta_version()
 
 
 def test_hung_or_failed_sta_fails(build):
@@ -226,11 +227,11 @@ def test_hung_or_failed_sta_fails(build):
     hung = build / "hung.tcl"
     hung.write_text("while {1} {}\n")
     with pytest.raises(StaError, match="did not finish in 1 s"):
-        sta.run_sta(hung, timeout=1.0)
+        runner.run_sta(hung, timeout=1.0)
     failed = build / "failed.tcl"
     failed.write_text("exit 3\n")
     with pytest.raises(StaError, match="status 3"):
-        sta.run_sta(failed)
+        runner.run_sta(failed)
 
 
 # hand check against the Liberty table
@@ -255,7 +256,7 @@ def test_inv_2_arc_against_the_liberty_table(build):
     loads = (0.0043595800, 0.0128730000)
     cell_fall = ((0.0439276, 0.0689207), (0.0559354, 0.0961932))
     cell_rise = ((0.0750599, 0.1075488), (0.1145327, 0.1673453))
-    text = sta.liberty().read_text()
+    text = kit_liberty.kit().read_text()
     block = text[text.index('cell ("sky130_fd_sc_hd__inv_2")'):text.index('cell ("sky130_fd_sc_hd__inv_4")')]
     assert '"0.0248258000, 0.0307580000, 0.0439276000, 0.0689207000,' in block
     assert '"0.0262075000, 0.0354142000, 0.0559354000, 0.0961932000,' in block
@@ -294,7 +295,7 @@ def written_designs():
 
 def test_check_passes_written_spefs(build):
     paths = written_designs()
-    assert sta.check(paths) == paths
+    assert spef_check.check(paths) == paths
     print(f"sta read {len(paths)} SPEF files cleanly")
 
 
@@ -310,7 +311,7 @@ def test_check_fails_on_a_garbled_spef(build, garble, message):
     bad.write_text(garble(good.read_text()))
     bad.with_suffix(".v").write_text(good.with_suffix(".v").read_text())
     with pytest.raises(StaError, match=message) as failure:
-        sta.check([good, bad])
+        spef_check.check([good, bad])
     print(failure.value)
     assert str(bad) in str(failure.value) and f"{good}:" not in str(failure.value)
 
@@ -320,19 +321,19 @@ def test_check_fails_without_a_netlist_or_any_spef(build):
     lonely = good.parent / "lonely.spef"
     lonely.write_text(good.read_text())
     with pytest.raises(StaError, match="no netlist lonely.v"):
-        sta.check([lonely])
+        spef_check.check([lonely])
     with pytest.raises(StaError, match="no SPEF to check"):
-        sta.check([])
+        spef_check.check([])
 
 
 def test_check_output_with_a_partial_net_fails():
     # the annotation report of sta 3.1.0 for a *CAP entry on a node no net holds, less its warnings
     output = ("lean-trace: annotation\nFound 2 unannotated drivers.\n in\n sink1/Y\n"
               "Found 1 partially unannotated drivers.\n drv/Y\n  sink1/A\nlean-trace: end\n")
-    problems = sta._check_output(output)
+    problems = spef_check._check_output(output)
     print(problems)
     assert problems == ["parasitics reach only part of the net of drv/Y"]
-    assert sta._check_output(output.replace("Found 1 partially", "Found 0 partially").replace(" drv/Y\n  sink1/A\n", "")) == []
+    assert spef_check._check_output(output.replace("Found 1 partially", "Found 0 partially").replace(" drv/Y\n  sink1/A\n", "")) == []
 
 
 # faults in trees.py found while writing the SPEF check
@@ -354,5 +355,5 @@ def test_check_catches_a_nan_in_a_written_spef(build, tmp_path):
     parasitics.write_text(parasitics.read_text().replace("*RES\n1 drv:Y line20:1 4.5", "*RES\n1 drv:Y line20:1 nan"))
     assert " nan" in parasitics.read_text()
     with pytest.raises(StaError) as failure:
-        sta.check([parasitics])
+        spef_check.check([parasitics])
     print(failure.value)

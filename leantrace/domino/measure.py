@@ -11,7 +11,7 @@ import numpy as np
 from leantrace import spice
 from leantrace.domino import design
 from leantrace.domino.design import Device, Gate
-from leantrace.wires.response import Thresholds
+from leantrace.sta.liberty import Thresholds
 
 PREFIX = "sky130_fd_pr__"
 VDD = design.VDD

@@ -11,7 +11,7 @@ from leantrace import spice
 from leantrace.devices import thesis
 from leantrace.domino import design, measure, model
 from leantrace.drivers import drive
-from leantrace.wires import liberty
+from leantrace.sta import liberty
 
 RISE_S = 100e-12
 KEEPER_WIDTH = 1.0

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from leantrace import cells, spice
-from leantrace.wires.response import Thresholds
+from leantrace.sta.liberty import Thresholds
 from leantrace.wires.trees import BUF_8, INV_1, RCTree
 
 # list each cell with its input and output pins

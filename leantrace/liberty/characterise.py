@@ -11,7 +11,7 @@ import numpy as np
 
 from leantrace import cells as kit_cells, spice
 from leantrace.liberty.cells import Arc, Cell
-from leantrace.wires.response import Thresholds
+from leantrace.sta.liberty import Thresholds
 
 # the kit header's thresholds, as shares of the supply
 INPUT_SHARE = 0.5

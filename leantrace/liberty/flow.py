@@ -104,7 +104,7 @@ def commit() -> str:
 
 def check_thresholds(kit: Path | None = None) -> None:
     """The decks measure at fixed shares of the supply, which must be the kit header's."""
-    from leantrace.wires import liberty as kit_liberty
+    from leantrace.sta import liberty as kit_liberty
 
     found = kit_liberty.thresholds(kit)
     if found != characterise.THRESHOLDS:
@@ -239,7 +239,8 @@ def second_route(corner: Corner, found: dict[str, characterise.Characterised], b
     """Delays of the wire study's driver models into lumped loads against the written tables, by
     bilinear lookup, at the driver's own side state."""
     from leantrace.drivers import drive, drivers as wire_drivers, nodecaps
-    from leantrace.wires import liberty as kit_liberty, response
+    from leantrace.sta import liberty as kit_liberty
+    from leantrace.wires import response
 
     thresholds = kit_liberty.thresholds()
     routes = []

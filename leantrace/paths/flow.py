@@ -14,7 +14,8 @@ from leantrace.liberty import flow as liberty_flow
 from leantrace.liberty.characterise import THRESHOLDS, Corner
 from leantrace.paths import designs, netlist, reference, timing, wires
 from leantrace.paths.timing import StaPath
-from leantrace.wires import liberty as wire_liberty, technology
+from leantrace.sta import liberty as liberty_reader
+from leantrace.wires import technology
 
 LIMITS = Path("signoff/paths.limits.toml")
 ROW = "path_delay_error"
@@ -99,7 +100,7 @@ def misses(results: Sequence[PathResult], limit: float) -> list[PathResult]:
 
 def check_thresholds(liberty: Path) -> None:
     """OpenSTA reads delays and slews at the Liberty's thresholds, so the decks must measure at the same."""
-    found = wire_liberty.thresholds(liberty)
+    found = liberty_reader.thresholds(liberty)
     used = THRESHOLDS
     if found != used:
         raise PathsError(f"{liberty} sets thresholds {found}, but the path decks measure at {used}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leantrace.wires import liberty as wire_liberty
+from leantrace.sta import liberty as liberty_reader
 
 NS = 1e-9
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -50,18 +50,18 @@ def table(path: Path, cell: str, related_pin: str, sense: str, kind: str) -> Tab
     path = Path(path)
     if not path.is_file():
         raise LibraryError(f"no Liberty file at {path}")
-    text = wire_liberty.COMMENT.sub("", path.read_text(errors="replace"))
-    unit = wire_liberty.load_unit(path)
+    text = liberty_reader.COMMENT.sub("", path.read_text(errors="replace"))
+    unit = liberty_reader.load_unit(path)
     found = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
     if not found:
         raise LibraryError(f"{path} holds no cell {cell}")
-    body = wire_liberty._group(text, found.start(), f"cell {cell}", path)
+    body = liberty_reader._group(text, found.start(), f"cell {cell}", path)
 
     # find the timing group of the pin and sense
     groups = []
     for timing in re.finditer(r"^\s*timing\s*\(\s*\)\s*\{", body, re.M):
-        group = wire_liberty._group(body, timing.start(), f"timing of {cell}", path)
-        attributes = wire_liberty._own_attributes(group)
+        group = liberty_reader._group(body, timing.start(), f"timing of {cell}", path)
+        attributes = liberty_reader._own_attributes(group)
         if attributes.get("related_pin") == related_pin and attributes.get("timing_sense") == sense:
             groups.append(group)
     if len(groups) != 1:
@@ -69,7 +69,7 @@ def table(path: Path, cell: str, related_pin: str, sense: str, kind: str) -> Tab
     found = re.search(rf"^\s*{kind}\s*\(", groups[0], re.M)
     if not found:
         raise LibraryError(f"{path}: {cell} {related_pin} {sense} has no {kind}")
-    block = wire_liberty._group(groups[0], found.start(), f"{kind} of {cell}", path)
+    block = liberty_reader._group(groups[0], found.start(), f"{kind} of {cell}", path)
     parts = {}
     for name in ("index_1", "index_2", "values"):
         match = re.search(rf"{name}\s*\((.*?)\)\s*;", block, re.S)

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from leantrace import spice
-from leantrace.wires import sta as wire_sta
+from leantrace.sta import liberty as liberty_reader
 
 TEMPLATES = Path(__file__).parent
 VERSION_PREFIX = "Yosys 0.69"
@@ -227,8 +227,8 @@ def read(path: Path, liberty: Path) -> Netlist:
         if instance.cell in directions:
             continue
         try:
-            directions[instance.cell] = wire_sta.cell_pins(instance.cell, Path(liberty).resolve())
-        except wire_sta.StaError as error:
+            directions[instance.cell] = liberty_reader.cell_pins(instance.cell, Path(liberty).resolve())
+        except liberty_reader.LibertyError as error:
             raise NetlistError(f"{path}: instance {instance.name} is of cell {instance.cell}, "
                                f"which the library does not hold ({error})") from None
     return _connect(path, design, inputs, outputs, wires, instances, directions)

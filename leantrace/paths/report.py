@@ -7,6 +7,7 @@ from typing import Sequence
 from leantrace import spice
 from leantrace.paths import designs, flow, timing
 from leantrace.paths.flow import CornerRun, PathResult
+from leantrace.sta import runner
 
 
 def _short(cell: str) -> str:
@@ -34,7 +35,7 @@ def stages(result: PathResult) -> list[str]:
 def markdown(runs: Sequence[CornerRun], judged: Sequence[str], limit: float, command: str, date: str) -> str:
     lines = [
         "# Whole timed paths", "",
-        f"This report was made by `{command}` on {date} ({spice.provenance()}, OpenSTA {timing.wire_sta.VERSION}). "
+        f"This report was made by `{command}` on {date} ({spice.provenance()}, OpenSTA {runner.VERSION}). "
         f"The designs {' and '.join(designs.DESIGNS)} (tests/cases/paths/) are mapped by Yosys with abc onto the "
         "written library of each corner, and every net is a met1 tree whose trunk and branch lengths come from "
         "the design's wire case. At every corner below the mapped netlist fitted its wire case, so every corner "

@@ -7,10 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
-from leantrace import spice
 from leantrace.paths.netlist import Netlist
-from leantrace.wires import sta as wire_sta
-from leantrace.wires.sta import StaError
+from leantrace.sta import runner
+from leantrace.sta.runner import ARROWS, MARK, NUMBER, StaError
 
 TEMPLATES = Path(__file__).parent
 
@@ -22,19 +21,15 @@ OUTPUT_LOAD_FF = 10.0
 PS_PER_NS = 1e3
 FF_PER_PF = 1e3
 EDGES = ("rise", "fall")
-ARROWS = wire_sta.ARROWS
-MARK = wire_sta.MARK
-NUMBER = wire_sta.NUMBER
 # -digits 6 prints ns to the femtosecond, and two printings of one value may differ in that digit
 AGREE_PS = 1e-6 * PS_PER_NS * 1.01
 
 # the wire study's path lines, with each row's cell and the input port's external delay
 LINES = {
-    **wire_sta.PATH_LINES,
+    **runner.PATH_LINES,
     "row": re.compile(rf"^\s*((?:{NUMBER}\s+){{2,4}})([\^v]) (\S+) \((.+)\)$"),
     "external": re.compile(rf"^\s*({NUMBER})\s+({NUMBER}) ([\^v]) input external delay$"),
 }
-UNIT_LINE = wire_sta.UNIT_LINE
 UNITS_NEEDED = {"time": "1ns", "capacitance": "1pF"}
 ANNOTATION = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.$")
 
@@ -79,14 +74,6 @@ class StaPath:
 
 # runs
 
-def render(template: str, **values) -> str:
-    text = (TEMPLATES / template).read_text()
-    try:
-        return spice.DeckTemplate(text).substitute(values)
-    except KeyError as missing:
-        raise StaError(f"Tcl template {template} needs a value for {missing}") from None
-
-
 def _tcl_list(words: Sequence[str]) -> str:
     return " ".join("{" + word + "}" for word in words)
 
@@ -103,9 +90,9 @@ def find(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path, folder
     """The worst path to each output and from each input for each launching edge, one sta run."""
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{netlist.design}_find.tcl"
-    script.write_text(render("find.tcl", **_common(liberty, netlist_path, netlist, spef),
-                             outputs=_tcl_list(netlist.outputs), inputs=_tcl_list(netlist.inputs)))
-    output = wire_sta.run_sta(script)
+    script.write_text(runner.render(TEMPLATES / "find.tcl", **_common(liberty, netlist_path, netlist, spef),
+                                    outputs=_tcl_list(netlist.outputs), inputs=_tcl_list(netlist.inputs)))
+    output = runner.run_sta(script)
     try:
         return parse_find(output, netlist)
     except StaError as error:
@@ -122,9 +109,9 @@ def time_paths(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path, 
     for number, key in enumerate(chosen, start=1):
         entries.append(f"p{number} {{{key[0]}}} {{{_tcl_list(key[1:-1])}}} {{{key[-1]}}}")
     script = folder / f"{netlist.design}_{tag}.tcl"
-    script.write_text(render("time.tcl", **_common(liberty, netlist_path, netlist, spef),
-                             paths="\n    " + "\n    ".join(entries) + "\n"))
-    output = wire_sta.run_sta(script)
+    script.write_text(runner.render(TEMPLATES / "time.tcl", **_common(liberty, netlist_path, netlist, spef),
+                                    paths="\n    " + "\n    ".join(entries) + "\n"))
+    output = runner.run_sta(script)
     try:
         return parse_time(output, netlist, chosen)
     except StaError as error:
@@ -135,10 +122,10 @@ def time_paths(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path, 
 
 def _check_common(text: str, netlist: Netlist) -> tuple[list[tuple[str, list[str]]], list[str]]:
     """The path sections, after the warnings, units, annotation and end are checked."""
-    trouble = [line.strip() for line in text.splitlines() if wire_sta.TROUBLE.search(line)]
+    trouble = [line.strip() for line in text.splitlines() if runner.TROUBLE.search(line)]
     if trouble:
         raise StaError("sta warned or failed:\n  " + "\n  ".join(trouble))
-    sections, before = wire_sta._sections(text)
+    sections, before = runner.sections(text)
     problems = [f"line {line!r} before the first section" for line in before if line.strip()]
     names = [marker for marker, _ in sections]
     for needed in (f"design {netlist.design}", "units", "annotation", "end"):
@@ -149,13 +136,9 @@ def _check_common(text: str, netlist: Netlist) -> tuple[list[tuple[str, list[str
     paths = []
     for marker, lines in sections:
         if marker == "units":
-            units = {}
-            for line in lines:
-                found = UNIT_LINE.match(line)
-                if found:
-                    units[found.group(1)] = found.group(2)
-                elif line.strip():
-                    problems.append(f"unknown line {line!r} in report_units")
+            unknown: list[str] = []
+            units = runner.units(lines, unknown)
+            problems += [f"unknown line {line!r} in report_units" for line in unknown]
             for name, value in UNITS_NEEDED.items():
                 if units.get(name) != value:
                     problems.append(f"report_units gives {name} {units.get(name)}, expected {value}")
@@ -191,7 +174,7 @@ def parse_path(lines: list[str], netlist: Netlist, where: str) -> StaPath:
             continue
         if text == "No paths found.":
             raise StaError(f"{where}: sta found no path")
-        matched = wire_sta._match(LINES, line)
+        matched = runner.match(LINES, line)
         if matched is None:
             raise StaError(f"{where}: unknown line {line!r}")
         kind, found = matched

@@ -6,11 +6,11 @@ from dataclasses import dataclass
 
 from leantrace.drivers import pins
 from leantrace.drivers.drive import DriveError, DriverModel, Load
+from leantrace.sta.liberty import Thresholds
 from leantrace.waveform import WaveformError
 from leantrace.wires import moments, response
 from leantrace.wires.ladder import SLEWS_S
 from leantrace.wires.reference import EDGES, DriverReference
-from leantrace.wires.response import Thresholds
 from leantrace.wires.study import Models, carry, ratio, worst
 from leantrace.wires.trees import RCTree
 

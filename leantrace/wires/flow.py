@@ -10,7 +10,8 @@ from typing import Callable
 from leantrace import pending, spice
 from leantrace.devices import catalog
 from leantrace.drivers import drive, drivers, nodecaps, pins
-from leantrace.wires import driven, liberty, reference, study, technology, trees
+from leantrace.sta import liberty
+from leantrace.wires import driven, reference, study, technology, trees
 
 # drivers whose models are built
 BUILT = ("inv_2", "clkbuf_4", "nand3_2", "a21oi_1", "mux2_1")

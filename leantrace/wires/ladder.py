@@ -8,8 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from leantrace import spice
+from leantrace.sta.liberty import Thresholds
 from leantrace.wires import moments, technology, trees
-from leantrace.wires.response import Thresholds
 from leantrace.wires.trees import RCTree
 
 DRIVE_OHM = 1500.0

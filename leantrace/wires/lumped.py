@@ -9,10 +9,10 @@ from pathlib import Path
 from leantrace import cells, spice
 from leantrace.drivers import drivers
 from leantrace.drivers.drive import DriverModel, Load
+from leantrace.sta.liberty import Thresholds
 from leantrace.wires import driven, response
 from leantrace.wires.ladder import SLEWS_S
 from leantrace.wires.reference import EDGES, OPPOSITE, DriverDeckError, _instance, driver_nodes, ports
-from leantrace.wires.response import Thresholds
 
 # the total capacitance of line20 with its inv_1 pin at the four lengths, rounded
 LOADS_F = (10e-15, 30e-15, 90e-15, 180e-15)

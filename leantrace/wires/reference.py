@@ -9,9 +9,9 @@ from typing import Sequence
 
 from leantrace import cells, spice
 from leantrace.drivers import drivers, pins
+from leantrace.sta.liberty import Thresholds
 from leantrace.wires import moments, technology, trees
 from leantrace.wires.ladder import SLEWS_S, Timing, _label
-from leantrace.wires.response import Thresholds
 from leantrace.wires.trees import RCTree
 
 VDD = 1.8

@@ -2,12 +2,11 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
-
 import numpy as np
 from scipy.signal import fftconvolve, lfilter, lfiltic
 from scipy.special import ndtr
 
+from leantrace.sta.liberty import Thresholds
 from leantrace.waveform import Waveform
 from leantrace.wires import moments
 from leantrace.wires.moments import PiModel, Poles
@@ -18,25 +17,6 @@ SAMPLES = 40000
 
 class ResponseError(ValueError):
     """A waveform or model that gives no response."""
-
-
-@dataclass(frozen=True)
-class Thresholds:
-    """Liberty's delay and slew thresholds, as shares of the swing."""
-    input_rise: float = 0.5
-    input_fall: float = 0.5
-    output_rise: float = 0.5
-    output_fall: float = 0.5
-    slew_lower_rise: float = 0.2
-    slew_upper_rise: float = 0.8
-    slew_lower_fall: float = 0.2
-    slew_upper_fall: float = 0.8
-    slew_derate: float = 1.0
-
-    def full_ramp(self, slew: float, rising: bool) -> float:
-        """The 0 to 100% time of a straight ramp whose Liberty slew is slew."""
-        share = (self.slew_upper_rise - self.slew_lower_rise) if rising else (self.slew_upper_fall - self.slew_lower_fall)
-        return slew * self.slew_derate / share
 
 
 def ramp(vdd: float, full: float, rising: bool, start: float, span: float, samples: int = SAMPLES) -> Waveform:

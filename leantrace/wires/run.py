@@ -10,7 +10,8 @@ from typing import Callable
 
 from leantrace import pending, spice
 from leantrace.drivers import drivers
-from leantrace.wires import flow, liberty, lumped, report, sta, study, technology, trees
+from leantrace.sta import liberty, runner
+from leantrace.wires import flow, lumped, report, sta, study, technology, trees
 
 Say = Callable[[str], None]
 
@@ -46,7 +47,7 @@ def timing_table(chosen: list[tuple[str, float]], folder: Path, jobs: int, say: 
     """One sta run a driver, tree and length; each leaves its netlist and SPEF in folder, so the
     files that CI checks are the ones that were timed."""
     work = [(drv, name, length) for drv in drivers.DRIVERS for name, length in chosen]
-    sta.sta_version()
+    runner.sta_version()
     layer = technology.read()
 
     def one(point):

@@ -5,29 +5,26 @@ from __future__ import annotations
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from functools import lru_cache
 from pathlib import Path
-from typing import Iterable, Sequence
+from typing import Sequence
 
 from leantrace import spice
 from leantrace.drivers.drivers import DRIVERS, Driver, DriverError, driver
+from leantrace.sta import liberty as kit_liberty, runner
+from leantrace.sta.runner import ARROWS, MARK, NUMBER, PATH_LINES, TROUBLE, StaError
 from leantrace.wires import spef, technology, trees
 from leantrace.wires.trees import RCTree
 
-LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
 VOLTAGE = 1.8
 TEMPERATURE = 25.0
-VERSION = "3.1.0"
 SLEWS_PS = (50.0, 150.0, 400.0)
 EDGES = ("rise", "fall")
-TIMEOUT_S = 60.0
 TEMPLATES = Path(__file__).parent
 
 # sta prints ns, pF and kohm; the rows hold ps, fF and ohms
@@ -39,10 +36,6 @@ OHM_PER_KOHM = 1e3
 # value may differ from a set one by half that digit. A swapped edge or a wrong pin differs by far more.
 AGREE_NS = 1e-6
 ROUNDING_NS = AGREE_NS / 2
-
-
-class StaError(RuntimeError):
-    """An OpenSTA run that failed, warned, or printed what the parser does not know."""
 
 
 @dataclass(frozen=True)
@@ -69,60 +62,10 @@ class Row:
     sinks: tuple[SinkTiming, ...]
 
 
-# Liberty and kit cells
-
-def liberty() -> Path:
-    path = spice.pdk_root() / LIBERTY
-    if not path.is_file():
-        raise StaError(f"no Liberty at {path}")
-    return path
-
-
-@lru_cache(maxsize=4)
-def _liberty_text(path: Path) -> str:
-    return path.read_text(errors="replace")
-
-
-BRACE = re.compile(r"[{}]")
-
-
-def _block_end(text: str, start: int, what: str) -> int:
-    """Index just past the brace that closes the block opened before start."""
-    depth = 1
-    for brace in BRACE.finditer(text, start):
-        depth += 1 if brace.group() == "{" else -1
-        if depth == 0:
-            return brace.end()
-    raise StaError(f"Liberty block of {what} is never closed")
-
-
-def cell_pins(cell: str, path: Path | None = None) -> dict[str, str]:
-    """Signal pins of a Liberty cell and their directions."""
-    return dict(_cell_pins(cell, path or liberty()))
-
-
-@lru_cache(maxsize=64)
-def _cell_pins(cell: str, path: Path) -> dict[str, str]:
-    text = _liberty_text(path)
-    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
-    if not match:
-        raise StaError(f"{path}: no cell {cell}")
-    body = text[match.end():_block_end(text, match.end(), cell)]
-
-    pins = {}
-    for pin in re.finditer(r'(?<![\w])pin\s*\(\s*"?(\w+)"?\s*\)\s*\{', body):
-        block = body[pin.end():_block_end(body, pin.end(), f"{cell} pin {pin.group(1)}")]
-        direction = re.search(r'^\s*direction\s*:\s*"?(\w+)"?\s*;', block, re.M)
-        if not direction:
-            raise StaError(f"{path}: pin {pin.group(1)} of {cell} has no direction")
-        pins[pin.group(1)] = direction.group(1)
-    if not pins:
-        raise StaError(f"{path}: cell {cell} has no signal pins")
-    return pins
-
+# kit cells
 
 def _pins_of(cell: str, direction: str) -> set[str]:
-    return {pin for pin, way in cell_pins(cell).items() if way == direction}
+    return {pin for pin, way in kit_liberty.cell_pins(cell).items() if way == direction}
 
 
 def _check_driver(drv: Driver) -> None:
@@ -191,51 +134,12 @@ def write_design(tree: RCTree, drv: Driver, folder: Path) -> tuple[Path, Path]:
 
 # sta runs
 
-@lru_cache(maxsize=1)
-def sta_version() -> str:
-    if shutil.which("sta") is None:
-        raise StaError("OpenSTA (sta) is not on PATH")
-    out = subprocess.run(["sta", "-version"], capture_output=True, text=True, check=False, timeout=TIMEOUT_S)
-    version = (out.stdout + out.stderr).strip()
-
-    # the parser and the workarounds below were checked against this version's output only
-    if version != VERSION:
-        raise StaError(f"sta reports version {version!r}; lean-trace reads the output of {VERSION}")
-    return version
-
-
-def render(template: str, **values) -> str:
-    text = (TEMPLATES / template).read_text()
-    try:
-        return spice.DeckTemplate(text).substitute(values)
-    except KeyError as missing:
-        raise StaError(f"Tcl template {template} needs a value for {missing}") from None
-
-
-def run_sta(script: Path, timeout: float = TIMEOUT_S) -> str:
-    """Standard output and error of one sta run, also kept as the script's .log."""
-    sta_version()
-    log = script.with_suffix(".log")
-    command = ["sta", "-threads", "1", "-no_init", "-no_splash", "-exit", str(script)]
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=timeout,
-                              cwd=script.parent, check=False)
-    except subprocess.TimeoutExpired:
-        raise StaError(f"{script}: sta did not finish in {timeout:g} s") from None
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    if done.returncode != 0:
-        tail = "\n".join(output.splitlines()[-10:])
-        raise StaError(f"{script}: sta exited with status {done.returncode} (log {log}):\n{tail}")
-    return output
-
-
 def timing_script(drv: Driver, tree: RCTree, verilog: Path, parasitics: Path,
                   slews_ps: Sequence[float] = SLEWS_PS) -> str:
     sinks = " ".join(f"{sink} {port}" for sink, port in sink_ports(tree))
-    return render("dcalc.tcl", liberty=liberty(), netlist=verilog, spef=parasitics, cell=drv.cell,
-                  tree=tree.net, length=f"{tree.length_um:g}", input=drv.input, output=drv.output,
-                  slews=" ".join(_ns(slew) for slew in slews_ps), sinks=sinks)
+    return runner.render(TEMPLATES / "dcalc.tcl", liberty=kit_liberty.kit(), netlist=verilog, spef=parasitics,
+                         cell=drv.cell, tree=tree.net, length=f"{tree.length_um:g}", input=drv.input,
+                         output=drv.output, slews=" ".join(_ns(slew) for slew in slews_ps), sinks=sinks)
 
 
 def _ns(ps: float) -> str:
@@ -253,7 +157,7 @@ def run_point(drv: Driver, tree: str, length_um: float, slews_ps: Sequence[float
     # run sta and read its output
     script = folder / "dcalc.tcl"
     script.write_text(timing_script(drv, net, verilog, parasitics, slews_ps))
-    output = run_sta(script)
+    output = runner.run_sta(script)
     try:
         return parse(output, drv, tree, length_um, slews_ps)
     except StaError as error:
@@ -267,7 +171,7 @@ def table(tree_names: Sequence[str] = tuple(trees.SHAPES), lengths_um: Sequence[
     if not points or not slews_ps:
         raise StaError("the table holds no driver, tree, length or slew to run")
     layer = technology.read()
-    sta_version()
+    runner.sta_version()
     finished = 0
     progress = threading.Lock()
 
@@ -287,10 +191,6 @@ def table(tree_names: Sequence[str] = tuple(trees.SHAPES), lengths_um: Sequence[
 
 
 # output parser
-
-MARK = "lean-trace: "
-NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-TROUBLE = re.compile(r"warning|error", re.I)
 
 DCALC_LINES = {
     "library": re.compile(r"^Library: (\S+)$"),
@@ -313,21 +213,7 @@ DCALC_LINES = {
     "separator": re.compile(r"^\.{10,}$"),
 }
 
-PATH_LINES = {
-    "start": re.compile(r"^Startpoint: (\S+) \(input port\)$"),
-    "end": re.compile(r"^Endpoint: (\S+) \(output port\)$"),
-    "group": re.compile(r"^Path Group: (\S+)$"),
-    "type": re.compile(r"^Path Type: (\S+)$"),
-    "header": re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description$"),
-    "rule": re.compile(r"^-{20,}$"),
-    "row": re.compile(rf"^\s*((?:{NUMBER}\s+){{2,4}})([\^v]) (.+)$"),
-    "arrival": re.compile(rf"^\s*({NUMBER})\s+data arrival time$"),
-    "unconstrained": re.compile(r"^\(Path is unconstrained\)$"),
-}
-
-UNIT_LINE = re.compile(r"^\s*(\w+) (\d\S*)$")
 UNITS_NEEDED = {"time": "1ns", "capacitance": "1pF", "resistance": "1kohm"}
-ARROWS = {"^": "rise", "v": "fall"}
 
 
 @dataclass
@@ -368,39 +254,6 @@ class _PathRow:
         return self.values[-3]
 
 
-def _sections(text: str) -> tuple[list[tuple[str, list[str]]], list[str]]:
-    """Marker lines with the lines that follow each, and the lines before the first marker."""
-    sections: list[tuple[str, list[str]]] = []
-    before: list[str] = []
-    for line in text.splitlines():
-        if line.startswith(MARK):
-            sections.append((line[len(MARK):].strip(), []))
-        elif sections:
-            sections[-1][1].append(line)
-        else:
-            before.append(line)
-    return sections, before
-
-
-def _match(patterns: dict[str, re.Pattern], line: str) -> tuple[str, re.Match] | None:
-    for kind, pattern in patterns.items():
-        found = pattern.match(line)
-        if found:
-            return kind, found
-    return None
-
-
-def _parse_units(lines: list[str], unknown: list[str]) -> dict[str, str]:
-    units = {}
-    for line in lines:
-        found = UNIT_LINE.match(line)
-        if found:
-            units[found.group(1)] = found.group(2)
-        elif line.strip():
-            unknown.append(line)
-    return units
-
-
 def _parse_dcalc(lines: list[str], unknown: list[str], problems: list[str], drv: Driver, slew_ns: float,
                  where: str) -> dict[str, _Arc]:
     arcs: dict[str, _Arc] = {}
@@ -409,7 +262,7 @@ def _parse_dcalc(lines: list[str], unknown: list[str], problems: list[str], drv:
     for line in lines:
         if not line.strip():
             continue
-        matched = _match(DCALC_LINES, line)
+        matched = runner.match(DCALC_LINES, line)
         if not matched:
             unknown.append(line)
             continue
@@ -477,7 +330,7 @@ def _parse_path(lines: list[str], unknown: list[str], problems: list[str], port:
         if line.strip() == "No paths found.":
             problems.append(f"{where}: sta found no path")
             continue
-        matched = _match(PATH_LINES, line)
+        matched = runner.match(PATH_LINES, line)
         if not matched:
             unknown.append(line)
             continue
@@ -543,7 +396,7 @@ def parse(text: str, drv: Driver, tree: str, length_um: float,
     sinks = [f"sink{number}" for number in range(1, len(trees.sink_cells(tree)) + 1)]
     ports = {sink: f"out{number}" for number, sink in enumerate(sinks, start=1)}
     sink_pin = "A"
-    sections, before = _sections(text)
+    sections, before = runner.sections(text)
     unknown = [line for line in before if line.strip()]
     problems: list[str] = []
 
@@ -575,7 +428,7 @@ def parse(text: str, drv: Driver, tree: str, length_um: float,
         found[key] = lines
 
     # read each slew's arcs and paths into rows
-    units = _parse_units(found.get(("units",), []), unknown)
+    units = runner.units(found.get(("units",), []), unknown)
     rows: list[Row] = []
     for slew_ps in slews_ps:
         slew_ns = slew_ps / PS_PER_NS
@@ -640,7 +493,7 @@ def markdown(rows: Sequence[Row]) -> str:
     lines = [
         "## OpenSTA driver and wire delays",
         "",
-        f"These delays are computed by OpenSTA {VERSION} from the {LIBRARY} Liberty (tt corner, "
+        f"These delays are computed by OpenSTA {runner.VERSION} from the {LIBRARY} Liberty (tt corner, "
         f"{VOLTAGE:.2f} V, {TEMPERATURE:g} C) and the SPEF that lean-trace writes for each net. "
         "The input port switches at 0 ps with the given input slew, and the driver's side inputs are "
         "tied so that the arc is sensitised. The arc delay is looked up at OpenSTA's effective "
@@ -663,83 +516,6 @@ def markdown(rows: Sequence[Row]) -> str:
     return "\n".join(lines)
 
 
-# SPEF check
-
-ANNOTATION_COUNT = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.$")
-ANNOTATION_PIN = re.compile(r"^( +)(\S+)$")
-
-
-def _check_output(output: str) -> list[str]:
-    """Problems in the output of check.tcl; none for a SPEF that sta reads whole."""
-    problems = [f"sta printed {line.strip()!r}" for line in output.splitlines() if TROUBLE.search(line)]
-    sections, before = _sections(output)
-    problems += [f"unknown line {line!r}" for line in before if line.strip() and not TROUBLE.search(line)]
-    markers = [marker for marker, _ in sections]
-    if markers != ["annotation", "end"]:
-        return problems + [f"sections {markers}, expected annotation and end"]
-    problems += [f"unknown line {line!r}" for line in sections[1][1] if line.strip()]
-
-    counts: dict[str, int] = {}
-    listed: dict[str, list[str]] = {}
-    kind = None
-    for line in sections[0][1]:
-        if not line.strip():
-            continue
-        count = ANNOTATION_COUNT.match(line)
-        pin = ANNOTATION_PIN.match(line)
-        if count:
-            kind = "partial" if count.group(2) else "none"
-            counts[kind] = int(count.group(1))
-            listed[kind] = []
-        elif pin and kind:
-            # a partially annotated driver lists its unreached loads one step further in
-            if kind == "none" or len(pin.group(1)) == 1:
-                listed[kind].append(pin.group(2))
-        else:
-            problems.append(f"unknown line {line!r}")
-
-    if set(counts) != {"none", "partial"}:
-        return problems + ["report_parasitic_annotation printed no counts"]
-    for kind, count in counts.items():
-        if count != len(listed[kind]):
-            problems.append(f"{count} {kind} drivers counted but {len(listed[kind])} listed")
-    if counts["partial"]:
-        problems.append(f"parasitics reach only part of the net of {', '.join(listed['partial'])}")
-    driven = [pin for pin in listed["none"] if pin.startswith("drv/")]
-    if driven:
-        problems.append(f"no parasitics on the net of {', '.join(driven)}")
-    return problems
-
-
-def check(spef_paths: Iterable[Path]) -> list[Path]:
-    """Read every SPEF with its netlist (NET.v beside NET.spef) into sta; every Warning or Error line
-    fails, naming the file."""
-    paths = [Path(path) for path in spef_paths]
-    if not paths:
-        raise StaError("no SPEF to check")
-    sta_version()
-    folder = spice.build_dir() / "sta" / "check"
-    folder.mkdir(parents=True, exist_ok=True)
-    failures = []
-    for number, path in enumerate(paths, start=1):
-        verilog = path.with_suffix(".v")
-        if not path.is_file() or not verilog.is_file():
-            failures.append(f"{path}: no {'SPEF' if not path.is_file() else 'netlist ' + verilog.name}")
-            continue
-        script = folder / f"{number}_{path.stem}.tcl"
-        script.write_text(render("check.tcl", liberty=liberty(), netlist=verilog.resolve(), spef=path.resolve()))
-        try:
-            problems = _check_output(run_sta(script))
-        except StaError as error:
-            problems = [str(error)]
-        failures += [f"{path}: {problem}" for problem in problems]
-        print(f"sta check {number}/{len(paths)}: {path} {'failed' if problems else 'read cleanly'}",
-              file=sys.stderr, flush=True)
-    if failures:
-        raise StaError("SPEF check failed:\n  " + "\n  ".join(failures))
-    return paths
-
-
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m leantrace.wires.sta",
                                      description="OpenSTA driver and wire delays of the wire study")
@@ -752,15 +528,9 @@ def main(argv: list[str] | None = None) -> int:
     single.add_argument("tree")
     single.add_argument("length_um", type=float)
     single.add_argument("--log", type=Path, help="copy sta's output here, for example as a test case")
-    spefs = commands.add_parser("check", help="read SPEF files into sta and fail on any warning")
-    spefs.add_argument("spef", type=Path, nargs="+")
     args = parser.parse_args(argv)
 
     try:
-        if args.command == "check":
-            checked = check(args.spef)
-            print(f"sta read {len(checked)} SPEF files with no warning", file=sys.stderr)
-            return 0
         if args.command == "point":
             chosen = driver(args.driver)
             rows = run_point(chosen, args.tree, args.length_um)
@@ -770,7 +540,8 @@ def main(argv: list[str] | None = None) -> int:
             section = markdown(rows)
         else:
             section = markdown(table(jobs=args.jobs))
-    except (StaError, DriverError, spice.SpiceError, technology.TechnologyError, trees.TreeError) as error:
+    except (StaError, DriverError, kit_liberty.LibertyError, spice.SpiceError, technology.TechnologyError,
+            trees.TreeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if getattr(args, "out", None):

@@ -10,10 +10,11 @@ from pathlib import Path
 
 from leantrace import spice
 from leantrace.drivers import pins
+from leantrace.sta import liberty
+from leantrace.sta.liberty import Thresholds
 from leantrace.waveform import Waveform, WaveformError
-from leantrace.wires import ladder, liberty, moments, response, spef, technology, trees
+from leantrace.wires import ladder, moments, response, spef, technology, trees
 from leantrace.wires.ladder import DRIVE_OHM, Reference, Stimulus
-from leantrace.wires.response import Thresholds
 from leantrace.wires.trees import RCTree
 
 TREES = tuple(trees.SHAPES)

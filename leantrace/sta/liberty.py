@@ -1,13 +1,13 @@
-"""Liberty thresholds and pin capacitances"""
+"""Liberty header, thresholds and pins"""
 
 from __future__ import annotations
 
 import re
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 from leantrace import spice
-from leantrace.wires.response import Thresholds
 
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
@@ -34,7 +34,26 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
 class LibertyError(ValueError):
-    """A Liberty file that lacks what the wire study reads, or holds it garbled."""
+    """A Liberty file that lacks what lean-trace reads, or holds it garbled."""
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Liberty's delay and slew thresholds, as shares of the swing."""
+    input_rise: float = 0.5
+    input_fall: float = 0.5
+    output_rise: float = 0.5
+    output_fall: float = 0.5
+    slew_lower_rise: float = 0.2
+    slew_upper_rise: float = 0.8
+    slew_lower_fall: float = 0.2
+    slew_upper_fall: float = 0.8
+    slew_derate: float = 1.0
+
+    def full_ramp(self, slew: float, rising: bool) -> float:
+        """The 0 to 100% time of a straight ramp whose Liberty slew is slew."""
+        share = (self.slew_upper_rise - self.slew_lower_rise) if rising else (self.slew_upper_fall - self.slew_lower_fall)
+        return slew * self.slew_derate / share
 
 
 @dataclass(frozen=True)
@@ -56,6 +75,11 @@ def _open(path: Path | None) -> Path:
     if not path.is_file():
         raise LibertyError(f"no Liberty file at {path}")
     return path
+
+
+def kit() -> Path:
+    """The kit's Liberty, refused if it is missing."""
+    return _open(None)
 
 
 def header(path: Path | None = None) -> dict[str, str]:
@@ -198,3 +222,48 @@ def pin_capacitance(cell: str, pin: str, path: Path | None = None) -> PinCapacit
         values[name] = float(attributes[name]) * unit
     return PinCapacitance(cell, pin, values["rise_capacitance"], values["fall_capacitance"],
                           values["capacitance"])
+
+
+# signal pins of a cell
+
+@lru_cache(maxsize=4)
+def _text(path: Path) -> str:
+    return path.read_text(errors="replace")
+
+
+BRACE = re.compile(r"[{}]")
+
+
+def _block_end(text: str, start: int, what: str, path: Path) -> int:
+    """Index just past the brace that closes the block opened before start."""
+    depth = 1
+    for brace in BRACE.finditer(text, start):
+        depth += 1 if brace.group() == "{" else -1
+        if depth == 0:
+            return brace.end()
+    raise LibertyError(f"{path}: block of {what} is never closed")
+
+
+def cell_pins(cell: str, path: Path | None = None) -> dict[str, str]:
+    """Signal pins of a Liberty cell and their directions."""
+    return dict(_cell_pins(cell, _open(path)))
+
+
+@lru_cache(maxsize=64)
+def _cell_pins(cell: str, path: Path) -> dict[str, str]:
+    text = _text(path)
+    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
+    if not match:
+        raise LibertyError(f"{path}: no cell {cell}")
+    body = text[match.end():_block_end(text, match.end(), cell, path)]
+
+    pins = {}
+    for pin in re.finditer(r'(?<![\w])pin\s*\(\s*"?(\w+)"?\s*\)\s*\{', body):
+        block = body[pin.end():_block_end(body, pin.end(), f"{cell} pin {pin.group(1)}", path)]
+        direction = re.search(r'^\s*direction\s*:\s*"?(\w+)"?\s*;', block, re.M)
+        if not direction:
+            raise LibertyError(f"{path}: pin {pin.group(1)} of {cell} has no direction")
+        pins[pin.group(1)] = direction.group(1)
+    if not pins:
+        raise LibertyError(f"{path}: cell {cell} has no signal pins")
+    return pins

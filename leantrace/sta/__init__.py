@@ -1,0 +1,1 @@
+"""OpenSTA runs and the kit Liberty"""

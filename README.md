@@ -302,7 +302,7 @@ under `results/wires/spef/`:
 | worst ratios | the bench's five figures at each corner, 27 and 150 C, and length |
 | driver-only figure | each driver model into lumped capacitors of 10, 30, 90 and 180 fF against ngspice, so that a miss splits into its driver and wire parts |
 
-`python -m leantrace.wires.sta check FILE.spef ...` reads SPEF files into OpenSTA and fails on
+`python -m leantrace.sta check FILE.spef ...` reads SPEF files into OpenSTA and fails on
 any warning or error; `make test` runs it on every SPEF of the CI sample. With `--sample ci` the
 driver figures run at 300 um only, at tt and 25 C, at tt and 27 C, and the driver-only figure at
 tt and 25 C.
