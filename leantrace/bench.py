@@ -195,7 +195,7 @@ def keeper() -> int:
 
 def paths() -> int:
     from leantrace.liberty import flow as liberty_flow
-    from leantrace.paths import flow
+    from leantrace.paths import designs, flow
 
     process, temp, header = _environment()
     name, vdd_text = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_VDD")
@@ -210,7 +210,7 @@ def paths() -> int:
                          f"{corner.process} {corner.vdd:g} V {corner.temp:g} C")
 
     # every path and edge of both designs, this corner's decks through the header
-    liberty = flow.liberty_path(name)
+    liberty = designs.liberty_path(name)
     _say(f"paths bench: {name} with {liberty}")
     run = flow.run_corner(corner, liberty, liberty_flow.LIB / name / liberty_flow.SIDE_STATES, header, say=_say)
     for result in run.results:

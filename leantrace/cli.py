@@ -269,7 +269,7 @@ def liberty(args) -> int:
 
 def paths(args) -> int:
     from leantrace.liberty import cells, flow as liberty_flow
-    from leantrace.paths import flow, report
+    from leantrace.paths import designs, flow, report
 
     root = Path(args.lib)
     try:
@@ -277,7 +277,7 @@ def paths(args) -> int:
         judged = flow.judged_corners()
         limit = flow.limit_pct()
         for corner in chosen:
-            for path in (flow.liberty_path(corner.name, root), root / corner.name / liberty_flow.SIDE_STATES):
+            for path in (designs.liberty_path(corner.name, root), root / corner.name / liberty_flow.SIDE_STATES):
                 if not path.is_file():
                     raise ValueError(f"no {path}; run lean-trace liberty --corner {corner.name} first")
     except (spice.SpiceError, ValueError, RuntimeError) as error:
@@ -295,7 +295,7 @@ def paths(args) -> int:
             except cells.CellError:
                 kit = None
             _progress(f"paths: {corner.name}, {'with' if kit else 'without'} the kit's Liberty beside")
-            run = flow.run_corner(corner, flow.liberty_path(corner.name, root),
+            run = flow.run_corner(corner, designs.liberty_path(corner.name, root),
                                   root / corner.name / liberty_flow.SIDE_STATES, kit_liberty=kit, jobs=args.jobs,
                                   say=_progress)
             worst = flow.worst(run.results)

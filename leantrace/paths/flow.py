@@ -19,8 +19,6 @@ from leantrace.wires import technology
 
 LIMITS = Path("signoff/paths.limits.toml")
 ROW = "path_delay_error"
-# the corner whose written library names the mapping that the wire cases were drawn from
-MAPPING_CORNER = "tt_150C_1v80"
 
 Say = Callable[[str], None]
 
@@ -59,14 +57,6 @@ class CornerRun:
     kit_liberty: Path | None
     results: list[PathResult] = field(default_factory=list)
     seconds: float = 0.0
-
-
-def liberty_path(corner: str, root: Path = liberty_flow.LIB) -> Path:
-    return root / corner / f"lean_trace_sky130_fd_sc_hd__{corner}.lib"
-
-
-def mapping_liberty(root: Path = liberty_flow.LIB) -> Path:
-    return liberty_path(MAPPING_CORNER, root)
 
 
 def judged_corners(path: Path = LIMITS) -> list[str]:

@@ -78,19 +78,22 @@ def _tcl_list(words: Sequence[str]) -> str:
     return " ".join("{" + word + "}" for word in words)
 
 
-def _common(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path) -> dict[str, str]:
+def _setup(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path) -> str:
+    """The lines that read the design and set its ports, which both runs begin with."""
     for path, what in ((liberty, "Liberty"), (netlist_path, "mapped netlist"), (spef, "SPEF")):
         if not Path(path).is_file():
             raise StaError(f"no {what} at {path}")
-    return dict(liberty=Path(liberty).resolve(), netlist=Path(netlist_path).resolve(), design=netlist.design,
-                spef=Path(spef).resolve(), slew=repr(INPUT_SLEW_PS / PS_PER_NS), load=repr(OUTPUT_LOAD_FF / FF_PER_PF))
+    setup = runner.render(TEMPLATES / "design.tcl", liberty=Path(liberty).resolve(),
+                          netlist=Path(netlist_path).resolve(), design=netlist.design, spef=Path(spef).resolve(),
+                          slew=repr(INPUT_SLEW_PS / PS_PER_NS), load=repr(OUTPUT_LOAD_FF / FF_PER_PF))
+    return setup.rstrip("\n")
 
 
 def find(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path, folder: Path) -> list[StaPath]:
     """The worst path to each output and from each input for each launching edge, one sta run."""
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{netlist.design}_find.tcl"
-    script.write_text(runner.render(TEMPLATES / "find.tcl", **_common(liberty, netlist_path, netlist, spef),
+    script.write_text(runner.render(TEMPLATES / "find.tcl", setup=_setup(liberty, netlist_path, netlist, spef),
                                     outputs=_tcl_list(netlist.outputs), inputs=_tcl_list(netlist.inputs)))
     output = runner.run_sta(script)
     try:
@@ -109,7 +112,7 @@ def time_paths(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path, 
     for number, key in enumerate(chosen, start=1):
         entries.append(f"p{number} {{{key[0]}}} {{{_tcl_list(key[1:-1])}}} {{{key[-1]}}}")
     script = folder / f"{netlist.design}_{tag}.tcl"
-    script.write_text(runner.render(TEMPLATES / "time.tcl", **_common(liberty, netlist_path, netlist, spef),
+    script.write_text(runner.render(TEMPLATES / "time.tcl", setup=_setup(liberty, netlist_path, netlist, spef),
                                     paths="\n    " + "\n    ".join(entries) + "\n"))
     output = runner.run_sta(script)
     try:

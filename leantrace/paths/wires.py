@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from leantrace.paths import designs
 from leantrace.paths.netlist import Netlist, NetlistError, Pin
 from leantrace.wires import spef, technology
 from leantrace.wires.trees import RCTree, Sink
@@ -162,8 +163,6 @@ def main(argv: list[str] | None = None) -> int:
     """Write the wire case of each design from its netlist mapped at the named corner."""
     import argparse
 
-    from leantrace.paths import designs, flow
-
     parser = argparse.ArgumentParser(prog="python -m leantrace.paths.wires",
                                      description="write the wire length case of each design")
     parser.add_argument("--lib", type=Path, help="Liberty to map onto (default the named corner's under lib/)")
@@ -171,9 +170,9 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         for design in designs.DESIGNS:
-            mapped = designs.mapped(design, args.lib or flow.mapping_liberty())
+            mapped = designs.mapped(design, args.lib or designs.mapping_liberty())
             path = args.out / f"{design}_wires.toml"
-            path.write_text(case_text(mapped, Path(args.lib or flow.mapping_liberty()).stem))
+            path.write_text(case_text(mapped, Path(args.lib or designs.mapping_liberty()).stem))
             print(f"wrote {path}: {len(mapped.nets)} nets", file=sys.stderr)
     except (NetlistError, WireError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -64,12 +64,14 @@ those points. The ss tables reach 5 ns and 156 fF and cover every stage.
 | input delay | 0 on every input, no clock | the paths are timed unconstrained |
 | report | `report_checks -unconstrained -fields {capacitance slew input_pin} -format full -digits 6` | input_pin must be listed, or OpenSTA 3.1.0 leaves the input pins out of the path |
 
-The first run (leantrace/paths/find.tcl) finds the worst path to each output and from each input
-for each edge of the launching input. The second (time.tcl) times every distinct path of these
-for both edges, with `-through` at each of its pins, and must give back each delay the first run
-found. At the kit corners a third run times the same paths with the kit's own Liberty, which is
-reported only. A run fails on any line with Warning or Error, on a line the parser does not
-know, on units other than ns and pF, on a net without parasitics and on a missing section.
+Each run begins with leantrace/paths/design.tcl, which reads the Liberty, the netlist and the SPEF
+and sets the ports as in the table. The first run (leantrace/paths/find.tcl) finds the worst path
+to each output and from each input for each edge of the launching input. The second (time.tcl)
+times every distinct path of these for both edges, with `-through` at each of its pins, and must
+give back each delay the first run found. At the kit corners a third run times the same paths with
+the kit's own Liberty, which is reported only. A run fails on any line with Warning or Error, on a
+line the parser does not know, on units other than ns and pF, on a net without parasitics and on a
+missing section.
 
 | Design | Paths | Paths and edges |
 |---|---:|---:|
