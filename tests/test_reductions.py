@@ -45,6 +45,28 @@ def sink_times(tree, source, vdd):
     return pin_time, times
 
 
+# the one tree builder
+
+def test_capped_spans():
+    for length, span in ((100.0, trees.Span(4, 25.0)), (60.0, trees.Span(3, 20.0)), (10.0, trees.Span(1, 10.0))):
+        print(f"{length:g} um at most 25 um a segment: {trees.capped(length, 25.0)}")
+        assert trees.capped(length, 25.0) == span
+
+
+def test_study_tree_is_grown_by_spans():
+    # branch3 holds a trunk of 8 segments and branches of 4, 8 and 12, all of one length
+    piece = 320.0 / 32
+    branches = [trees.Branch(trees.Span(count, piece), f"sink{number}", trees.INV_1, "A")
+                for number, count in enumerate((4, 8, 12), start=1)]
+    grown = trees.grow("branch3", trees.Span(8, piece), branches, OHM_PER_UM, FARAD_PER_UM, length_um=320.0)
+    built = trees.build("branch3", 320.0, OHM_PER_UM, FARAD_PER_UM)
+    print(f"branch3: {len(built.names)} nodes, sinks at {[sink.node for sink in built.sinks]}")
+    assert built.names == grown.names and built.sinks == grown.sinks
+    for name in ("parent", "resistance", "capacitance"):
+        assert np.array_equal(getattr(built, name), getattr(grown, name))
+    assert [sink.node for sink in built.sinks] == [12, 20, 32]
+
+
 # two unequal segments by hand
 
 def test_two_segments_by_hand():

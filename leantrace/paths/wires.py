@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -13,7 +12,7 @@ import numpy as np
 from leantrace.paths import designs
 from leantrace.paths.netlist import Netlist, NetlistError, Pin
 from leantrace.wires import spef, technology
-from leantrace.wires.trees import RCTree, Sink
+from leantrace.wires.trees import Branch, RCTree, capped, grow
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "paths"
 SEED = 21
@@ -118,33 +117,15 @@ def read_case(path: Path, netlist: Netlist) -> dict[str, Lengths]:
 def tree(netlist: Netlist, lengths: Lengths, layer: technology.Layer) -> RCTree:
     """The met1 tree of one net: a trunk from the driver and a branch to each sink, in pi segments."""
     net = netlist.nets[lengths.net]
-    names, parent, resistance, capacitance = ["0"], [-1], [0.0], [0.0]
-
-    def grow(start: int, length_um: float) -> int:
-        count = max(1, math.ceil(length_um / SEGMENT_UM - 1e-9))
-        piece = length_um / count
-        r_piece, c_piece = layer.ohm_per_um * piece, layer.farad_per_um * piece
-        node = start
-        for _ in range(count):
-            capacitance[node] += c_piece / 2
-            names.append(str(len(names)))
-            parent.append(node)
-            resistance.append(r_piece)
-            capacitance.append(c_piece / 2)
-            node = len(names) - 1
-        return node
-
-    trunk_end = grow(0, lengths.trunk_um)
-    sinks = []
     pins = {pin.name: pin for pin in net.sinks}
+    branches = []
     for sink_name, um in lengths.branches:
         pin = pins[sink_name]
-        end = grow(trunk_end, um)
         cell = netlist.instances[pin.instance].cell if pin.instance else ""
-        sinks.append(Sink(pin.instance or pin.pin, cell, pin.pin if pin.instance else "", end))
+        branches.append(Branch(capped(um, SEGMENT_UM), pin.instance or pin.pin, cell, pin.pin if pin.instance else ""))
     total = lengths.trunk_um + sum(um for _, um in lengths.branches)
-    return RCTree(net.name, names, np.array(parent), np.array(resistance), np.array(capacitance), sinks,
-                  driver=spef_pin(net.driver), length_um=total)
+    return grow(net.name, capped(lengths.trunk_um, SEGMENT_UM), branches, layer.ohm_per_um, layer.farad_per_um,
+                driver=spef_pin(net.driver), length_um=total)
 
 
 def trees(netlist: Netlist, lengths: dict[str, Lengths], layer: technology.Layer | None = None) -> dict[str, RCTree]:

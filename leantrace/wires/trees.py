@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
+from typing import Sequence
 
 import numpy as np
 
@@ -97,9 +99,56 @@ def sink_cells(tree: str) -> list[str]:
     return [cell for _, cell in SHAPES[tree] if cell]
 
 
+@dataclass(frozen=True)
+class Span:
+    """Equal pi segments in a row, each piece_um long."""
+    segments: int
+    piece_um: float
+
+
+@dataclass(frozen=True)
+class Branch:
+    """A span from the end of the trunk to one sink pin."""
+    span: Span
+    instance: str
+    cell: str
+    pin: str
+
+
+def capped(length_um: float, longest_um: float) -> Span:
+    """The fewest equal segments of at most longest_um that make up length_um."""
+    count = max(1, math.ceil(length_um / longest_um - 1e-9))
+    return Span(count, length_um / count)
+
+
+def grow(net: str, trunk: Span | None, branches: Sequence[Branch], ohm_per_um: float, farad_per_um: float,
+         driver: str = "", length_um: float = 0.0) -> RCTree:
+    """A tree of pi segments, each with its resistance between its ends and half its capacitance at
+    each end. The trunk hangs from the root, and every branch from the trunk's end, or from the root
+    when there is no trunk."""
+    names, parent, resistance, capacitance = ["0"], [-1], [0.0], [0.0]
+
+    def extend(start: int, span: Span) -> int:
+        r_piece, c_piece = ohm_per_um * span.piece_um, farad_per_um * span.piece_um
+        node = start
+        for _ in range(span.segments):
+            capacitance[node] += c_piece / 2
+            names.append(str(len(names)))
+            parent.append(node)
+            resistance.append(r_piece)
+            capacitance.append(c_piece / 2)
+            node = len(names) - 1
+        return node
+
+    trunk_end = extend(0, trunk) if trunk is not None else 0
+    sinks = [Sink(branch.instance, branch.cell, branch.pin, extend(trunk_end, branch.span)) for branch in branches]
+    return RCTree(net, names, np.array(parent), np.array(resistance), np.array(capacitance), sinks,
+                  driver=driver, length_um=length_um)
+
+
 def build(tree: str, length_um: float, ohm_per_um: float, farad_per_um: float) -> RCTree:
-    """A tree of equal pi segments of total wire length length_um: each segment's resistance between
-    its ends, and half its capacitance at each end."""
+    """A study tree of equal pi segments and total wire length length_um. A shape of more than one
+    branch has a trunk first."""
     if tree not in SHAPES:
         raise TreeError(f"unknown tree {tree!r}; the study holds {', '.join(SHAPES)}")
     if not 0 < length_um < float("inf"):
@@ -109,29 +158,9 @@ def build(tree: str, length_um: float, ohm_per_um: float, farad_per_um: float) -
     shape = SHAPES[tree]
     segments = sum(count for count, _ in shape)
     piece = length_um / segments
-    r_piece, c_piece = ohm_per_um * piece, farad_per_um * piece
 
-    names, parent, resistance, capacitance = ["0"], [-1], [0.0], [0.0]
-    sinks = []
-
-    def grow(start: int, count: int) -> int:
-        node = start
-        for _ in range(count):
-            capacitance[node] += c_piece / 2
-            names.append(str(len(names)))
-            parent.append(node)
-            resistance.append(r_piece)
-            capacitance.append(c_piece / 2)
-            node = len(names) - 1
-        return node
-
-    trunk_end = 0
-    branches = shape
-    if len(shape) > 1:
-        trunk_end = grow(0, shape[0][0])
-        branches = shape[1:]
-    for number, (count, cell) in enumerate(branches, start=1):
-        end = grow(trunk_end, count)
-        sinks.append(Sink(f"sink{number}", cell, "A", end))
-    return RCTree(tree, names, np.array(parent), np.array(resistance), np.array(capacitance), sinks,
-                  length_um=length_um)
+    trunk = Span(shape[0][0], piece) if len(shape) > 1 else None
+    ends = shape[1:] if trunk else shape
+    branches = [Branch(Span(count, piece), f"sink{number}", cell, "A")
+                for number, (count, cell) in enumerate(ends, start=1)]
+    return grow(tree, trunk, branches, ohm_per_um, farad_per_um, length_um=length_um)

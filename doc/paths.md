@@ -45,9 +45,10 @@ to 0.1 um), and the lengths are written in tests/cases/paths/DESIGN_wires.toml. 
 cases again with `python -m leantrace.paths.wires`, which maps onto lib/tt_150C_1v80 by default.
 
 The resistance and capacitance per micron come from the kit's technology LEF (0.893 ohm/um and
-0.0848 fF/um). Each trunk and branch is cut into equal pi segments of at most 25 um. Input ports
-drive their own nets, and output ports are sinks that carry the output load. One SPEF file a design
-holds every net (`spef.text_nets`), and OpenSTA must find no unannotated driver in it.
+0.0848 fF/um). The wire study's tree builder (`trees.grow`) cuts each trunk and branch into equal
+pi segments of at most 25 um. Input ports drive their own nets, and output ports are sinks that
+carry the output load. One SPEF file a design holds every net (`spef.text_nets`), and OpenSTA must
+find no unannotated driver in it.
 
 The loads are heavy for the minimum-size cells of the adder, whose nets carry 13 to 109 fF of
 wire. At the tt corners 68 of the 382 stages timed drive more than the top load of their table
