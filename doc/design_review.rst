@@ -3,8 +3,10 @@ Design review
 
 The tables below hold the faults found in the plan before design work began (round 1), the
 cases filed against it later (round 2), the review of the revised wire plan and the device repair
-(round 3), the findings of the review of the landed device table, and the review of the keeper,
-Liberty, paths and CI budget plans (round 4).
+(round 3), the findings of the review of the landed device table, the review of the keeper,
+Liberty, paths and CI budget plans (round 4), and the review of the plans for wires at
+temperature, the routed input edge, one ngspice session a table and the sequential cells
+(round 5).
 Each row gives the failing case, its severity, the fix and the test or run that covers it in this
 repository. A part that is not built yet says
 so plainly, and its rule stands in the description of its ``not-built:`` row in
@@ -288,7 +290,7 @@ Round 4
      - The keeper and Liberty lines, costed with one deck a gate, would take CI from the measured
        50 minutes on two cores to 65 to 70 minutes.
      - The existing CI is brought to at most 35 minutes on two cores first: the driver models
-       are integrated by odeint on plain floats and read each device spline through the bicubic
+       are integrated on plain floats (by odeint then, by the project's TR-BDF2 since issue 28) and read each device spline through the bicubic
        polynomial of its knot cell, the coarse first pass of each wire case leaves D2M out, the
        ring stops after 1.2 periods, measured at n25 after 0.05 periods, and pytest runs beside
        the device sample. Fault copies read the reference decks from the copied cache where the
@@ -306,6 +308,103 @@ Round 4
        and the batched Jacobian, a clean clone of c0cb25c took 58 min 30 s on two cores: within
        60 minutes, past 46. This finding is not closed.
 
+
+Round 5
+-------
+
+Findings R and S belong to the sequential cells (dfxtp_1 and dfrtp_1, with a registered adder4),
+and T to the CI budget once the wires at temperature and the sequential cells land. None of those
+parts is built yet: the sequential cells come with issue 32 and the wires at temperature with
+issue 29. The tests that the plan names for each finding come with its part; no test of them is
+in this repository yet. The same review corrected the plan's wording of signoff's constraint
+check (the written value plus a margin must work, and a tight point 30% short must disturb the
+cell); the project measures no setup, hold, recovery or removal yet, so nothing here rests on
+that wording.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 34
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R
+     - high
+     - Setup and hold by bisection from a fixed bracket of -1.5 to 2.5 ns: dfxtp_1 at ss, -40 C,
+       1.6 V with a 5 ns D ramp has its setup for a falling D between 2.5 and 3.0 ns and its hold
+       near -2.1 ns, both outside the bracket, so bisection converges on the bracket's end.
+     - The bracket is built from the point's slews (minus and plus the sum of the two slews plus
+       1 ns), both ends are simulated first, a failing bracket is widened by doubling at most
+       three times, and a point still not bracketed fails with the cell, corner and point named.
+     - Not built yet (sequential cells, issue 32). Planned: a test at ss, -40 C with a 5 ns D
+       slew whose setup and hold lie inside the built bracket and outside the old one, and a
+       test with a bracket that cannot hold, which must fail.
+   * - S
+     - high
+     - Removal by the 10% clock-to-Q push-out of recovery: dfrtp_1 at tt, 25 C still captures
+       with RESET_B released 100 ps and 160 ps after the clock, and holds its reset level only
+       from about +180 ps, so a removal written near +98 ps fails signoff at every corner.
+     - Removal is the least release after the clock at which Q stays at its reset level with a
+       glitch under 10% of the swing; recovery keeps the 10% push-out rule.
+     - Not built yet (sequential cells, issue 32). Planned: tests at tt, 25 C with the release at
+       +100 ps (captures) and +180 ps (holds), and signoff's arcs check on dfrtp_1 at the twelve
+       corners.
+   * - T
+     - medium
+     - The CI budget counts eight combinational cells and four faults. The flip-flops add about
+       260 s of one core at the rebuilt Liberty corner, and the fault wire-r-at-reference reruns
+       the 24 wires points, about 2 minutes on two cores; the total is estimated at 50 to 52
+       minutes, unmeasured.
+     - Both lines are added to the budget, and the issues that add them give the measured 2-core
+       CI time.
+     - Not built yet: neither line has landed. The README's 2-core CI time is measured again by
+       the wires and sequential issues on a clean clone; the time measured for issue 28, before
+       either, stands in the README.
+
+Found while building the repairs of issue 28
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 34
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - high
+     - The device fit's figures followed the kernels that numpy and OpenBLAS pick: nfet_01v8 at
+       ff, -40 C gave current errors of 1.82 / 1.88% with the machine's kernels, 1.80 / 1.81%
+       with numpy's AVX-512 kernels switched off and 1.96 / 1.78% with OpenBLAS's SkylakeX
+       kernel (one-off runs of one card). Every stage of the fit stopped on its evaluation
+       bound, so last-bit differences of numpy's exp, log and arcsin and of LAPACK's solves
+       carried into the card.
+     - The card equations are compiled with numba and call the C library's exp, log and expm1;
+       the trust-region reflective steps are the project's own, in fixed-order loops
+       (``leantrace/devices/solver.py``); the table law and the thesis extraction sum their lines
+       with math.fsum (``leantrace/devices/lines.py``).
+     - ``tests/test_card_kernel.py`` (a card fitted with and without numpy's AVX-512 kernels, the
+       same bits), ``tests/test_solver.py``, ``tests/test_lines.py``; the CI sample's device
+       fits run twice under two kernel settings, every row of the two tables equal (README).
+   * - H2
+     - high
+     - The wires figures followed the BLAS kernel: odeint's LSODA solves its Newton systems
+       through BLAS, the pi-model poles came from LAPACK's eigenvalues and each cell polynomial
+       from a BLAS product. The CI samples of the wires report under the machine's kernel and
+       under ``OPENBLAS_CORETYPE=SkylakeX`` with numpy's AVX-512 kernels off differed in two
+       printed pi-model sink slews (598.4 against 598.3 ps), so CI's consistency check could fail
+       on another host.
+     - The driver model is integrated by the project's TR-BDF2 (``leantrace/drivers/integrate.py``),
+       the pi-model poles are taken in closed form, the cell polynomials are summed with
+       math.fsum, and the sink's exponentials and logarithms come from the C library
+       (doc/wires.md).
+     - ``tests/test_integrate.py`` (closed forms, the Robertson problem against odeint, bounds and
+       errors, and the mux2_1 test model's waveforms with and without numpy's AVX-512 kernels);
+       the two-kernel run of the CI sample (README).
 
 Found while building keeper sizing
 ----------------------------------

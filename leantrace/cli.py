@@ -128,7 +128,8 @@ def ring(args) -> int:
 
 def wires(args) -> int:
     from leantrace.sta import liberty, runner
-    from leantrace.wires import run as wire_run, technology, trees
+    from leantrace.rc import technology, trees
+    from leantrace.wires import run as wire_run
 
     try:
         chosen = wire_run.points(args.tree, args.length, args.sample)

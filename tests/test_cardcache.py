@@ -70,7 +70,7 @@ def test_key_follows_seed_and_fit_code(monkeypatch):
 
 def test_code_hash_covers_fit_model_kernel_and_solver():
     print(f"fit code hash {cardcache.code_hash()[:16]} over {[path.name for path in cardcache.FIT_CODE]}")
-    assert set(path.name for path in cardcache.FIT_CODE) == {"fit.py", "model.py", "kernel.py", "solver.py"}
+    assert set(path.name for path in cardcache.FIT_CODE) == {"fit.py", "model.py", "kernel.py", "solver.py", "lines.py"}
     assert len(cardcache.code_hash()) == 64
 
 

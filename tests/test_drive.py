@@ -9,8 +9,8 @@ from leantrace.drivers import drive, network
 from leantrace.drivers.drive import DriverModel, GroupModel, Load
 from leantrace.drivers.drivers import Driver
 from leantrace.drivers.nodecaps import BINS, NodeCaps
-from leantrace.wires import response
-from leantrace.wires.moments import PiModel
+from leantrace.rc import response
+from leantrace.rc.moments import PiModel
 
 VDD = 1.8
 OHM = 10e3

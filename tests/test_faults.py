@@ -44,7 +44,7 @@ def test_ff_as_pf_reads_a_thousand_times_the_capacitance(tmp_path):
     copy = copy_of_project(tmp_path)
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/ff_as_pf.patch")], cwd=copy, check=True,
                    capture_output=True)
-    probe = ("from leantrace.wires import spef; import sys; "
+    probe = ("from leantrace.rc import spef; import sys; "
              "print(spef.read(sys.argv[1]).total_capacitance)")
     spef_file = str(ROOT / "tests/cases/wires/net_ff.spef")
     values = []

@@ -9,7 +9,7 @@ import pytest
 from synthetic import card_points, known_card
 
 from leantrace import spice
-from leantrace.devices import catalog, characterise, fit, model, sweeps
+from leantrace.devices import catalog, characterise, fit, lines, model, sweeps
 
 TEMPS = (-40, 27, 110, 150)
 WIDTH = 1.0
@@ -398,9 +398,9 @@ def test_line_slope_by_hand():
     # VTH0 falling 0.6 mV a kelvin over the four fit temperatures, in T/T0 - 1
     x = [(temp + 273.15) / 300 - 1 for temp in (-40.0, 27.0, 110.0, 150.0)]
     y = [0.8 - 0.18 * value for value in x]
-    print(f"slope {fit._line_slope(x, y):.12f} V per unit of T/T0")
-    assert fit._line_slope(x, y) == pytest.approx(-0.18, rel=1e-12)
-    assert fit._line_slope([0.0, 1.0, 2.0], [1.0, 0.0, 5.0]) == pytest.approx(2.0, rel=1e-15)
+    print(f"slope {lines.line(x, y)[0]:.12f} V per unit of T/T0")
+    assert lines.line(x, y)[0] == pytest.approx(-0.18, rel=1e-12)
+    assert lines.line([0.0, 1.0, 2.0], [1.0, 0.0, 5.0])[0] == pytest.approx(2.0, rel=1e-15)
 
 
 # real sweeps

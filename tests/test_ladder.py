@@ -11,7 +11,8 @@ import pytest
 from leantrace import spice
 from leantrace.drivers import pins
 from leantrace.sta.liberty import Thresholds
-from leantrace.wires import ladder, moments, spef, study, technology, trees
+from leantrace.rc import ladder, moments, spef, technology, trees
+from leantrace.wires import study
 
 CASE = Path(__file__).parent / "cases" / "wires" / "line20_2000um_step.sp"
 CAPS = {trees.INV_1: pins.PinCap(2.0e-15, 2.2e-15, (1.8e-15,) * 5, (1.7e-15,) * 5),

@@ -8,7 +8,8 @@ import pytest
 
 from leantrace.sta import liberty
 from leantrace.sta.liberty import Thresholds
-from leantrace.wires import ladder, response, study, trees
+from leantrace.rc import ladder, response, trees
+from leantrace.wires import study
 
 CASE = Path(__file__).parent / "cases" / "wires" / "thresholds_30_70.lib"
 CUSTOM = Thresholds(input_rise=0.40, input_fall=0.60, output_rise=0.45, output_fall=0.55,

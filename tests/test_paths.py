@@ -13,7 +13,7 @@ from leantrace.paths import designs, flow, library, netlist, reference, report, 
 from leantrace.paths.flow import PathResult
 from leantrace.paths.timing import PathPin, StaPath, StaError
 from leantrace.sta import liberty as liberty_reader
-from leantrace.wires import moments, spef, technology
+from leantrace.rc import moments, spef, technology
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "paths"

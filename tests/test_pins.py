@@ -8,7 +8,7 @@ import pytest
 from leantrace import spice
 from leantrace.drivers import pins
 from leantrace.sta import liberty
-from leantrace.wires import trees
+from leantrace.rc import trees
 
 # Fake cells on the kit's ports. The diode charges 1 fF on the rising input and holds it on the
 # falling one, so rise and fall differ by a known 1 fF.

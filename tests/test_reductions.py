@@ -9,8 +9,8 @@ import pytest
 from leantrace import spice
 from leantrace.sta.liberty import Thresholds
 from leantrace.waveform import Waveform
-from leantrace.wires import moments, response, technology, trees
-from leantrace.wires.moments import PiModel
+from leantrace.rc import moments, response, technology, trees
+from leantrace.rc.moments import PiModel
 
 CASES = Path(__file__).parent / "cases" / "wires"
 LN2 = math.log(2)

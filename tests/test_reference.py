@@ -10,7 +10,8 @@ from leantrace import spice
 from leantrace.drivers import drivers
 from leantrace.sta import liberty
 from leantrace.sta.liberty import Thresholds
-from leantrace.wires import reference, technology, trees
+from leantrace.rc import technology, trees
+from leantrace.wires import reference
 
 CASE = Path(__file__).parent / "cases" / "wires" / "thresholds_30_70.lib"
 

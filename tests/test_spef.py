@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from leantrace.wires import moments, spef, technology, trees
+from leantrace.rc import moments, spef, technology, trees
 
 CASES = Path(__file__).parent / "cases" / "wires"
 DRIVER = "driver:Y"

@@ -9,7 +9,8 @@ from leantrace.drivers import drivers
 from leantrace.drivers.drivers import Driver
 from leantrace.sta import check as spef_check, liberty as kit_liberty, runner
 from leantrace.sta.runner import StaError
-from leantrace.wires import sta, technology, trees
+from leantrace.rc import technology, trees
+from leantrace.wires import sta
 
 CASES = Path(__file__).parent / "cases" / "sta"
 

@@ -13,10 +13,10 @@ from pathlib import Path
 import numpy as np
 
 from leantrace import spice
-from leantrace.devices import fit, kernel, model, solver
+from leantrace.devices import fit, kernel, lines, model, solver
 from leantrace.devices.sweeps import Points
 
-FIT_CODE = tuple(Path(module.__file__) for module in (fit, model, kernel, solver))
+FIT_CODE = tuple(Path(module.__file__) for module in (fit, model, kernel, solver, lines))
 
 
 @lru_cache(maxsize=1)

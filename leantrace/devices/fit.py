@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from leantrace.devices import kernel, model, solver, sweeps
+from leantrace.devices import kernel, lines, model, solver, sweeps
 from leantrace.devices.sweeps import Points
 
 SEED = 1481
@@ -231,14 +231,6 @@ def fit_one_temperature(data: Training, max_evaluations: int = START_EVALUATIONS
     return values, stages
 
 
-def _line_slope(x: list[float], y: list[float]) -> float:
-    """Least-squares slope of y on x, summed in order."""
-    mean_x = math.fsum(x) / len(x)
-    mean_y = math.fsum(y) / len(y)
-    return (math.fsum((a - mean_x) * (b - mean_y) for a, b in zip(x, y))
-            / math.fsum((a - mean_x) * (a - mean_x) for a in x))
-
-
 def _through_temperature(block: np.ndarray, temp_c: float) -> np.ndarray:
     """d(error) / d(base, slopes, mobility exponent) from d(error) / d(card at temp_c), the
     product with model.resolve_jacobian written out so that no BLAS kernel forms it."""
@@ -333,7 +325,7 @@ def _joint(data: list[Training], first: Training, max_evaluations: int) -> FitRe
     vector = np.zeros(2 * size)
     vector[:size] = start
     tau = (first.temp + model.KELVIN) / model.T0_K
-    slope = _line_slope([(item.temp + model.KELVIN) / model.T0_K - 1 for item in data], [item.vth0 for item in data])
+    slope, _ = lines.line([(item.temp + model.KELVIN) / model.T0_K - 1 for item in data], [item.vth0 for item in data])
     exponent = model.MOBILITY_EXPONENT[0]
     vector[model.POSITION["vt0"]] -= slope * (tau - 1)
     vector[size + model.SLOPED.index("vt0")] = slope
@@ -435,7 +427,8 @@ def judge(card, points: Points, temp: float, seed: int = SEED) -> Judgement:
     curves, curve_at = worst(errors, points, curve & above)
 
     # IOFF at the IOFF point, and at VGS = 0 on the held-out curves without body bias
-    decades = np.abs(np.log10(modelled / points.current))
+    # natural logarithms of the C library over ln 10, as numpy's log10 follows the host's vector width
+    decades = np.abs(kernel.log(modelled / points.current)) / math.log(10.0)
     off = ioff_index(points)
     curve_off = curve & (points.vgs == 0) & (points.vsb == 0)
     if not curve_off.any():

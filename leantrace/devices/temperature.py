@@ -2,10 +2,12 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
 
+from leantrace.devices import lines
 from leantrace.devices.model import KELVIN, T0_K
 
 # typical values the thesis gives beside (4.6) and (4.7)
@@ -45,6 +47,6 @@ def fit_table_law(temps_c, vth0, id0) -> TableLaw:
     if len(set(temps.tolist())) != len(temps):
         raise TemperatureError(f"temperatures repeat: {sorted(temps.tolist())}")
     kelvin = temps + KELVIN
-    slope, intercept = np.polyfit(kelvin - T0_K, vth0, 1)
-    power, log_t0 = np.polyfit(np.log(kelvin / T0_K), np.log(id0), 1)
-    return TableLaw(float(intercept), float(-slope), float(np.exp(log_t0)), float(-power))
+    slope, intercept = lines.line((kelvin - T0_K).tolist(), vth0.tolist())
+    power, log_t0 = lines.line([math.log(k / T0_K) for k in kelvin.tolist()], [math.log(i) for i in id0.tolist()])
+    return TableLaw(intercept, -slope, math.exp(log_t0), -power)

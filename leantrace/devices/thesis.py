@@ -2,11 +2,12 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from leantrace.devices import fit, sweeps
+from leantrace.devices import fit, lines, sweeps
 from leantrace.devices.sweeps import Points
 
 VDD = 1.8
@@ -41,9 +42,9 @@ def _alpha(vgs: np.ndarray, current: np.ndarray, vth0: float, vdd: float, id0: f
     mask = (vgs >= low - 1e-9) & (vgs <= vdd + 1e-9) & (vgs > vth0)
     if np.count_nonzero(mask) < MIN_POINTS:
         raise ExtractionError(f"too few saturation points above {low:.2f} V to fit alpha")
-    x = np.log((vgs[mask] - vth0) / (vdd - vth0))
-    y = np.log(current[mask] / id0)
-    return float(np.dot(x, y) / np.dot(x, x))
+    x = [math.log((value - vth0) / (vdd - vth0)) for value in vgs[mask].tolist()]
+    y = [math.log(value / id0) for value in current[mask].tolist()]
+    return lines.dot(x, y) / lines.dot(x, x)
 
 
 def _lambda(vds: np.ndarray, current: np.ndarray, vdd: float) -> tuple[float, float]:
@@ -51,8 +52,8 @@ def _lambda(vds: np.ndarray, current: np.ndarray, vdd: float) -> tuple[float, fl
     mask = (vds >= LAMBDA_FROM * vdd - 1e-9) & (vds <= vdd + 1e-9)
     if np.count_nonzero(mask) < MIN_POINTS:
         raise ExtractionError(f"too few points from {LAMBDA_FROM * vdd:.2f} to {vdd:g} V to fit lambda")
-    slope, intercept = np.polyfit(vds[mask], current[mask], 1)
-    return float(slope / intercept), float(intercept)
+    slope, intercept = lines.line(vds[mask].tolist(), current[mask].tolist())
+    return slope / intercept, intercept
 
 
 def _vd0(vds: np.ndarray, current: np.ndarray, idsat: float) -> float:

@@ -2,28 +2,28 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from functools import cached_property, lru_cache
 
 import numpy as np
-from scipy.integrate import odeint, solve_ivp
 from scipy.interpolate import BSpline, PPoly, RectBivariateSpline
 
 from leantrace.devices import model as card_model
 from leantrace.devices.cards import CardSet
-from leantrace.drivers import kernel, network
+from leantrace.drivers import integrate, kernel, network
 from leantrace.drivers.drivers import Driver
 from leantrace.drivers.nodecaps import BINS, NodeCaps
+from leantrace.rc import response
+from leantrace.rc.moments import PiModel
 from leantrace.waveform import Waveform
-from leantrace.wires import response
-from leantrace.wires.moments import PiModel
 
 MAX_EVALUATIONS = 400_000
 MAX_SPANS = 5
 # a call of the node equations reads at most two cells a device group
 MAX_CELL_CALLS = 64
 SETTLED = 0.002
-RTOL = 1e-5
+RTOL = 1e-6
 RAMP_STEPS = 20
 TAIL_STEPS = 100
 
@@ -31,6 +31,7 @@ TAIL_STEPS = 100
 COARSE_RTOL = 1e-3
 COARSE_TAIL_STEPS = 60
 SETTLE_S = 100e-9
+SETTLE_RTOL = 1e-9
 
 # device tables: gate and drain in 20 mV steps, body in 0.1 V steps
 TABLE_STEP = 0.02
@@ -76,6 +77,16 @@ def _basis(knots: tuple[float, ...]) -> np.ndarray:
     return found
 
 
+def _triple_product(left: np.ndarray, middle: np.ndarray, right: np.ndarray) -> tuple[tuple[float, ...], ...]:
+    """left transposed times middle times right, each sum taken by math.fsum: a BLAS product's
+    sums follow the kernel that OpenBLAS picks for the host."""
+    (count, rows), (_, inner), (_, columns) = left.shape, middle.shape, right.shape
+    a, b, c = left.tolist(), middle.tolist(), right.tolist()
+    first = [[math.fsum(a[p][i] * b[p][q] for p in range(count)) for q in range(inner)] for i in range(rows)]
+    return tuple(tuple(math.fsum(first[i][q] * c[q][j] for q in range(inner)) for j in range(columns))
+                 for i in range(rows))
+
+
 class DeviceTable:
     """A card's drain current at one temperature on a grid of VGS, VDS and VSB, as magnitudes: a
     cubic spline in VGS and VDS at each body bias, straight between body biases. The spline keeps
@@ -110,8 +121,7 @@ class DeviceTable:
         drain_basis = _basis(tuple(self._drain_knots))[j - 3:j + 1, j]
         columns = len(self._drain_knots) - 4
         coefficients = self.splines[k].get_coeffs().reshape(-1, columns)[i - 3:i + 1, j - 3:j + 1]
-        found = gate_basis.T @ coefficients @ drain_basis
-        return tuple(tuple(row) for row in found)
+        return _triple_product(gate_basis, coefficients, drain_basis)
 
     @cached_property
     def _alone(self) -> Compiled:
@@ -232,11 +242,12 @@ class DriverModel:
             return self.dc[vin].copy()
         levels = self.net.levels(vin > self.vdd / 2)
         start = np.array([self.vdd if levels[node] else 0.0 for node in self.net.states])
-        relaxed = solve_ivp(lambda t, y: self.currents(y, vin) / 1e-15, (0.0, SETTLE_S), start, method="LSODA",
-                            rtol=1e-9, atol=1e-9 * self.vdd)
-        if not relaxed.success:
-            raise DriveError(f"{self.driver.name}: no DC state for the input at {vin:g} V ({relaxed.message})")
-        self.dc[vin] = relaxed.y[:, -1]
+        try:
+            _, relaxed = integrate.integrate(lambda t, y: self.currents(y, vin) / 1e-15, start, 0.0, SETTLE_S, [],
+                                             rtol=SETTLE_RTOL, atol=SETTLE_RTOL * self.vdd)
+        except integrate.IntegrationError as error:
+            raise DriveError(f"{self.driver.name}: no DC state for the input at {vin:g} V ({error})") from None
+        self.dc[vin] = relaxed
         return self.dc[vin].copy()
 
     def held_current(self, vin: float, vout: float) -> float:
@@ -251,10 +262,12 @@ class DriverModel:
             found[output] = 0.0
             return found
 
-        relaxed = solve_ivp(rates, (0.0, SETTLE_S), start, method="LSODA", rtol=1e-9, atol=1e-9 * self.vdd)
-        if not relaxed.success:
-            raise DriveError(f"{self.driver.name}: no DC state with the output held at {vout:g} V")
-        return float(self.currents(relaxed.y[:, -1], vin)[output])
+        try:
+            _, relaxed = integrate.integrate(rates, start, 0.0, SETTLE_S, [], rtol=SETTLE_RTOL,
+                                             atol=SETTLE_RTOL * self.vdd)
+        except integrate.IntegrationError as error:
+            raise DriveError(f"{self.driver.name}: no DC state with the output held at {vout:g} V ({error})") from None
+        return float(self.currents(relaxed, vin)[output])
 
     def drive_currents(self) -> tuple[float, float]:
         """The rising and the falling drive current: into and out of the output held at the rail
@@ -355,21 +368,20 @@ def _integrate(model: DriverModel, rising_input: bool, full: float, load: Load, 
     start = model.settled(vin(0.0))
     initial = list(start) + ([start[output]] if has_far else [])
 
-    # Resolve the ramp finely, then let the steps grow over the settling tail. odeint runs LSODA
-    # over a whole piece in one call, where solve_ivp returns to Python after every step.
+    # Resolve the ramp finely, then let the steps grow over the settling tail; the ramp's end is
+    # the end of a piece, so no step straddles the kink in the input.
     tail = COARSE_TAIL_STEPS if coarse else TAIL_STEPS
     rtol = COARSE_RTOL if coarse else RTOL
     pieces = [(0.0, full, full / RAMP_STEPS), (full, span, span / tail)] if full > 0 else [(0.0, span, span / tail)]
     volts = np.empty((len(initial), len(source.time)))
     for begin, end, step in pieces:
         inside = (source.time >= begin) & (source.time <= end)
-        times = np.concatenate([[begin], source.time[inside], [end]])
-        found, info = odeint(rhs, initial, times, tfirst=True, rtol=rtol, atol=rtol * vdd, hmax=step,
-                             tcrit=[end], full_output=True, mxstep=MAX_EVALUATIONS)
-        if info["message"] != "Integration successful.":
-            raise DriveError(f"{where}: integration failed: {info['message']}")
-        volts[:, inside] = found[1:-1].T
-        initial = found[-1]
+        try:
+            found, initial = integrate.integrate(rhs, initial, begin, end, source.time[inside], rtol=rtol,
+                                                 atol=rtol * vdd, hmax=step)
+        except integrate.IntegrationError as error:
+            raise DriveError(f"{where}: integration failed: {error}") from None
+        volts[:, inside] = found.T
     return source, Waveform(source.time, volts[output])
 
 

@@ -2,14 +2,15 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from leantrace import cells, spice
+from leantrace.rc.trees import BUF_8, INV_1, RCTree
 from leantrace.sta.liberty import Thresholds
-from leantrace.wires.trees import BUF_8, INV_1, RCTree
 
 # list each cell with its input and output pins
 CELLS = {
@@ -53,7 +54,7 @@ class PinCap:
         """The charge per volt up to the threshold under a ramp of ramp seconds, straight in the
         logarithm of the ramp between measured ramps and flat beyond them."""
         values = self.rise_to_threshold if rising else self.fall_to_threshold
-        return float(np.interp(np.log(max(ramp, 1e-15)), np.log(RAMPS_S), values))
+        return float(np.interp(math.log(max(ramp, 1e-15)), [math.log(r) for r in RAMPS_S], values))
 
 
 def _tag(cell: str) -> str:

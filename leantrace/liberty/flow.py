@@ -240,7 +240,7 @@ def second_route(corner: Corner, found: dict[str, characterise.Characterised], b
     bilinear lookup, at the driver's own side state."""
     from leantrace.drivers import drive, drivers as wire_drivers, nodecaps
     from leantrace.sta import liberty as kit_liberty
-    from leantrace.wires import response
+    from leantrace.rc import response
 
     thresholds = kit_liberty.thresholds()
     routes = []

@@ -14,8 +14,8 @@ from leantrace.liberty import flow as liberty_flow
 from leantrace.liberty.characterise import THRESHOLDS, Corner
 from leantrace.paths import designs, netlist, reference, timing, wires
 from leantrace.paths.timing import StaPath
+from leantrace.rc import technology
 from leantrace.sta import liberty as liberty_reader
-from leantrace.wires import technology
 
 LIMITS = Path("signoff/paths.limits.toml")
 ROW = "path_delay_error"

@@ -13,7 +13,7 @@ from leantrace.liberty.characterise import (EDGE_START_S, INPUT_SHARE, MAX_STEP_
                                             SLEW_LOW, STEP_S, Corner, ramp, transistors)
 from leantrace.paths.netlist import Netlist
 from leantrace.paths.timing import INPUT_SLEW_PS, OUTPUT_LOAD_FF, StaPath
-from leantrace.wires.trees import RCTree
+from leantrace.rc.trees import RCTree
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 OPPOSITE = {"rise": "fall", "fall": "rise"}

@@ -11,8 +11,8 @@ import numpy as np
 
 from leantrace.paths import designs
 from leantrace.paths.netlist import Netlist, NetlistError, Pin
-from leantrace.wires import spef, technology
-from leantrace.wires.trees import Branch, RCTree, capped, grow
+from leantrace.rc import spef, technology
+from leantrace.rc.trees import Branch, RCTree, capped, grow
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "paths"
 SEED = 21

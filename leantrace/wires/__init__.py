@@ -1,1 +1,1 @@
-"""RC wires"""
+"""The wire study: driven trees, their ngspice references, OpenSTA beside them, and the report"""

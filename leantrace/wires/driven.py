@@ -8,11 +8,11 @@ from leantrace.drivers import pins
 from leantrace.drivers.drive import DriveError, DriverModel, Load
 from leantrace.sta.liberty import Thresholds
 from leantrace.waveform import WaveformError
-from leantrace.wires import moments, response
-from leantrace.wires.ladder import SLEWS_S
+from leantrace.rc import moments, response
+from leantrace.rc.ladder import SLEWS_S
 from leantrace.wires.reference import EDGES, DriverReference
 from leantrace.wires.study import Models, carry, ratio, worst
-from leantrace.wires.trees import RCTree
+from leantrace.rc.trees import RCTree
 
 SETTLE_ELMORES = 10.0
 

@@ -11,7 +11,8 @@ from leantrace import pending, spice
 from leantrace.devices import catalog
 from leantrace.drivers import drive, drivers, nodecaps, pins
 from leantrace.sta import liberty
-from leantrace.wires import driven, reference, study, technology, trees
+from leantrace.rc import technology, trees
+from leantrace.wires import driven, reference, study
 
 # drivers whose models are built
 BUILT = ("inv_2", "clkbuf_4", "nand3_2", "a21oi_1", "mux2_1")

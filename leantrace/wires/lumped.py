@@ -10,8 +10,9 @@ from leantrace import cells, spice
 from leantrace.drivers import drivers
 from leantrace.drivers.drive import DriverModel, Load
 from leantrace.sta.liberty import Thresholds
-from leantrace.wires import driven, response
-from leantrace.wires.ladder import SLEWS_S
+from leantrace.rc import response
+from leantrace.wires import driven
+from leantrace.rc.ladder import SLEWS_S
 from leantrace.wires.reference import EDGES, OPPOSITE, DriverDeckError, _instance, driver_nodes, ports
 
 # the total capacitance of line20 with its inv_1 pin at the four lengths, rounded

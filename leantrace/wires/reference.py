@@ -10,9 +10,9 @@ from typing import Sequence
 from leantrace import cells, spice
 from leantrace.drivers import drivers, pins
 from leantrace.sta.liberty import Thresholds
-from leantrace.wires import moments, technology, trees
-from leantrace.wires.ladder import SLEWS_S, Timing, _label
-from leantrace.wires.trees import RCTree
+from leantrace.rc import moments, technology, trees
+from leantrace.rc.ladder import SLEWS_S, Timing, _label
+from leantrace.rc.trees import RCTree
 
 VDD = 1.8
 EDGES = ("rise", "fall")

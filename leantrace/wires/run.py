@@ -11,7 +11,8 @@ from typing import Callable
 from leantrace import pending, spice
 from leantrace.drivers import drivers
 from leantrace.sta import liberty, runner
-from leantrace.wires import flow, lumped, report, sta, study, technology, trees
+from leantrace.rc import technology, trees
+from leantrace.wires import flow, lumped, report, sta, study
 
 Say = Callable[[str], None]
 

@@ -15,10 +15,10 @@ from typing import Sequence
 
 from leantrace import spice
 from leantrace.drivers.drivers import DRIVERS, Driver, DriverError, driver
+from leantrace.rc import spef, technology, trees
+from leantrace.rc.trees import RCTree
 from leantrace.sta import liberty as kit_liberty, runner
 from leantrace.sta.runner import ARROWS, MARK, NUMBER, PATH_LINES, TROUBLE, StaError
-from leantrace.wires import spef, technology, trees
-from leantrace.wires.trees import RCTree
 
 LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
 VOLTAGE = 1.8

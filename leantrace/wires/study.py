@@ -13,9 +13,9 @@ from leantrace.drivers import pins
 from leantrace.sta import liberty
 from leantrace.sta.liberty import Thresholds
 from leantrace.waveform import Waveform, WaveformError
-from leantrace.wires import ladder, moments, response, spef, technology, trees
-from leantrace.wires.ladder import DRIVE_OHM, Reference, Stimulus
-from leantrace.wires.trees import RCTree
+from leantrace.rc import ladder, moments, response, spef, technology, trees
+from leantrace.rc.ladder import DRIVE_OHM, Reference, Stimulus
+from leantrace.rc.trees import RCTree
 
 TREES = tuple(trees.SHAPES)
 DRIVER = "driver:X"

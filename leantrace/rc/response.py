@@ -2,14 +2,17 @@
 
 from __future__ import annotations
 
+import math
+
 import numpy as np
 from scipy.signal import fftconvolve, lfilter, lfiltic
 from scipy.special import ndtr
 
+from leantrace.devices import kernel as card_kernel
+from leantrace.rc import moments
+from leantrace.rc.moments import PiModel, Poles
 from leantrace.sta.liberty import Thresholds
 from leantrace.waveform import Waveform
-from leantrace.wires import moments
-from leantrace.wires.moments import PiModel, Poles
 
 # samples of the uniform grid a response is computed on
 SAMPLES = 40000
@@ -40,7 +43,7 @@ def first_order(wave: Waveform, pole: float, residue: float) -> np.ndarray:
     """y' = pole y + residue u, exact for u linear between samples, from y = -residue u(0) / pole."""
     step = _check_uniform(wave)
     u = np.asarray(wave.volts, dtype=float)
-    decay = np.exp(pole * step)
+    decay = math.exp(pole * step)
 
     # y[k+1] = decay y[k] + hold u[k] + ramp (u[k+1] - u[k]) / step, as a filter
     hold = residue * (decay - 1) / pole
@@ -61,17 +64,26 @@ def pi_pin(source: Waveform, drive_ohm: float, pi: PiModel) -> Waveform:
     """The pin voltage of a source behind drive_ohm on a pi-model."""
     if not (pi.near > 0 and pi.far > 0 and pi.resistance > 0 and drive_ohm > 0):
         raise ResponseError(f"pi-model {pi} behind {drive_ohm:g} ohm has no two-pole response")
-    matrix = np.array([
-        [-(1 / drive_ohm + 1 / pi.resistance) / pi.near, 1 / (pi.resistance * pi.near)],
-        [1 / (pi.resistance * pi.far), -1 / (pi.resistance * pi.far)],
-    ])
-    drive = np.array([1 / (drive_ohm * pi.near), 0.0])
-    values, vectors = np.linalg.eig(matrix)
-    if np.any(np.abs(values.imag) > 0) or np.any(values.real >= 0):
-        raise ResponseError(f"pi-model {pi} gives poles {values}")
-    weights = np.linalg.solve(vectors, drive)
-    poles = Poles(tuple(values.real), tuple((vectors[0] * weights).real), False)
-    return through(source, poles)
+    # The node equations x' = A x + b u of the pin and the far node give the pin the transfer
+    # b1 (s - a22) / (s^2 - trace s + det). Its poles are taken in closed form, as LAPACK's
+    # eigenvalues follow the kernel that OpenBLAS picks for the host.
+    a11 = -(1 / drive_ohm + 1 / pi.resistance) / pi.near
+    a12 = 1 / (pi.resistance * pi.near)
+    a21 = 1 / (pi.resistance * pi.far)
+    a22 = -1 / (pi.resistance * pi.far)
+    b1 = 1 / (drive_ohm * pi.near)
+    trace = a11 + a22
+    determinant = a11 * a22 - a12 * a21
+    discriminant = trace * trace - 4 * determinant
+    if not (discriminant > 0 and determinant > 0 and trace < 0):
+        raise ResponseError(f"pi-model {pi} behind {drive_ohm:g} ohm gives no two real negative poles")
+    root = math.sqrt(discriminant)
+    # the faster pole first, free of cancellation, then the slower from p1 p2 = det
+    fast = (trace - root) / 2
+    slow = determinant / fast
+    # residue of b1 (s - a22) / ((s - p1)(s - p2)) at each pole
+    residues = (b1 * (slow - a22) / (slow - fast), b1 * (fast - a22) / (fast - slow))
+    return through(source, Poles((slow, fast), residues, False))
 
 
 def lognormal(pin: Waveform, m1: float, m2: float) -> tuple[Waveform, bool]:
@@ -85,11 +97,12 @@ def lognormal(pin: Waveform, m1: float, m2: float) -> tuple[Waveform, bool]:
         shift = int(round(median / step))
         volts = np.concatenate([np.full(shift, pin.volts[0]), pin.volts[:len(pin.volts) - shift]])
         return Waveform(pin.time, volts), True
-    sigma = np.sqrt(2 * np.log(m1 / median))
+    sigma = math.sqrt(2 * math.log(m1 / median))
 
-    # each sample's change is spread over its step, so it starts at the step's middle
+    # each sample's change is spread over its step, so it starts at the step's middle; the
+    # logarithms are the C library's, as numpy's own follow the host's vector width
     lag = (np.arange(len(pin.volts)) + 0.5) * step
-    cdf = ndtr((np.log(lag) - np.log(median)) / sigma)
+    cdf = ndtr((card_kernel.log(lag) - math.log(median)) / sigma)
     volts = pin.volts[0] + fftconvolve(increments, cdf)[:len(pin.volts)]
     return Waveform(pin.time, volts), False
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from leantrace.wires.trees import RCTree
+from leantrace.rc.trees import RCTree
 
 LN2 = float(np.log(2.0))
 

@@ -12,7 +12,7 @@ from typing import NoReturn
 
 import numpy as np
 
-from leantrace.wires.trees import RCTree, Sink
+from leantrace.rc.trees import RCTree, Sink
 
 FEMTO = 1e-15
 

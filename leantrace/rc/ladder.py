@@ -8,9 +8,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from leantrace import spice
+from leantrace.rc import moments, technology, trees
+from leantrace.rc.trees import RCTree
 from leantrace.sta.liberty import Thresholds
-from leantrace.wires import moments, technology, trees
-from leantrace.wires.trees import RCTree
 
 DRIVE_OHM = 1500.0
 VDD = 1.8

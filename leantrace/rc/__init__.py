@@ -1,0 +1,1 @@
+"""RC trees: their technology, SPEF, ladders and reductions"""

@@ -93,6 +93,23 @@ wires point fell from about 13 s to 5 s), the coarse pass of each wire case leav
 the ring stops after 1.2 periods in place of 1.6. No row, corner, temperature, length, driver or
 fault was dropped.
 
+### Where the code lies
+
+Each folder of `leantrace/` holds one job, and no folder imports one that imports it back:
+
+| Folder | What it holds |
+|---|---|
+| `devices/` | the device sweeps, the card equations (`kernel.py`), the fit and its solver, the card cache and the device table |
+| `ring/` | the ring decks, their measurement, the prediction from the cards and the ring report |
+| `rc/` | RC trees (`trees.py`, the one builder of the study's shapes and the path nets), the metal technology, SPEF, the ngspice ladders and the moment reductions with their responses |
+| `drivers/` | the driver models of kit cells: the cell netlists, node capacitances, input pins, the node equations (`kernel.py`) and the model that drives a load |
+| `wires/` | the wire study: trees driven by the driver models, their ngspice references, OpenSTA's delay calculation beside them, the wires report |
+| `sta/` | the OpenSTA runner and its output parser, the kit Liberty reader and the SPEF check, for the wires, Liberty and paths alike |
+| `domino/` | domino gates, keeper sizing and their decks' measurements |
+| `liberty/` | the Liberty decks, their measurement and the writer |
+| `paths/` | whole paths: mapping, the nets' trees, OpenSTA timing and the ngspice paths |
+| `decks/` | the SPICE deck templates |
+
 ### Sign-off
 
 `signoff` is a tool this project needs. It is installed on the machine, and the project

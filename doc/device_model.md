@@ -113,8 +113,10 @@ The card's equations are therefore compiled with numba (`leantrace/devices/kerne
 fast-math), so every transcendental comes from the C library, and the least-squares method is
 written out in `leantrace/devices/solver.py` with its QR factorisation, singular value
 decomposition and products in compiled loops of fixed order. The measured currents are taken to
-logarithms the same way, and the 8th power of the weighted stage is formed by products. On the
-same machine the CI sample's 51 cards came out equal to the last bit, and every row of its device
+logarithms the same way, and so are the IOFF errors in decades. The lines of the temperature law
+and of the Table 3.3 extraction (alpha by its least squares on logarithms, lambda by its line) are
+summed with math.fsum in `leantrace/devices/lines.py` in place of numpy's polyfit and dot. The
+8th power of the weighted stage is formed by products. On the same machine the CI sample's 51 cards came out equal to the last bit, and every row of its device
 table equal, with the machine's settings and with numpy held to AVX2 and OpenBLAS on SkylakeX
 together (one-off runs on 2026-12-24). `tests/test_card_kernel.py` fits a card twice, once with
 numpy's AVX-512 kernels barred, and requires the same bits. The C library itself picks an FMA
@@ -122,7 +124,8 @@ variant of exp and log on hosts that have FMA, which every x86-64 host with AVX2
 
 The solver gives scipy's solutions on the test problems of `tests/test_solver.py` to 1e-6, and on
 the pfet_01v8 tt card at 27 C its costs after 50, 100 and 200 evaluations were those of scipy to
-four digits. A card takes 12 to 35 s of one core, against 30 to 50 s before.
+four digits. A card took 12 to 33 s in `lean-trace devices --jobs 6` on 2026-12-24 (six workers on
+the 8-core machine), against 30 to 50 s before.
 
 A card is cached in build/cards/ under the SHA-256 of the fit code, the seed and the numbers of
 every sweep table it reads, so each benchmark of one `signoff run` reads a card that was fitted

@@ -96,14 +96,51 @@ enters the equation of the node that supplies it.
 
 ## Integration and figures
 
-The equations are integrated with LSODA through `scipy.integrate.odeint` (relative tolerance 1e-5),
-with a step of at most a twentieth of the input ramp during the ramp and a hundredth of the
+The equations are integrated by TR-BDF2 (`leantrace/drivers/integrate.py`, relative tolerance
+1e-6), with a step of at most a twentieth of the input ramp during the ramp and a hundredth of the
 span after it. Against a tolerance of 1e-8 with a two-thousandth, the pin delay of nand3_2 into
 30 fF moves by less than 0.01 ps (`tests/test_stacks.py::test_tolerance_moves_no_delay`). A run that passes 400,000 evaluations fails with the cell, edge
 and load named. The span grows by doubling, at most five times, until the pin has settled within
 0.2% of the rail and ten m1 of the slowest sink have passed. The start of each edge is the DC
 state: each node relaxes from its switch-level level through 100 ns with 1 fF to ground, so a node
 held only by leakage keeps its level.
+
+### The same waveform on every host
+
+The equations were integrated with LSODA through `scipy.integrate.odeint` at a relative tolerance
+of 1e-5 until issue 28. LSODA solves its Newton systems through BLAS routines, and OpenBLAS picks
+their kernel by the host's processor. Run with `OPENBLAS_CORETYPE=SkylakeX` in a one-off command
+against the machine's own kernel, the 138 figures of a21oi_1 at tt, 25 C and 300 um differed in
+125; most moved in the last bits, but where the step sequences parted they moved by up to 5e-5 of
+the figure (a pi-model sink slew of 677.28 ps by 0.036 ps), enough to change a printed digit. The
+CI samples of the wires report run under the two kernel settings differed in two printed slews.
+The pi-model's two poles came from LAPACK's eigenvalues and the sink's exponentials and logarithms
+from numpy's, whose vector kernels follow the host (`NPY_DISABLE_CPU_FEATURES` moved six of the
+138 figures in the last bits), and the bicubic polynomial of each table cell from a BLAS product.
+
+Now each step is taken with Python floats and numpy's elementwise arithmetic, its norms are summed
+with math.fsum, and its Newton systems are solved by the fixed-order elimination of
+`kernel.solve`. TR-BDF2 is a trapezoidal stage to t + (2 - sqrt 2) h followed by a BDF2 stage to
+t + h; it is L-stable, so the cell's fast internal nodes do not hold the step down. The error of
+each step is the embedded third-order estimate of Hosea and Shampine, filtered through the Newton
+matrix; the Jacobian is taken by forward differences and taken again after a step whose Newton
+iteration was slow or that was tried again. Between steps the waveform is the cubic Hermite
+polynomial through both ends and their rates. The pi-model's poles are the roots of its quadratic
+in closed form, each cell polynomial is summed with math.fsum, and the exponentials and
+logarithms come from the C library. `tests/test_integrate.py` holds the integrator against closed
+forms and against odeint on the stiff Robertson problem, and runs the mux2_1 test model into a
+pi-model, its two-pole and lognormal sinks and the pi-model pin response with and without numpy's
+AVX-512 kernels, with every bit equal; the same test fails if the sink's `math.exp` and the
+lognormal's logarithms go back to numpy's.
+
+TR-BDF2 is second order where LSODA reaches fifth, so its error builds faster over the steps: at
+the old tolerance of 1e-5 the resistor driver into 99 fF missed the closed form by 0.126 ps
+(`tests/test_drive.py::test_lumped_load_against_the_closed_form`, limit 0.05 ps), and at 1e-6 it
+is within 0.03 ps. On the 138 figures of a21oi_1 at tt, 25 C and 300 um the new integrator moved
+the figures from LSODA's by at most 0.074 ps and 0.011 ps at the median. The one-off run that
+compared them and timed the model side (one core, references cached: 1.4 s of models and 4.4 s of
+figures at ss, 150 C and 1000 um for the five drivers, against 1.3 s and 2.0 s with LSODA) was a
+script outside the project, on 2026-12-24.
 
 The pin waveform is sampled on a uniform grid and carried to each sink as the wire study does:
 through the two-pole transfer for the pi-model, or convolved with the lognormal whose median is
