@@ -414,46 +414,50 @@ delay through the kit's own Liberty beside the project's at the kit corners. The
 
 ## Results
 
-The committed `reports/device_table.md` was made by `lean-trace devices --jobs 6` on
-2026-12-23 on this project's 8-core machine, in 93 s with the decks cached and every card
-fitted afresh. Every part meets both limits on the held-out quarter and on the held-out curves,
-at the fit temperatures and at 0, 85 and 125 C, and `signoff/pending` leaves no device out.
+The committed `reports/device_table.md` was made by `lean-trace devices --jobs 5` on
+2026-12-24 on this project's 8-core machine, in 185 s with every deck simulated and every card
+fitted afresh by the fit of issue 28. Every part meets both limits on the held-out quarter and on
+the held-out curves, at the fit temperatures and at 0, 85 and 125 C, and `signoff/pending` leaves
+no device out. Against the table of the earlier fit, every card column of the 60 rows at 1.0 um
+agrees to its printed digits, and their worst-point errors moved by at most 0.84 points. At the
+cells' widths, whose card columns the report does not print, the largest move is pfet_01v8_hvt at
+3.5 um, ff, -40 C, from 1.92% to 3.54% (limit 5%).
 
 | Device | W (um) | Worst current error, fit temperatures | Worst current error, 0, 85 and 125 C | Worst IOFF error |
 |---|---|---|---|---|
-| nfet_01v8 | 1.0 | 2.17% (ff, 27 C) | 2.87% (ff, 0 C) | 0.005 decade |
-| nfet_01v8 | 0.42 | 2.22% (ff, 150 C) | 2.06% (ff, 125 C) | 0.001 decade |
-| nfet_01v8 | 0.65 | 2.17% (tt, 150 C) | 2.04% (ff, 0 C) | 0.001 decade |
-| nfet_01v8_lvt | 1.0 | 2.79% (ss, 150 C) | 2.83% (ss, 85 C) | 0.006 decade |
-| pfet_01v8 | 1.0 | 1.34% (ff, -40 C) | 1.18% (ff, 0 C) | 0.001 decade |
-| pfet_01v8_hvt | 1.0 | 1.68% (ff, 27 C) | 1.77% (ff, 0 C) | 0.001 decade |
-| pfet_01v8_hvt | 0.42 | 1.18% (tt, 27 C) | 1.14% (ss, 0 C) | 0.001 decade |
-| pfet_01v8_lvt | 1.0 | 1.15% (ff, -40 C) | 1.07% (ff, 0 C) | 0.001 decade |
+| nfet_01v8 | 1.0 | 1.92% (ff, -40 C) | 1.91% (tt, 125 C) | 0.001 decade |
+| nfet_01v8 | 0.42 | 2.31% (ff, -40 C) | 2.10% (ff, 0 C) | 0.001 decade |
+| nfet_01v8 | 0.65 | 2.08% (ff, -40 C) | 2.26% (ss, 0 C) | 0.005 decade |
+| nfet_01v8_lvt | 1.0 | 2.80% (ss, 150 C) | 2.82% (ss, 85 C) | 0.006 decade |
+| pfet_01v8 | 1.0 | 1.46% (ff, -40 C) | 1.46% (ff, 85 C) | 0.001 decade |
+| pfet_01v8_hvt | 1.0 | 1.67% (ff, 27 C) | 1.76% (ff, 0 C) | 0.001 decade |
+| pfet_01v8_hvt | 0.42 | 1.23% (ss, 150 C) | 1.54% (ss, 0 C) | 0.001 decade |
+| pfet_01v8_lvt | 1.0 | 1.99% (ff, -40 C) | 1.62% (ff, 0 C) | 0.020 decade |
 
-The same command with `--held-out-seed 7` and with `--held-out-seed 20261222` also left no part
-past a limit: the worst current error was 2.50% and 2.96%, and the worst IOFF error 0.004 and
-0.008 decade. In each of the three runs the card of nfet_01v8_lvt at ss missed its own training
-points by more than 2.5% from the first start (2.71 to 2.76%) and was fitted again from the next
-one.
+The same command with `--held-out-seed 7` and with `--held-out-seed 20261222` was run with the
+earlier fit (lmfit, before issue 28) and left no part past a limit, the worst current error 2.50%
+and 2.96% and the worst IOFF error 0.004 and 0.008 decade. Those seeds were not run again with
+this fit.
 
 The alpha-power form (3.1) with the table's five parameters alone misses the same held-out
 points by 130 to 690% near threshold and by 24 to 49% above 1.5 VTH0 (ss, 110 C); the report
 gives it for every row.
 
-The committed `reports/ring.md` was written by `lean-trace ring --jobs 6` on 2026-12-23, which
-ran the 336 rings of the full grid with the deck that stops after 1.2 periods, and no point
-needed a rerun. The run was paused for 90 minutes while CI was timed, so its 11238 s are not a
-measure of the grid. Every point meets the 10% limit. The worst period error is 3.39% (ff,
-1.95 V, -40 C), and the prediction lies below ngspice at every point, by at most 3.4%. Against the
-grid of the earlier deck, five of the report's printed worst errors moved by 0.01% and nothing
-else it prints moved. The ring deck has since gained `.option klu`. Run both ways, three decks of
-the grid (ff at 1.2 V and 150 C, ff at 1.95 V and -40 C, tt at 1.2 V and -40 C) printed the same
-periods to six digits in 8 to 18% less time, and the grid was not run again.
+The committed `reports/ring.md` was written by `lean-trace ring --jobs 6` on 2026-12-24 from the
+ngspice decks that `lean-trace ring --jobs 5` had run the same day (336 rings of the full grid with
+the deck that stops after 1.2 periods, 2165 s on five workers, no point rerun), with the cards of
+issue 28's fit. Every point meets the 10% limit. The worst period error is 3.39% (ff, 1.95 V,
+-40 C), and the prediction lies below ngspice at every point, by at most 3.4%. Against the grid of
+the earlier fit the ss prediction's flattest supply moved from 1.850 to 1.847 V and its spread from
+0.56 to 0.85%, the tt spread from 0.90 to 0.96%, and the worst period error of each process and
+temperature by up to 0.41 points (ss at 0 C, 1.63 to 2.04%). The ring deck has since gained `.option klu`. Run both ways, three
+decks of the grid (ff at 1.2 V and 150 C, ff at 1.95 V and -40 C, tt at 1.2 V and -40 C) printed
+the same periods to six digits in 8 to 18% less time; the grid of 2026-12-24 ran with it.
 
 | Process | Flattest supply, ngspice | Flattest supply, prediction |
 |---|---|---|
-| tt | 1.847 V (spread 0.96%) | 1.850 V (spread 0.90%) |
-| ss | 1.831 V (spread 0.61%) | 1.850 V (spread 0.56%) |
+| tt | 1.847 V (spread 0.96%) | 1.850 V (spread 0.96%) |
+| ss | 1.831 V (spread 0.61%) | 1.847 V (spread 0.85%) |
 | ff | 1.598 V (spread 3.34%) | 1.603 V (spread 3.38%) |
 
 The closed forms (4.9) to (4.12) of Section 4.5.2, evaluated with the Table 3.3 parameters
@@ -461,24 +465,27 @@ extracted from the cards' own curves, miss the ring's mean stage delay by 50% at
 against the thesis's 4 to 5%, and (4.9) is at or past its pole at 17 of the 336 points. That
 comparison gates nothing.
 
-The committed `reports/wires.md` was made by `lean-trace wires --jobs 6` on 2026-12-23 in
-779 s, after the pfet_01v8_hvt deck gained the keeper widths, which moved its fitted cards in the
-fourth digit. On the wire-only figure the pi-model path stays within
+The committed `reports/wires.md` was made by `lean-trace wires --jobs 5` on 2026-12-24 in
+372 s, with the cards of issue 28's fit and the driver model integrated by the project's TR-BDF2.
+On the wire-only figure the pi-model path stays within
 0.07 of the limit and D2M within 0.38 on every tree and length; Elmore passes 1.0 only at
 2000 um (1.86 on line20 and 1.93 on line_buf8, both on the step), which is reported and not
 gated.
 
 With the five driver models driving the trees, the worst ratio over the 24 corners,
-temperatures and lengths of the wires bench is 0.70 for the pi-model, for D2M and for Elmore and
-0.69 for the pin delay (mux2_1, falling input of 50 ps, line20 at 100 um, ff, 150 C). The same
-case into a lumped 10 fF gives 0.69, so that miss lies in the driver model. The pi-model sink slew passes 1.0
-at light loads, up to 2.32 (tt, 150 C, 100 um), and is reported only. Into lumped capacitors the
-driver models stay within 0.69 at every corner and temperature. On the report's condition, tt and
-25 C, the nand3_2 pull-down stack draws 224.2 uA with every gate at 1.8 V and the output at
-0.9 V, against 225.3 uA in ngspice (`tests/test_stacks.py`).
+temperatures and lengths of the wires bench is 0.71 for the pi-model, for D2M and for Elmore and
+0.70 for the pin delay (mux2_1, falling input of 50 ps, line20 at 100 um, ff, 150 C); the earlier
+fit and LSODA gave 0.70 and 0.69. The same case into a lumped 10 fF gives 0.70, so that miss lies
+in the driver model. The pi-model sink slew passes 1.0
+at light loads, up to 2.34 (ss, 150 C, 100 um), and is reported only. Into lumped capacitors the
+driver models stay within 0.70 at every corner and temperature. At tt and 27 C the nand3_2
+pull-down stack draws 224.4 uA with every gate at 1.8 V and the output at 0.9 V, against 225.3 uA
+in ngspice (`tests/test_stacks.py`, run on 2026-12-24).
 
-The committed `reports/domino.md` was made by `lean-trace domino --jobs 6` on 2026-12-23, with
-the gate decks cached and the cards refitted after the pfet_01v8_hvt deck gained the keeper widths. (3.10) sizes every keeper well below the kit's 0.42 um (0.0001 to
+The committed `reports/domino.md` was made by `lean-trace domino --jobs 5` on 2026-12-24, with
+the cards of issue 28's fit; against the earlier fit seven printed figures moved in their last
+digit and none further. (3.10)
+sizes every keeper well below the kit's 0.42 um (0.0001 to
 0.011 um), so every gate is built with a 0.42 um keeper. Section 3.7.3 defines the delay both to
 the output's 50% crossing and, for (3.17), to the dynamic node at VDD/2. Set against ngspice's
 time to the dynamic node, which is what (3.17) computes, the model's worst error is 8.9%, beside
@@ -489,13 +496,15 @@ output. At both keeper conditions VDD - VDIN lies above the 1.0 um keeper card's
 is used outside the linear-keeper assumption of Section 3.7.1 (doc/domino.md). The dynamic node
 capacitance of (3.13) is within 2% of the whole node measured at once.
 
-The committed `reports/keeper.md` was made by `lean-trace keeper --jobs 8` on 2026-12-23, with the
-cards and decks cached. (3.10) again puts every keeper far below 0.42 um at 10% of VDD, so every
-gate is built at 0.42 um. The model's UGDN of the built gates is within 0.23% of ngspice at every
+The committed `reports/keeper.md` was made by `lean-trace keeper --jobs 5` on 2026-12-24, with the
+cards of issue 28's fit. (3.10) again puts every keeper far below 0.42 um at 10% of VDD, so every
+gate is built at 0.42 um. The model's UGDN of the built gates is within 0.26% of ngspice at every
 corner and temperature (limit 5%). At the stress noises, 34 of the 112 cases of the two ff
-conditions have a bisected width between 0.42 and 4 um, and the model's width is within 1.89% of
+conditions have a bisected width between 0.42 and 4 um, and the model's width is within 1.92% of
 ngspice's (limit 5%). With the keeper's gate taken at 0, as Section 3.7.1 does, the worst width
-error would be 4.92%, and with the linear closed form (3.9) 33.9%, because keepers of 0.75 um and
+error would be 5.96% (4.92% with the earlier fit's cards: OR8 with nfet_01v8_lvt at 0.7 V, ff,
+150 C, where the gate-at-0 width of 3.38 um reads the keeper cards at 3 and 3.5 um, whose fits
+moved most), and with the linear closed form (3.9) 33.9%, because keepers of 0.75 um and
 wider run past their VDSAT at the stress noises. At 150 C the sf corner needs the widest keeper,
 13% wider than ff for OR32 with nfet_01v8_lvt pulldowns.
 
