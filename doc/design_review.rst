@@ -305,8 +305,9 @@ Round 4
        sample 6.5 minutes more than before for the 27 keeper-width cards. With the Liberty and paths
        lines, ``.ci/run`` on a clean clone of 9b5cb43 took 73 min 56 s on two cores, past the plan's
        46 minutes and CI's 60 (the README gives the steps). With the compiled node equations
-       and the batched Jacobian, a clean clone of c0cb25c took 58 min 30 s on two cores: within
-       60 minutes, past 46. This finding is not closed.
+       and the batched Jacobian, a clean clone of c0cb25c took 58 min 30 s on two cores, and with
+       the host-independent fit and integrator of issue 28 a clean clone of 7ddf7a6 took 53 min
+       12 s: within 60 minutes, past 46. This finding is not closed.
 
 
 Round 5

@@ -116,9 +116,13 @@ decomposition and products in compiled loops of fixed order. The measured curren
 logarithms the same way, and so are the IOFF errors in decades. The lines of the temperature law
 and of the Table 3.3 extraction (alpha by its least squares on logarithms, lambda by its line) are
 summed with math.fsum in `leantrace/devices/lines.py` in place of numpy's polyfit and dot. The
-8th power of the weighted stage is formed by products. On the same machine the CI sample's 51 cards came out equal to the last bit, and every row of its device
-table equal, with the machine's settings and with numpy held to AVX2 and OpenBLAS on SkylakeX
-together (one-off runs on 2026-12-24). `tests/test_card_kernel.py` fits a card twice, once with
+8th power of the weighted stage is formed by products. On the same machine the CI sample was run
+twice on the code of commit 7ddf7a6 on 2026-12-24: once by `.ci/run` on a clean clone with the machine's
+settings, and once by a one-off command with numpy held to AVX2 and OpenBLAS on SkylakeX together
+(`lean-trace devices`, `wires`, `domino` and `keeper --sample ci --jobs 2`, cards fitted afresh).
+Its 51 cached cards came out equal to the last bit, its 17 device CSVs byte for byte, and its
+device table, wires, domino and keeper reports line for line but for the line that names the
+command and the date. `tests/test_card_kernel.py` fits a card twice, once with
 numpy's AVX-512 kernels barred, and requires the same bits. The C library itself picks an FMA
 variant of exp and log on hosts that have FMA, which every x86-64 host with AVX2 has.
 
