@@ -522,8 +522,13 @@ wider run past their VDSAT at the stress noises. At 150 C the sf corner needs th
 
 
 The committed Liberty under `lib/` was written by `lean-trace liberty --jobs 8` at commit
-91193f6 on 2026-12-24 (167 core-minutes), and `reports/liberty.md` by the same command run again
-from the cached decks after `signoff run signoff/liberty.toml`, which ended in SIGNOFF PASS. Every
+91193f6 on 2026-12-24 (167 core-minutes). `lean-trace liberty --jobs 6` at commit 9e210f6, run
+again on 2026-12-24 with an empty deck cache, wrote the same files byte for byte but for the header
+line that names the commit and the command, so `lib/` was kept as it was. `reports/liberty.md` was
+written by the same command from the cached decks after `signoff run signoff/liberty.toml` at
+9e210f6, which ended in SIGNOFF PASS; of the report only the driver models' second route moved,
+with issue 28's cards and integrator, by at most 0.5 points a row (the median of a21oi_1 at
+tt_150C_1v80, 1.3 to 0.8%), its worst still 12.4%. Every
 one of the 2128 arcs items is within 5% or 2 ps of signoff's ngspice, on and between grid points,
 and pin capacitance, leakage and energy are within its factor of 1.35. Against the kit's own
 tables the median error is 11.9% at tt_025C_1v80, 12.2% at tt_100C_1v80, 17.7% at ss_n40C_1v60,

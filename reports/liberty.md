@@ -1,6 +1,6 @@
 # Liberty at the locked corners
 
-This report was made by `lean-trace liberty --jobs 8` on 2026-12-24 04:17 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). It characterises the use-case cells (inv_1, inv_2, nor2_1, clkbuf_4, nand3_2, a21oi_1, mux2_1, buf_8) in ngspice from the kit's cell netlists with the combined device models, and writes one NLDM Liberty file a corner under lib/CORNER/. The grid starts from the kit's index values (the kit corner of the same process at 100 C where the kit ships none) with the geometric middle of each interval of each axis added, and the last interval of the input transition halved once more. No table value is read from the kit's Liberty. Each arc takes the slowest side state at each grid point, and the table below names the state slowest at most points.
+This report was made by `lean-trace liberty --jobs 6` on 2026-12-24 22:06 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). It characterises the use-case cells (inv_1, inv_2, nor2_1, clkbuf_4, nand3_2, a21oi_1, mux2_1, buf_8) in ngspice from the kit's cell netlists with the combined device models, and writes one NLDM Liberty file a corner under lib/CORNER/. The grid starts from the kit's index values (the kit corner of the same process at 100 C where the kit ships none) with the geometric middle of each interval of each axis added, and the last interval of the input transition halved once more. No table value is read from the kit's Liberty. Each arc takes the slowest side state at each grid point, and the table below names the state slowest at most points.
 
 | Corner | Cells written | Left out |
 |---|---|---|
@@ -124,17 +124,17 @@ The wire study's driver models, from the device cards, drive lumped loads at the
 | Corner | Driver | Worst error (%) | Median error (%) |
 |---|---|---:|---:|
 | ff_100C_1v95 | a21oi_1 | 2.8 | 0.7 |
-| ff_100C_1v95 | clkbuf_4 | 0.9 | 0.3 |
+| ff_100C_1v95 | clkbuf_4 | 0.9 | 0.4 |
 | ff_100C_1v95 | inv_2 | 1.1 | 0.6 |
 | ff_100C_1v95 | mux2_1 | 9.5 | 1.7 |
 | ff_100C_1v95 | nand3_2 | 1.3 | 0.3 |
 | ff_125C_1v95 | a21oi_1 | 2.8 | 0.8 |
-| ff_125C_1v95 | clkbuf_4 | 1.0 | 0.1 |
-| ff_125C_1v95 | inv_2 | 1.2 | 0.5 |
-| ff_125C_1v95 | mux2_1 | 9.2 | 1.6 |
-| ff_125C_1v95 | nand3_2 | 1.3 | 0.3 |
+| ff_125C_1v95 | clkbuf_4 | 1.0 | 0.2 |
+| ff_125C_1v95 | inv_2 | 1.1 | 0.5 |
+| ff_125C_1v95 | mux2_1 | 9.3 | 1.6 |
+| ff_125C_1v95 | nand3_2 | 1.3 | 0.2 |
 | ff_150C_1v95 | a21oi_1 | 3.1 | 1.0 |
-| ff_150C_1v95 | clkbuf_4 | 1.2 | 0.2 |
+| ff_150C_1v95 | clkbuf_4 | 1.2 | 0.1 |
 | ff_150C_1v95 | inv_2 | 1.2 | 0.2 |
 | ff_150C_1v95 | mux2_1 | 9.0 | 1.3 |
 | ff_150C_1v95 | nand3_2 | 1.4 | 0.1 |
@@ -143,43 +143,43 @@ The wire study's driver models, from the device cards, drive lumped loads at the
 | ff_n40C_1v95 | inv_2 | 1.6 | 0.6 |
 | ff_n40C_1v95 | mux2_1 | 10.6 | 1.8 |
 | ff_n40C_1v95 | nand3_2 | 1.7 | 0.5 |
-| ss_100C_1v60 | a21oi_1 | 1.8 | 0.4 |
-| ss_100C_1v60 | clkbuf_4 | 0.7 | 0.2 |
-| ss_100C_1v60 | inv_2 | 1.2 | 0.2 |
-| ss_100C_1v60 | mux2_1 | 9.5 | 1.2 |
+| ss_100C_1v60 | a21oi_1 | 1.7 | 0.3 |
+| ss_100C_1v60 | clkbuf_4 | 0.7 | 0.3 |
+| ss_100C_1v60 | inv_2 | 1.1 | 0.2 |
+| ss_100C_1v60 | mux2_1 | 9.5 | 1.3 |
 | ss_100C_1v60 | nand3_2 | 1.1 | 0.2 |
-| ss_125C_1v60 | a21oi_1 | 1.8 | 0.5 |
-| ss_125C_1v60 | clkbuf_4 | 0.7 | 0.2 |
-| ss_125C_1v60 | inv_2 | 1.2 | 0.2 |
-| ss_125C_1v60 | mux2_1 | 9.3 | 1.2 |
+| ss_125C_1v60 | a21oi_1 | 1.7 | 0.3 |
+| ss_125C_1v60 | clkbuf_4 | 0.7 | 0.3 |
+| ss_125C_1v60 | inv_2 | 1.1 | 0.2 |
+| ss_125C_1v60 | mux2_1 | 9.4 | 1.3 |
 | ss_125C_1v60 | nand3_2 | 1.2 | 0.2 |
-| ss_150C_1v60 | a21oi_1 | 1.9 | 0.6 |
+| ss_150C_1v60 | a21oi_1 | 1.8 | 0.5 |
 | ss_150C_1v60 | clkbuf_4 | 0.7 | 0.3 |
 | ss_150C_1v60 | inv_2 | 1.2 | 0.2 |
-| ss_150C_1v60 | mux2_1 | 9.3 | 1.1 |
-| ss_150C_1v60 | nand3_2 | 1.3 | 0.2 |
-| ss_n40C_1v60 | a21oi_1 | 1.6 | 0.7 |
-| ss_n40C_1v60 | clkbuf_4 | 0.5 | 0.2 |
-| ss_n40C_1v60 | inv_2 | 0.6 | 0.3 |
-| ss_n40C_1v60 | mux2_1 | 12.4 | 1.9 |
+| ss_150C_1v60 | mux2_1 | 9.3 | 1.3 |
+| ss_150C_1v60 | nand3_2 | 1.3 | 0.3 |
+| ss_n40C_1v60 | a21oi_1 | 1.5 | 0.7 |
+| ss_n40C_1v60 | clkbuf_4 | 0.6 | 0.4 |
+| ss_n40C_1v60 | inv_2 | 0.7 | 0.3 |
+| ss_n40C_1v60 | mux2_1 | 12.4 | 2.1 |
 | ss_n40C_1v60 | nand3_2 | 0.7 | 0.3 |
 | tt_025C_1v80 | a21oi_1 | 2.2 | 1.1 |
 | tt_025C_1v80 | clkbuf_4 | 0.7 | 0.3 |
 | tt_025C_1v80 | inv_2 | 1.8 | 0.3 |
-| tt_025C_1v80 | mux2_1 | 10.5 | 2.3 |
-| tt_025C_1v80 | nand3_2 | 1.2 | 0.5 |
-| tt_100C_1v80 | a21oi_1 | 2.1 | 1.1 |
-| tt_100C_1v80 | clkbuf_4 | 0.7 | 0.4 |
+| tt_025C_1v80 | mux2_1 | 10.5 | 2.4 |
+| tt_025C_1v80 | nand3_2 | 1.1 | 0.4 |
+| tt_100C_1v80 | a21oi_1 | 2.0 | 1.0 |
+| tt_100C_1v80 | clkbuf_4 | 0.6 | 0.4 |
 | tt_100C_1v80 | inv_2 | 1.5 | 0.5 |
 | tt_100C_1v80 | mux2_1 | 9.7 | 1.7 |
-| tt_100C_1v80 | nand3_2 | 0.8 | 0.5 |
-| tt_125C_1v80 | a21oi_1 | 2.1 | 1.3 |
+| tt_100C_1v80 | nand3_2 | 0.7 | 0.3 |
+| tt_125C_1v80 | a21oi_1 | 2.0 | 0.9 |
 | tt_125C_1v80 | clkbuf_4 | 0.6 | 0.3 |
 | tt_125C_1v80 | inv_2 | 1.4 | 0.4 |
-| tt_125C_1v80 | mux2_1 | 9.5 | 1.7 |
-| tt_125C_1v80 | nand3_2 | 0.8 | 0.5 |
-| tt_150C_1v80 | a21oi_1 | 2.0 | 1.3 |
+| tt_125C_1v80 | mux2_1 | 9.5 | 1.6 |
+| tt_125C_1v80 | nand3_2 | 0.7 | 0.3 |
+| tt_150C_1v80 | a21oi_1 | 1.9 | 0.8 |
 | tt_150C_1v80 | clkbuf_4 | 0.6 | 0.3 |
-| tt_150C_1v80 | inv_2 | 1.3 | 0.6 |
-| tt_150C_1v80 | mux2_1 | 9.4 | 1.8 |
-| tt_150C_1v80 | nand3_2 | 0.8 | 0.5 |
+| tt_150C_1v80 | inv_2 | 1.3 | 0.3 |
+| tt_150C_1v80 | mux2_1 | 9.3 | 1.5 |
+| tt_150C_1v80 | nand3_2 | 0.8 | 0.2 |
