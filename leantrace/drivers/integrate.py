@@ -123,7 +123,8 @@ def integrate(rates: Rates, start, begin: float, end: float, samples, rtol: floa
               hmax: float = math.inf, max_steps: int = 100_000) -> tuple[np.ndarray, np.ndarray]:
     """y' = rates(t, y) from y(begin) = start to end. Returns y at each of samples (rows, in the
     order given, each within [begin, end]) and y(end). Steps never pass end and last at most
-    hmax; the error of each step is held within atol + rtol |y|."""
+    hmax, or 1% more where a step is stretched to reach end; the error estimate of each step is
+    held within atol + rtol |y|."""
     y = np.array(start, dtype=float)
     times = np.asarray(samples, dtype=float)
     if y.ndim != 1 or y.size == 0 or not np.all(np.isfinite(y)):
