@@ -305,9 +305,11 @@ Round 4
        sample 6.5 minutes more than before for the 27 keeper-width cards. With the Liberty and paths
        lines, ``.ci/run`` on a clean clone of 9b5cb43 took 73 min 56 s on two cores, past the plan's
        46 minutes and CI's 60 (the README gives the steps). With the compiled node equations
-       and the batched Jacobian, a clean clone of c0cb25c took 58 min 30 s on two cores, and with
-       the host-independent fit and integrator of issue 28 a clean clone of 7ddf7a6 took 53 min
-       12 s: within 60 minutes, past 46. This finding is not closed.
+       and the batched Jacobian, a clean clone of c0cb25c took 58 min 30 s on two cores, past
+       46. With the host-independent fit and integrator of issue 28 a clean clone of 850d715 took
+       43 min 28 s with nothing heavier than file edits beside it: within CI's 60 minutes and the
+       plan's 46. Round 5's finding T measures the budget again once the flip-flops and the
+       wire-r-at-reference fault land.
 
 
 Round 5
@@ -362,7 +364,7 @@ that wording.
        CI time.
      - Not built yet: neither line has landed. The README's 2-core CI time is measured again by
        the wires and sequential issues on a clean clone; the time measured for issue 28, before
-       either, stands in the README.
+       either (43 min 28 s on a clean clone of 850d715), stands in the README.
 
 Found while building the repairs of issue 28
 --------------------------------------------

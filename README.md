@@ -40,17 +40,20 @@ pending list and its own duration. pytest runs on one core, so `make test` runs 
 device sample and the Liberty corner (`make -j2 unit-tests sample-devices sample-liberty`), and
 all three must pass before the other steps start.
 
-On a clean clone of commit 7ddf7a6 (issue 28) with an empty HOME and an empty cache, held to
-cores 2 and 3 of this machine with `taskset -c 2,3`, `.ci/run` passed in 53 min 12 s on
-2026-12-24, SIGNOFF PASS for both configurations: pytest 754 s (749 tests), the device sample
-1122 s, the Liberty corner 692 s, the wires sample 125 s, spec rows 765 s, faults 526 s, and
-signoff's Liberty checks with the paths bench 145 s, logic 164 s, arcs 192 s and its fault 51 s.
-For its first 29 minutes (pytest, the device sample and the Liberty corner) `lean-trace ring
---jobs 6` from cached decks and then `lean-trace liberty --jobs 6` ran on the other six cores; the
-Liberty run was stopped for the rest of the CI run. Against c0cb25c the fit runs the project's own
-solver and the driver models the project's TR-BDF2 (doc/device_model.md, doc/wires.md), so that
-every figure reads the same on every host. This is within CI's 60 minutes and still past the
-plan's 46.
+On a clean clone of commit 850d715 (issue 28) with an empty HOME and an empty cache, held to
+cores 2 and 3 of this machine with `taskset -c 2,3`, with nothing heavier than file edits and one
+`duplicates` run on the other cores, `.ci/run` passed in 43 min 28 s on 2026-12-24, SIGNOFF PASS
+for both configurations: pytest 640 s (749 tests), the device sample 811 s, the Liberty corner
+384 s, the wires sample 85 s, spec rows 664 s, faults 512 s, and signoff's Liberty checks with the
+paths bench 137 s, logic 157 s, arcs 191 s and its fault 49 s. Against c0cb25c below, the fit runs
+the project's own solver and the driver models the project's TR-BDF2 (doc/device_model.md,
+doc/wires.md), so that every figure reads the same on every host. Against c0cb25c the device
+sample took 811 s against 1337 s and the Liberty corner 384 s against 909 s; what cut the Liberty
+corner, whose decks this issue did not change, was not measured. This is within CI's 60 minutes and
+the plan's 46. A clean clone of
+7ddf7a6, the same code, took 53 min 12 s on the same two cores while `lean-trace liberty --jobs 6`
+ran on the other six for its first 29 minutes (pytest 754 s, the device sample 1122 s and the
+Liberty corner 692 s then).
 
 On a clean clone of commit c0cb25c with an empty HOME and an empty cache, held to cores 2 and 3
 of this machine with `taskset -c 2,3`, with nothing heavier than file edits and one `duplicates`
