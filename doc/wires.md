@@ -133,6 +133,18 @@ pi-model, its two-pole and lognormal sinks and the pi-model pin response with an
 AVX-512 kernels, with every bit equal; the same test fails if the sink's `math.exp` and the
 lognormal's logarithms go back to numpy's.
 
+A stage's Newton iteration ends when the estimated distance to its root, from the rate at which
+the updates shrink, is within 1% of the step's error tolerance (`NEWTON_TOLERANCE`), so the
+iteration adds at most a hundredth to the error that the step control holds; scipy's Radau and BDF
+stop at 3% of theirs at these tolerances. No run was made with another value. One weakness is
+known and not mended yet: where a stage's iteration fails and the Jacobian is taken again at the
+step's start, the forward differences are taken against the rate that the last step derived from
+its stage equation, not against a fresh evaluation; after an accepted step the Jacobian is taken
+against a fresh evaluation. In the wires figures of the five drivers at ss, 150 C and tt, 25 C at
+1000 um (a one-off count on 2026-12-24) that path ran about 600 times in some 9,900 Jacobians.
+Mending it moves the wires figures in their last digits, so it waits for a change that writes the
+wires reports again.
+
 TR-BDF2 is second order where LSODA reaches fifth, so its error builds faster over the steps: at
 the old tolerance of 1e-5 the resistor driver into 99 fF missed the closed form by 0.126 ps
 (`tests/test_drive.py::test_lumped_load_against_the_closed_form`, limit 0.05 ps), and at 1e-6 it
