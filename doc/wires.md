@@ -135,8 +135,11 @@ lognormal's logarithms go back to numpy's.
 
 A stage's Newton iteration ends when the estimated distance to its root, from the rate at which
 the updates shrink, is within 1% of the step's error tolerance (`NEWTON_TOLERANCE`), so the
-iteration adds at most a hundredth to the error that the step control holds; scipy's Radau and BDF
-stop at 3% of theirs at these tolerances. No run was made with another value. One weakness is
+iteration adds at most a hundredth to the error that the step control holds. scipy's Radau and
+BDF stop at the smaller of 3% and the square root of the relative tolerance: 0.1% at the driver's
+1e-6, tighter than this rule, and 3% at the coarse pass's 1e-3. No run was made with another
+value; the resistor-driver test against its closed form (within 0.05 ps) is the measure of the
+whole. One weakness is
 known and not mended yet: where a stage's iteration fails and the Jacobian is taken again at the
 step's start, the forward differences are taken against the rate that the last step derived from
 its stage equation, not against a fresh evaluation; after an accepted step the Jacobian is taken
