@@ -6,19 +6,43 @@ from pathlib import Path
 
 from leantrace import spice
 from leantrace.liberty import flow as liberty_flow
-from leantrace.paths import netlist
+from leantrace.paths import netlist, timing
 from leantrace.paths.netlist import Netlist
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "paths"
-DESIGNS = ("adder4", "mux4")
+DESIGNS = ("adder4", "mux4", "fanout12")
+# designs whose wire cases are drawn by python -m leantrace.paths.wires; the others are written by hand
+DRAWN = ("adder4", "mux4")
+
+# Wire lengths allowed in each design's case (um). fanout12 ends a path at a net whose load is
+# mostly cell inputs, so its wires are short.
+LENGTHS_UM = {"adder4": (50.0, 500.0), "mux4": (50.0, 500.0), "fanout12": (1.0, 10.0)}
+
+# Load on every output port (fF). fanout12 has none, so that the twelve inv_1 inputs are most of
+# the load of its output y.
+OUTPUT_LOAD_FF = {"adder4": timing.OUTPUT_LOAD_FF, "mux4": timing.OUTPUT_LOAD_FF, "fanout12": 0.0}
+
 # the corner whose written library names the mapping that the wire cases were drawn from
 MAPPING_CORNER = "tt_150C_1v80"
 
 
-def source(design: str) -> Path:
+def _known(design: str) -> str:
     if design not in DESIGNS:
         raise netlist.NetlistError(f"unknown design {design!r}; the study holds {', '.join(DESIGNS)}")
+    return design
+
+
+def source(design: str) -> Path:
+    _known(design)
     return CASES / f"{design}.v"
+
+
+def lengths_um(design: str) -> tuple[float, float]:
+    return LENGTHS_UM[_known(design)]
+
+
+def output_load_ff(design: str) -> float:
+    return OUTPUT_LOAD_FF[_known(design)]
 
 
 def mapped(design: str, liberty: Path, folder: Path | None = None) -> Netlist:

@@ -123,9 +123,10 @@ def prepare(corner: Corner, liberty: Path, kit_liberty: Path | None, folder: Pat
         built = wires.trees(mapped, lengths, layer)
         spef = wires.write_spef(mapped, built, folder / f"{name}.spef")
         netlist_path = folder / "map" / f"{name}.v"
-        worst_paths = timing.find(liberty, netlist_path, mapped, spef, folder / "sta")
+        load = designs.output_load_ff(name)
+        worst_paths = timing.find(liberty, netlist_path, mapped, spef, folder / "sta", load)
         chosen = timing.chosen_paths(worst_paths)
-        timed = timing.time_paths(liberty, netlist_path, mapped, spef, folder / "sta", chosen)
+        timed = timing.time_paths(liberty, netlist_path, mapped, spef, folder / "sta", chosen, load_ff=load)
 
         # the second run must give back every path the first found
         for path in worst_paths:
@@ -133,7 +134,8 @@ def prepare(corner: Corner, liberty: Path, kit_liberty: Path | None, folder: Pat
             if abs(again.delay_ps - path.delay_ps) > timing.AGREE_PS:
                 raise PathsError(f"{name}: {path.launch} path {' '.join(path.key)} is {path.delay_ps:g} ps when "
                                  f"found and {again.delay_ps:g} ps when timed through its pins")
-        kit = (timing.time_paths(kit_liberty, netlist_path, mapped, spef, folder / "sta", chosen, tag="kit")
+        kit = (timing.time_paths(kit_liberty, netlist_path, mapped, spef, folder / "sta", chosen, tag="kit",
+                                 load_ff=load)
                if kit_liberty else {})
         say(f"paths: {corner.name} {name}: {len(mapped.instances)} cells, {len(mapped.nets)} nets, "
             f"{len(chosen)} paths timed for both edges")
@@ -159,7 +161,8 @@ def run_corner(corner: Corner, liberty: Path, side_states: Path, header: str | N
     plans: list[tuple[_Design, reference.Plan]] = []
     for design in prepared:
         paths = [design.timed[key] for key in design.timed]
-        for plan in reference.plans(paths, design.mapped, design.built, states, corner, header):
+        for plan in reference.plans(paths, design.mapped, design.built, states, corner, header,
+                                    designs.output_load_ff(design.name)):
             plans.append((design, plan))
     run = CornerRun(corner, liberty, kit_liberty)
     outcomes: dict[int, list[reference.Timing]] = {}

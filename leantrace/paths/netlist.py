@@ -26,9 +26,11 @@ class NetlistError(RuntimeError):
 
 @dataclass
 class Instance:
+    """A placed cell: the net on each pin, and the level of each input tied to a constant."""
     name: str
     cell: str
     pins: dict[str, str]
+    ties: dict[str, int] = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -115,6 +117,7 @@ def map_design(source: Path, design: str, liberty: Path, folder: Path) -> Path:
 DECLARATION = re.compile(r"^(input|output|wire)\s+(?:\[(\d+):(\d+)\]\s+)?([A-Za-z_]\w*)$")
 INSTANCE = re.compile(r"^([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_]\w*)\s*\((.*)\)$", re.S)
 CONNECTION = re.compile(r"^\.(\w+)\s*\(\s*([A-Za-z_]\w*(?:\s*\[\d+\])?)\s*\)$")
+TIE = re.compile(r"^\.(\w+)\s*\(\s*1'b([01])\s*\)$")
 MODULE = re.compile(r"^module\s+([A-Za-z_]\w*)\s*\(([^)]*)\)$", re.S)
 
 
@@ -202,16 +205,21 @@ def read(path: Path, liberty: Path) -> Netlist:
         if name in instances:
             fail(line, f"instance {name} appears twice")
         pins: dict[str, str] = {}
+        ties: dict[str, int] = {}
         for part in body.split(","):
             connection = CONNECTION.match(part.strip())
-            if not connection:
-                fail(line, f"instance {name}: connection {part.strip()!r} must be .PIN(NET) with a net, "
-                           "not a constant or an expression")
-            pin, net = connection.group(1), connection.group(2).replace(" ", "")
-            if pin in pins:
+            tie = TIE.match(part.strip())
+            if not connection and not tie:
+                fail(line, f"instance {name}: connection {part.strip()!r} must be .PIN(NET) with a net or "
+                           ".PIN(1'b0) or .PIN(1'b1), not another constant or an expression")
+            pin = (connection or tie).group(1)
+            if pin in pins or pin in ties:
                 fail(line, f"instance {name} connects pin {pin} twice")
-            pins[pin] = net
-        instances[name] = Instance(name, cell, pins)
+            if tie:
+                ties[pin] = int(tie.group(2))
+            else:
+                pins[pin] = connection.group(2).replace(" ", "")
+        instances[name] = Instance(name, cell, pins, ties)
     if not ended:
         raise NetlistError(f"{path}: no endmodule")
     listed = [name.strip() for name in header.group(2).split(",") if name.strip()]
@@ -240,9 +248,13 @@ def _connect(path: Path, design: str, inputs: list[str], outputs: list[str], wir
     sinks: dict[str, list[Pin]] = {}
     for instance in instances.values():
         pins = directions[instance.cell]
-        if set(instance.pins) != set(pins):
+        if set(instance.pins) | set(instance.ties) != set(pins):
             raise NetlistError(f"{path}: instance {instance.name} ({instance.cell}) connects pins "
-                               f"{sorted(instance.pins)}, the library's cell has {sorted(pins)}")
+                               f"{sorted(set(instance.pins) | set(instance.ties))}, the library's cell has "
+                               f"{sorted(pins)}")
+        for pin in instance.ties:
+            if pins[pin] != "input":
+                raise NetlistError(f"{path}: instance {instance.name} ties its {pins[pin]} {pin} to a constant")
         for pin, net in instance.pins.items():
             if net not in wires:
                 raise NetlistError(f"{path}: instance {instance.name} pin {pin} is on {net}, which is not declared")

@@ -11,7 +11,7 @@ from leantrace import cells as kit_cells, spice
 from leantrace.liberty import cells as library_cells
 from leantrace.liberty.characterise import (EDGE_START_S, INPUT_SHARE, MAX_STEP_S, OUTPUT_SHARE, SLEW_HIGH,
                                             SLEW_LOW, STEP_S, Corner, ramp, transistors)
-from leantrace.paths.netlist import Netlist
+from leantrace.paths.netlist import Instance, Netlist
 from leantrace.paths.timing import INPUT_SLEW_PS, OUTPUT_LOAD_FF, StaPath
 from leantrace.rc.trees import RCTree
 
@@ -87,12 +87,20 @@ def _ties(cell: str, driven: str, state: dict[str, int]) -> dict[str, str]:
     return {pin: "vdd" if level else "0" for pin, level in state.items()}
 
 
+def _tied(instance: Instance, state: dict[str, int], pin: str) -> None:
+    """The side state that the circuit ties must be the level of each input the design ties."""
+    for tied, level in instance.ties.items():
+        if state.get(tied) != level:
+            raise PathDeckError(f"instance {instance.name} ties {tied} to {level}, but the side state of its pin "
+                                f"{pin} sets {tied} to {state.get(tied)}")
+
+
 def _node(circuit: int, net: int, index: int) -> str:
     return f"n{circuit}_{net}_{index}"
 
 
 def circuit(number: int, path: StaPath, netlist: Netlist, built: dict[str, RCTree], side_states: dict,
-            vdd: float) -> Circuit:
+            vdd: float, load_ff: float = OUTPUT_LOAD_FF) -> Circuit:
     """The cells of one path at its side states, every net on it as its full ladder, the sinks off
     the path as kit cells with free outputs, and the launching ramp at the input port."""
     k = number
@@ -112,7 +120,7 @@ def circuit(number: int, path: StaPath, netlist: Netlist, built: dict[str, RCTre
     free = 0
     sink_node: dict[tuple[int, str], str] = {}
     end_node = ""
-    load = OUTPUT_LOAD_FF * 1e-15
+    load = load_ff * 1e-15
 
     # write each net as its ladder and place its sinks off the path
     for j, name in enumerate(nets):
@@ -132,7 +140,8 @@ def circuit(number: int, path: StaPath, netlist: Netlist, built: dict[str, RCTre
             where = node(sink.node)
             pin_name = f"{sink.instance}/{sink.pin}" if sink.pin else sink.instance
             if not sink.pin:
-                lines.append(f"c{k}l{j}_{sink.node} {where} 0 {load:.6g}")
+                if load > 0:
+                    lines.append(f"c{k}l{j}_{sink.node} {where} 0 {load:.6g}")
                 if pin_name == on_path:
                     end_node = where
                 continue
@@ -143,6 +152,7 @@ def circuit(number: int, path: StaPath, netlist: Netlist, built: dict[str, RCTre
             sense = next(iter(senses)) if len(senses) == 1 else OFF_PATH_SENSE
             output_edge = edge if sense == "positive_unate" else OPPOSITE[edge]
             state = _state(side_states, sink.cell, sink.pin, sense, output_edge)
+            _tied(netlist.instance(sink.instance), state, sink.pin)
             described = library_cells.cell(_short(sink.cell))
             free += 1
             ports = {**SUPPLIES, **_ties(sink.cell, sink.pin, state), sink.pin: where,
@@ -159,6 +169,7 @@ def circuit(number: int, path: StaPath, netlist: Netlist, built: dict[str, RCTre
         cell = netlist.instance(instance).cell
         sense = "positive_unate" if entry.edge == exit_.edge else "negative_unate"
         state = _state(side_states, cell, pin, sense, exit_.edge)
+        _tied(netlist.instance(instance), state, pin)
         described = library_cells.cell(_short(cell))
         ports = {**SUPPLIES, **_ties(cell, pin, state), pin: sink_node[(j, entry.pin)],
                  described.output: _node(k, j + 1, 0)}
@@ -192,9 +203,9 @@ def circuit(number: int, path: StaPath, netlist: Netlist, built: dict[str, RCTre
 
 
 def plans(paths: Sequence[StaPath], netlist: Netlist, built: dict[str, RCTree], side_states: dict,
-          corner: Corner, header: str | None = None) -> list[Plan]:
+          corner: Corner, header: str | None = None, load_ff: float = OUTPUT_LOAD_FF) -> list[Plan]:
     """Decks of at most DECK_TRANSISTORS transistors, circuits of like length together."""
-    circuits = [circuit(number, path, netlist, built, side_states, corner.vdd)
+    circuits = [circuit(number, path, netlist, built, side_states, corner.vdd, load_ff)
                 for number, path in enumerate(paths, start=1)]
     groups: list[list[Circuit]] = []
     for item in sorted(circuits, key=lambda entry: (entry.stop, entry.number)):

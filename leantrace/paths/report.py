@@ -14,6 +14,11 @@ def _short(cell: str) -> str:
     return cell.removeprefix("sky130_fd_sc_hd__")
 
 
+def _loads() -> str:
+    named = [f"{designs.output_load_ff(design):g} fF in {design}" for design in designs.DESIGNS]
+    return ", ".join(named[:-1]) + " and " + named[-1]
+
+
 def cells_text(result: PathResult) -> str:
     return ", ".join(f"{_short(cell)} ({instance})" for instance, cell in result.path.cells)
 
@@ -36,12 +41,12 @@ def markdown(runs: Sequence[CornerRun], judged: Sequence[str], limit: float, com
     lines = [
         "# Whole timed paths", "",
         f"This report was made by `{command}` on {date} ({spice.provenance()}, OpenSTA {runner.VERSION}). "
-        f"The designs {' and '.join(designs.DESIGNS)} (tests/cases/paths/) are mapped by Yosys with abc onto the "
+        f"The designs {', '.join(designs.DESIGNS[:-1])} and {designs.DESIGNS[-1]} (tests/cases/paths/) are mapped by Yosys with abc onto the "
         "written library of each corner, and every net is a met1 tree whose trunk and branch lengths come from "
         "the design's wire case. At every corner below the mapped netlist fitted its wire case, so every corner "
         "times the same cells and nets. OpenSTA reads the Liberty, the netlist and the SPEF, and times the worst "
         "path to each output and from each input for each edge of the launching input, with an input transition "
-        f"of {timing.INPUT_SLEW_PS:g} ps and {timing.OUTPUT_LOAD_FF:g} fF on every output. Each of these paths "
+        f"of {timing.INPUT_SLEW_PS:g} ps and a load on every output of {_loads()}. Each of these paths "
         "is timed again for the other edge. ngspice runs every path and edge as one circuit of the kit's cell "
         "netlists, with the side inputs tied at the side state of the written arc and every net as its full "
         "RC ladder. The error is abs(OpenSTA - ngspice) / ngspice.", "",

@@ -14,7 +14,7 @@ from leantrace.sta.runner import ARROWS, MARK, NUMBER, StaError
 TEMPLATES = Path(__file__).parent
 
 # The launching ramp is a 100 ps Liberty slew, a plain on-chip edge that lies inside every table,
-# and each output drives 10 fF, about four inv_1 inputs.
+# and each output drives 10 fF, about four inv_1 inputs, unless the design names its own load.
 INPUT_SLEW_PS = 100.0
 OUTPUT_LOAD_FF = 10.0
 
@@ -78,22 +78,23 @@ def _tcl_list(words: Sequence[str]) -> str:
     return " ".join("{" + word + "}" for word in words)
 
 
-def _setup(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path) -> str:
+def _setup(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path, load_ff: float) -> str:
     """The lines that read the design and set its ports, which both runs begin with."""
     for path, what in ((liberty, "Liberty"), (netlist_path, "mapped netlist"), (spef, "SPEF")):
         if not Path(path).is_file():
             raise StaError(f"no {what} at {path}")
     setup = runner.render(TEMPLATES / "design.tcl", liberty=Path(liberty).resolve(),
                           netlist=Path(netlist_path).resolve(), design=netlist.design, spef=Path(spef).resolve(),
-                          slew=repr(INPUT_SLEW_PS / PS_PER_NS), load=repr(OUTPUT_LOAD_FF / FF_PER_PF))
+                          slew=repr(INPUT_SLEW_PS / PS_PER_NS), load=repr(load_ff / FF_PER_PF))
     return setup.rstrip("\n")
 
 
-def find(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path, folder: Path) -> list[StaPath]:
+def find(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path, folder: Path,
+         load_ff: float = OUTPUT_LOAD_FF) -> list[StaPath]:
     """The worst path to each output and from each input for each launching edge, one sta run."""
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{netlist.design}_find.tcl"
-    script.write_text(runner.render(TEMPLATES / "find.tcl", setup=_setup(liberty, netlist_path, netlist, spef),
+    script.write_text(runner.render(TEMPLATES / "find.tcl", setup=_setup(liberty, netlist_path, netlist, spef, load_ff),
                                     outputs=_tcl_list(netlist.outputs), inputs=_tcl_list(netlist.inputs)))
     output = runner.run_sta(script)
     try:
@@ -103,7 +104,7 @@ def find(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path, folder
 
 
 def time_paths(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path, folder: Path,
-               chosen: Sequence[tuple[str, ...]], tag: str = "time") -> dict[tuple[tuple[str, ...], str], StaPath]:
+               chosen: Sequence[tuple[str, ...]], tag: str = "time", load_ff: float = OUTPUT_LOAD_FF) -> dict[tuple[tuple[str, ...], str], StaPath]:
     """Each chosen path (its pins, port to port) for both launching edges, one sta run."""
     if not chosen:
         raise StaError(f"no path of {netlist.design} to time")
@@ -112,7 +113,7 @@ def time_paths(liberty: Path, netlist_path: Path, netlist: Netlist, spef: Path, 
     for number, key in enumerate(chosen, start=1):
         entries.append(f"p{number} {{{key[0]}}} {{{_tcl_list(key[1:-1])}}} {{{key[-1]}}}")
     script = folder / f"{netlist.design}_{tag}.tcl"
-    script.write_text(runner.render(TEMPLATES / "time.tcl", setup=_setup(liberty, netlist_path, netlist, spef),
+    script.write_text(runner.render(TEMPLATES / "time.tcl", setup=_setup(liberty, netlist_path, netlist, spef, load_ff),
                                     paths="\n    " + "\n    ".join(entries) + "\n"))
     output = runner.run_sta(script)
     try:
