@@ -463,6 +463,15 @@ def test_design_ties_must_match_the_side_state(layer, tmp_path):
     # A1 on the net, A2 high and B1 low, as the a21oi_1 port order A1 A2 B1 VGND VNB VPB VPWR Y
     assert "x1p2 n1_1_2 vdd 0 0 0 vdd vdd n1_2_0 sky130_fd_sc_hd__a21oi_1" in plans[0].deck.text
 
+    # each of the twelve inverters off the path drives its own 2 um net and an inv_1 with a free output
+    text = plans[0].deck.text
+    first = [line for line in text.splitlines() if line.startswith("x1o1 ")]
+    assert first and first[0].endswith(" g1_1_0 sky130_fd_sc_hd__inv_1")
+    assert "r1g1_1 g1_1_0 g1_1_1" in text and "r1g1_2 g1_1_1 g1_1_2" in text
+    assert any(line.startswith("x1q1_1 g1_1_2 ") and " f1_1_1 " in line for line in text.splitlines())
+    assert sum(line.startswith("x1o") for line in text.splitlines()) == 12
+    assert sum(line.startswith("x1q") for line in text.splitlines()) == 12
+
     # a side state that sets A2 low is not the design
     a21oi = "sky130_fd_sc_hd__a21oi_1"
     other = {**states, a21oi: {**states[a21oi], "A1": {"negative_unate": {"rise": {"A2": 0, "B1": 0},

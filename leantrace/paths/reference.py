@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Sequence
+from typing import Callable, Sequence
 
 from leantrace import cells as kit_cells, spice
 from leantrace.liberty import cells as library_cells
@@ -99,10 +99,30 @@ def _node(circuit: int, net: int, index: int) -> str:
     return f"n{circuit}_{net}_{index}"
 
 
+def _ladder(tree: RCTree, name: str, node: Callable[[int], str]) -> list[str]:
+    lines = [f"r{name}_{index} {node(int(tree.parent[index]))} {node(index)} {tree.resistance[index]:.9g}"
+             for index in range(1, len(tree.names))]
+    lines += [f"c{name}_{index} {node(index)} 0 {tree.capacitance[index]:.9g}"
+              for index in range(len(tree.names)) if tree.capacitance[index] > 0]
+    return lines
+
+
+def _placed(netlist: Netlist, side_states: dict, cell: str, instance: str, pin: str, edge: str
+            ) -> tuple[dict[str, int], str]:
+    """The side state of a cell off the path whose pin sees the edge, and its output's edge."""
+    senses = side_states.get(cell, {}).get(pin, {})
+    sense = next(iter(senses)) if len(senses) == 1 else OFF_PATH_SENSE
+    output_edge = edge if sense == "positive_unate" else OPPOSITE[edge]
+    state = _state(side_states, cell, pin, sense, output_edge)
+    _tied(netlist.instance(instance), state, pin)
+    return state, output_edge
+
+
 def circuit(number: int, path: StaPath, netlist: Netlist, built: dict[str, RCTree], side_states: dict,
             vdd: float, load_ff: float = OUTPUT_LOAD_FF) -> Circuit:
     """The cells of one path at its side states, every net on it as its full ladder, the sinks off
-    the path as kit cells with free outputs, and the launching ramp at the input port."""
+    the path as kit cells that drive the ladders of their own nets, whose sinks are kit cells with
+    free outputs, and the launching ramp at the input port."""
     k = number
     stages = list(zip(path.pins[1:-1:2], path.pins[2:-1:2]))
     nets = [path.start]
@@ -129,11 +149,7 @@ def circuit(number: int, path: StaPath, netlist: Netlist, built: dict[str, RCTre
         def node(index: int) -> str:
             return _node(k, j, index)
 
-        for index in range(1, len(tree.names)):
-            lines.append(f"r{k}n{j}_{index} {node(int(tree.parent[index]))} {node(index)} {tree.resistance[index]:.9g}")
-        for index in range(len(tree.names)):
-            if tree.capacitance[index] > 0:
-                lines.append(f"c{k}n{j}_{index} {node(index)} 0 {tree.capacitance[index]:.9g}")
+        lines += _ladder(tree, f"{k}n{j}", node)
         edge = path.pins[2 * j].edge
         on_path = stages[j][0].pin if j < len(stages) else path.end
         for sink in tree.sinks:
@@ -148,18 +164,34 @@ def circuit(number: int, path: StaPath, netlist: Netlist, built: dict[str, RCTre
             if pin_name == on_path:
                 sink_node[(j, pin_name)] = where
                 continue
-            senses = side_states.get(sink.cell, {}).get(sink.pin, {})
-            sense = next(iter(senses)) if len(senses) == 1 else OFF_PATH_SENSE
-            output_edge = edge if sense == "positive_unate" else OPPOSITE[edge]
-            state = _state(side_states, sink.cell, sink.pin, sense, output_edge)
-            _tied(netlist.instance(sink.instance), state, sink.pin)
+            state, output_edge = _placed(netlist, side_states, sink.cell, sink.instance, sink.pin, edge)
             described = library_cells.cell(_short(sink.cell))
             free += 1
             ports = {**SUPPLIES, **_ties(sink.cell, sink.pin, state), sink.pin: where,
-                     described.output: f"f{k}_{free}"}
+                     described.output: f"g{k}_{free}_0"}
             lines.append(_instance(f"x{k}o{free}", sink.cell, ports))
             cells_used.add(sink.cell)
             count += transistors(described)
+
+            # the off-path cell drives its own net, whose sinks are loads with free outputs
+            own = built[netlist.instance(sink.instance).pins[described.output]]
+
+            def own_node(index: int, free: int = free) -> str:
+                return f"g{k}_{free}_{index}"
+
+            lines += _ladder(own, f"{k}g{free}", own_node)
+            for later, far in enumerate(own.sinks, start=1):
+                if not far.pin:
+                    if load > 0:
+                        lines.append(f"c{k}p{free}_{far.node} {own_node(far.node)} 0 {load:.6g}")
+                    continue
+                far_state, _ = _placed(netlist, side_states, far.cell, far.instance, far.pin, output_edge)
+                far_cell = library_cells.cell(_short(far.cell))
+                far_ports = {**SUPPLIES, **_ties(far.cell, far.pin, far_state), far.pin: own_node(far.node),
+                             far_cell.output: f"f{k}_{free}_{later}"}
+                lines.append(_instance(f"x{k}q{free}_{later}", far.cell, far_ports))
+                cells_used.add(far.cell)
+                count += transistors(far_cell)
     if not end_node:
         raise PathDeckError(f"net {nets[-1]} has no sink at output {path.end}")
 

@@ -1,6 +1,6 @@
 # Whole timed paths
 
-The written Liberty and the wire SPEF are held to whole paths. Two small designs are mapped by
+The written Liberty and the wire SPEF are held to whole paths. Three small designs are mapped by
 Yosys onto the written library of a corner, every net is given a met1 tree, OpenSTA times the
 worst paths, and ngspice runs the same paths on the kit's transistor netlists and the full RC
 ladders. The error of a path is abs(OpenSTA - ngspice) / ngspice.
@@ -22,6 +22,12 @@ once a corner.
 |---|---|---|---|---|
 | adder4 | tests/cases/paths/adder4.v | 4-bit ripple-carry adder (a, b, cin to sum, cout) | 18 inv_1, 26 nor2_1, 2 a21oi_1 | 55 |
 | mux4 | tests/cases/paths/mux4.v | 4-to-1 multiplexer as a tree of 2-to-1 multiplexers (d, s to y) | 3 mux2_1 | 9 |
+| fanout12 | tests/cases/paths/fanout12.v | inv_1 into a21oi_1 A1 (A2 tied high, B1 low), whose output y also feeds twelve inv_1, each driving one more inv_1 to an output z | 25 inv_1, 1 a21oi_1 | 27 |
+
+fanout12 is written in kit cells, which the mapping keeps. It ends a path at a net whose load is
+mostly cell inputs, where the pin capacitance of the Liberty decides the delay. The netlist reader
+takes an input tied to 1'b0 or 1'b1, and OpenSTA treats it as a constant, so that no arc from
+A2 or B1 is timed.
 
 The Yosys script is leantrace/paths/map.ys: `read_liberty -lib`, `synth -flatten`,
 `abc -liberty` onto the corner's written Liberty, `opt_clean -purge` and `write_verilog`. Any
@@ -39,10 +45,13 @@ and the case must then be generated again.
 
 ## Wires
 
-Every net has a met1 tree from its driver: a trunk, and then a branch to each sink. The trunk and
-each branch have a length drawn uniformly from 50 to 500 um (seed 21, nets in name order, rounded
-to 0.1 um), and the lengths are written in tests/cases/paths/DESIGN_wires.toml. You can write the
-cases again with `python -m leantrace.paths.wires`, which maps onto lib/tt_150C_1v80 by default.
+Every net has a met1 tree from its driver: a trunk, and then a branch to each sink. In adder4 and
+mux4 the trunk and each branch have a length drawn uniformly from 50 to 500 um (seed 21, nets in
+name order, rounded to 0.1 um), and the lengths are written in tests/cases/paths/DESIGN_wires.toml.
+You can write these cases again with `python -m leantrace.paths.wires`, which maps onto
+lib/tt_150C_1v80 by default. The case of fanout12 is written by hand: a trunk of 1 um and 1 um to
+each pin, 15 um and 1.3 fF on net y, and 5 um and 5 um on the nets of the outputs z. Each case
+is held to its design's range of lengths (1 to 10 um for fanout12).
 
 The resistance and capacitance per micron come from the kit's technology LEF (0.893 ohm/um and
 0.0848 fF/um). The wire study's tree builder (`trees.grow`) cuts each trunk and branch into equal
@@ -61,7 +70,7 @@ those points. The ss tables reach 5 ns and 156 fF and cover every stage.
 | Setting | Value | Reason |
 |---|---|---|
 | input transition | 100 ps on every input | a plain on-chip edge that lies inside every table |
-| output load | 10 fF on every output | about four inv_1 inputs |
+| output load | 10 fF on every output of adder4 and mux4, none on fanout12's | about four inv_1 inputs; fanout12's net y is loaded by its cells alone |
 | input delay | 0 on every input, no clock | the paths are timed unconstrained |
 | report | `report_checks -unconstrained -fields {capacitance slew input_pin} -format full -digits 6` | input_pin must be listed, or OpenSTA 3.1.0 leaves the input pins out of the path |
 
@@ -78,6 +87,7 @@ missing section.
 |---|---:|---:|
 | adder4 | 22 | 44 |
 | mux4 | 6 | 12 |
+| fanout12 | 13 | 26 |
 
 The counts were the same at every corner of the run below, and which paths they are can differ
 between corners.
@@ -88,8 +98,13 @@ Each path and edge is one circuit. It holds the kit netlist of every cell on the
 side inputs of each cell are tied to the rails at the state that lib/CORNER/side_states.json gives
 for its arc and output edge (the state slowest at most grid points of that table). Every net on
 the path is its full ladder, with the same segments as the SPEF. A sink off the path is a kit cell
-of its own, its other inputs tied at its pin's side state (the positive arc for mux2_1 S) and its
-output left free. Output ports carry 10 fF. The launching input is an ideal ramp from rail to
+of its own, its other inputs tied at its pin's side state (the positive arc for mux2_1 S). It
+drives the full ladder of its own net, whose sinks are kit cells with free outputs and output
+ports. The load on an off-path cell's output decides how soon its Miller charge reaches the path
+net: with free outputs on fanout12's twelve inverters, ngspice made the rising y 7% slower than
+with each inverter's own net (lean-trace paths at ss_125C_1v60, 2026-12-25). An input that the
+design ties to a constant must be at that level in the side state, or the circuit is refused.
+Output ports carry the design's output load. The launching input is an ideal ramp from rail to
 rail in 167 ps, whose 20 to 80% time is the 100 ps that OpenSTA was given.
 
 The delay runs from the launching input's 50% crossing to the endpoint's 50% crossing, and the
@@ -103,8 +118,8 @@ its measurement and the run.
 
 ## Figure and limit
 
-The bench prints `delay_error_pct`, the worst error over the paths and both edges of both
-designs, which `signoff` reads as paths.delay_error_pct. The row path_delay_error of
+The bench prints `delay_error_pct`, the worst error over the paths and both edges of every
+design, which `signoff` reads as paths.delay_error_pct. The row path_delay_error of
 signoff/paths.limits.toml, which signoff/liberty.toml includes, holds it within 10% at the six
 hot corners, and signoff/liberty.toml lists the bench. A path that misses is never left out.
 
