@@ -521,3 +521,9 @@ Found while building the Liberty
        once more: 14 by 13 points.
      - ``tests/test_liberty_cells.py::test_grid_gains_a_middle_in_each_interval``; the between
        items of the arcs check.
+   * - L6
+     - high
+     - Pin capacitance as charge over the whole swing timed a net of twelve inv_1 inputs 13% slow.
+     - Each edge's charge up to the input's 50% crossing.
+     - fanout12 in the paths bench;
+       ``tests/test_liberty_cells.py::test_capacitance_is_read_up_to_the_input_threshold``.

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from leantrace import cells as kit_cells, spice
+from leantrace.drivers import pins
 from leantrace.liberty import cells, characterise, flow, writer
 from leantrace.liberty.characterise import Characterised, Corner, Grid, Tables
 from leantrace.sta import liberty as kit_liberty
@@ -194,6 +195,17 @@ def test_one_delay_against_a_second_ngspice_run(build):
         assert tables.cell_rise[i, j] == pytest.approx(second["rise"], rel=0.01, abs=0.2e-12)
         assert tables.rise_transition[i, j] == pytest.approx(second["slew"], rel=0.01, abs=0.2e-12)
 
+    # The pin capacitance against the wire study's pin deck, whose output is free and whose ramps
+    # bracket the Liberty's. Rise and fall differ by 18% here, so a swap fails too.
+    caps = pins.measure(HOT.process, HOT.temp, HOT.vdd, build=build)[kit_cells.full_name("inv_1")]
+    up = characterise.ramp(characterise.capacitance_slew(grid))
+    rise, fall = found.capacitance["A"]
+    print(f"inv_1 A at {HOT.name}: Liberty rise {rise * 1e15:.3f} fF, fall {fall * 1e15:.3f} fF; pin deck at a "
+          f"{up * 1e12:.1f} ps ramp {caps.at_threshold(True, up) * 1e15:.3f} and "
+          f"{caps.at_threshold(False, up) * 1e15:.3f} fF")
+    assert rise == pytest.approx(caps.at_threshold(True, up), rel=0.03)
+    assert fall == pytest.approx(caps.at_threshold(False, up), rel=0.03)
+
 
 def test_report_gives_signoff_items_the_slowest_states_and_the_second_route(tmp_path):
     found = small_case()
@@ -238,6 +250,41 @@ def test_timing_deck_holds_a_circuit_a_grid_point_with_its_own_ramp(monkeypatch)
     assert "x3 in3 0 0 0 vdd3 vdd3 out3 sky130_fd_sc_hd__nor2_1" in second.text and "x1 " not in second.text
     with pytest.raises(characterise.CharacteriseError, match="not one deck's group"):
         characterise.timing_deck(cell, HOT, grid, (1e-11, 6e-11))
+
+
+@pytest.mark.parametrize("slews, nearest", [((1e-10, 2.5e-10, 4e-10), 2.5e-10), ((1e-10, 2e-10, 3e-10), 3e-10),
+                                             ((5e-10, 1e-9), 5e-10), ((1e-11, 2e-11), 2e-11)])
+def test_capacitance_slew_is_the_nearest_on_the_grid(slews, nearest):
+    assert characterise.capacitance_slew(Grid(slews, (1e-15,))) == nearest
+
+
+def test_capacitance_is_read_up_to_the_input_threshold():
+    cell = cells.cell("inv_1")
+    grid = Grid((1e-11, 2.823e-10), (1e-15, 1e-14))
+    deck, found = characterise.timing_deck(cell, HOT, grid, grid.slews)
+    chosen = next(point.number for point in found if point.slew == 2.823e-10 and point.load == 1e-15)
+    first, second, _ = characterise._edges(cell, grid, grid.slews)
+    half = 0.5 * characterise.ramp(2.823e-10)
+    assert f".measure tran q1_{chosen} integ i(vin{chosen}) from={first:.6g} to={first + half:.6g}" in deck.text
+    assert f".measure tran q2_{chosen} integ i(vin{chosen}) from={second:.6g} to={second + half:.6g}" in deck.text
+    assert sum(line.startswith(".measure tran q1_") for line in deck.text.splitlines()) == 1
+
+    # 0.9 fC into the rising input and 0.72 fC out of the falling one, over half of 1.8 V
+    values = {}
+    for k in (point.number for point in found):
+        values.update({f"d1_{k}": 1e-11, f"d2_{k}": 1e-11, f"t1_{k}": 1e-11, f"t2_{k}": 1e-11,
+                       f"e1_{k}": -1e-15, f"e2_{k}": -1e-15, f"l1_{k}": -1e-10, f"l2_{k}": -1e-10,
+                       f"s1_{k}": 0.01, f"s2_{k}": 1.79})
+    values.update({f"q1_{chosen}": -0.9e-15, f"q2_{chosen}": 0.72e-15})
+    _, capacitance = characterise.tables_from(cell, HOT, grid, found, values, "test")
+    print(f"inv_1 A: rise {capacitance['A'][0] * 1e15:.3f} fF, fall {capacitance['A'][1] * 1e15:.3f} fF")
+    assert capacitance["A"] == pytest.approx((1.0e-15, 0.8e-15))
+
+    # a missing charge, and a charge of the wrong sign
+    with pytest.raises(characterise.CharacteriseError, match="no capacitance measurement"):
+        characterise.tables_from(cell, HOT, grid, found, {k: v for k, v in values.items() if k != f"q1_{chosen}"}, "test")
+    with pytest.raises(characterise.CharacteriseError, match="must be positive"):
+        characterise.tables_from(cell, HOT, grid, found, {**values, f"q2_{chosen}": -0.72e-15}, "test")
 
 
 def test_unsettled_output_fails(tmp_path):

@@ -39,8 +39,12 @@ STOP_MARGIN_S = 1e-9
 DECK_TRANSISTORS = 800
 # leakage is read at a gmin that does not swamp it
 LEAKAGE_GMIN = 1e-15
-# the grid point of each pin that gives its capacitance: index of the input transition, smallest load
-CAPACITANCE_SLEW_INDEX = 3
+# Each pin's capacitance is the charge per volt that its input takes up to the input threshold, the
+# load a driver sees up to its own delay threshold. The Miller charge of the cell's output comes
+# mostly after it. The charge is read at the lightest load and at the grid's input transition
+# nearest this one, the kit's 282.3 ps point, because a net whose load is mostly cell inputs is
+# driven that slowly.
+CAPACITANCE_SLEW_S = 282.3e-12
 SETTLED_SHARE = 0.1
 
 
@@ -125,6 +129,16 @@ def _group(cell: Cell, grid: Grid, slew: float) -> tuple[float, ...]:
     raise CharacteriseError(f"{cell.name}: input transition {slew:g} s is not on the grid")
 
 
+def capacitance_slew(grid: Grid) -> float:
+    """The grid's input transition nearest CAPACITANCE_SLEW_S in the logarithm; the first of equals."""
+    target = math.log(CAPACITANCE_SLEW_S)
+    found = grid.slews[0]
+    for slew in grid.slews[1:]:
+        if abs(math.log(slew) - target) < abs(math.log(found) - target):
+            found = slew
+    return found
+
+
 def points(cell: Cell, grid: Grid) -> list[Point]:
     found = []
     for arc in cell.arcs:
@@ -177,7 +191,7 @@ def timing_deck(cell: Cell, corner: Corner, grid: Grid, slews: tuple[float, ...]
     vdd = corner.vdd
     first, second, stop = _edges(cell, grid, slews)
     lines, measures = [], []
-    capacitance_slew = grid.slews[min(CAPACITANCE_SLEW_INDEX, len(grid.slews) - 1)]
+    chosen_slew = capacitance_slew(grid)
     capacitance_points = {}
     for point in found:
         k = point.number
@@ -205,13 +219,15 @@ def timing_deck(cell: Cell, corner: Corner, grid: Grid, slews: tuple[float, ...]
                      f".measure tran s1_{k} find v(out{k}) at={ends[0]:.6g}",
                      f".measure tran s2_{k} find v(out{k}) at={ends[1]:.6g}"]
 
-        # one circuit a pin gives its capacitance
+        # one circuit a pin gives its capacitance: the charge from the start of each input edge to
+        # its threshold crossing
         chosen = (point.arc.pin not in capacitance_points and point.load == grid.loads[0]
-                  and point.slew == capacitance_slew)
+                  and point.slew == chosen_slew)
         if chosen:
             capacitance_points[point.arc.pin] = k
-            measures += [f".measure tran q1_{k} integ i(vin{k}) from={first - EDGE_START_S / 2:.6g} to={ends[0]:.6g}",
-                         f".measure tran q2_{k} integ i(vin{k}) from={ends[0]:.6g} to={ends[1]:.6g}"]
+            measures += [f".measure tran q1_{k} integ i(vin{k}) from={first:.6g} to={first + INPUT_SHARE * up:.6g}",
+                         f".measure tran q2_{k} integ i(vin{k}) from={second:.6g} "
+                         f"to={second + (1 - INPUT_SHARE) * up:.6g}"]
 
     # keep only what the measures read, since every inner node of the circuits would not fit
     saved = [f"v(in{p.number}) v(out{p.number}) i(vdd{p.number})" for p in found]
@@ -313,14 +329,14 @@ def tables_from(cell: Cell, corner: Corner, grid: Grid, found: list[Point], meas
                              values[f"e{rise}"], values[f"e{fall}"],
                              {"rise": _most(chosen[rise], arc), "fall": _most(chosen[fall], arc)})
 
-    # charge over swing at each pin's chosen point
+    # charge per volt up to the input threshold at each pin's chosen point
     capacitance = {}
     for pin in cell.inputs:
         k = next((p.number for p in found if p.arc.pin == pin and f"q1_{p.number}" in measures), None)
         if k is None:
             raise CharacteriseError(f"deck {deck}: no capacitance measurement for pin {pin}")
-        rise = -_get(measures, f"q1_{k}", deck) / vdd
-        fall = _get(measures, f"q2_{k}", deck) / vdd
+        rise = -_get(measures, f"q1_{k}", deck) / (INPUT_SHARE * vdd)
+        fall = _get(measures, f"q2_{k}", deck) / ((1 - INPUT_SHARE) * vdd)
         if not (rise > 0 and fall > 0):
             raise CharacteriseError(f"deck {deck}: pin {pin} charge per volt {rise:g}, {fall:g} F must be positive")
         capacitance[pin] = (rise, fall)

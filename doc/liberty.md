@@ -46,8 +46,14 @@ kit header's thresholds give it (delay at 50%, transition from 20 to 80%, derate
 | cell_rise, cell_fall | input at 50% to output at 50% |
 | rise_transition, fall_transition | output from 20 to 80%, or 80 to 20% |
 | internal_power | energy from the cell's supply over the edge, less its leakage over the same time and, for a rising output, the load's C V^2 |
-| pin capacitance | charge from the input source over the swing, on each edge, at the pin's fourth input transition and smallest load |
+| pin capacitance | charge from the input source from the start of each edge to the input's 50% crossing, over half the supply, at the smallest load and the grid's input transition nearest 282.3 ps (223.6 ps on the ss grids and buf_8's, 282.3 ps elsewhere) |
 | leakage_power | the supply current at every input state, with gmin at 1e-15 S so that gmin does not swamp it |
+
+The pin capacitance is the load that a driver sees up to its own delay threshold. An input's
+charge over the whole swing also holds the Miller charge of the cell's output, which comes mostly
+after the input has passed 50%, so a net whose load is mostly cell inputs would be timed slow
+with it (the fanout12 design of doc/paths.md). The charge to 50% grows with a slower input, most
+for a rising one, and the Liberty gives it at an input about as slow as a net of many inputs sees.
 
 The grid is the kit's index values of the cell (the kit corner of the same process at 100 C
 where the kit ships none) with the geometric middle of every interval added, and the last
