@@ -402,7 +402,7 @@ when that exists, so run the command again (its decks are cached) after `signoff
 in. The method is in [doc/liberty.md](doc/liberty.md).
 
 The twelve corners are committed under `lib/`, written by `lean-trace liberty --jobs 8` at
-commit 91193f6 on 2026-12-24, and `signoff run signoff/liberty.toml` on them ends in SIGNOFF PASS
+commit 6528c79 on 2026-12-25, and `signoff run signoff/liberty.toml` on them ends in SIGNOFF PASS
 (2128 of 2128 arcs items; kit medians from 11.2% at ff_100C_1v95 to 21.4% at ss_100C_1v60,
 against 25%). No cell or corner is left out. `make test` rebuilds tt_150C_1v80 into build/ci/lib
 and runs `signoff run signoff/liberty.toml` after the first configuration. doc/liberty.md gives
@@ -415,11 +415,13 @@ lean-trace paths [--corner C ...] [--jobs N] [--out DIR] [--lib DIR]
 python -m leantrace.bench paths
 ```
 
-Two designs in tests/cases/paths/ (adder4, a 4-bit ripple-carry adder, and mux4, a 4-to-1
-multiplexer tree) are mapped by Yosys with `abc -liberty` onto the written library of each corner,
-every net is given a met1 tree whose trunk and branch lengths are drawn from 50 to 500 um with a
-fixed seed and written in the case, and OpenSTA times the worst paths with the Liberty and the
-SPEF for both edges of the launching input (100 ps input transition, 10 fF on every output).
+Three designs in tests/cases/paths/ (adder4, a 4-bit ripple-carry adder, mux4, a 4-to-1
+multiplexer tree, and fanout12, whose output net feeds twelve inv_1 inputs through 1 um of wire
+each) are mapped by Yosys with `abc -liberty` onto the written library of each corner, every net
+is given a met1 tree whose trunk and branch lengths are drawn from 50 to 500 um with a fixed seed
+(written by hand for fanout12) and written in the case, and OpenSTA times the worst paths with the
+Liberty and the SPEF for both edges of the launching input (100 ps input transition, 10 fF on
+every output of adder4 and mux4).
 ngspice runs each path and edge on the kit's transistor netlists and the full RC ladders. The
 paths bench prints `delay_error_pct`, the worst abs(OpenSTA - ngspice) / ngspice, which the row
 path_delay_error of signoff/paths.limits.toml holds within 10% at the six hot corners through
@@ -524,25 +526,29 @@ wider run past their VDSAT at the stress noises. At 150 C the sf corner needs th
 13% wider than ff for OR32 with nfet_01v8_lvt pulldowns.
 
 
-The committed Liberty under `lib/` was written by `lean-trace liberty --jobs 8` at commit
-91193f6 on 2026-12-24 (167 core-minutes). `lean-trace liberty --jobs 6` at commit 9e210f6, run
-again on 2026-12-24 with an empty deck cache, wrote the same files byte for byte but for the header
-line that names the commit and the command, so `lib/` was kept as it was. `reports/liberty.md` was
-written by the same command from the cached decks after `signoff run signoff/liberty.toml` at
-9e210f6, which ended in SIGNOFF PASS; of the report only the driver models' second route moved,
-with issue 28's cards and integrator, by at most 0.5 points a row (the median of a21oi_1 at
-tt_150C_1v80, 1.3 to 0.8%), its worst still 12.4%. Every
+The committed Liberty under `lib/` was written on 2026-12-25 by `lean-trace liberty --jobs 7`
+with an empty deck cache (1595 s on this machine's 8 cores) and then by `lean-trace liberty
+--jobs 8` at commit 6528c79 from the cached decks, whose pin capacitance is the charge up to the
+input's 50% crossing. Against the files of 91193f6 only the pin capacitances and the header lines
+changed: inv_1 A at ss_125C_1v60, for example, went from 2.029 to 1.898 fF rising and 1.630 fF
+falling. `reports/liberty.md` was written by the same command from the cached decks after
+`signoff run signoff/liberty.toml` at 6528c79, which ended in SIGNOFF PASS, and only its
+provenance line moved. Every
 one of the 2128 arcs items is within 5% or 2 ps of signoff's ngspice, on and between grid points,
-and pin capacitance, leakage and energy are within its factor of 1.35. Against the kit's own
+and pin capacitance (signoff's charge over the swing), leakage and energy are within its factor
+of 1.35. Against the kit's own
 tables the median error is 11.9% at tt_025C_1v80, 12.2% at tt_100C_1v80, 17.7% at ss_n40C_1v60,
 21.4% at ss_100C_1v60, 11.6% at ff_n40C_1v95 and 11.2% at ff_100C_1v95 (limit 25%). The wire
 study's driver models land within 12.4% of the written tables at the driver-only loads (mux2_1,
 ss_n40C_1v60, falling input of 50 ps into 10 fF), which is reported only.
 
-The committed `reports/paths.md` was made by `lean-trace paths --jobs 4` on 2026-12-24 on the
-committed Liberty. Over 56 paths and edges a corner, the worst error is 4.19% at tt_125C_1v80,
-4.45% at tt_150C_1v80, 4.89% at ss_125C_1v60, 5.23% at ss_150C_1v60 and 2.86% at ff_125C_1v95 and
-ff_150C_1v95, each on the adder's path from a[0] to cout with a falling launch (limit 10%), and
-`signoff run signoff/liberty.toml` judged the same 5.23% at ss_150C_1v60. OpenSTA is faster than
-ngspice on 575 of the 672 paths and edges of the twelve corners, most on falling outputs after a
-slow rising input.
+The committed `reports/paths.md` was made by `lean-trace paths --jobs 8` on 2026-12-25 on the
+committed Liberty. Over 82 paths and edges a corner, the worst error is 4.35% at tt_125C_1v80,
+4.63% at tt_150C_1v80, 2.82% at ff_125C_1v95 and 2.84% at ff_150C_1v95, on the adder's path from
+a[0] to cout with a falling launch, and 5.90% at ss_125C_1v60 and 5.68% at ss_150C_1v60, on
+fanout12's rising path from a to z[0] (limit 10%). `signoff run signoff/liberty.toml` judged the
+same 5.90% at ss_125C_1v60. fanout12's falling path from a to y, whose net y is loaded by twelve
+inv_1 inputs, is within 1.1% at every hot corner; with the pin capacitance as the charge over the
+whole swing (the files of 91193f6) it was 10.3 to 13.2% slow. OpenSTA is faster than ngspice on
+867 of the 984 paths and edges of the twelve corners. At the kit corner ss_n40C_1v60, which is
+reported only, fanout12's rising path is 9.09% fast (doc/paths.md).

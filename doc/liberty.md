@@ -117,9 +117,10 @@ The figure is reported in reports/liberty.md and gates nothing.
 
 ## Results
 
-The committed files were written by `lean-trace liberty --jobs 8` at commit 91193f6 on
-2026-12-24 (26 min on this machine's 8 cores, 167 core-minutes, beside other work), and
-`signoff run signoff/liberty.toml` on them ended in SIGNOFF PASS:
+The committed files were written on 2026-12-25 by `lean-trace liberty --jobs 7` with an empty
+deck cache (1595 s on this machine's 8 cores), and then by `lean-trace liberty --jobs 8` at commit
+6528c79 from the cached decks. `signoff run signoff/liberty.toml` on them ended in SIGNOFF PASS,
+with all 180 pin capacitance items among the arcs items:
 
 | Check | Items |
 |---|---|
@@ -128,6 +129,7 @@ The committed files were written by `lean-trace liberty --jobs 8` at commit 9119
 | arcs | 2128 of 2128 |
 | reference | 6 of 6 |
 | rebuilt (tt_150C_1v80) | 1 of 1 |
+| spec (path_delay_error, the paths bench, doc/paths.md) | 1 of 1, worst 5.90% |
 | faults (liberty-rise-fall-swap caught) | 1 of 1 |
 
 | Kit corner | Median error against the kit's tables |

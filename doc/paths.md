@@ -36,9 +36,9 @@ abc's own script prints for every design without flip-flops. The mapped netlist 
 cells of the library, and a cell the library does not hold fails both the netlist reader and
 OpenSTA (which warns that it makes a black box).
 
-abc maps for delay, so the netlist could change with the corner. On the lib/ files written on
-2026-12-24 at 04:12 UTC (`lean-trace liberty` at commit 91193f6), as on those written at 03:43 UTC
-before them, Yosys gave the same netlist for each design at all twelve corners. Each
+abc maps for delay, so the netlist could change with the corner. On the lib/ files written by
+`lean-trace liberty` at commit 6528c79, as on those of 91193f6 before them, Yosys gave the same
+netlist for each design at all twelve corners. Each
 corner is therefore mapped afresh, and its netlist must match the wire case, which was drawn from
 the mapping onto tt_150C_1v80. A corner whose mapping differs fails with the nets that differ,
 and the case must then be generated again.
@@ -125,40 +125,50 @@ hot corners, and signoff/liberty.toml lists the bench. A path that misses is nev
 
 ## Results
 
-These figures are from `lean-trace paths --jobs 4`, run on 2026-12-24 at 04:16 UTC on the lib/
-files written at 04:12 UTC. Every error is the worst of 56 paths and edges.
+These figures are from `lean-trace paths --jobs 8`, run on 2026-12-25 at 08:18 UTC on the lib/
+files written by `lean-trace liberty` at commit 6528c79. Every error is the worst of 82 paths and
+edges.
 
 | Corner | Worst error (%) | Path | Edge | OpenSTA (ps) | ngspice (ps) |
 |---|---:|---|---|---:|---:|
-| tt_125C_1v80 | 4.19 | adder4 a[0] to cout | fall | 7665.9 | 8001.2 |
-| tt_150C_1v80 | 4.45 | adder4 a[0] to cout | fall | 7566.5 | 7919.3 |
-| ss_125C_1v60 | 4.89 | adder4 a[0] to cout | fall | 11946.1 | 12559.8 |
-| ss_150C_1v60 | 5.23 | adder4 a[0] to cout | fall | 11595.0 | 12235.2 |
-| ff_125C_1v95 | 2.86 | adder4 a[0] to cout | fall | 6044.3 | 6222.2 |
-| ff_150C_1v95 | 2.86 | adder4 a[0] to cout | fall | 6115.4 | 6295.6 |
+| tt_125C_1v80 | 4.35 | adder4 a[0] to cout | fall | 7640.5 | 7988.2 |
+| tt_150C_1v80 | 4.63 | adder4 a[0] to cout | fall | 7540.1 | 7906.3 |
+| ss_125C_1v60 | 5.90 | fanout12 a to z[0] | rise | 797.6 | 847.6 |
+| ss_150C_1v60 | 5.68 | fanout12 a to z[0] | rise | 772.4 | 818.9 |
+| ff_125C_1v95 | 2.82 | adder4 a[0] to cout | fall | 6036.6 | 6211.9 |
+| ff_150C_1v95 | 2.84 | adder4 a[0] to cout | fall | 6106.7 | 6285.0 |
 
-At the kit corners, which are reported only, the worst errors were 2.89% (tt_025C_1v80),
-3.89% (tt_100C_1v80), 2.54% (ss_n40C_1v60), 4.49% (ss_100C_1v60), 1.65% (ff_n40C_1v95) and 2.80%
-(ff_100C_1v95). OpenSTA with the kit's own Liberty on the same netlists and SPEF
-lies far from ngspice of the combined models, as the kit's tables do at those corners. Against
-ngspice, its median over the adder's paths is -14.0% at tt_025C_1v80, +3.1% at ss_100C_1v60 and
--26.3% at ff_100C_1v95, and mux4's paths reach +59% at ss_100C_1v60.
+| Corner | Worst of adder4 (%) | Worst of mux4 (%) | Worst of fanout12 (%) |
+|---|---:|---:|---:|
+| tt_125C_1v80 | 4.35 | 1.41 | 2.54 |
+| tt_150C_1v80 | 4.63 | 1.33 | 2.34 |
+| ss_125C_1v60 | 5.22 | 2.46 | 5.90 |
+| ss_150C_1v60 | 5.58 | 2.32 | 5.68 |
+| ff_125C_1v95 | 2.82 | 0.96 | 0.84 |
+| ff_150C_1v95 | 2.84 | 0.89 | 0.72 |
 
-OpenSTA reads most paths fast (575 of the 672 paths and edges over the twelve corners). On the
-worst path at ss_150C_1v60, where every stage lies inside its table, each falling output after a
-slow rising input (1 to 1.8 ns) is 3 to 9% later in ngspice and its slew 10 to 20% slower. The
-rising stage that follows is then 4 to 8% later, because its input is slower. The first stage,
-whose input is the ideal ramp, agrees within 2%. The worst error at every hot corner is on a long
-adder path that launches on a falling edge, with five such falling stages. The cause was not
-isolated further. The shape of a slow input
-edge, which the tables characterise as a straight ramp, is the likely part. The input port's own
-wire is read differently as well: OpenSTA gives 15 ps and a slew of 129 ps at the first pin,
-against 21 ps and 101 ps in ngspice.
+At the kit corners, which are reported only, the worst errors were 3.76% (tt_025C_1v80),
+4.04% (tt_100C_1v80), 9.09% (ss_n40C_1v60), 6.14% (ss_100C_1v60), 2.00% (ff_n40C_1v95) and 2.75%
+(ff_100C_1v95). At ss the worst is fanout12's rising path to z[0], which OpenSTA reads fast. The
+rising pin capacitance is read at a 223.6 ps input with the cell's output nearly free, while y
+rises with a 20 to 80% slew of 824 ps in ngspice at ss_125C_1v60 (715 ps in OpenSTA), slow enough
+that more of the twelve inverters' Miller charge arrives before 50%. The slower slew then makes
+the next inverter 13 ps later as well. OpenSTA with the kit's own Liberty on the same netlists and SPEF lies far from
+ngspice of the combined models, as the kit's tables do at those corners. Against ngspice, its
+median over the adder's paths is -13.8% at tt_025C_1v80, +3.3% at ss_100C_1v60 and -26.2% at
+ff_100C_1v95, and mux4's paths reach +59% at ss_100C_1v60.
 
-`signoff run signoff/liberty.toml` on the committed Liberty judged the row at 5.23% (ss_150C_1v60),
-the six corners ranging from 2.86 to 5.23%, and ended in SIGNOFF PASS (2026-12-24).
+OpenSTA reads most paths fast (867 of the 984 paths and edges over the twelve corners). The worst
+adder path at every hot corner launches on a falling edge and holds five falling stages after slow
+rising inputs, which ngspice finds later than the tables. The cause was not isolated. The shape of
+a slow input edge, which the tables characterise as a straight ramp, is the likely part.
 
-The bench was run outside signoff with the SIGNOFF_* variables set and an empty cache. It took 106
-core-seconds at tt_150C_1v80 (104 s user and 2.5 s system, 106 s of wall time) and 100 at
-ss_150C_1v60, so six hot corners take about 10 core-minutes. In the CI run of 9b5cb43 on two cores the six
-benches took 285 s beside signoff's own Liberty checks. tests/test_paths.py runs in about 10 s.
+`signoff run signoff/liberty.toml` on the committed Liberty judged the row at 5.90%
+(ss_125C_1v60) and ended in SIGNOFF PASS (2026-12-25).
+
+With the Liberty of commit 91193f6, whose pin capacitance was the charge over the whole swing, the
+same bench failed the row at all six hot corners on fanout12's falling path from a to y, from
+10.29% (ff_150C_1v95) to 13.24% (ss_125C_1v60).
+
+`lean-trace paths --jobs 8` at the six hot corners took 812 core-seconds of user time and 31 of
+system time on 2026-12-25, about 2.3 core-minutes a corner. tests/test_paths.py runs in about 10 s.
