@@ -295,7 +295,7 @@ prints the worst ratio of each figure:
 | `wires.pin_error_ratio` | the same ratio on the driver-pin delay | reported |
 | `wires.slew_error_ratio` | the same ratio on the 20-80% sink slew of the pi-model path | reported |
 
-The rows hold at tt, ss and ff, at 27 and 150 C, and at 100, 300, 1000 and 2000 um. A driver,
+The rows hold at tt, ss and ff, at 1.8 V, at 27 and 150 C, and at 100, 300, 1000 and 2000 um. A driver,
 tree or edge whose figure misses is left out and listed in `signoff/pending` as
 `left-out:wires/DRIVER/CORNER/TEMP/LENGTH`, optionally followed by `/TREE` and `/EDGE`, with its
 measured ratio. The bench fails if a listed case meets the limit, or if nothing is left to

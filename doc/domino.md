@@ -28,7 +28,9 @@ part of each diffusion capacitance is absent in ngspice and in the model alike.
 ## Keeper
 
 The keeper width comes from (3.9) and (3.10) at the worst leakage: ff at 110 C, as in the thesis,
-and ff at 150 C for the customer's hot parts, with a DC noise of 10% of VDD on every input. The
+and ff at 150 C for the customer's hot parts, with a DC noise of 10% of VDD on every input. Every
+gate runs at 1.8 V at every process, ss and ff included, so these corners are not the Liberty's
+ss at 1.6 V and ff at 1.95 V. The
 drooped dynamic node VDIN is read from the output inverter's DC transfer curve in ngspice, as the
 input at which its output first reaches 10% of VDD. Each pulldown's leakage is its device card's
 current at VGS = 0.18 V and VDS = VDIN. The keeper's (3.9) current takes VTH0, alpha, ID0, lambda

@@ -66,6 +66,9 @@ interval gains one more point. Each circuit must settle within 10% of its rail b
 next edge, or the deck fails. A slow input into a light load gives a negative delay, which NLDM
 allows.
 
+The files set no max_capacitance or max_transition, so OpenSTA does not flag a load or input
+transition past the top of a table. It extrapolates there, and no check judges those values.
+
 ### Decks and integration
 
 A cell's input transitions are split into as few decks of neighbouring values as keep each deck
