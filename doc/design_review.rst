@@ -363,8 +363,8 @@ that wording.
      - Both lines are added to the budget, and the issues that add them give the measured 2-core
        CI time.
      - Not built yet: neither line has landed. The README's 2-core CI time is measured again by
-       the wires and sequential issues on a clean clone; the time measured for issue 28, before
-       either (43 min 28 s on a clean clone of 850d715), stands in the README.
+       the wires and sequential issues on a clean clone. Before either, a clean clone of 97c6b2e
+       (issue 37) took 56 min 34 s, past the plan's 46 (the README gives the steps).
 
 Found while building the repairs of issue 28
 --------------------------------------------
