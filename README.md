@@ -51,7 +51,11 @@ six hot corners outside CI, against about 10). The device sample, the spec rows 
 of the first configuration, whose work this issue did not change, and the Liberty corner, whose
 decks changed only in the window of the pin charge, took 23 to 66% longer than in the run of
 850d715 below (the device sample 1039 against 811 s, the Liberty corner 639 against 384 s), while
-pytest took 606 against 640 s. The cause was not found.
+pytest took 606 against 640 s. The cause was not found. A second run, on a clean clone of a4ccb9b
+(the same code with this paragraph's first part added), took 67 min 19 s an hour later in the
+same way, past CI's 60 minutes, and passed: every step was slower again (pytest 832 s, the device
+sample 1065 s, spec rows 1072 s, faults 760 s, signoff's arcs check 392 s), with no other job
+on the machine.
 
 On a clean clone of commit 850d715 (issue 28) with an empty HOME and an empty cache, held to
 cores 2 and 3 of this machine with `taskset -c 2,3`, with nothing heavier than file edits and one
