@@ -9,7 +9,7 @@ import pytest
 from leantrace import bench
 from leantrace.liberty import flow as liberty_flow
 from leantrace.liberty.characterise import Corner
-from leantrace.paths import designs, flow, library, netlist, reference, report, timing, wires
+from leantrace.paths import chains, designs, flow, library, netlist, reference, report, timing, wires
 from leantrace.paths.flow import PathResult
 from leantrace.paths.timing import PathPin, StaPath, StaError
 from leantrace.sta import liberty as liberty_reader
@@ -203,6 +203,7 @@ def test_garbled_liberty_fails_mapping(tmp_path):
     (".S(s[1]),", ".S(2'b01),", "constant"),
     ("    .X(y)", "    .X(1'b0)", "ties its output"),
     (".S(s[1]),", ".S(s[1]), .Q(s[0]),", "connects pins"),
+    (".S(s[1]),", "", "only an output may be left open"),
     ("    .X(_1_)", "    .X(_0_)", "second driver"),
     ("    .X(y)", "    .X(_9_)", "not declared"),
     ("endmodule", "", "no endmodule"),
@@ -222,6 +223,49 @@ def test_tied_inputs_are_read(tmp_path):
     with pytest.raises(netlist.NetlistError, match="connects pin B1 twice"):
         netlist.read(replaced(tmp_path, tmp_path / "map" / "fanout12.v", ".B1(1'b0),", ".B1(1'b0), .B1(1'b1),"),
                      liberty=LIB)
+
+
+def test_chains_are_what_the_generator_writes(tmp_path):
+    assert chains.main(["--out", str(tmp_path)]) == 0
+    for stages, fanout in chains.CHAINS:
+        name = chains.name(stages, fanout)
+        assert name in designs.DESIGNS and name in designs.DRAWN
+        assert (tmp_path / f"{name}.v").read_text() == designs.source(name).read_text()
+    with pytest.raises(chains.ChainError, match="one stage"):
+        chains.text(0, 4)
+
+
+def test_open_outputs_are_read_and_timed_to_ports_only(tmp_path):
+    found = designs.mapped("chain8_fanout4", LIB, tmp_path / "map")
+    assert found.open_outputs == sorted(f"u_t{k}_{j}/Y" for k in range(1, 9) for j in range(1, 4))
+    assert len(found.instances) == 8 + 1 + 2 * 8 * 3
+    assert [pin.name for pin in found.nets["n3"].sinks] == ["u_c4/A", "u_s3_1/A", "u_s3_2/A", "u_s3_3/A"]
+    assert sorted(pin.name for pin in found.nets["y"].sinks) == sorted(
+        ["u_c9/A", "u_s8_1/A", "u_s8_2/A", "u_s8_3/A", "y"])
+
+    # every path found ends at a port, not at an open output
+    layer = technology.read()
+    built = wires.trees(found, wires.read_case(wires.case_path("chain8_fanout4"), found), layer)
+    parasitics = wires.write_spef(found, built, tmp_path / "chain8_fanout4.spef")
+    paths = timing.find(LIB, tmp_path / "map" / "chain8_fanout4.v", found, parasitics, tmp_path, load_ff=0.0)
+    assert {path.end for path in paths} == {"y", "w"}
+    assert {len(path.cells) for path in paths} == {8, 9}
+    print(f"{len(paths)} paths, to {sorted({path.end for path in paths})}")
+
+
+def test_unannotated_drivers_must_be_the_open_outputs(mux4):
+    text = captured(TIME_LOG)
+    keys = time_keys(text, mux4)
+    opened = netlist.Netlist(mux4.design, mux4.inputs, mux4.outputs, mux4.instances, mux4.nets, ["_9_/X"])
+    listed = text.replace("Found 0 unannotated drivers.", "Found 1 unannotated drivers.\n _9_/X", 1)
+    assert timing.parse_time(listed, opened, keys)
+    for garbled, words in ((text, "expected 1 unannotated"),
+                           (listed.replace(" _9_/X", " _8_/X", 1), "net without parasitics: '_8_/X'")):
+        with pytest.raises(StaError, match=words) as caught:
+            timing.parse_time(garbled, opened, keys)
+        print(str(caught.value).splitlines()[-1])
+    with pytest.raises(StaError, match="expected 0 unannotated"):
+        timing.parse_time(listed, mux4, keys)
 
 
 def test_undriven_and_missing_netlist_fail(tmp_path):
@@ -479,6 +523,25 @@ def test_design_ties_must_match_the_side_state(layer, tmp_path):
     with pytest.raises(reference.PathDeckError, match="ties A2 to 1") as caught:
         reference.plans(list(timed.values()), fanout, built, other, CORNER, load_ff=0.0)
     print(caught.value)
+
+
+def test_open_output_off_the_path_stays_free(layer, tmp_path):
+    source = tmp_path / "open_side.v"
+    source.write_text(TWO.read_text().replace("module two_inverters", "module open_side").replace(
+        "endmodule", "  (* keep *) sky130_fd_sc_hd__inv_1 u3 (.A(n1), .Y());\nendmodule"))
+    found = netlist.read(netlist.map_design(source, "open_side", LIB, tmp_path / "map"), liberty=LIB)
+    assert found.open_outputs == ["u3/Y"]
+    lengths = {"a": wires.Lengths("a", "a", 0.5, (("u1/A", 0.5),)),
+               "n1": wires.Lengths("n1", "u1/Y", 10.0, (("u2/A", 10.0), ("u3/A", 5.0))),
+               "y": wires.Lengths("y", "u2/Y", 0.5, (("y", 0.5),))}
+    built = {name: wires.tree(found, lengths[name], layer) for name in lengths}
+    parasitics = wires.write_spef(found, built, tmp_path / "open_side.spef")
+    timed = timing.time_paths(LIB, tmp_path / "map" / "open_side.v", found, parasitics, tmp_path, [TWO_KEY])
+    states = liberty_flow.read_side_states(LIB.parent / liberty_flow.SIDE_STATES)
+    text = reference.plans(list(timed.values()), found, built, states, CORNER)[0].deck.text
+    placed = [line for line in text.splitlines() if line.startswith("x1o1 ")]
+    assert len(placed) == 1 and placed[0].endswith(" g1_1_0 sky130_fd_sc_hd__inv_1")
+    assert "r1g1" not in text and sum(line.startswith("x1q") for line in text.splitlines()) == 0
 
 
 def test_thresholds_must_match(tmp_path):

@@ -10,17 +10,19 @@ from leantrace.paths import netlist, timing
 from leantrace.paths.netlist import Netlist
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "paths"
-DESIGNS = ("adder4", "mux4", "fanout12")
+DESIGNS = ("adder4", "mux4", "fanout12", "chain8_fanout4", "chain4_fanout12")
 # designs whose wire cases are drawn by python -m leantrace.paths.wires; the others are written by hand
-DRAWN = ("adder4", "mux4")
+DRAWN = ("adder4", "mux4", "chain8_fanout4", "chain4_fanout12")
 
-# Wire lengths allowed in each design's case (um). fanout12 ends a path at a net whose load is
-# mostly cell inputs, so its wires are short.
-LENGTHS_UM = {"adder4": (50.0, 500.0), "mux4": (50.0, 500.0), "fanout12": (1.0, 10.0)}
+# Wire lengths allowed in each design's case (um). fanout12 and the chains (written by python -m
+# leantrace.paths.chains) hold nets whose load is mostly cell inputs, so their wires are short.
+LENGTHS_UM = {"adder4": (50.0, 500.0), "mux4": (50.0, 500.0), "fanout12": (1.0, 10.0),
+              "chain8_fanout4": (1.0, 2.0), "chain4_fanout12": (1.0, 2.0)}
 
-# Load on every output port (fF). fanout12 has none, so that the twelve inv_1 inputs are most of
-# the load of its output y.
-OUTPUT_LOAD_FF = {"adder4": timing.OUTPUT_LOAD_FF, "mux4": timing.OUTPUT_LOAD_FF, "fanout12": 0.0}
+# Load on every output port (fF). fanout12 and the chains have none, so that the inv_1 inputs are
+# most of the load of their nets.
+OUTPUT_LOAD_FF = {"adder4": timing.OUTPUT_LOAD_FF, "mux4": timing.OUTPUT_LOAD_FF, "fanout12": 0.0,
+                  "chain8_fanout4": 0.0, "chain4_fanout12": 0.0}
 
 # the corner whose written library names the mapping that the wire cases were drawn from
 MAPPING_CORNER = "tt_150C_1v80"

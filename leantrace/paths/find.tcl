@@ -2,7 +2,8 @@
 
 @setup
 
-# worst path to each output and from each input, for both launching edges
+# worst path to each output and from each input to the outputs (not to an open cell output), for
+# both launching edges
 foreach edge {rise fall} {
     foreach port {@outputs} {
         puts "lean-trace: to $port $edge"
@@ -11,7 +12,7 @@ foreach edge {rise fall} {
     }
     foreach port {@inputs} {
         puts "lean-trace: from $port $edge"
-        report_checks -unconstrained -${edge}_from [get_ports $port] \
+        report_checks -unconstrained -${edge}_from [get_ports $port] -to [all_outputs] \
             -fields {capacitance slew input_pin} -format full -digits 6
     }
 }

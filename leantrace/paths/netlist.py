@@ -62,6 +62,8 @@ class Netlist:
     outputs: list[str]
     instances: dict[str, Instance]
     nets: dict[str, Net]
+    # output pins left open (INSTANCE/PIN), which drive no net
+    open_outputs: list[str] = field(default_factory=list)
 
     def instance(self, name: str) -> Instance:
         if name not in self.instances:
@@ -161,7 +163,7 @@ def _statements(text: str) -> list[tuple[int, str]]:
 
 def read(path: Path, liberty: Path) -> Netlist:
     """A flat structural netlist as Yosys writes it, with the pin directions of the Liberty's cells.
-    Every cell must be in the Liberty."""
+    Every cell must be in the Liberty; only an output pin may be left open."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no mapped netlist at {path}")
@@ -246,12 +248,16 @@ def _connect(path: Path, design: str, inputs: list[str], outputs: list[str], wir
              instances: dict[str, Instance], directions: dict[str, dict[str, str]]) -> Netlist:
     nets: dict[str, Net] = {name: Net(name, Pin("", name)) for name in inputs}
     sinks: dict[str, list[Pin]] = {}
+    open_outputs: list[str] = []
     for instance in instances.values():
         pins = directions[instance.cell]
-        if set(instance.pins) | set(instance.ties) != set(pins):
+        connected = set(instance.pins) | set(instance.ties)
+        # an output may be left open, as Yosys writes a kept cell whose output nothing reads
+        if connected - set(pins) or any(pins[pin] != "output" for pin in set(pins) - connected):
             raise NetlistError(f"{path}: instance {instance.name} ({instance.cell}) connects pins "
-                               f"{sorted(set(instance.pins) | set(instance.ties))}, the library's cell has "
-                               f"{sorted(pins)}")
+                               f"{sorted(connected)}, the library's cell has {sorted(pins)} and only an "
+                               "output may be left open")
+        open_outputs += [f"{instance.name}/{pin}" for pin in sorted(set(pins) - connected)]
         for pin in instance.ties:
             if pins[pin] != "input":
                 raise NetlistError(f"{path}: instance {instance.name} ties its {pins[pin]} {pin} to a constant")
@@ -276,4 +282,4 @@ def _connect(path: Path, design: str, inputs: list[str], outputs: list[str], wir
     for net in nets.values():
         if not net.sinks:
             raise NetlistError(f"{path}: net {net.name} driven by {net.driver.name} has no sink")
-    return Netlist(design, inputs, outputs, instances, nets)
+    return Netlist(design, inputs, outputs, instances, nets, open_outputs)

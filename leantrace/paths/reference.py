@@ -173,8 +173,12 @@ def circuit(number: int, path: StaPath, netlist: Netlist, built: dict[str, RCTre
             cells_used.add(sink.cell)
             count += transistors(described)
 
-            # the off-path cell drives its own net, whose sinks are loads with free outputs
-            own = built[netlist.instance(sink.instance).pins[described.output]]
+            # the off-path cell drives its own net, whose sinks are loads with free outputs; an
+            # output the design leaves open stays free
+            own_net = netlist.instance(sink.instance).pins.get(described.output)
+            if own_net is None:
+                continue
+            own = built[own_net]
 
             def own_node(index: int, free: int = free) -> str:
                 return f"g{k}_{free}_{index}"

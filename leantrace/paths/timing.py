@@ -147,15 +147,21 @@ def _check_common(text: str, netlist: Netlist) -> tuple[list[tuple[str, list[str
                 if units.get(name) != value:
                     problems.append(f"report_units gives {name} {units.get(name)}, expected {value}")
         elif marker == "annotation":
+            # every driver carries its net's parasitics, but an open output, which drives no net
             counts = {}
+            unannotated = []
             for line in lines:
                 found = ANNOTATION.match(line.strip())
                 if found:
                     counts["partial" if found.group(2) else "none"] = int(found.group(1))
                 elif line.strip():
-                    problems.append(f"net without parasitics: {line.strip()!r}")
-            if counts != {"none": 0, "partial": 0}:
-                problems.append(f"report_parasitic_annotation counts {counts}, expected no unannotated driver")
+                    unannotated.append(line.strip())
+            problems += [f"net without parasitics: {pin!r}" for pin in unannotated
+                         if pin not in netlist.open_outputs]
+            expected = {"none": len(netlist.open_outputs), "partial": 0}
+            if counts != expected or sorted(unannotated) != sorted(netlist.open_outputs):
+                problems.append(f"report_parasitic_annotation counts {counts} and lists {len(unannotated)} "
+                                f"drivers, expected {expected['none']} unannotated: the open outputs")
         elif marker in ("end", f"design {netlist.design}"):
             problems += [f"unknown line {line!r} after {MARK}{marker}" for line in lines if line.strip()]
         else:
