@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 from leantrace import cells as kit_cells, spice
-from leantrace.drivers import pins
 from leantrace.liberty import cells, characterise, flow, writer
 from leantrace.liberty.characterise import Characterised, Corner, Grid, Tables
 from leantrace.sta import liberty as kit_liberty
@@ -195,16 +194,40 @@ def test_one_delay_against_a_second_ngspice_run(build):
         assert tables.cell_rise[i, j] == pytest.approx(second["rise"], rel=0.01, abs=0.2e-12)
         assert tables.rise_transition[i, j] == pytest.approx(second["slew"], rel=0.01, abs=0.2e-12)
 
-    # The pin capacitance against the wire study's pin deck, whose output is free and whose ramps
-    # bracket the Liberty's. Rise and fall differ by 18% here, so a swap fails too.
-    caps = pins.measure(HOT.process, HOT.temp, HOT.vdd, build=build)[kit_cells.full_name("inv_1")]
-    up = characterise.ramp(characterise.capacitance_slew(grid))
+    # The pin capacitance against a second pair of runs: the first finds the output's crossing, the
+    # second integrates the input's current up to it. Rise and fall differ by 12% here, so a swap
+    # fails too.
     rise, fall = found.capacitance["A"]
-    print(f"inv_1 A at {HOT.name}: Liberty rise {rise * 1e15:.3f} fF, fall {fall * 1e15:.3f} fF; pin deck at a "
-          f"{up * 1e12:.1f} ps ramp {caps.at_threshold(True, up) * 1e15:.3f} and "
-          f"{caps.at_threshold(False, up) * 1e15:.3f} fF")
-    assert rise == pytest.approx(caps.at_threshold(True, up), rel=0.03)
-    assert fall == pytest.approx(caps.at_threshold(False, up), rel=0.03)
+    second_rise = _charge_per_volt(True, characterise.capacitance_slew(grid), grid.loads[0], build)
+    second_fall = _charge_per_volt(False, characterise.capacitance_slew(grid), grid.loads[0], build)
+    print(f"inv_1 A at {HOT.name}: Liberty rise {rise * 1e15:.4f} fF, fall {fall * 1e15:.4f} fF; second runs "
+          f"{second_rise * 1e15:.4f} and {second_fall * 1e15:.4f} fF")
+    assert rise == pytest.approx(second_rise, rel=0.01)
+    assert fall == pytest.approx(second_fall, rel=0.01)
+    assert abs(rise / fall - 1) > 0.03
+
+
+def _charge_per_volt(rising: bool, slew: float, load: float, build) -> float:
+    """The charge into inv_1's input from the start of one edge to the output's 50% crossing, over
+    the input's swing by then: two decks of one inverter with 1 ps steps."""
+    ramp = characterise.ramp(slew)
+    start = 0.5e-9
+    low, high = (0.0, 1.8) if rising else (1.8, 0.0)
+    out = "fall" if rising else "rise"
+
+    def run(measures: list[str], names: tuple[str, ...]) -> dict[str, float]:
+        text = "\n".join([
+            "* lean-trace test one inverter input charge", spice.model_lines(HOT.process, HOT.temp),
+            kit_cells.netlist("inv_1"),
+            "vpwr vpwr 0 dc 1.8", f"vin a 0 pwl(0 {low} {start:.6g} {low} {start + ramp:.6g} {high})",
+            "x1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1", f"c1 y 0 {load:.6g}",
+            f".tran 1p {start + ramp + 5e-9:.6g} 0 1p", *measures, ".end"])
+        return spice.run(spice.Deck("liberty test input charge", text, measures=names), build).measures
+
+    crossing = run([f".measure tran tc when v(y)=0.9 {out}=1"], ("tc",))["tc"]
+    found = run([f".measure tran q integ i(vin) from={start:.6g} to={crossing:.9g}",
+                 f".measure tran v find v(a) at={crossing:.9g}"], ("q", "v"))
+    return abs(found["q"]) / abs(found["v"] - low)
 
 
 def test_report_gives_signoff_items_the_slowest_states_and_the_second_route(tmp_path):
@@ -258,33 +281,50 @@ def test_capacitance_slew_is_the_nearest_on_the_grid(slews, nearest):
     assert characterise.capacitance_slew(Grid(slews, (1e-15,))) == nearest
 
 
-def test_capacitance_is_read_up_to_the_input_threshold():
+def test_capacitance_is_read_up_to_the_output_crossing():
     cell = cells.cell("inv_1")
     grid = Grid((1e-11, 2.823e-10), (1e-15, 1e-14))
     deck, found = characterise.timing_deck(cell, HOT, grid, grid.slews)
     chosen = next(point.number for point in found if point.slew == 2.823e-10 and point.load == 1e-15)
     first, second, _ = characterise._edges(cell, grid, grid.slews)
-    half = 0.5 * characterise.ramp(2.823e-10)
-    assert f".measure tran q1_{chosen} integ i(vin{chosen}) from={first:.6g} to={first + half:.6g}" in deck.text
-    assert f".measure tran q2_{chosen} integ i(vin{chosen}) from={second:.6g} to={second + half:.6g}" in deck.text
-    assert sum(line.startswith(".measure tran q1_") for line in deck.text.splitlines()) == 1
+    assert f"fq{chosen} 0 q{chosen} vin{chosen} 1" in deck.text
+    assert f".measure tran qs1_{chosen} find v(q{chosen}) at={first:.6g}" in deck.text
+    assert f".measure tran qs2_{chosen} find v(q{chosen}) at={second:.6g}" in deck.text
+    # the output falls on the rising input and rises on the falling one
+    assert f".measure tran qc1_{chosen} find v(q{chosen}) when v(out{chosen})=0.9 fall=1" in deck.text
+    assert f".measure tran vc2_{chosen} find v(in{chosen}) when v(out{chosen})=0.9 rise=1" in deck.text
+    assert sum(line.startswith(".measure tran qc1_") for line in deck.text.splitlines()) == 1
+    assert f"v(q{chosen})" in deck.text and "v(q1)" not in deck.text.replace(f"v(q{chosen})", "")
 
-    # 0.9 fC into the rising input and 0.72 fC out of the falling one, over half of 1.8 V
+    # 1.8 fC into the rising input by its 1.2 V, and 1.4 fC out of the falling one by its 0.4 V, on
+    # the 1 fF integrator
     values = {}
     for k in (point.number for point in found):
         values.update({f"d1_{k}": 1e-11, f"d2_{k}": 1e-11, f"t1_{k}": 1e-11, f"t2_{k}": 1e-11,
                        f"e1_{k}": -1e-15, f"e2_{k}": -1e-15, f"l1_{k}": -1e-10, f"l2_{k}": -1e-10,
                        f"s1_{k}": 0.01, f"s2_{k}": 1.79})
-    values.update({f"q1_{chosen}": -0.9e-15, f"q2_{chosen}": 0.72e-15})
+    values.update({f"qs1_{chosen}": 0.2, f"qc1_{chosen}": -1.6, f"vc1_{chosen}": 1.2,
+                   f"qs2_{chosen}": -1.6, f"qc2_{chosen}": -0.2, f"vc2_{chosen}": 0.4})
     _, capacitance = characterise.tables_from(cell, HOT, grid, found, values, "test")
     print(f"inv_1 A: rise {capacitance['A'][0] * 1e15:.3f} fF, fall {capacitance['A'][1] * 1e15:.3f} fF")
-    assert capacitance["A"] == pytest.approx((1.0e-15, 0.8e-15))
+    assert capacitance["A"] == pytest.approx((1.5e-15, 1.0e-15))
+
+    # the input at its full swing by the crossing is read; just past it, or at none, fails
+    _, full = characterise.tables_from(cell, HOT, grid, found, {**values, f"vc1_{chosen}": 1.8}, "test")
+    assert full["A"][0] == pytest.approx(1.0e-15)
+    for name, value in ((f"vc1_{chosen}", 1.8 * 1.001), (f"vc2_{chosen}", 1.8), (f"vc2_{chosen}", -0.002)):
+        with pytest.raises(characterise.CharacteriseError, match="outside 0 to 1.8 V"):
+            characterise.tables_from(cell, HOT, grid, found, {**values, name: value}, "test")
 
     # a missing charge, and a charge of the wrong sign
     with pytest.raises(characterise.CharacteriseError, match="no capacitance measurement"):
-        characterise.tables_from(cell, HOT, grid, found, {k: v for k, v in values.items() if k != f"q1_{chosen}"}, "test")
+        characterise.tables_from(cell, HOT, grid, found, {k: v for k, v in values.items() if k != f"qc1_{chosen}"},
+                                 "test")
+    with pytest.raises(characterise.CharacteriseError, match="missing"):
+        characterise.tables_from(cell, HOT, grid, found, {k: v for k, v in values.items() if k != f"qs2_{chosen}"},
+                                 "test")
     with pytest.raises(characterise.CharacteriseError, match="must be positive"):
-        characterise.tables_from(cell, HOT, grid, found, {**values, f"q2_{chosen}": -0.72e-15}, "test")
+        characterise.tables_from(cell, HOT, grid, found, {**values, f"qc2_{chosen}": -3.0}, "test")
 
 
 def test_unsettled_output_fails(tmp_path):
@@ -292,7 +332,8 @@ def test_unsettled_output_fails(tmp_path):
     grid = Grid((1e-11,), (1e-15,))
     _, found = characterise.timing_deck(cell, HOT, grid, (1e-11,))
     values = {"d1_1": 1e-11, "d2_1": 1e-11, "t1_1": 1e-11, "t2_1": 1e-11, "e1_1": -1e-15, "e2_1": -1e-15,
-              "l1_1": -1e-10, "l2_1": -1e-10, "s1_1": 0.01, "s2_1": 1.79, "q1_1": -4e-15, "q2_1": 4e-15}
+              "l1_1": -1e-10, "l2_1": -1e-10, "s1_1": 0.01, "s2_1": 1.79, "qs1_1": 0.0, "qc1_1": -4.0,
+              "vc1_1": 1.0, "qs2_1": -4.0, "qc2_1": 0.0, "vc2_1": 0.8}
     characterise.tables_from(cell, HOT, grid, found, values, "test")
     with pytest.raises(characterise.CharacteriseError, match="does not settle"):
         characterise.tables_from(cell, HOT, grid, found, {**values, "s1_1": 0.19}, "test")

@@ -39,12 +39,20 @@ STOP_MARGIN_S = 1e-9
 DECK_TRANSISTORS = 800
 # leakage is read at a gmin that does not swamp it
 LEAKAGE_GMIN = 1e-15
-# Each pin's capacitance is the charge per volt that its input takes up to the input threshold, the
-# load a driver sees up to its own delay threshold. The Miller charge of the cell's output comes
-# mostly after it. The charge is read at the lightest load and at the grid's input transition
-# nearest this one, the kit's 282.3 ps point, because a net whose load is mostly cell inputs is
-# driven that slowly.
+# Each pin's capacitance is the charge that its input takes from the start of an edge until the
+# cell's own output crosses the delay threshold, per volt of the input's swing by then. That is the
+# load a driver sees over the time that sets both its own delay and the delay of the cell it
+# drives: the charge up to the input threshold alone leaves out the Miller charge that comes while
+# the cell switches, which slows the driving net where the cell reads it, and the charge after the
+# output's crossing moves no delay. One value serves Liberty's delay and transition tables. The
+# charge is read at the lightest load and at the grid's input transition nearest this one, the
+# kit's 282.3 ps point, because a net whose load is mostly cell inputs is driven that slowly.
 CAPACITANCE_SLEW_S = 282.3e-12
+# The input's charge is integrated on a capacitor of this size by a current-controlled source, so
+# that the measure can find it at the output's crossing; the resistor gives the node a DC path and
+# a time constant of 1 s.
+CHARGE_F = 1e-15
+CHARGE_OHM = 1e15
 SETTLED_SHARE = 0.1
 
 
@@ -219,19 +227,22 @@ def timing_deck(cell: Cell, corner: Corner, grid: Grid, slews: tuple[float, ...]
                      f".measure tran s1_{k} find v(out{k}) at={ends[0]:.6g}",
                      f".measure tran s2_{k} find v(out{k}) at={ends[1]:.6g}"]
 
-        # one circuit a pin gives its capacitance: the charge from the start of each input edge to
-        # its threshold crossing
+        # one circuit a pin gives its capacitance: the input's charge from the start of each edge
+        # to the output's threshold crossing, and the input's level then
         chosen = (point.arc.pin not in capacitance_points and point.load == grid.loads[0]
                   and point.slew == chosen_slew)
         if chosen:
             capacitance_points[point.arc.pin] = k
-            measures += [f".measure tran q1_{k} integ i(vin{k}) from={first:.6g} to={first + INPUT_SHARE * up:.6g}",
-                         f".measure tran q2_{k} integ i(vin{k}) from={second:.6g} "
-                         f"to={second + (1 - INPUT_SHARE) * up:.6g}"]
+            lines += [f"fq{k} 0 q{k} vin{k} 1", f"cq{k} q{k} 0 {CHARGE_F:g}", f"rq{k} q{k} 0 {CHARGE_OHM:g}"]
+            for edge, (start, out) in enumerate(((first, first_out), (second, second_out)), start=1):
+                crossing = f"when v(out{k})={half:.6g} {out}=1"
+                measures += [f".measure tran qs{edge}_{k} find v(q{k}) at={start:.6g}",
+                             f".measure tran qc{edge}_{k} find v(q{k}) {crossing}",
+                             f".measure tran vc{edge}_{k} find v(in{k}) {crossing}"]
 
     # keep only what the measures read, since every inner node of the circuits would not fit
     saved = [f"v(in{p.number}) v(out{p.number}) i(vdd{p.number})" for p in found]
-    saved += [f"i(vin{k})" for k in capacitance_points.values()]
+    saved += [f"v(q{k})" for k in capacitance_points.values()]
     text = spice.render(
         "liberty_timing.sp",
         cell=cell.full_name, corner=corner.name, slews=", ".join(f"{v * 1e12:.6g}" for v in slews),
@@ -329,14 +340,19 @@ def tables_from(cell: Cell, corner: Corner, grid: Grid, found: list[Point], meas
                              values[f"e{rise}"], values[f"e{fall}"],
                              {"rise": _most(chosen[rise], arc), "fall": _most(chosen[fall], arc)})
 
-    # charge per volt up to the input threshold at each pin's chosen point
+    # charge per volt up to the output's threshold crossing at each pin's chosen point
     capacitance = {}
     for pin in cell.inputs:
-        k = next((p.number for p in found if p.arc.pin == pin and f"q1_{p.number}" in measures), None)
+        k = next((p.number for p in found if p.arc.pin == pin and f"qc1_{p.number}" in measures), None)
         if k is None:
             raise CharacteriseError(f"deck {deck}: no capacitance measurement for pin {pin}")
-        rise = -_get(measures, f"q1_{k}", deck) / (INPUT_SHARE * vdd)
-        fall = _get(measures, f"q2_{k}", deck) / ((1 - INPUT_SHARE) * vdd)
+        charge = [(_get(measures, f"qc{edge}_{k}", deck) - _get(measures, f"qs{edge}_{k}", deck)) * CHARGE_F
+                  for edge in (1, 2)]
+        swing = [_get(measures, f"vc1_{k}", deck), vdd - _get(measures, f"vc2_{k}", deck)]
+        if not all(0 < value <= vdd * (1 + 1e-9) for value in swing):
+            raise CharacteriseError(f"deck {deck}: pin {pin} input swings {swing[0]:g} and {swing[1]:g} V by the "
+                                    f"output's crossing, outside 0 to {vdd:g} V")
+        rise, fall = -charge[0] / swing[0], charge[1] / swing[1]
         if not (rise > 0 and fall > 0):
             raise CharacteriseError(f"deck {deck}: pin {pin} charge per volt {rise:g}, {fall:g} F must be positive")
         capacitance[pin] = (rise, fall)
