@@ -523,7 +523,8 @@ Found while building the Liberty
        items of the arcs check.
    * - L6
      - high
-     - Pin capacitance as charge over the whole swing timed a net of twelve inv_1 inputs 13% slow.
-     - Each edge's charge up to the input's 50% crossing.
-     - fanout12 in the paths bench;
-       ``tests/test_liberty_cells.py::test_capacitance_is_read_up_to_the_input_threshold``.
+     - Whole-swing charge timed twelve inv_1 inputs 13% slow; charge to the input's 50% timed
+       inv_1 chains 15% fast.
+     - Charge until the cell's output crosses 50%, over the input's swing then.
+     - fanout12 and the chains (paths bench);
+       ``tests/test_liberty_cells.py::test_capacitance_is_read_up_to_the_output_crossing``.

@@ -418,8 +418,8 @@ files as kind `models`, and the report gives its items from `build/signoff/liber
 when that exists, so run the command again (its decks are cached) after `signoff` to fill them
 in. The method is in [doc/liberty.md](doc/liberty.md).
 
-The twelve corners are committed under `lib/`, written by `lean-trace liberty --jobs 8` at
-commit 6528c79 on 2026-12-25, and `signoff run signoff/liberty.toml` on them ends in SIGNOFF PASS
+The twelve corners are committed under `lib/`, written by `lean-trace liberty` at commit
+142b2fd on 2026-12-25, and `signoff run signoff/liberty.toml` on them ends in SIGNOFF PASS
 (2128 of 2128 arcs items; kit medians from 11.2% at ff_100C_1v95 to 21.4% at ss_100C_1v60,
 against 25%). No cell or corner is left out. `make test` rebuilds tt_150C_1v80 into build/ci/lib
 and runs `signoff run signoff/liberty.toml` after the first configuration. doc/liberty.md gives
@@ -432,13 +432,14 @@ lean-trace paths [--corner C ...] [--jobs N] [--out DIR] [--lib DIR]
 python -m leantrace.bench paths
 ```
 
-Three designs in tests/cases/paths/ (adder4, a 4-bit ripple-carry adder, mux4, a 4-to-1
-multiplexer tree, and fanout12, whose output net feeds twelve inv_1 inputs through 1 um of wire
-each) are mapped by Yosys with `abc -liberty` onto the written library of each corner, every net
-is given a met1 tree whose trunk and branch lengths are drawn from 50 to 500 um with a fixed seed
-(written by hand for fanout12) and written in the case, and OpenSTA times the worst paths with the
-Liberty and the SPEF for both edges of the launching input (100 ps input transition, 10 fF on
-every output of adder4 and mux4).
+Five designs in tests/cases/paths/ (adder4, a 4-bit ripple-carry adder, mux4, a 4-to-1
+multiplexer tree, fanout12, whose output net feeds twelve inv_1 inputs through 1 um of wire
+each, and chain8_fanout4 and chain4_fanout12, chains of inv_1 with four and twelve inv_1 inputs
+on each net) are mapped by Yosys with `abc -liberty` onto the written library of each corner,
+every net is given a met1 tree whose trunk and branch lengths are drawn from 50 to 500 um with a
+fixed seed (1 to 2 um for the chains, written by hand for fanout12) and written in the case, and
+OpenSTA times the worst paths with the Liberty and the SPEF for both edges of the launching input
+(100 ps input transition, 10 fF on every output of adder4 and mux4).
 ngspice runs each path and edge on the kit's transistor netlists and the full RC ladders. The
 paths bench prints `delay_error_pct`, the worst abs(OpenSTA - ngspice) / ngspice, which the row
 path_delay_error of signoff/paths.limits.toml holds within 10% at the six hot corners through
@@ -543,14 +544,17 @@ wider run past their VDSAT at the stress noises. At 150 C the sf corner needs th
 13% wider than ff for OR32 with nfet_01v8_lvt pulldowns.
 
 
-The committed Liberty under `lib/` was written on 2026-12-25 by `lean-trace liberty --jobs 7`
-with an empty deck cache (1595 s on this machine's 8 cores) and then by `lean-trace liberty
---jobs 8` at commit 6528c79 from the cached decks, whose pin capacitance is the charge up to the
-input's 50% crossing. Against the files of 91193f6 only the pin capacitances and the header lines
-changed: inv_1 A at ss_125C_1v60, for example, went from 2.029 to 1.898 fF rising and 1.630 fF
-falling. `reports/liberty.md` was written by the same command from the cached decks after
-`signoff run signoff/liberty.toml` at 6528c79, which ended in SIGNOFF PASS, and only its
-provenance line moved. Every
+The committed Liberty under `lib/` was written on 2026-12-25 at commit 142b2fd from cached decks
+(every deck run afresh by `lean-trace liberty --jobs 6` at 8e720ef, and the decks that hold the
+capacitance points again by `lean-trace liberty --jobs 5` with this code, 480 s on this machine's
+8 cores). Each pin capacitance is the charge from the start of an input edge until the cell's
+output crosses 50%, over the input's swing by then. Against the files of 6528c79 the pin
+capacitances, the header lines and, in the decks that hold the capacitance points, the last
+digits of the tables changed (by a one-off comparison, at most 0.25 ps in any delay or slew of
+the twelve corners, and at most 0.5% of any value above 1 ps): inv_1 A at ss_125C_1v60, for example, went from 1.898 to 2.062 fF rising and from 1.630
+to 1.836 fF falling. `signoff run signoff/liberty.toml` on these files ended in SIGNOFF PASS, and
+`reports/liberty.md` was written afterwards by `lean-trace liberty --jobs 4` from the cached
+decks. Every
 one of the 2128 arcs items is within 5% or 2 ps of signoff's ngspice, on and between grid points,
 and pin capacitance (signoff's charge over the swing), leakage and energy are within its factor
 of 1.35. Against the kit's own
@@ -559,13 +563,11 @@ tables the median error is 11.9% at tt_025C_1v80, 12.2% at tt_100C_1v80, 17.7% a
 study's driver models land within 12.4% of the written tables at the driver-only loads (mux2_1,
 ss_n40C_1v60, falling input of 50 ps into 10 fF), which is reported only.
 
-The committed `reports/paths.md` was made by `lean-trace paths --jobs 8` on 2026-12-25 on the
-committed Liberty. Over 82 paths and edges a corner, the worst error is 4.35% at tt_125C_1v80,
-4.63% at tt_150C_1v80, 2.82% at ff_125C_1v95 and 2.84% at ff_150C_1v95, on the adder's path from
-a[0] to cout with a falling launch, and 5.90% at ss_125C_1v60 and 5.68% at ss_150C_1v60, on
-fanout12's rising path from a to z[0] (limit 10%). `signoff run signoff/liberty.toml` judged the
-same 5.90% at ss_125C_1v60. fanout12's falling path from a to y, whose net y is loaded by twelve
-inv_1 inputs, is within 1.1% at every hot corner; with the pin capacitance as the charge over the
-whole swing (the files of 91193f6) it was 10.3 to 13.2% slow. OpenSTA is faster than ngspice on
-867 of the 984 paths and edges of the twelve corners. At the kit corner ss_n40C_1v60, which is
-reported only, fanout12's rising path is 9.09% fast (doc/paths.md).
+The committed `reports/paths.md` was made by `lean-trace paths --jobs 3` on 2026-12-25 on the
+committed Liberty. Over 90 paths and edges a corner, the worst error is 6.94% at tt_125C_1v80,
+6.59% at tt_150C_1v80, 6.17% at ff_125C_1v95 and 5.90% at ff_150C_1v95, on fanout12's falling
+path from a to y, which OpenSTA times late, and 7.35% at ss_125C_1v60 and 7.58% at ss_150C_1v60,
+on chain4_fanout12's rising path from a to y, which OpenSTA times early (limit 10%). `signoff run
+signoff/liberty.toml` judged the same 7.58% at ss_150C_1v60. OpenSTA is faster than ngspice on 663 of the 1080 paths
+and edges of the twelve corners. At the kit corners, which are reported only, the worst is 7.94%
+(fanout12's falling path to y at ff_n40C_1v95; doc/paths.md).

@@ -46,14 +46,24 @@ kit header's thresholds give it (delay at 50%, transition from 20 to 80%, derate
 | cell_rise, cell_fall | input at 50% to output at 50% |
 | rise_transition, fall_transition | output from 20 to 80%, or 80 to 20% |
 | internal_power | energy from the cell's supply over the edge, less its leakage over the same time and, for a rising output, the load's C V^2 |
-| pin capacitance | charge from the input source from the start of each edge to the input's 50% crossing, over half the supply, at the smallest load and the grid's input transition nearest 282.3 ps (223.6 ps on the ss grids and buf_8's, 282.3 ps elsewhere) |
+| pin capacitance | charge from the input source from the start of each edge until the cell's output crosses 50%, over the input's swing by then, at the smallest load and the grid's input transition nearest 282.3 ps (223.6 ps on the ss grids and buf_8's, 282.3 ps elsewhere) |
 | leakage_power | the supply current at every input state, with gmin at 1e-15 S so that gmin does not swamp it |
 
-The pin capacitance is the load that a driver sees up to its own delay threshold. An input's
-charge over the whole swing also holds the Miller charge of the cell's output, which comes mostly
-after the input has passed 50%, so a net whose load is mostly cell inputs would be timed slow
-with it (the fanout12 design of doc/paths.md). The charge to 50% grows with a slower input, most
-for a rising one, and the Liberty gives it at an input about as slow as a net of many inputs sees.
+The pin capacitance is the load that a driver sees over the time that sets both its own delay
+and the delay of the cell that it drives. OpenSTA reads one capacitance an edge into both the
+delay and the transition table of the driving arc. The charge up to the input's own 50% crossing
+gives the driver's delay into real inputs, but it leaves out the Miller charge that comes while
+the cell switches; that charge slows the net where the cell reads it, so with it alone the
+net's transition comes out short and the next stage early. Charge that comes after the
+cell's output has crossed 50% moves neither delay, and with the whole swing a net of many inputs
+comes out slow. The charge until the output's crossing lies between the two: for inv_1 A at
+ss_125C_1v60 the committed file gives 2.06 fF rising and 1.84 fF falling, where the files written
+at commit 6528c79 gave 1.90 and 1.63 fF up to the input's 50%, and those of 91193f6 2.03 fF for
+both edges over the whole swing. The deck integrates the input source's current on a
+1 fF capacitor through a current-controlled source, so that `.measure ... when` finds the charge
+and the input's level at the output's crossing. The charge grows with a slower input, and the
+Liberty gives it at an input about as slow as a net of many inputs sees. The chain and fanout
+designs of doc/paths.md hold it to whole paths.
 
 The grid is the kit's index values of the cell (the kit corner of the same process at 100 C
 where the kit ships none) with the geometric middle of every interval added, and the last
@@ -120,10 +130,12 @@ The figure is reported in reports/liberty.md and gates nothing.
 
 ## Results
 
-The committed files were written on 2026-12-25 by `lean-trace liberty --jobs 7` with an empty
-deck cache (1595 s on this machine's 8 cores), and then by `lean-trace liberty --jobs 8` at commit
-6528c79 from the cached decks. `signoff run signoff/liberty.toml` on them ended in SIGNOFF PASS,
-with all 180 pin capacitance items among the arcs items:
+The committed files were written on 2026-12-25 at commit 142b2fd from cached decks:
+`lean-trace liberty --jobs 6` at 8e720ef had run every deck afresh, and `lean-trace liberty
+--jobs 5` with this code had run again the decks that hold the capacitance points (480 s on this
+machine's 8 cores). `signoff run signoff/liberty.toml` on the files that `lean-trace liberty
+--jobs 8` then wrote ended in SIGNOFF PASS (3 min 56 s), with all 180 pin capacitance items among
+the arcs items:
 
 | Check | Items |
 |---|---|
@@ -132,7 +144,7 @@ with all 180 pin capacitance items among the arcs items:
 | arcs | 2128 of 2128 |
 | reference | 6 of 6 |
 | rebuilt (tt_150C_1v80) | 1 of 1 |
-| spec (path_delay_error, the paths bench, doc/paths.md) | 1 of 1, worst 5.90% |
+| spec (path_delay_error, the paths bench, doc/paths.md) | 1 of 1, worst 7.58% |
 | faults (liberty-rise-fall-swap caught) | 1 of 1 |
 
 | Kit corner | Median error against the kit's tables |
@@ -147,8 +159,8 @@ with all 180 pin capacitance items among the arcs items:
 The bound is 25%. ss_100C_1v60 sits closest to it because the kit's ss tables are slower than
 the combined ss models. reports/liberty.md gives the items corner by corner, the slowest side
 states and the second route (worst 12.4%, mux2_1 at ss_n40C_1v60, falling input of 50 ps into
-10 fF). The report was written by the same command run again after `signoff`, from the cached
-decks, which left the files unchanged.
+10 fF). The report was written by `lean-trace liberty --jobs 4` after `signoff`, from the cached
+decks, which changed only the files' header lines.
 
 Each file is about 285 kB, larger than the 60 to 100 kB that a 7 by 7 grid gives, because the
 14 by 13 grid holds about 3.7 times the entries.

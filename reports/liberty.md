@@ -1,6 +1,6 @@
 # Liberty at the locked corners
 
-This report was made by `lean-trace liberty --jobs 8` on 2026-12-25 08:17 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). It characterises the use-case cells (inv_1, inv_2, nor2_1, clkbuf_4, nand3_2, a21oi_1, mux2_1, buf_8) in ngspice from the kit's cell netlists with the combined device models, and writes one NLDM Liberty file a corner under lib/CORNER/. The grid starts from the kit's index values (the kit corner of the same process at 100 C where the kit ships none) with the geometric middle of each interval of each axis added, and the last interval of the input transition halved once more. No table value is read from the kit's Liberty. Each arc takes the slowest side state at each grid point, and the table below names the state slowest at most points.
+This report was made by `lean-trace liberty --jobs 4` on 2026-12-25 14:05 UTC (ngspice-45 models-sha256 184086ae002ddc80 spiceinit-sha256 861ca1700d18874d). It characterises the use-case cells (inv_1, inv_2, nor2_1, clkbuf_4, nand3_2, a21oi_1, mux2_1, buf_8) in ngspice from the kit's cell netlists with the combined device models, and writes one NLDM Liberty file a corner under lib/CORNER/. The grid starts from the kit's index values (the kit corner of the same process at 100 C where the kit ships none) with the geometric middle of each interval of each axis added, and the last interval of the input transition halved once more. No table value is read from the kit's Liberty. Each arc takes the slowest side state at each grid point, and the table below names the state slowest at most points.
 
 | Corner | Cells written | Left out |
 |---|---|---|
