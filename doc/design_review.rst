@@ -364,7 +364,8 @@ that wording.
        CI time.
      - Not built yet: neither line has landed. The README's 2-core CI time is measured again by
        the wires and sequential issues on a clean clone. Before either, a clean clone of 97c6b2e
-       (issue 37) took 56 min 34 s, past the plan's 46 (the README gives the steps).
+       (issue 37) took 56 min 34 s and one of e02ac45 (issue 41) 77 min 52 s on this machine's two
+       cores, past the plan's 46 and the second past CI's 60 (the README gives the steps).
 
 Found while building the repairs of issue 28
 --------------------------------------------

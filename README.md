@@ -40,22 +40,18 @@ pending list and its own duration. pytest runs on one core, so `make test` runs 
 device sample and the Liberty corner (`make -j2 unit-tests sample-devices sample-liberty`), and
 all three must pass before the other steps start.
 
-On a clean clone of commit 97c6b2e (issue 37) with an empty HOME and an empty cache, held to
-cores 2 and 3 of this machine with `taskset -c 2,3`, with nothing but file edits and one
-`duplicates` run beside it, `.ci/run` passed in 56 min 34 s on 2026-12-25, SIGNOFF PASS for both
-configurations: pytest 606 s (759 tests), the device sample 1039 s, the Liberty corner 639 s,
-spec rows 817 s, faults 709 s, and signoff's Liberty checks with the paths bench 266 s, logic
-296 s, arcs 333 s and its fault 69 s. This is within CI's 60 minutes and past the plan's 46. The
-paths bench grew with fanout12 and with each off-path cell's own net (13.5 core-minutes for the
-six hot corners outside CI, against about 10). The device sample, the spec rows and the faults
-of the first configuration, whose work this issue did not change, and the Liberty corner, whose
-decks changed only in the window of the pin charge, took 23 to 66% longer than in the run of
-850d715 below (the device sample 1039 against 811 s, the Liberty corner 639 against 384 s), while
-pytest took 606 against 640 s. The cause was not found. A second run, on a clean clone of a4ccb9b
-(the same code with this paragraph's first part added), took 67 min 19 s an hour later in the
-same way, past CI's 60 minutes, and passed: every step was slower again (pytest 832 s, the device
-sample 1065 s, spec rows 1072 s, faults 760 s, signoff's arcs check 392 s), with no other job
-on the machine.
+On a clean clone of commit e02ac45 (issue 41) with an empty HOME and an empty cache, held to
+cores 2 and 3 of this machine with `taskset -c 2,3`, with nothing heavier than file edits and a
+one-off count in OpenSTA logs beside it, `.ci/run` passed in 77 min 52 s on 2026-12-25, SIGNOFF
+PASS for both configurations: pytest 1020 s (764 tests), the device sample 1265 s, the Liberty
+corner 698 s, spec rows 1303 s, faults 779 s, and signoff's Liberty checks with the paths bench
+391 s, logic 421 s, arcs 465 s and its fault 76 s. This is past CI's 60 minutes on this machine.
+A clean clone of 97c6b2e (issue 37) passed in 56 min 34 s on the same cores earlier that day
+(pytest 606 s, the device sample 1039 s, the Liberty corner 639 s, spec rows 817 s, faults
+709 s, the paths bench 266 s, logic 296 s, arcs 333 s, fault 69 s), and CI's own host passed the
+landing of that code in 1876 s. Issue 41 adds two designs to the paths bench (8 of its 90 paths
+and edges a corner) and six tests; every step took 9 to 68% longer than in the run of 97c6b2e,
+the steps it did not change among them, and the cause was not found.
 
 On a clean clone of commit 850d715 (issue 28) with an empty HOME and an empty cache, held to
 cores 2 and 3 of this machine with `taskset -c 2,3`, with nothing heavier than file edits and one

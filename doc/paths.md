@@ -67,10 +67,13 @@ carry the output load. One SPEF file a design holds every net (`spef.text_nets`)
 find no unannotated driver in it but the open outputs, which drive no net.
 
 The loads are heavy for the minimum-size cells of the adder, whose nets carry 13 to 109 fF of
-wire. At the tt corners 68 of the 382 stages timed drive more than the top load of their table
-(89.7 fF for nor2_1, 76.9 fF for a21oi_1), and 43 see an input transition past the top of 1.5 ns.
-At the ff corners 17 of 380 stages see an input transition past 1.5 ns. OpenSTA extrapolates at
-those points. The ss tables reach 5 ns and 156 fF and cover every stage.
+wire. Counted by a one-off script in the OpenSTA logs of the run under Results, 68 of the 382
+stages of adder4 and mux4 timed at tt_100C_1v80, tt_125C_1v80 and tt_150C_1v80 drive more than
+the top load of their table (89.7 fF for nor2_1, 76.9 fF for a21oi_1), and 43 see an input
+transition past the top of 1.5 ns (70 and 52 of 380 at tt_025C_1v80). At ff_100C_1v95,
+ff_125C_1v95 and ff_150C_1v95, 17 of 380 stages see an input transition past 1.5 ns (36 of 382
+at ff_n40C_1v95). OpenSTA extrapolates at those points. The ss tables reach 5 ns and 156 fF and cover every stage, and every stage of
+fanout12 and the chains lies inside its table at every corner.
 
 ## OpenSTA
 
